@@ -1,0 +1,213 @@
+"""Process facts in one place: the kit, its files, GDS layer numbers and design rules.
+
+Layer numbers were read against Magic's cifinput and the KLayout deck of the kit on this
+machine (shared notes, section GDS layers). Rule values are those of the kit's KLayout deck
+`sky130A_mr.drc` and, where that deck has no rule (poly end-cap, licon to gate, implant
+enclosure of diffusion), of Magic's `drc(full)` style of the kit's tech file. All lengths are
+in micrometres on the 5 nm manufacturing grid.
+"""
+
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Final
+
+KIT: Final = "sky130A"
+GRID: Final = 0.005  # um, manufacturing grid (x.1b OFFGRID rules)
+
+
+class KitError(ValueError):
+    """The process kit named, or the place it should be, is not usable."""
+
+
+def pdk_root() -> Path:
+    """The folder that holds the process kits; `PDK_ROOT` must name it."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT: not set; it must name the folder that holds sky130A")
+    path = Path(root)
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT: {root!r} is not a folder")
+    return path
+
+
+def kit_dir(kit: str) -> Path:
+    """The kit's folder, after checking the name is the project's kit and the folder exists."""
+    if kit != KIT:
+        raise KitError(f"kit: {kit!r} is not supported; the only kit is {KIT!r}")
+    path = pdk_root() / kit
+    if not (path / "libs.tech").is_dir():
+        raise KitError(f"kit: {path} has no libs.tech folder; is PDK_ROOT right?")
+    return path
+
+
+@dataclass(frozen=True)
+class KitFiles:
+    """Files of the kit used by the benches and the sign-off steps."""
+
+    spice_lib: Path
+    klayout_drc: Path
+    magicrc: Path
+    netgen_setup: Path
+
+    @staticmethod
+    def of(kit: str = KIT) -> "KitFiles":
+        base = kit_dir(kit) / "libs.tech"
+        files = KitFiles(
+            spice_lib=base / "combined" / "sky130.lib.spice",
+            klayout_drc=base / "klayout" / "drc" / "sky130A_mr.drc",
+            magicrc=base / "magic" / "sky130A.magicrc",
+            netgen_setup=base / "netgen" / "sky130A_setup.tcl",
+        )
+        for name in ("spice_lib", "klayout_drc", "magicrc", "netgen_setup"):
+            p: Path = getattr(files, name)
+            if not p.is_file():
+                raise KitError(f"kit: {p} is missing")
+        return files
+
+
+# ------------------------------------------------------------------ device model names
+NFET_LVT: Final = "sky130_fd_pr__nfet_01v8_lvt"
+PFET_LVT: Final = "sky130_fd_pr__pfet_01v8_lvt"
+CAP_MIM: Final = "sky130_fd_pr__cap_mim_m3_1"
+RES_XHIGH: Final = "sky130_fd_pr__res_xhigh_po"
+
+# Device size limits (um)
+NFET_L_MIN: Final = 0.15
+NFET_W_MIN: Final = 0.42
+MIM_SIDE_MIN: Final = 1.0  # capm.1
+# MIM model of the kit: C = MIM_CA * (w + MIM_DW) * (l + MIM_DW), F with w, l in um
+MIM_CA: Final = 2e-15  # F / um^2 (sw_cap_mim_ca, nominal)
+MIM_DW: Final = 0.15  # um (sw_cap_mim_dw)
+MIM_MM: Final = 0.0047  # relative sigma * sqrt(um^2) (shared notes: 0.47 %/sqrt(area))
+
+
+def mim_cap(w: float, l: float) -> float:
+    """Capacitance of one `cap_mim_m3_1` of drawn w x l um by the kit's nominal model."""
+    return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
+
+
+# ------------------------------------------------------------------ GDS layers (layer, datatype)
+Layer = tuple[int, int]
+NWELL: Final[Layer] = (64, 20)
+DIFF: Final[Layer] = (65, 20)
+TAP: Final[Layer] = (65, 44)
+POLY: Final[Layer] = (66, 20)
+LICON: Final[Layer] = (66, 44)
+NPC: Final[Layer] = (95, 20)
+LI: Final[Layer] = (67, 20)
+LI_PIN: Final[Layer] = (67, 16)
+LI_LABEL: Final[Layer] = (67, 5)
+MCON: Final[Layer] = (67, 44)
+MET1: Final[Layer] = (68, 20)
+MET1_PIN: Final[Layer] = (68, 16)
+MET1_LABEL: Final[Layer] = (68, 5)
+VIA1: Final[Layer] = (68, 44)
+MET2: Final[Layer] = (69, 20)
+MET2_PIN: Final[Layer] = (69, 16)
+MET2_LABEL: Final[Layer] = (69, 5)
+VIA2: Final[Layer] = (69, 44)
+MET3: Final[Layer] = (70, 20)
+MET3_PIN: Final[Layer] = (70, 16)
+MET3_LABEL: Final[Layer] = (70, 5)
+VIA3: Final[Layer] = (70, 44)
+MET4: Final[Layer] = (71, 20)
+MET4_PIN: Final[Layer] = (71, 16)
+MET4_LABEL: Final[Layer] = (71, 5)
+CAPM: Final[Layer] = (89, 44)
+NSDM: Final[Layer] = (93, 44)
+PSDM: Final[Layer] = (94, 20)
+LVTN: Final[Layer] = (125, 44)
+SUB_PIN: Final[Layer] = (122, 16)
+SUB_LABEL: Final[Layer] = (64, 59)
+BOUNDARY: Final[Layer] = (235, 4)  # prBoundary, outline of the cell
+
+
+# ------------------------------------------------------------------ design rules (um)
+# diffusion / tap
+DIFF_W: Final = 0.15  # difftap.1
+DIFF_S: Final = 0.27  # difftap.3
+TAP_W: Final = 0.15  # difftap.1_c
+DIFF_TAP_S: Final = 0.27  # difftap.3 (diff to tap across implants; taps abut with 0 only)
+# poly
+POLY_W: Final = 0.15  # poly.1a
+POLY_S: Final = 0.21  # poly.2
+POLY_ENDCAP: Final = 0.13  # poly.8, extension of gate past diffusion
+POLY_DIFF_S: Final = 0.075  # poly.4, poly to diffusion
+DIFF_EXT: Final = 0.25  # poly.7, diffusion past gate
+# contacts
+LICON_W: Final = 0.17  # licon.1
+LICON_S: Final = 0.17  # licon.2
+LICON_DIFF_ENC: Final = 0.04  # licon.5a
+LICON_DIFF_ENC2: Final = 0.06  # licon.5c, on two opposite sides
+LICON_GATE_S: Final = 0.055  # licon.11 (Magic drc(full))
+LICON_POLY_ENC: Final = 0.05  # licon.8
+LICON_POLY_ENC2: Final = 0.08  # licon.8a, on two opposite sides
+NPC_ENC_LICON: Final = 0.1  # licon.15
+LICON_TAP_ENC: Final = 0.12  # licon.7, tap enclosure of licon along a strip end
+# local interconnect
+LI_W: Final = 0.17  # li.1
+LI_S: Final = 0.17  # li.3
+LI_ENC_LICON2: Final = 0.08  # li.5, on two opposite sides
+MCON_W: Final = 0.17  # ct.1
+MCON_S: Final = 0.19  # ct.2
+LI_ENC_MCON: Final = 0.0  # ct.4
+# metal 1 .. 4 and vias
+MET1_W: Final = 0.14  # m1.1
+MET1_S: Final = 0.14  # m1.2
+MET1_ENC_MCON: Final = 0.03  # m1.4
+MET1_ENC_MCON2: Final = 0.06  # m1.5, on two opposite sides
+MET1_AREA: Final = 0.083  # m1.6
+VIA1_W: Final = 0.15  # via.1a
+VIA1_S: Final = 0.17  # via.2
+MET1_ENC_VIA1: Final = 0.055  # via.4a
+MET1_ENC_VIA1_2: Final = 0.085  # via.5a, on two opposite sides
+MET2_W: Final = 0.14  # m2.1
+MET2_S: Final = 0.14  # m2.2
+MET2_ENC_VIA1: Final = 0.055  # m2.4
+MET2_ENC_VIA1_2: Final = 0.085  # m2.5, on two opposite sides
+MET2_AREA: Final = 0.0676  # m2.6
+VIA2_W: Final = 0.2  # via2.1a
+VIA2_S: Final = 0.2  # via2.2
+MET2_ENC_VIA2: Final = 0.04  # via2.4
+MET2_ENC_VIA2_2: Final = 0.085  # via2.5, on two opposite sides
+MET3_W: Final = 0.3  # m3.1
+MET3_S: Final = 0.3  # m3.2
+MET3_S_WIDE: Final = 0.4  # m3.3cd, next to met3 3 um wide or more
+MET3_ENC_VIA2: Final = 0.065  # m3.4
+MET3_AREA: Final = 0.24  # m3.6
+VIA3_W: Final = 0.2  # via3.1
+VIA3_S: Final = 0.2  # via3.2
+MET3_ENC_VIA3: Final = 0.06  # via3.4
+MET3_ENC_VIA3_2: Final = 0.09  # via3.5, on two adjacent sides
+MET4_W: Final = 0.3  # m4.1
+MET4_S: Final = 0.3  # m4.2
+MET4_ENC_VIA3: Final = 0.065  # m4.3
+MET4_AREA: Final = 0.24  # m4.4a
+# MIM capacitor (capm between met3 and met4)
+CAPM_W: Final = 1.0  # capm.1
+CAPM_S: Final = 0.84  # capm.2a
+CAPM_BOT_S: Final = 1.2  # capm.2b, met3 bottom plates (capm grown by 0.14) apart
+MET3_ENC_CAPM: Final = 0.14  # capm.3
+CAPM_ENC_VIA3: Final = 0.14  # capm.4
+CAPM_VIA3_S: Final = 0.14  # capm.5
+CAPM_MET3_S: Final = 0.5  # capm.11, capm to met3 that does not overlap it
+# implants and threshold adjust
+SDM_ENC_DIFF: Final = 0.125  # nsd.5a / psd.5a
+SDM_W: Final = 0.38  # nsd.1
+SDM_S: Final = 0.38  # nsd.2
+LVTN_ENC_GATE: Final = 0.18  # lvtn.4b
+LVTN_W: Final = 0.38  # lvtn.1a
+LVTN_S: Final = 0.38  # lvtn.2
+LVTN_DIFF_S: Final = 0.235  # lvtn.3b, lvtn to diffusion outside it (not used: no other diffusion)
+
+
+def snap(x: float) -> float:
+    """Round a length to the manufacturing grid."""
+    return round(round(x / GRID) * GRID, 6)
+
+
+def on_grid(x: float) -> bool:
+    return abs(x / GRID - round(x / GRID)) < 1e-6
