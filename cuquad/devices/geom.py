@@ -1,0 +1,111 @@
+"""Small drawing helpers over gdstk: rectangles on the grid, contact rows, labels."""
+
+from __future__ import annotations
+
+import math
+
+import gdstk
+
+from cuquad import pdk
+
+Rect = tuple[float, float, float, float]
+
+
+def _chk(x: float) -> float:
+    s = pdk.snap(x)
+    if abs(s - x) > 1e-6:
+        raise ValueError(f"coordinate {x} is off the {pdk.GRID} um grid")
+    return s
+
+
+def rect(cell: gdstk.Cell, layer: pdk.Layer, r: Rect) -> Rect:
+    """Add a rectangle (x0, y0, x1, y1); every corner must be on the grid."""
+    x0, y0, x1, y1 = (_chk(v) for v in r)
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"empty rectangle {r} on layer {layer}")
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return (x0, y0, x1, y1)
+
+
+def label(cell: gdstk.Cell, layer: pdk.Layer, text: str, x: float, y: float) -> None:
+    cell.add(gdstk.Label(text, (pdk.snap(x), pdk.snap(y)), layer=layer[0], texttype=layer[1]))
+
+
+def pin(cell: gdstk.Cell, pin_layer: pdk.Layer, label_layer: pdk.Layer, name: str, r: Rect) -> Rect:
+    """A pin shape with its text at the shape's centre."""
+    out = rect(cell, pin_layer, r)
+    label(cell, label_layer, name, pdk.snap((r[0] + r[2]) / 2), pdk.snap((r[1] + r[3]) / 2))
+    return out
+
+
+def count_fit(length: float, size: float, space: float) -> int:
+    """How many squares of `size` with `space` between them fit in `length`."""
+    return max(0, int(math.floor((length + space + 1e-9) / (size + space))))
+
+
+def row(cell: gdstk.Cell, layer: pdk.Layer, x0: float, x1: float, y0: float,
+        size: float, space: float, n_max: int | None = None) -> list[Rect]:
+    """A row of square cuts along x, centred in [x0, x1], bottom edge at y0."""
+    n = count_fit(x1 - x0, size, space)
+    if n_max is not None:
+        n = min(n, n_max)
+    if n < 1:
+        raise ValueError(f"no {size} um cut fits in {x1 - x0:.3f} um on layer {layer}")
+    span = n * size + (n - 1) * space
+    start = pdk.snap(x0 + (x1 - x0 - span) / 2)
+    out = []
+    for i in range(n):
+        xa = pdk.snap(start + i * (size + space))
+        out.append(rect(cell, layer, (xa, y0, pdk.snap(xa + size), pdk.snap(y0 + size))))
+    return out
+
+
+def grid(cell: gdstk.Cell, layer: pdk.Layer, r: Rect, size: float, space: float,
+         n_max: int | None = None) -> list[Rect]:
+    """A centred grid of square cuts inside r."""
+    x0, y0, x1, y1 = r
+    ny = count_fit(y1 - y0, size, space)
+    if n_max is not None:
+        ny = min(ny, n_max)
+    if ny < 1:
+        raise ValueError(f"no {size} um cut fits in {y1 - y0:.3f} um on layer {layer}")
+    span = ny * size + (ny - 1) * space
+    start = pdk.snap(y0 + (y1 - y0 - span) / 2)
+    out: list[Rect] = []
+    for j in range(ny):
+        out += row(cell, layer, x0, x1, pdk.snap(start + j * (size + space)), size, space, n_max)
+    return out
+
+
+def bbox(rects: list[Rect]) -> Rect:
+    return (min(r[0] for r in rects), min(r[1] for r in rects),
+            max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+class Placer:
+    """Draws local-coordinate rectangles into a cell at an origin, optionally mirrored in x
+    (x -> -x before the shift), so one drawing serves both halves of a symmetric cell."""
+
+    def __init__(self, cell: gdstk.Cell, ox: float, oy: float, mirror_x: bool = False) -> None:
+        self.cell, self.ox, self.oy, self.mirror_x = cell, ox, oy, mirror_x
+
+    def tf(self, r: Rect) -> Rect:
+        x0, y0, x1, y1 = r
+        if self.mirror_x:
+            x0, x1 = -x1, -x0
+        return (pdk.snap(x0 + self.ox), pdk.snap(y0 + self.oy), pdk.snap(x1 + self.ox), pdk.snap(y1 + self.oy))
+
+    def rect(self, layer: pdk.Layer, r: Rect) -> Rect:
+        return rect(self.cell, layer, self.tf(r))
+
+    def row(self, layer: pdk.Layer, x0: float, x1: float, y0: float, size: float, space: float) -> list[Rect]:
+        n = count_fit(x1 - x0, size, space)
+        if n < 1:
+            raise ValueError(f"no {size} um cut fits in {x1 - x0:.3f} um on layer {layer}")
+        span = n * size + (n - 1) * space
+        start = pdk.snap(x0 + (x1 - x0 - span) / 2)
+        out = []
+        for i in range(n):
+            xa = pdk.snap(start + i * (size + space))
+            out.append(self.rect(layer, (xa, y0, pdk.snap(xa + size), pdk.snap(y0 + size))))
+        return out

@@ -1,0 +1,36 @@
+# Magic extraction of one cell of a GDS file to a SPICE netlist for LVS.
+#
+# Run with the kit's magicrc, from a run folder of its own (extraction writes .ext files
+# in the current folder):  magic -dnull -noconsole -rcfile sky130A.magicrc run.tcl
+# where run.tcl sets these variables and then sources this file:
+#   cuquad_gds     GDS file to read
+#   cuquad_cell    top cell to extract
+#   cuquad_spice   netlist file to write
+#   cuquad_status  status file; its last line "end cuquad-extract <cell>" is written last
+#
+# ext2spice lvs: hierarchical netlist, no parasitics, the form netgen's kit setup expects.
+# The .subckt port order follows the order of the port labels in the layout.
+
+foreach v {cuquad_gds cuquad_cell cuquad_spice cuquad_status} {
+    if {![info exists $v]} { error "extract_lvs.tcl: variable $v is not set" }
+}
+if {![file isfile $cuquad_gds]} { error "extract_lvs.tcl: no GDS file $cuquad_gds" }
+file delete -force $cuquad_spice $cuquad_status
+
+gds read $cuquad_gds
+if {[cellname list exists $cuquad_cell] eq "0"} {
+    error "extract_lvs.tcl: cell $cuquad_cell is not in $cuquad_gds"
+}
+load $cuquad_cell
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o $cuquad_spice
+if {![file isfile $cuquad_spice]} { error "extract_lvs.tcl: ext2spice wrote no $cuquad_spice" }
+
+set f [open $cuquad_status w]
+puts $f "cell $cuquad_cell"
+puts $f "spice $cuquad_spice"
+puts $f "end cuquad-extract $cuquad_cell"
+close $f
+quit -noprompt

@@ -1,0 +1,218 @@
+"""spec/cuquad.toml against the specification of record (shared/spec/limits.toml).
+
+The table must hold every value of the spec unchanged; garbled copies of either file (limits
+eased or tightened just past, corners, rc pairs, rows, cells and faults removed or changed, a
+file missing or not parseable) must make the comparison fail."""
+
+from __future__ import annotations
+
+import shutil
+import tomllib
+from pathlib import Path
+from typing import Any
+
+import pytest
+
+from cuquad.spec import table as T
+from cuquad.spec.table import SpecError, compare_with_spec, load_table
+
+REPO = Path(__file__).resolve().parents[1]
+TABLE = REPO / "spec" / "cuquad.toml"
+CASES = REPO / "tests" / "cases" / "spec"
+GARBLES: list[dict[str, Any]] = tomllib.loads((CASES / "garbles.toml").read_text())["garble"]
+
+
+def limits_path() -> Path:
+    p = T.default_limits_path()
+    if not p.is_file():
+        raise AssertionError(f"the spec of record is missing at {p}; set CUQUAD_SPEC")
+    return p
+
+
+def test_default_limits_path_is_beside_the_repo(monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.delenv(T.ENV_SPEC, raising=False)
+    assert T.default_limits_path() == REPO.parent / "shared" / "spec" / "limits.toml"
+
+
+def test_env_overrides_limits_path(monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> None:
+    monkeypatch.setenv(T.ENV_SPEC, str(tmp_path))
+    assert T.default_limits_path() == tmp_path / "limits.toml"
+    monkeypatch.setenv(T.ENV_SPEC, str(tmp_path / "x.toml"))
+    assert T.default_limits_path() == tmp_path / "x.toml"
+
+
+def test_table_equals_spec() -> None:
+    diffs = compare_with_spec(TABLE, limits_path())
+    assert diffs == [], "\n".join(diffs)
+
+
+def test_table_equals_spec_with_default_paths() -> None:
+    assert compare_with_spec() == []
+
+
+def test_env_pointing_at_missing_spec_is_an_error(monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> None:
+    monkeypatch.setenv(T.ENV_SPEC, str(tmp_path / "nowhere" / "limits.toml"))
+    with pytest.raises(SpecError, match="missing"):
+        compare_with_spec(TABLE)
+
+
+def _outcome(table: Path, limits: Path) -> str:
+    try:
+        return "\n".join(compare_with_spec(table, limits))
+    except SpecError as e:
+        return f"error: {e}"
+
+
+@pytest.fixture()
+def copies(tmp_path: Path) -> dict[str, Path]:
+    t = tmp_path / "cuquad.toml"
+    lim = tmp_path / "limits.toml"
+    shutil.copy(TABLE, t)
+    shutil.copy(limits_path(), lim)
+    return {"table": t, "limits": lim}
+
+
+def test_unchanged_copies_agree(copies: dict[str, Path]) -> None:
+    assert _outcome(copies["table"], copies["limits"]) == ""
+
+
+@pytest.mark.parametrize("garble", GARBLES, ids=[g["id"] for g in GARBLES])
+def test_garbled_copy_fails(copies: dict[str, Path], garble: dict[str, Any]) -> None:
+    path = copies[garble["file"]]
+    text = path.read_text()
+    assert text.count(garble["old"]) == 1, f"case {garble['id']}: `old` must occur exactly once"
+    path.write_text(text.replace(garble["old"], garble["new"]))
+    out = _outcome(copies["table"], copies["limits"])
+    assert out, f"case {garble['id']}: the garbled copy compared equal"
+    assert garble["expect"] in out, out
+
+
+@pytest.mark.parametrize("which", ["table", "limits"])
+def test_missing_file_is_an_error(copies: dict[str, Path], which: str) -> None:
+    copies[which].unlink()
+    with pytest.raises(SpecError, match="missing"):
+        compare_with_spec(copies["table"], copies["limits"])
+
+
+@pytest.mark.parametrize("which", ["table", "limits"])
+def test_unparseable_file_is_an_error(copies: dict[str, Path], which: str) -> None:
+    shutil.copy(CASES / "not_toml.toml", copies[which])
+    with pytest.raises(SpecError, match="not parseable"):
+        compare_with_spec(copies["table"], copies["limits"])
+
+
+@pytest.mark.parametrize("which", ["table", "limits"])
+def test_truncated_file_fails(copies: dict[str, Path], which: str) -> None:
+    text = copies[which].read_text()
+    cut = text.index("[[row]]")  # cells kept, every row and fault gone
+    copies[which].write_text(text[:cut])
+    assert _outcome(copies["table"], copies["limits"]) != ""
+
+
+def test_load_table_missing_is_an_error(tmp_path: Path) -> None:
+    with pytest.raises(SpecError, match="missing"):
+        load_table(tmp_path / "cuquad.toml")
+
+
+# ---------------------------------------------------------------- states and conditions
+
+EXPECTED_BUILT = {
+    # row: (process, temp_c, vdd, mismatch, samples)
+    "branch.settle": (("tt", "ss", "ff"), (-20.0, 27.0, 85.0), (1.08, 1.2), False, None),
+    "branch.settle_1v0": (("tt", "ss", "ff"), (-20.0, 27.0, 85.0), (1.0,), False, None),
+    "branch.pedestal": (("tt", "ss", "ff"), (-20.0, 27.0, 85.0), (1.2,), False, None),
+    "branch.pedestal_mc": (("ss", "ff"), (27.0,), (1.08,), True, 40),
+    "branch.ratio_mc": (("tt",), (27.0,), (1.2,), True, 40),
+    "branch.cap_extracted": (("tt",), (27.0,), (1.2,), False, None),
+}
+
+
+def test_built_rows_and_their_conditions() -> None:
+    t = load_table(TABLE)
+    built = {r.id for r in t.rows if r.built}
+    assert built == set(EXPECTED_BUILT)
+    assert {r.id for r in t.rows if r.id.startswith("branch.")} == set(EXPECTED_BUILT)
+    for rid, (process, temps, vdd, mm, samples) in EXPECTED_BUILT.items():
+        r = t.row(rid)
+        assert (r.process, r.temp_c, r.vdd, r.mismatch, r.samples) == (process, temps, vdd, mm, samples), rid
+    assert len(t.row("branch.settle").grid()) == 18
+    assert len(t.row("branch.pedestal").grid()) == 9
+
+
+def test_count_rows_sample_max_matches_their_text() -> None:
+    t = load_table(TABLE)
+    count_rows = [r for r in t.rows if r.is_count]
+    assert {r.id for r in count_rows} == {"branch.pedestal_mc", "branch.ratio_mc"}
+    for r in count_rows:
+        assert r.sample_max == T.sample_max_from_what(r.what), r.id
+        assert r.samples == t.mc.samples
+        assert r.min == t.mc.pass_at_least
+    assert t.row("branch.pedestal_mc").sample_max == 1.0e-3
+    assert t.row("branch.ratio_mc").sample_max == 0.001
+
+
+def test_pedestal_mc_conditions_follow_mc_section() -> None:
+    t = load_table(TABLE)
+    r = t.row("branch.pedestal_mc")
+    assert r.process == t.mc.process
+    assert r.vdd == (t.mc.vdd,) == (t.supply.vdd_mc,)
+
+
+@pytest.mark.parametrize("text,value", [
+    ("samples with differential pedestal <= 1.0 mV, of 40", 1.0e-3),
+    ("samples with |C(P side)/C(N side) - 1| <= 0.1 %, of 40", 0.001),
+    ("x <= 2 V", 2.0),
+    ("x <= 5e-1 uV", 0.5e-6),
+])
+def test_sample_max_from_what(text: str, value: float) -> None:
+    assert T.sample_max_from_what(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["no threshold here", "a <= 1 mV and b <= 2 mV", "x <= 1 furlong"])
+def test_sample_max_from_what_refuses(text: str) -> None:
+    with pytest.raises(SpecError):
+        T.sample_max_from_what(text)
+
+
+def test_cell_states() -> None:
+    t = load_table(TABLE)
+    assert {c.id: c.state for c in t.cells} == {
+        "branch": "built", "ota": "not built", "bandpass": "not built", "op0": "not built",
+        "lowpass4": "not built", "clockgen5": "not built", "decimator": "not built"}
+
+
+def test_fault_states_designs_and_patches() -> None:
+    t = load_table(TABLE)
+    built = {f.id: f for f in t.faults if f.built}
+    assert set(built) == {"device_missized", "net_short", "net_open", "spacing_cut",
+                          "lvs_size_past_tolerance", "lvs_ports_swapped"}
+    for fid, f in built.items():
+        assert f.designs == ("branch",)
+        assert f.patch == f"tests/faults/branch_{fid}.patch"
+    not_built = {f.id for f in t.faults if not f.built}
+    assert not_built == {"ci2_large", "c3_open", "steer_half_width", "switch_source_short"}
+    assert all(f.designs == ("bandpass",) and f.patch is None for f in t.faults if not f.built)
+
+
+def test_capability_and_other_rows_not_built() -> None:
+    t = load_table(TABLE)
+    for r in t.rows:
+        if r.kind == "capability" or not r.id.startswith("branch."):
+            assert r.state == "not built", r.id
+    assert {r.id for r in t.rows if r.kind == "capability"} >= {
+        "yield.mc_long", "views.symbol", "views.lef", "views.datasheet", "decimator.response",
+        "decimator.alias", "decimator.slot_timing"}
+
+
+def test_dump_toml_round_trip() -> None:
+    data = tomllib.loads(TABLE.read_text())
+    assert tomllib.loads(T.dump_toml(data)) == data
+
+
+def test_cli_exit_status(copies: dict[str, Path]) -> None:
+    assert T.main(["--table", str(copies["table"]), "--limits", str(copies["limits"])]) == 0
+    text = copies["table"].read_text().replace("drc_errors_max = 0", "drc_errors_max = 1")
+    copies["table"].write_text(text)
+    assert T.main(["--table", str(copies["table"]), "--limits", str(copies["limits"])]) == 1
+    copies["limits"].unlink()
+    assert T.main(["--table", str(copies["table"]), "--limits", str(copies["limits"])]) == 2
