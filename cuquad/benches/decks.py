@@ -60,6 +60,11 @@ def num(x: float) -> str:
     return f"{x:.6g}"
 
 
+def ns(t: float) -> str:
+    """A time in a deck, in nanoseconds with ngspice's `n` suffix."""
+    return f"{t * 1e9:.6g}n"
+
+
 # ------------------------------------------------------------------ the netlist under test
 def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
     """Port names of `.subckt <name> ...` in a SPICE file, in order (continuation lines
@@ -155,9 +160,9 @@ class ResetTiming:
         return self.tped + 1e-9
 
     def fields(self) -> dict[str, str]:
-        return {"TD": num(self.td), "TEDGE": num(self.edge), "TFLAT": num(self.tflat),
-                "T0": num(self.t0), "TFALL": num(self.tfall), "TPED": num(self.tped),
-                "TSTEP": num(self.tstep), "TSTOP": num(self.tstop), "TMAX": num(self.tmax)}
+        return {"TD": ns(self.td), "TEDGE": ns(self.edge), "TFLAT": ns(self.tflat),
+                "T0": ns(self.t0), "TFALL": ns(self.tfall), "TPED": ns(self.tped),
+                "TSTEP": ns(self.tstep), "TSTOP": ns(self.tstop), "TMAX": ns(self.tmax)}
 
 
 def _common(dut: Dut, section: str, vcm: float) -> dict[str, str]:

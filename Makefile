@@ -1,0 +1,89 @@
+# cuquad: each step of the flow by name. `make` runs the main job on the default branch
+# variant; `make test` runs the flow, prints the verdicts and the unmet list, then the tests.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PYTHON311 ?= $(shell command -v python3.11 2>/dev/null)
+VENV ?= .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELL ?= branch
+B := build/$(CELL)
+export OMP_NUM_THREADS := 1
+
+.PHONY: all setup tools gen drc lvs pex sim sim-schematic sim-extracted verdict signoff unmet \
+        ledger mc-long test pytest typecheck clean
+
+all: signoff unmet
+
+setup: $(VENV)/.installed tools
+
+$(VENV)/.installed: pyproject.toml
+	@test -n "$(PYTHON311)" || { echo "error: python3.11 not found on PATH"; exit 1; }
+	$(PYTHON311) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[dev]'
+	touch $@
+
+tools:
+	@missing=""; for t in ngspice magic netgen klayout; do command -v $$t >/dev/null || missing="$$missing $$t"; done; \
+	 if [ -n "$$missing" ]; then echo "error: missing tools:$$missing"; exit 1; fi
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT must name the folder holding sky130A"; exit 1; }
+
+gen: setup
+	$(PY) -m cuquad.cells --out $(B)
+
+drc: gen
+	$(PY) -m cuquad.signoff drc --gds $(B)/$(CELL).gds --cell $(CELL) --out $(B)/signoff
+
+lvs: gen
+	$(PY) -m cuquad.signoff lvs --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/signoff
+
+pex: gen
+	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --out $(B)/pex
+
+sim-schematic: gen
+	$(PY) -m cuquad.benches --netlist $(B)/$(CELL).spice --view schematic --out $(B)/sim/schematic \
+	  --results $(B)/results/schematic.json --jobs $(JOBS)
+
+sim-extracted: pex
+	$(PY) -m cuquad.benches --netlist $(B)/pex/$(CELL).pex.spice --view extracted --out $(B)/sim/extracted \
+	  --results $(B)/results/extracted.json --jobs $(JOBS)
+
+sim: sim-schematic sim-extracted
+
+verdict:
+	$(PY) -m cuquad.spec.verdict --cell $(CELL) --build $(B)
+
+# Every step runs even when an earlier one misses, so the verdict table shows them all;
+# the target fails if any step or any gate failed.
+signoff: gen
+	@rc=0; \
+	 for t in drc lvs sim-schematic sim-extracted; do $(MAKE) --no-print-directory $$t || rc=1; done; \
+	 $(MAKE) --no-print-directory verdict || rc=1; \
+	 exit $$rc
+
+unmet: setup
+	$(PY) -m cuquad.spec.unmet --build $(B)
+
+ledger:
+	$(PY) -m cuquad.spec.ledger --update --build $(B)
+
+mc-long:
+	@echo "mc-long: not built (row yield.mc_long stands in the unmet list)"; exit 1
+
+typecheck: setup
+	$(VENV)/bin/mypy --strict
+
+pytest: setup
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+# The README's test command: the flow with its verdict table, the unmet list, then the tests.
+test: setup
+	@rc=0; \
+	 $(MAKE) --no-print-directory signoff || rc=1; \
+	 $(MAKE) --no-print-directory unmet || rc=1; \
+	 $(MAKE) --no-print-directory typecheck || rc=1; \
+	 $(MAKE) --no-print-directory pytest || rc=1; \
+	 exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,476 @@
+"""Verdicts of built rows (cuquad.spec.verdict) on synthetic results files.
+
+The results are expanded from tests/cases/verdict/branch_pass.toml (every row inside its limit)
+into a temporary build folder; each test moves single points just past or just inside a limit,
+removes points, garbles files, or swaps sign-off files from tests/cases/verdict/."""
+
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+from typing import Any
+
+import pytest
+
+from cuquad.results import Measurement, ResultsFile, Run
+from cuquad.spec import verdict as V
+from cuquad.spec.table import Row, Table, dump_toml, load_table
+
+REPO = Path(__file__).resolve().parents[1]
+TABLE_PATH = REPO / "spec" / "cuquad.toml"
+CASES = REPO / "tests" / "cases" / "verdict"
+CASE: dict[str, Any] = tomllib.loads((CASES / "branch_pass.toml").read_text())
+RUN = Run(**CASE["run"])
+VIEWS2 = ("schematic", "extracted")
+
+Key = tuple[str, str, float, float, "int | None"]  # row, corner, temp, vdd, sample
+Overrides = dict[str, dict[Key, "float | None"]]  # view -> point -> value (None: point left out)
+
+
+def table() -> Table:
+    return load_table(TABLE_PATH)
+
+
+def window_table(tmp: Path) -> Table:
+    """A synthetic copy of the table in which bandpass.f0 (a window row) is built."""
+    data = tomllib.loads(TABLE_PATH.read_text())
+    for r in data["row"]:
+        if r["id"] == "bandpass.f0":
+            r.update(state="built", process=["tt", "ss", "ff"], temp_c=[-20, 27, 85], vdd=[1.2],
+                     mismatch=False)
+    p = tmp / "window_table.toml"
+    p.write_text(dump_toml(data))
+    return load_table(p)
+
+
+def results(t: Table, cell: str, view: str, over: dict[Key, float | None] | None = None) -> ResultsFile:
+    over = over or {}
+    ms: list[Measurement] = []
+    for row in t.rows:
+        if row.cell != cell or not row.built or view not in row.views:
+            continue
+        for c, temp, vdd in row.grid():
+            samples: list[int | None] = list(range(row.samples)) if row.samples else [None]
+            for s in samples:
+                value: float | None = CASE["sample"][row.id] if row.is_count else CASE["value"][row.id]
+                key: Key = (row.id, c, temp, vdd, s)
+                if key in over:
+                    value = over[key]
+                if value is not None:
+                    ms.append(Measurement(row=row.id, corner=c, temp=temp, vdd=vdd, value=value, sample=s))
+    return ResultsFile(view=view, netlist=f"synthetic {view} netlist", run=RUN, measurements=ms)
+
+
+def make_build(tmp: Path, t: Table, cell: str = "branch", over: Overrides | None = None,
+               drc: str | None = "drc_pass.json", lvs: str | None = "lvs_pass.json",
+               views: tuple[str, ...] = VIEWS2) -> Path:
+    build = tmp / "build" / cell
+    for view in views:
+        results(t, cell, view, (over or {}).get(view)).write(build / "results" / f"{view}.json")
+    (build / "signoff").mkdir(parents=True, exist_ok=True)
+    if drc:
+        shutil.copy(CASES / drc, build / "signoff" / "drc.json")
+    if lvs:
+        shutil.copy(CASES / lvs, build / "signoff" / "lvs.json")
+    return build
+
+
+def judge(t: Table, build: Path, ledger: set[tuple[str, str]] | None = None,
+          cell: str = "branch") -> V.CellVerdict:
+    return V.judge_cell(t, ledger or set(), cell, build)
+
+
+def row_of(v: V.CellVerdict, row: str, view: str) -> V.RowVerdict:
+    for r in v.rows:
+        if (r.row, r.view) == (row, view):
+            return r
+    raise AssertionError(f"{row} [{view}] not judged")
+
+
+# ---------------------------------------------------------------- all pass
+
+
+def test_all_pass(tmp_path: Path) -> None:
+    t = table()
+    v = judge(t, make_build(tmp_path, t))
+    assert {(r.row, r.view) for r in v.rows} == {
+        ("branch.settle", "schematic"), ("branch.settle", "extracted"),
+        ("branch.settle_1v0", "schematic"), ("branch.settle_1v0", "extracted"),
+        ("branch.pedestal", "schematic"), ("branch.pedestal", "extracted"),
+        ("branch.pedestal_mc", "schematic"), ("branch.pedestal_mc", "extracted"),
+        ("branch.ratio_mc", "schematic"), ("branch.cap_extracted", "extracted")}
+    assert all(r.status == V.PASS for r in v.rows), [(r.row, r.view, r.reasons) for r in v.rows]
+    assert v.exit_status == 0
+    assert all(r.run == RUN.label() for r in v.rows)
+    assert len(row_of(v, "branch.settle", "schematic").points) == 18
+    assert [p.count for p in row_of(v, "branch.pedestal_mc", "extracted").points] == [40, 40]
+    assert len(v.met_not_in_ledger) == 8  # binding rows and views; the stretch row is not listed
+
+
+# ---------------------------------------------------------------- max row: settle, one corner past
+
+
+@pytest.mark.parametrize("view", VIEWS2)
+@pytest.mark.parametrize("point", [("ss", -20.0, 1.08), ("ff", 85.0, 1.2), ("tt", 27.0, 1.2)])
+@pytest.mark.parametrize("value,status", [(0.2001e-3, V.FAIL), (0.2e-3, V.PASS), (0.1999e-3, V.PASS)])
+def test_settle_one_corner_just_past_or_inside(tmp_path: Path, view: str, point: tuple[str, float, float],
+                                              value: float, status: str) -> None:
+    t = table()
+    key: Key = ("branch.settle", *point, None)
+    v = judge(t, make_build(tmp_path, t, over={view: {key: value}}))
+    r = row_of(v, "branch.settle", view)
+    assert r.status == status
+    assert r.figure == value and r.figure_at == V.at(*point)
+    fails = [p.at for p in r.points if p.ok is False]
+    assert fails == ([V.at(*point)] if status == V.FAIL else [])
+    other = "extracted" if view == "schematic" else "schematic"
+    assert row_of(v, "branch.settle", other).status == V.PASS
+
+
+@pytest.mark.parametrize("view", VIEWS2)
+@pytest.mark.parametrize("value,status", [(0.5001e-3, V.FAIL), (0.4999e-3, V.PASS)])
+def test_pedestal_one_corner(tmp_path: Path, view: str, value: float, status: str) -> None:
+    t = table()
+    v = judge(t, make_build(tmp_path, t, over={view: {("branch.pedestal", "ss", 85.0, 1.2, None): value}}))
+    assert row_of(v, "branch.pedestal", view).status == status
+
+
+@pytest.mark.parametrize("value,status", [(0.02001, V.FAIL), (0.01999, V.PASS)])
+def test_cap_extracted(tmp_path: Path, value: float, status: str) -> None:
+    t = table()
+    v = judge(t, make_build(tmp_path, t, over={"extracted": {("branch.cap_extracted", "tt", 27.0, 1.2, None): value}}))
+    assert row_of(v, "branch.cap_extracted", "extracted").status == status
+
+
+def test_max_row_has_no_lower_limit(tmp_path: Path) -> None:
+    # |V - VCM| is what the row limits; a residual of zero passes a max row.
+    t = table()
+    v = judge(t, make_build(tmp_path, t, over={"schematic": {("branch.settle", "tt", 27.0, 1.2, None): 0.0}}))
+    assert row_of(v, "branch.settle", "schematic").status == V.PASS
+
+
+# ---------------------------------------------------------------- window row: bandpass.f0
+
+
+@pytest.mark.parametrize("view", VIEWS2)
+@pytest.mark.parametrize("value,status", [
+    (0.9599e6, V.FAIL), (0.96e6, V.PASS), (0.9601e6, V.PASS),  # min side
+    (1.0401e6, V.FAIL), (1.04e6, V.PASS), (1.0399e6, V.PASS),  # max side
+])
+def test_window_row_each_side(tmp_path: Path, view: str, value: float, status: str) -> None:
+    t = window_table(tmp_path)
+    point = ("ff", -20.0, 1.2)
+    build = make_build(tmp_path, t, cell="bandpass", over={view: {("bandpass.f0", *point, None): value}})
+    v = judge(t, build, cell="bandpass")
+    r = row_of(v, "bandpass.f0", view)
+    assert r.status == status
+    assert r.figure == value and r.figure_at == V.at(*point)
+    other = "extracted" if view == "schematic" else "schematic"
+    assert row_of(v, "bandpass.f0", other).status == V.PASS
+
+
+# ---------------------------------------------------------------- count rows
+
+
+def _outside(row: str, corner: str, temp: float, vdd: float, n: int, value: float) -> dict[Key, float | None]:
+    return {(row, corner, temp, vdd, s): value for s in range(n)}
+
+
+@pytest.mark.parametrize("view", VIEWS2)
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("n_out,status", [(3, V.FAIL), (2, V.PASS)])
+def test_pedestal_mc_37_fails_38_passes(tmp_path: Path, view: str, corner: str, n_out: int, status: str) -> None:
+    t = table()
+    over = _outside("branch.pedestal_mc", corner, 27.0, 1.08, n_out, 2.0e-3)
+    v = judge(t, make_build(tmp_path, t, over={view: over}))
+    r = row_of(v, "branch.pedestal_mc", view)
+    assert r.status == status
+    assert r.figure == 40 - n_out and r.figure_at == V.at(corner, 27.0, 1.08)
+    counts = {p.corner: p.count for p in r.points}
+    assert counts[corner] == 40 - n_out and counts[{"ss": "ff", "ff": "ss"}[corner]] == 40
+
+
+@pytest.mark.parametrize("value,counted", [(1.0001e-3, False), (1.0e-3, True), (0.9999e-3, True)])
+def test_sample_just_above_sample_max_not_counted(tmp_path: Path, value: float, counted: bool) -> None:
+    t = table()
+    over = _outside("branch.pedestal_mc", "ss", 27.0, 1.08, 3, value)
+    v = judge(t, make_build(tmp_path, t, over={"schematic": over}))
+    r = row_of(v, "branch.pedestal_mc", "schematic")
+    assert r.figure == (40 if counted else 37)
+    assert r.status == (V.PASS if counted else V.FAIL)
+
+
+@pytest.mark.parametrize("n_out,value,status", [(3, 0.0011, V.FAIL), (2, 0.0011, V.PASS),
+                                                (3, 0.001001, V.FAIL), (3, 0.001, V.PASS)])
+def test_ratio_mc(tmp_path: Path, n_out: int, value: float, status: str) -> None:
+    t = table()
+    over = _outside("branch.ratio_mc", "tt", 27.0, 1.2, n_out, value)
+    v = judge(t, make_build(tmp_path, t, over={"schematic": over}))
+    assert row_of(v, "branch.ratio_mc", "schematic").status == status
+
+
+# ---------------------------------------------------------------- undecided
+
+
+@pytest.mark.parametrize("view", VIEWS2)
+def test_missing_condition_point_is_undecided(tmp_path: Path, view: str) -> None:
+    t = table()
+    v = judge(t, make_build(tmp_path, t, over={view: {("branch.settle", "ss", 85.0, 1.08, None): None}}))
+    r = row_of(v, "branch.settle", view)
+    assert r.status == V.UNDECIDED
+    assert r.missing == ("ss 85C 1.08V",)
+    assert r.figure is None
+
+
+def test_missing_sample_is_undecided(tmp_path: Path) -> None:
+    t = table()
+    v = judge(t, make_build(tmp_path, t, over={"extracted": {("branch.pedestal_mc", "ff", 27.0, 1.08, 17): None}}))
+    r = row_of(v, "branch.pedestal_mc", "extracted")
+    assert r.status == V.UNDECIDED
+    assert r.missing == ("ff 27C 1.08V: 1 of 40 samples",)
+
+
+def test_repeated_point_and_extra_sample_are_undecided(tmp_path: Path) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+    p = build / "results" / "schematic.json"
+    rf = ResultsFile.read(p)
+    rf.measurements.append(Measurement("branch.pedestal", "tt", 27.0, 1.2, 1e-4))
+    rf.measurements.append(Measurement("branch.ratio_mc", "tt", 27.0, 1.2, 1e-4, sample=40))
+    rf.write(p)
+    v = judge(t, build)
+    assert row_of(v, "branch.pedestal", "schematic").status == V.UNDECIDED
+    assert row_of(v, "branch.ratio_mc", "schematic").status == V.UNDECIDED
+
+
+def test_extra_points_are_printed_not_judged(tmp_path: Path) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+    p = build / "results" / "schematic.json"
+    rf = ResultsFile.read(p)
+    rf.measurements.append(Measurement("branch.settle", "sf", 27.0, 1.2, 9.0))  # extended corner
+    rf.write(p)
+    v = judge(t, build)
+    r = row_of(v, "branch.settle", "schematic")
+    assert r.status == V.PASS and r.extra == ("sf 27C 1.2V = 9",)
+    assert "extra, not in the row's conditions" in V.format_report(v)
+
+
+@pytest.mark.parametrize("damage", ["missing", "not_json", "nan_value", "no_run", "wrong_view"])
+@pytest.mark.parametrize("view", VIEWS2)
+def test_missing_or_garbled_results_file_is_undecided(tmp_path: Path, damage: str, view: str) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+    p = build / "results" / f"{view}.json"
+    if damage == "missing":
+        p.unlink()
+    elif damage == "not_json":
+        shutil.copy(CASES / "garbled.json", p)
+    else:
+        data = json.loads(p.read_text())
+        if damage == "nan_value":
+            data["measurements"][3]["value"] = None
+        elif damage == "no_run":
+            del data["run"]
+        else:
+            data["view"] = "extracted" if view == "schematic" else "schematic"
+        p.write_text(json.dumps(data))
+    ledger = {("branch.settle", view)}
+    v = judge(t, build, ledger)
+    for r in v.rows:
+        assert r.status == (V.UNDECIDED if r.view == view else V.PASS), (r.row, r.view)
+    assert v.views[view]["status"] == ("missing" if damage == "missing" else "garbled")
+    assert v.exit_status == 1  # the ledger row is undecided
+
+
+# ---------------------------------------------------------------- worst value, both orders
+
+
+def _row(**kw: Any) -> Row:
+    base: dict[str, Any] = dict(id="x.y", kind="binding", what="synthetic", state="built",
+                                views=("schematic",), process=("tt", "ss"), temp_c=(27.0,), vdd=(1.2,),
+                                mismatch=False)
+    base.update(kw)
+    return Row(**base)
+
+
+def _rf(values: dict[tuple[str, int | None], float], row: str = "x.y") -> ResultsFile:
+    return ResultsFile("schematic", "n", RUN, [Measurement(row, c, 27.0, 1.2, v, s) for (c, s), v in values.items()])
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
+def test_max_row_picks_greatest(order: tuple[float, float]) -> None:
+    row = _row(max=2.0)
+    r = V.judge_row(row, "schematic", _rf({("tt", None): order[0], ("ss", None): order[1]}))
+    worst_corner = "tt" if order[0] > order[1] else "ss"
+    assert r.figure == 3.0 and r.figure_at == f"{worst_corner} 27C 1.2V"
+    assert r.least == 1.0 and r.greatest == 3.0
+    assert r.status == V.FAIL
+    r2 = V.judge_row(_row(max=3.0), "schematic", _rf({("tt", None): order[0], ("ss", None): order[1]}))
+    assert r2.status == V.PASS and r2.figure == 3.0
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
+def test_min_row_picks_least(order: tuple[float, float]) -> None:
+    row = _row(min=2.0)
+    r = V.judge_row(row, "schematic", _rf({("tt", None): order[0], ("ss", None): order[1]}))
+    worst_corner = "tt" if order[0] < order[1] else "ss"
+    assert r.figure == 1.0 and r.figure_at == f"{worst_corner} 27C 1.2V"
+    assert r.status == V.FAIL
+    r2 = V.judge_row(_row(min=1.0), "schematic", _rf({("tt", None): order[0], ("ss", None): order[1]}))
+    assert r2.status == V.PASS and r2.figure == 1.0
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
+def test_window_row_takes_both_ends(order: tuple[float, float]) -> None:
+    vals: dict[tuple[str, int | None], float] = {("tt", None): order[0], ("ss", None): order[1]}
+    low_corner = "tt" if order[0] < order[1] else "ss"
+    high_corner = "ss" if low_corner == "tt" else "tt"
+    r = V.judge_row(_row(min=0.5, max=3.2), "schematic", _rf(vals))
+    assert (r.least, r.greatest) == (1.0, 3.0)
+    assert r.least_at == f"{low_corner} 27C 1.2V" and r.greatest_at == f"{high_corner} 27C 1.2V"
+    assert r.status == V.PASS and r.figure == 3.0  # 0.2 from max, 0.5 from min
+    assert V.judge_row(_row(min=1.01, max=3.2), "schematic", _rf(vals)).status == V.FAIL
+    assert V.judge_row(_row(min=0.5, max=2.99), "schematic", _rf(vals)).status == V.FAIL
+    low = V.judge_row(_row(min=0.9, max=5.0), "schematic", _rf(vals))
+    assert low.figure == 1.0 and low.figure_at == f"{low_corner} 27C 1.2V"
+
+
+@pytest.mark.parametrize("order", [(38, 39), (39, 38)])
+def test_count_row_picks_least_count(order: tuple[int, int]) -> None:
+    row = _row(min=38.0, samples=40, sample_max=1e-3, mismatch=True,
+               what="samples with x <= 1.0 mV, of 40")
+    vals: dict[tuple[str, int | None], float] = {}
+    for corner, n_in in zip(("tt", "ss"), order):
+        for s in range(40):
+            vals[(corner, s)] = 0.5e-3 if s < n_in else 2e-3
+    r = V.judge_row(row, "schematic", _rf(vals))
+    least_corner = "tt" if order[0] < order[1] else "ss"
+    assert r.figure == 38 and r.figure_at == f"{least_corner} 27C 1.2V"
+    assert r.greatest == 39
+    assert r.status == V.PASS
+    r39 = V.judge_row(_row(min=39.0, samples=40, sample_max=1e-3, mismatch=True), "schematic", _rf(vals))
+    assert r39.status == V.FAIL and r39.figure_at == f"{least_corner} 27C 1.2V"
+
+
+# ---------------------------------------------------------------- exit status: ledger, DRC, LVS
+
+
+def test_ledger_row_failing_gates(tmp_path: Path) -> None:
+    t = table()
+    over: Overrides = {"extracted": {("branch.settle", "ss", -20.0, 1.08, None): 0.2001e-3}}
+    build = make_build(tmp_path, t, over=over)
+    assert judge(t, build, {("branch.settle", "extracted")}).exit_status == 1
+    assert judge(t, build, {("branch.settle", "schematic")}).exit_status == 0  # that view passes
+    v = judge(t, build)  # not in the ledger: unmet list only
+    assert v.exit_status == 0 and row_of(v, "branch.settle", "extracted").status == V.FAIL
+    assert "on the unmet list: branch.settle [extracted] FAIL" in V.format_report(v)
+
+
+def test_ledger_count_row_failing_gates(tmp_path: Path) -> None:
+    t = table()
+    over = {"schematic": _outside("branch.pedestal_mc", "ff", 27.0, 1.08, 3, 2e-3)}
+    build = make_build(tmp_path, t, over=over)
+    assert judge(t, build, {("branch.pedestal_mc", "schematic")}).exit_status == 1
+    assert judge(t, build, {("branch.pedestal_mc", "extracted")}).exit_status == 0
+
+
+def test_ledger_row_not_judged_gates(tmp_path: Path) -> None:
+    t = table()
+    build = make_build(tmp_path, t, views=("schematic",))
+    v = judge(t, build, {("branch.cap_extracted", "extracted")})
+    assert v.exit_status == 1 and "branch.cap_extracted [extracted]" in v.failures[0]
+
+
+def test_stretch_row_failing_never_gates(tmp_path: Path) -> None:
+    t = table()
+    over: Overrides = {"schematic": {("branch.settle_1v0", "ss", -20.0, 1.0, None): 5e-3}}
+    v = judge(t, make_build(tmp_path, t, over=over), {("branch.settle", "schematic")})
+    assert row_of(v, "branch.settle_1v0", "schematic").status == V.FAIL
+    assert v.exit_status == 0
+    assert ("branch.settle_1v0", "schematic") not in v.met_not_in_ledger
+
+
+@pytest.mark.parametrize("drc,lvs,ok", [
+    ("drc_pass.json", "lvs_pass.json", True),
+    (None, "lvs_pass.json", False),
+    ("drc_pass.json", None, False),
+    ("drc_fail.json", "lvs_pass.json", False),
+    ("drc_errors_but_ok.json", "lvs_pass.json", False),
+    ("drc_one_error_but_ok.json", "lvs_pass.json", False),
+    ("drc_wrong_type.json", "lvs_pass.json", False),
+    ("garbled.json", "lvs_pass.json", False),
+    ("drc_pass.json", "lvs_fail.json", False),
+    ("drc_pass.json", "lvs_pins_fail_but_ok.json", False),
+    ("drc_pass.json", "lvs_field_missing.json", False),
+    ("drc_pass.json", "garbled.json", False),
+])
+def test_drc_and_lvs_gate(tmp_path: Path, drc: str | None, lvs: str | None, ok: bool) -> None:
+    t = table()
+    v = judge(t, make_build(tmp_path, t, drc=drc, lvs=lvs))
+    assert (v.exit_status == 0) is ok, v.failures
+
+
+# ---------------------------------------------------------------- verdict.json and the CLI
+
+
+def test_main_writes_verdict_json(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+    ledger = tmp_path / "ledger.toml"
+    ledger.write_text("# empty\n")
+    rc = V.main(["--cell", "branch", "--build", str(build), "--ledger", str(ledger)])
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert "add to the ledger with: python -m cuquad.spec.ledger --update" in out
+    assert "ss -20C 1.08V" in out and "40 of 40 samples" in out
+    assert RUN.label() in out
+    data = json.loads((build / "verdict.json").read_text())
+    assert data["schema"] == V.SCHEMA and data["cell"] == "branch" and data["gate"]["exit"] == 0
+    vf = V.read_verdict(build / "verdict.json")
+    assert len(vf.rows) == 10 and vf.signoff == {"drc": "PASS", "lvs": "PASS"}
+
+
+def test_main_bad_inputs_exit_2(tmp_path: Path) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+    ledger = tmp_path / "ledger.toml"
+    assert V.main(["--build", str(build), "--ledger", str(ledger)]) == 2  # ledger missing
+    ledger.write_text("[[met]\n")
+    assert V.main(["--build", str(build), "--ledger", str(ledger)]) == 2  # ledger garbled
+    ledger.write_text("")
+    assert V.main(["--build", str(build), "--ledger", str(ledger), "--table", str(tmp_path / "no.toml")]) == 2
+    assert V.main(["--build", str(build), "--ledger", str(ledger), "--cell", "nokit"]) == 2
+
+
+def test_read_verdict_refuses_garbled(tmp_path: Path) -> None:
+    p = tmp_path / "verdict.json"
+    with pytest.raises(V.VerdictError, match="missing"):
+        V.read_verdict(p)
+    shutil.copy(CASES / "garbled.json", p)
+    with pytest.raises(V.VerdictError):
+        V.read_verdict(p)
+    p.write_text(json.dumps({"schema": V.SCHEMA, "cell": "branch", "rows": [
+        {"row": "branch.settle", "kind": "binding", "view": "schematic", "status": "PASS",
+         "figure": None, "figure_at": None, "limit": {"max": 2e-4}, "run": "r", "reasons": []}],
+        "signoff": {"drc": {"status": "PASS"}, "lvs": {"status": "PASS"}}}))
+    with pytest.raises(V.VerdictError, match="no figure"):
+        V.read_verdict(p)
+
+
+def test_module_runs_as_script(tmp_path: Path) -> None:
+    t = table()
+    over: Overrides = {"schematic": {("branch.settle", "tt", 27.0, 1.08, None): 0.3e-3}}
+    build = make_build(tmp_path, t, over=over)
+    ledger = tmp_path / "ledger.toml"
+    ledger.write_text('[[met]]\nrow = "branch.settle"\nview = "schematic"\nfigure = 1e-4\n'
+                      'limit = { max = 0.0002 }\nrun = "r"\n')
+    p = subprocess.run([sys.executable, "-m", "cuquad.spec.verdict", "--cell", "branch", "--build", str(build),
+                        "--ledger", str(ledger)], capture_output=True, text=True, cwd=REPO)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert "branch.settle [schematic]: FAIL" in p.stdout
+    assert "GATE FAILED" in p.stdout
