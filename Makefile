@@ -38,7 +38,7 @@ lvs: gen
 	$(PY) -m cuquad.signoff lvs --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/signoff
 
 pex: gen
-	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --out $(B)/pex
+	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/pex
 
 sim-schematic: gen
 	$(PY) -m cuquad.benches --netlist $(B)/$(CELL).spice --view schematic --out $(B)/sim/schematic \

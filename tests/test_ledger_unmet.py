@@ -17,7 +17,9 @@ from cuquad.spec import ledger as L
 from cuquad.spec import unmet as U
 from cuquad.spec import verdict as V
 from cuquad.spec.table import Table, dump_toml, load_table
-from test_verdict import Overrides, make_build, table  # tests/ is on sys.path under pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))  # the helpers of test_verdict.py
+from test_verdict import Overrides, make_build, table  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 LEDGER = REPO / "spec" / "ledger.toml"
@@ -109,9 +111,10 @@ def test_update_adds_met_binding_rows_and_never_removes(tmp_path: Path) -> None:
     over2: Overrides = {"schematic": {("branch.settle", "ff", 85.0, 1.2, None): 0.2001e-3}}
     build2 = make_build(tmp_path / "b2", t, over=over2)
     assert run_verdict(build2, ledger) == 1
-    assert L.update_ledger(ledger, t, build2 / "verdict.json") == []  # extracted still fails
-    assert ledger.read_text() == before
-    assert L.load_ledger(ledger, t).pairs() == pairs
+    added2 = L.update_ledger(ledger, t, build2 / "verdict.json")
+    assert [(x.row, x.view) for x in added2] == [("branch.settle", "extracted")]  # met in this run
+    assert ledger.read_text().startswith(before)  # appended; nothing removed or edited
+    assert L.load_ledger(ledger, t).pairs() == pairs | {("branch.settle", "extracted")}
 
 
 def test_update_refuses_stale_verdict(tmp_path: Path) -> None:
@@ -211,8 +214,8 @@ def _repo_with_patches(tmp: Path, t: Table) -> Path:
     return repo
 
 
-def _misses(tmp: Path, text: str = "") -> Path:
-    p = tmp / "misses.toml"
+def _misses(tmp: Path, text: str = "", name: str = "misses.toml") -> Path:
+    p = tmp / name
     p.write_text(text)
     return p
 
@@ -231,7 +234,7 @@ def test_unmet_empty_only_when_all_met_and_built(tmp_path: Path) -> None:
 
     # a listed miss
     miss = '[[miss]]\nid = "m1"\ntest = "tests/test_x.py::test_y"\nwhat = "fails"\nsince = "2026-12-17"\n'
-    rc, out = unmet_main(*base, "--misses", str(_misses(tmp_path / "m", miss) if (tmp_path / "m").mkdir() is None else ""))
+    rc, out = unmet_main(*base, "--misses", str(_misses(tmp_path, miss, "misses_one.toml")))
     assert rc == 0 and "m1: tests/test_x.py::test_y -- fails" in out and "unmet list: 1 item(s)" in out
 
     empty = str(_misses(tmp_path))

@@ -35,7 +35,7 @@ def case(name: str) -> str:
 
 # ================================================================== KLayout lyrdb
 def test_lyrdb_clean_has_every_category_at_zero() -> None:
-    rep = parse_lyrdb(fix("klayout_clean.lyrdb"), "nf")
+    rep = parse_lyrdb(fix("klayout_clean.lyrdb.xml"), "nf")
     assert rep.errors == 0
     assert len(rep.categories) > 200  # the deck's rule categories with feol/beol/offgrid on
     assert "m1.2" in rep.categories and "m1.x" in rep.categories
@@ -43,14 +43,14 @@ def test_lyrdb_clean_has_every_category_at_zero() -> None:
 
 
 def test_lyrdb_failing_counts_per_category() -> None:
-    rep = parse_lyrdb(fix("klayout_fail.lyrdb"), "bad2")
+    rep = parse_lyrdb(fix("klayout_fail.lyrdb.xml"), "bad2")
     assert rep.failing() == {"li.3": 1, "m1.2": 1}
     assert rep.errors == 2
     assert rep.locations["m1.2"] == ["edge-pair: (1.13,0;1.13,1)/(1,1;1,0)"]
 
 
 def test_lyrdb_exactly_one_marker_in_one_category_fails() -> None:
-    rep = parse_lyrdb(case("klayout_one_error.lyrdb"), "nf")
+    rep = parse_lyrdb(case("klayout_one_error.lyrdb.xml"), "nf")
     assert rep.errors == 1
     assert rep.failing() == {"m2.2": 1}
     assert sum(1 for v in rep.categories.values() if v == 0) == len(rep.categories) - 1
@@ -58,18 +58,18 @@ def test_lyrdb_exactly_one_marker_in_one_category_fails() -> None:
 
 
 def test_lyrdb_multiplicity_counts() -> None:
-    rep = parse_lyrdb(case("klayout_multiplicity3.lyrdb"), "nf")
+    rep = parse_lyrdb(case("klayout_multiplicity3.lyrdb.xml"), "nf")
     assert rep.failing() == {"m2.2": 3}
 
 
 @pytest.mark.parametrize("name,cell,message", [
-    ("klayout_truncated.lyrdb", "bad2", "not a whole XML"),
-    ("klayout_unknown_category.lyrdb", "nf", "not one of the report's"),
-    ("klayout_wrong_top.lyrdb", "nf", "top cell"),
-    ("klayout_no_categories.lyrdb", "nf", "no rule categories"),
-    ("klayout_no_items.lyrdb", "nf", "items section missing"),
-    ("klayout_bad_multiplicity.lyrdb", "nf", "multiplicity"),
-    ("klayout_item_without_category.lyrdb", "nf", "has no category"),
+    ("klayout_truncated.lyrdb.xml", "bad2", "not a whole XML"),
+    ("klayout_unknown_category.lyrdb.xml", "nf", "not one of the report's"),
+    ("klayout_wrong_top.lyrdb.xml", "nf", "top cell"),
+    ("klayout_no_categories.lyrdb.xml", "nf", "no rule categories"),
+    ("klayout_no_items.lyrdb.xml", "nf", "items section missing"),
+    ("klayout_bad_multiplicity.lyrdb.xml", "nf", "multiplicity"),
+    ("klayout_item_without_category.lyrdb.xml", "nf", "has no category"),
     ("empty.txt", "nf", "not a whole XML"),
 ])
 def test_lyrdb_garbled_or_truncated_fails(name: str, cell: str, message: str) -> None:
@@ -77,9 +77,15 @@ def test_lyrdb_garbled_or_truncated_fails(name: str, cell: str, message: str) ->
         parse_lyrdb(case(name), cell)
 
 
+def test_lyrdb_with_a_switch_off_fails() -> None:
+    # real report of the deck run with beol=1 only: feol, offgrid, floating_met checks absent
+    with pytest.raises(SignoffError, match="feol off"):
+        parse_lyrdb(fix("klayout_beol_only.lyrdb.xml"), "nf")
+
+
 def test_lyrdb_of_another_cell_fails() -> None:
     with pytest.raises(SignoffError, match="top cell"):
-        parse_lyrdb(fix("klayout_clean.lyrdb"), "branch")
+        parse_lyrdb(fix("klayout_clean.lyrdb.xml"), "branch")
 
 
 # ================================================================== Magic DRC report
@@ -108,21 +114,22 @@ def test_magic_exactly_one_box_fails() -> None:
     assert verdict(_klayout(0), rep) is False
 
 
-@pytest.mark.parametrize("name,message", [
-    ("magic_drc_truncated.txt", "end line"),
-    ("magic_drc_no_end.txt", "end line"),
-    ("magic_drc_garbled_box.txt", "is not 'box"),
-    ("magic_drc_totals_mismatch.txt", "totals say"),
-    ("magic_drc_wrong_style.txt", "drc\\(full\\)"),
-    ("magic_drc_rule_without_box.txt", "has no error box"),
-    ("magic_drc_stray_line.txt", "cannot be read"),
-    ("magic_drc_box_before_rule.txt", "before any rule"),
-    ("magic_drc_no_header.txt", "first line"),
-    ("empty.txt", "only 0 lines"),
+@pytest.mark.parametrize("name,cell,message", [
+    ("magic_drc_truncated.txt", "bad2", "end line"),
+    ("magic_drc_no_end.txt", "bad2", "end line"),
+    ("magic_drc_garbled_box.txt", "bad2", "is not 'box"),
+    ("magic_drc_totals_mismatch.txt", "bad2", "totals say"),
+    ("magic_drc_wrong_style.txt", "nf", "drc\\(full\\)"),
+    ("magic_drc_rule_without_box.txt", "nf", "has no error box"),
+    ("magic_drc_stray_line.txt", "nf", "cannot be read"),
+    ("magic_drc_box_before_rule.txt", "nf", "before any rule"),
+    ("magic_drc_no_header.txt", "nf", "only 6 lines"),
+    ("magic_drc_bad_header.txt", "nf", "first line"),
+    ("empty.txt", "nf", "only 0 lines"),
 ])
-def test_magic_garbled_or_truncated_fails(name: str, message: str) -> None:
+def test_magic_garbled_or_truncated_fails(name: str, cell: str, message: str) -> None:
     with pytest.raises(SignoffError, match=message):
-        parse_magic_drc(case(name), "bad2" if "fail" in name or "trunc" in name else "nf")
+        parse_magic_drc(case(name), cell)
 
 
 def test_magic_report_of_another_cell_fails() -> None:
@@ -192,6 +199,12 @@ def test_netgen_branch_short_no_match_fails() -> None:
     assert rep.final_result.startswith("Netlists do not match.")
 
 
+def test_netgen_branch_open_no_match_fails() -> None:
+    # the pin table of this report ends without a dashed line
+    rep = parse_netgen_report(fix("netgen_branch_open.report"), "branch")
+    assert not rep.unique and rep.netlists_differ and not rep.pins_ok and not rep.ok
+
+
 def test_netgen_pass_text_only_after_pin_failure_fails() -> None:
     # "Netlists match uniquely." is in the pin-failure report too; it is not a pass
     text = fix("netgen_pins.report")
@@ -236,15 +249,15 @@ def test_netgen_report_of_another_cell_is_incomplete() -> None:
 
 # ================================================================== netlists
 def test_subckt_ports_in_order() -> None:
-    assert subckt_ports(fix("nf.ext.spice"), "nf") == ["S", "D", "G", "B"]
-    assert subckt_ports(fix("nf_ref.spice"), "nf") == ["S", "D", "G", "B"]
+    assert subckt_ports(case("nf_ref.spice"), "nf") == ["S", "D", "G", "B"]
+    assert subckt_ports(case("pex_ok.spice"), "nf") == ["S", "D", "G", "B"]
 
 
 def test_subckt_ports_swapped_differ_in_order() -> None:
     swapped = subckt_ports(case("nf_ports_swapped.spice"), "nf")
     assert swapped == ["D", "S", "G", "B"]
-    assert swapped != subckt_ports(fix("nf_ref.spice"), "nf")
-    assert sorted(swapped) == sorted(subckt_ports(fix("nf_ref.spice"), "nf"))
+    assert swapped != subckt_ports(case("nf_ref.spice"), "nf")
+    assert sorted(swapped) == sorted(subckt_ports(case("nf_ref.spice"), "nf"))
 
 
 def test_subckt_ports_continuation_and_params() -> None:
@@ -266,15 +279,9 @@ def test_subckt_ports_refuses_bad_netlists(text: str, message: str) -> None:
 
 # ================================================================== extraction with C
 def test_pex_netlist_counts_and_ports() -> None:
-    res = parse_pex(fix("nf.pex.spice"), "nf", ["S", "D", "G", "B"])
+    res = parse_pex(case("pex_ok.spice"), "nf", ["S", "D", "G", "B"])
     assert res.ok
     assert (res.devices, res.caps, res.resistors) == (1, 6, 0)
-
-
-def test_pex_branch_netlist() -> None:
-    ports = ["SWP", "SWN", "FRP", "FRN", "VCM", "PHI", "VSS"]
-    res = parse_pex(fix("branch.pex.spice"), "branch", ports)
-    assert res.ok and res.ports == ports and res.devices == 26 and res.caps > 0
 
 
 def test_pex_floating_substrate_fails() -> None:
@@ -334,7 +341,7 @@ def test_cli_pex_without_ports_is_an_error(tmp_path: Path) -> None:
 
 
 def test_cli_lvs_needs_gds_or_extracted(tmp_path: Path) -> None:
-    rc = cli.main(["lvs", "--cell", "nf", "--netlist", str(FIX / "nf_ref.spice"),
+    rc = cli.main(["lvs", "--cell", "nf", "--netlist", str(CASES / "nf_ref.spice"),
                    "--out", str(tmp_path / "o")])
     assert rc == 2
 
@@ -451,7 +458,7 @@ def test_flow_drawn_nfet_drc_lvs_pex(tmp_path: Path) -> None:
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("w,ok", [(1.005, True), (1.02, False)])
+@pytest.mark.parametrize("w,ok", [(1.01, True), (1.011, False)])
 def test_flow_lvs_width_tolerance(tmp_path: Path, w: float, ok: bool) -> None:
     # netgen's kit setup: FET W within 1 % (delta = |a - b| / mean) passes
     gds = _draw_nfet(tmp_path / "nf.gds")

@@ -27,7 +27,7 @@ CASE: dict[str, Any] = tomllib.loads((CASES / "branch_pass.toml").read_text())
 RUN = Run(**CASE["run"])
 VIEWS2 = ("schematic", "extracted")
 
-Key = tuple[str, str, float, float, "int | None"]  # row, corner, temp, vdd, sample
+Key = tuple[str, str, float, float, "int | str | None"]  # row, corner, temp, vdd, sample (or item)
 Overrides = dict[str, dict[Key, "float | None"]]  # view -> point -> value (None: point left out)
 
 
@@ -56,12 +56,20 @@ def results(t: Table, cell: str, view: str, over: dict[Key, float | None] | None
         for c, temp, vdd in row.grid():
             samples: list[int | None] = list(range(row.samples)) if row.samples else [None]
             for s in samples:
-                value: float | None = CASE["sample"][row.id] if row.is_count else CASE["value"][row.id]
-                key: Key = (row.id, c, temp, vdd, s)
-                if key in over:
-                    value = over[key]
-                if value is not None:
-                    ms.append(Measurement(row=row.id, corner=c, temp=temp, vdd=vdd, value=value, sample=s))
+                # a row with items (e.g. each side) has one figure per item, its note naming it;
+                # an override keyed by None applies to every item, one keyed by an item to that item
+                for item in row.items or ("",):
+                    value: float | None = CASE["sample"][row.id] if row.is_count else CASE["value"][row.id]
+                    key: Key = (row.id, c, temp, vdd, s)
+                    if key in over:
+                        value = over[key]
+                    ikey: Key = (row.id, c, temp, vdd, item)
+                    if item and ikey in over:
+                        value = over[ikey]
+                    corner = t.corners.mismatch_sections[c] if row.mismatch else c  # ss -> ss_mm
+                    if value is not None:
+                        ms.append(Measurement(row=row.id, corner=corner, temp=temp, vdd=vdd, value=value,
+                                              sample=s, note=item))
     return ResultsFile(view=view, netlist=f"synthetic {view} netlist", run=RUN, measurements=ms)
 
 
@@ -189,9 +197,9 @@ def test_pedestal_mc_37_fails_38_passes(tmp_path: Path, view: str, corner: str, 
     v = judge(t, make_build(tmp_path, t, over={view: over}))
     r = row_of(v, "branch.pedestal_mc", view)
     assert r.status == status
-    assert r.figure == 40 - n_out and r.figure_at == V.at(corner, 27.0, 1.08)
+    assert r.figure == 40 - n_out and r.figure_at == V.at(f"{corner}_mm", 27.0, 1.08)
     counts = {p.corner: p.count for p in r.points}
-    assert counts[corner] == 40 - n_out and counts[{"ss": "ff", "ff": "ss"}[corner]] == 40
+    assert counts[f"{corner}_mm"] == 40 - n_out and counts[{"ss": "ff_mm", "ff": "ss_mm"}[corner]] == 40
 
 
 @pytest.mark.parametrize("value,counted", [(1.0001e-3, False), (1.0e-3, True), (0.9999e-3, True)])
@@ -231,7 +239,7 @@ def test_missing_sample_is_undecided(tmp_path: Path) -> None:
     v = judge(t, make_build(tmp_path, t, over={"extracted": {("branch.pedestal_mc", "ff", 27.0, 1.08, 17): None}}))
     r = row_of(v, "branch.pedestal_mc", "extracted")
     assert r.status == V.UNDECIDED
-    assert r.missing == ("ff 27C 1.08V: 1 of 40 samples",)
+    assert r.missing == ("ff_mm 27C 1.08V: 1 of 40 samples",)
 
 
 def test_repeated_point_and_extra_sample_are_undecided(tmp_path: Path) -> None:
@@ -240,7 +248,7 @@ def test_repeated_point_and_extra_sample_are_undecided(tmp_path: Path) -> None:
     p = build / "results" / "schematic.json"
     rf = ResultsFile.read(p)
     rf.measurements.append(Measurement("branch.pedestal", "tt", 27.0, 1.2, 1e-4))
-    rf.measurements.append(Measurement("branch.ratio_mc", "tt", 27.0, 1.2, 1e-4, sample=40))
+    rf.measurements.append(Measurement("branch.ratio_mc", "tt_mm", 27.0, 1.2, 1e-4, sample=40))
     rf.write(p)
     v = judge(t, build)
     assert row_of(v, "branch.pedestal", "schematic").status == V.UNDECIDED
@@ -288,6 +296,9 @@ def test_missing_or_garbled_results_file_is_undecided(tmp_path: Path, damage: st
 
 
 # ---------------------------------------------------------------- worst value, both orders
+
+
+SECTIONS = {"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"}
 
 
 def _row(**kw: Any) -> Row:
@@ -345,16 +356,26 @@ def test_count_row_picks_least_count(order: tuple[int, int]) -> None:
     row = _row(min=38.0, samples=40, sample_max=1e-3, mismatch=True,
                what="samples with x <= 1.0 mV, of 40")
     vals: dict[tuple[str, int | None], float] = {}
-    for corner, n_in in zip(("tt", "ss"), order):
+    for corner, n_in in zip(("tt_mm", "ss_mm"), order):
         for s in range(40):
             vals[(corner, s)] = 0.5e-3 if s < n_in else 2e-3
-    r = V.judge_row(row, "schematic", _rf(vals))
-    least_corner = "tt" if order[0] < order[1] else "ss"
+    r = V.judge_row(row, "schematic", _rf(vals), sections=SECTIONS)
+    least_corner = "tt_mm" if order[0] < order[1] else "ss_mm"
     assert r.figure == 38 and r.figure_at == f"{least_corner} 27C 1.2V"
     assert r.greatest == 39
     assert r.status == V.PASS
-    r39 = V.judge_row(_row(min=39.0, samples=40, sample_max=1e-3, mismatch=True), "schematic", _rf(vals))
+    r39 = V.judge_row(_row(min=39.0, samples=40, sample_max=1e-3, mismatch=True), "schematic", _rf(vals),
+                      sections=SECTIONS)
     assert r39.status == V.FAIL and r39.figure_at == f"{least_corner} 27C 1.2V"
+
+
+def test_mismatch_row_needs_its_section_names() -> None:
+    row = _row(min=38.0, samples=40, sample_max=1e-3, mismatch=True)
+    plain = _rf({(c, s): 0.5e-3 for c in ("tt", "ss") for s in range(40)})  # named "ss", not "ss_mm"
+    r = V.judge_row(row, "schematic", plain, sections=SECTIONS)
+    assert r.status == V.UNDECIDED and len(r.extra) == 80
+    assert V.judge_row(row, "schematic", plain, sections={"tt": "tt_mm"}).status == V.UNDECIDED
+    assert V.judge_row(row, "schematic", plain).status == V.UNDECIDED
 
 
 # ---------------------------------------------------------------- exit status: ledger, DRC, LVS
@@ -474,3 +495,41 @@ def test_module_runs_as_script(tmp_path: Path) -> None:
     assert p.returncode == 1, p.stdout + p.stderr
     assert "branch.settle [schematic]: FAIL" in p.stdout
     assert "GATE FAILED" in p.stdout
+
+
+# ---------------------------------------------------------------- a row with items (each side)
+
+
+@pytest.mark.parametrize("bad, good", [("P", "N"), ("N", "P")])
+@pytest.mark.parametrize("value, status", [(0.0201, "FAIL"), (0.0199, "PASS")])
+def test_one_side_past_the_limit(tmp_path: Path, bad: str, good: str, value: float, status: str) -> None:
+    """branch.cap_extracted has a figure per side: one side just past (or just inside) the
+    limit while the other sits well inside decides the row, whichever side it is."""
+    t = table()
+    over: Overrides = {"extracted": {("branch.cap_extracted", "tt", 27.0, 1.2, bad): value,
+                                     ("branch.cap_extracted", "tt", 27.0, 1.2, good): 0.001}}
+    r = row_of(judge(t, make_build(tmp_path, t, over=over)), "branch.cap_extracted", "extracted")
+    assert r.status == status
+    assert r.figure == value and r.figure_at == f"tt 27C 1.2V [{bad}]"
+    assert r.least == 0.001 and r.least_at == f"tt 27C 1.2V [{good}]"
+
+
+@pytest.mark.parametrize("side", ["P", "N"])
+def test_missing_side_is_undecided(tmp_path: Path, side: str) -> None:
+    t = table()
+    over: Overrides = {"extracted": {("branch.cap_extracted", "tt", 27.0, 1.2, side): None}}
+    r = row_of(judge(t, make_build(tmp_path, t, over=over)), "branch.cap_extracted", "extracted")
+    assert r.status == "UNDECIDED" and r.missing == (f"tt 27C 1.2V [{side}]",)
+
+
+def test_figure_without_its_side_is_not_taken(tmp_path: Path) -> None:
+    """A figure whose note names no listed item is extra, never judged; the row is undecided."""
+    t = table()
+    build = make_build(tmp_path, t)
+    path = build / "results" / "extracted.json"
+    rf = ResultsFile.read(path)
+    rf.measurements = [m if m.row != "branch.cap_extracted" or m.note != "N" else
+                       Measurement(m.row, m.corner, m.temp, m.vdd, m.value, None, "") for m in rf.measurements]
+    rf.write(path)
+    r = row_of(judge(t, build), "branch.cap_extracted", "extracted")
+    assert r.status == "UNDECIDED" and r.extra

@@ -69,7 +69,7 @@ def layout(v: BranchVariant) -> tuple[gdstk.Library, list[Pin], tuple[float, flo
         for gi in range(ct):
             side = _unit_side(v, gi, gj)
             pl = Placer(cell, ux[gi], uy[gj])
-            mim.draw_unit(pl, u)
+            mim.draw_unit(pl, u, {"P": "left", "N": "right"}.get(side, "full"))
             if side == "P":
                 p_tracks.setdefault(gj, []).append(mim.bottom_tab(pl, u, up=True))
                 mim.top_tab(pl, u, left=True, reach=TRACK4_IN + TRACK4_W)

@@ -1,7 +1,7 @@
 """The project's drawing of one `cap_mim_m3_1` unit and its plate connections.
 
 Local frame: the capm (top plate) is [0, W] x [0, L]; the met3 bottom plate encloses it by
-0.14 (capm.3). The top plate is reached through a via3 grid to a met4 plate of the same size.
+0.14 (capm.3). The top plate is reached through via3 to met4 (see draw_unit).
 Connections leave a unit only through tabs: a met3 tab with a via2 row (bottom plate, up or
 down into a horizontal channel), a met4 tab (top plate, left or right into a vertical
 channel), or, for a dummy, a via3 row outside the capm that ties the top plate to the bottom
@@ -18,7 +18,7 @@ from cuquad.devices.geom import Placer, Rect
 VIA2_CAPM_S = 0.16  # via2 to capm: capm.8 asks 0.14 (Magic checks it as 0.1 from the via2 contact grown by 0.04); 0.02 of margin
 TAB_HALF = 1.0  # half width of a bottom-plate tab along the unit edge
 TOP_TAB_HALF = 0.5  # half height of a top-plate tab
-VIA3_MAX = 4  # via3 per row and per column on the top plate
+VIA3_MAX = 4  # via3 per row and per column on a dummy's top plate
 
 
 @dataclass(frozen=True)
@@ -45,13 +45,34 @@ class UnitGeom:
         return pdk.snap(VIA2_CAPM_S + pdk.VIA2_W + pdk.MET3_ENC_VIA2)
 
 
-def draw_unit(p: Placer, u: UnitGeom) -> Rect:
-    """capm, met3 bottom plate, via3 grid and met4 top plate; returns the capm rect (global)."""
+def draw_unit(p: Placer, u: UnitGeom, top: str) -> Rect:
+    """capm, met3 bottom plate, via3 and met4 on the top plate; returns the capm rect.
+
+    top = "left" or "right": an active unit, whose top plate is reached by a 2 x 2 via3
+    cluster at that edge under a met4 pad that the top-plate tab continues. Magic's
+    extraction counts met4 over met3 as coupling between the plates even where the capm lies
+    between them, so the met4 over the capm is kept to that pad (a full met4 plate added
+    about 5 fF a unit, a strip across the unit 1.6 fF).
+    top = "full": a dummy, with a via3 grid and a full met4 plate."""
     cap = p.rect(pdk.CAPM, (0, 0, u.w, u.l))
     p.rect(pdk.MET3, u.bot)
     e = pdk.CAPM_ENC_VIA3
-    _grid(p, pdk.VIA3, (e, e, pdk.snap(u.w - e), pdk.snap(u.l - e)), pdk.VIA3_W, pdk.VIA3_S, VIA3_MAX)
-    p.rect(pdk.MET4, (0, 0, u.w, u.l))
+    if top == "full":
+        _grid(p, pdk.VIA3, (e, e, pdk.snap(u.w - e), pdk.snap(u.l - e)), pdk.VIA3_W, pdk.VIA3_S, VIA3_MAX)
+        p.rect(pdk.MET4, (0, 0, u.w, u.l))
+        return cap
+    if top not in ("left", "right"):
+        raise ValueError(f"top: {top!r} is not 'left', 'right' or 'full'")
+    span = pdk.snap(2 * pdk.VIA3_W + pdk.VIA3_S)  # 2 x 2 cluster side
+    cy0 = pdk.snap(u.l / 2 - span / 2)
+    x0 = e if top == "left" else pdk.snap(u.w - e - span)
+    _grid(p, pdk.VIA3, (x0, cy0, pdk.snap(x0 + span), pdk.snap(cy0 + span)), pdk.VIA3_W, pdk.VIA3_S, 2)
+    m4 = pdk.MET4_ENC_VIA3
+    pad_y = (pdk.snap(min(cy0 - m4, u.l / 2 - TOP_TAB_HALF)), pdk.snap(max(cy0 + span + m4, u.l / 2 + TOP_TAB_HALF)))
+    if top == "left":
+        p.rect(pdk.MET4, (0, pad_y[0], pdk.snap(x0 + span + m4), pad_y[1]))
+    else:
+        p.rect(pdk.MET4, (pdk.snap(x0 - m4), pad_y[0], u.w, pad_y[1]))
     return cap
 
 

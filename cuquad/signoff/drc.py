@@ -27,6 +27,14 @@ KLAYOUT_SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "floating_met": "1
 KLAYOUT_TIMEOUT = 1800.0
 MAGIC_TIMEOUT = 1800.0
 LOCATIONS_KEPT = 50  # error locations kept per rule in drc.json
+# Categories the deck declares only when each switch is on; a report without them was made
+# with the switch off (the deck then skips those checks and still writes a clean report).
+SWITCH_CATEGORIES = {
+    "feol": ("difftap.1", "poly.1a", "licon.1", "nsdm.1"),
+    "beol": ("li.1", "m1.2", "m3.2", "capm.1", "via3.1"),
+    "offgrid": ("poly_OFFGRID", "m1_OFFGRID", "m3_OFFGRID"),
+    "floating_met": ("m1.x", "m3.x", "m4.x"),
+}
 
 
 # ------------------------------------------------------------------ KLayout report
@@ -89,6 +97,10 @@ def parse_lyrdb(text: str, cell: str) -> KlayoutReport:
     names = _category_names(cats_node)
     if not names:
         raise SignoffError("lyrdb: no rule categories (did the deck run?)")
+    for switch, needed in SWITCH_CATEGORIES.items():
+        absent = [n for n in needed if n not in names]
+        if absent:
+            raise SignoffError(f"lyrdb: no {absent} categories: the deck ran with {switch} off")
     counts = {n: 0 for n in names}
     locations: dict[str, list[str]] = {}
     for i, item in enumerate(items_node):

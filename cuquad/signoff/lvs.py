@@ -112,9 +112,11 @@ def _pin_table_rows(lines: list[str]) -> list[list[str]]:
             if j + 1 >= len(lines) or not lines[j].startswith("Circuit 1:") or \
                     not set(lines[j + 1].replace("|", "").strip()) <= {"-"}:
                 raise SignoffError(f"netgen report: pin table at line {i + 1} cannot be read")
+            # rows hold a '|'; the table ends at a dashed line or, after a pin mismatch
+            # that leaves the lists unaltered, at the first line without '|'
             rows: list[str] = []
             k = j + 2
-            while k < len(lines) and not (lines[k].strip() and set(lines[k].strip()) <= {"-"}):
+            while k < len(lines) and "|" in lines[k] and not set(lines[k].strip()) <= {"-"}:
                 rows.append(lines[k])
                 k += 1
             if k >= len(lines):

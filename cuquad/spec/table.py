@@ -29,7 +29,7 @@ STATES = ("built", "not built")
 VIEWS = ("schematic", "extracted", "layout")
 
 # Keys the project adds beside the entries of limits.toml; no other key may differ.
-ADDED_ROW_KEYS = frozenset({"state", "process", "temp_c", "vdd", "mismatch", "samples", "sample_max"})
+ADDED_ROW_KEYS = frozenset({"state", "process", "temp_c", "vdd", "mismatch", "samples", "sample_max", "items"})
 ADDED_CELL_KEYS = frozenset({"state"})
 ADDED_FAULT_KEYS = frozenset({"state", "designs", "patch"})
 ADDED_KEYS = {"row": ADDED_ROW_KEYS, "cell": ADDED_CELL_KEYS, "fault": ADDED_FAULT_KEYS}
@@ -161,6 +161,7 @@ class Row:
     mismatch: bool | None = None
     samples: int | None = None
     sample_max: float | None = None
+    items: tuple[str, ...] = ()  # figures measured at every condition point (e.g. each side)
 
     @property
     def built(self) -> bool:
@@ -383,7 +384,10 @@ def _load_row(d: Mapping[str, Any], where: str, corners: Corners) -> Row:
         mismatch=_bool(d, "mismatch", where) if "mismatch" in d else None,
         samples=_int(d, "samples", where) if "samples" in d else None,
         sample_max=_opt_num(d, "sample_max", where),
+        items=_strs(d, "items", where) if "items" in d else (),
     )
+    if row.items and row.samples is not None:
+        raise SpecError(f"{where}.items: a count row has no items")
     if row.min is not None and row.min_db is not None:
         raise SpecError(f"{where}: both min and min_db")
     if row.max is not None and row.max_db is not None:
@@ -418,6 +422,10 @@ def _load_row(d: Mapping[str, Any], where: str, corners: Corners) -> Row:
         bad = [p for p in row.process if p not in known]
         if bad:
             raise SpecError(f"{where}.process: {bad} not among the table's corners {sorted(known)}")
+        if row.mismatch:
+            bad = [p for p in row.process if p not in corners.mismatch_sections]
+            if bad:
+                raise SpecError(f"{where}.process: {bad} have no corners.mismatch_sections entry")
     return row
 
 

@@ -13,6 +13,8 @@ results file is missing or garbled leaves the row UNDECIDED, which is a failure.
 - min rows: the least value must be >= min. Window rows (min and max): both.
 - count rows: at each grid point count the samples with value <= sample_max; the least count
   over the points (its point named) must be >= min.
+- mismatch rows: measurements name the kit's mismatch section (corners.mismatch_sections, e.g.
+  ss_mm) as their corner, since that is the model section the bench ran.
 
 Exit status: 0, or 1 when a binding row in spec/ledger.toml fails or is undecided in a view the
 ledger lists (or the ledger names a row and view that was not judged), or when DRC or LVS fails
@@ -30,7 +32,7 @@ import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Any, Sequence
+from typing import Any, Mapping, Sequence
 
 from cuquad.results import Measurement, ResultsError, ResultsFile, read_json
 from cuquad.spec.table import DEFAULT_TABLE, REPO_ROOT, VIEWS, Row, SpecError, Table, load_table
@@ -132,9 +134,13 @@ def _fmt(x: float) -> str:
 
 
 def judge_row(row: Row, view: str, results: ResultsFile | None, error: str | None = None,
-              in_ledger: bool = False) -> RowVerdict:
+              in_ledger: bool = False, sections: Mapping[str, str] | None = None) -> RowVerdict:
     """Judge one built row in one view. `results` None means the view's file could not be read
-    (`error` says why): the row is UNDECIDED."""
+    (`error` says why): the row is UNDECIDED.
+
+    A mismatch row (mismatch = true) is measured with the kit's mismatch section of each process
+    corner (`sections`, the table's corners.mismatch_sections, e.g. ss -> ss_mm), and its
+    measurements name that section as their corner; a nominal row's name the process corner."""
     limit = row.limit()
     base: dict[str, Any] = {"row": row.id, "kind": row.kind, "view": view, "limit": limit,
                             "in_ledger": in_ledger}
@@ -145,32 +151,49 @@ def judge_row(row: Row, view: str, results: ResultsFile | None, error: str | Non
     grid = row.grid()
     if not grid:
         return RowVerdict(status=UNDECIDED, reasons=("the row has no condition grid in the table",), **base)
-    keys = {(c, _k(t), _k(v)): (c, t, v) for c, t, v in grid}
+    if row.mismatch:
+        sections = sections or {}
+        unknown = sorted({c for c, _, _ in grid if c not in sections})
+        if unknown:
+            return RowVerdict(status=UNDECIDED, reasons=(
+                f"no mismatch section for process corners {unknown} in the table",), **base)
+        grid = [(sections[c], t, v) for c, t, v in grid]
     mine = [m for m in results.measurements if m.row == row.id]
-    on: dict[tuple[str, float, float], list[Measurement]] = {k: [] for k in keys}
     extra: list[str] = []
-    for m in mine:
-        k = (m.corner, _k(m.temp), _k(m.vdd))
-        fits = k in on and ((m.sample is None) != row.is_count)
-        if fits:
-            on[k].append(m)
-        else:
-            extra.append(f"{m.key()} = {_fmt(m.value)}")
     if row.is_count:
+        keys = {(c, _k(t), _k(v)): (c, t, v) for c, t, v in grid}
+        on: dict[tuple[str, float, float], list[Measurement]] = {k: [] for k in keys}
+        for m in mine:
+            k = (m.corner, _k(m.temp), _k(m.vdd))
+            if k in on and m.sample is not None:
+                on[k].append(m)
+            else:
+                extra.append(f"{m.key()} = {_fmt(m.value)}")
         return _judge_count(row, keys, on, extra, base)
-    return _judge_nominal(row, keys, on, extra, base)
+    # a nominal row: one figure per condition point, or per point and item (the measurement's
+    # note names the item) where the row lists items
+    items = row.items or ("",)
+    ikeys = {(c, _k(t), _k(v), i): (c, t, v, i) for c, t, v in grid for i in items}
+    ion: dict[tuple[str, float, float, str], list[Measurement]] = {k: [] for k in ikeys}
+    for m in mine:
+        ik = (m.corner, _k(m.temp), _k(m.vdd), m.note if row.items else "")
+        if ik in ion and m.sample is None:
+            ion[ik].append(m)
+        else:
+            extra.append(f"{m.key()}{f' [{m.note}]' if m.note else ''} = {_fmt(m.value)}")
+    return _judge_nominal(row, ikeys, ion, extra, base)
 
 
-def _judge_nominal(row: Row, keys: dict[tuple[str, float, float], tuple[str, float, float]],
-                   on: dict[tuple[str, float, float], list[Measurement]], extra: list[str],
+def _judge_nominal(row: Row, keys: dict[tuple[str, float, float, str], tuple[str, float, float, str]],
+                   on: dict[tuple[str, float, float, str], list[Measurement]], extra: list[str],
                    base: dict[str, Any]) -> RowVerdict:
     lo, hi = row.lower, row.upper
     points: list[Point] = []
     missing: list[str] = []
     reasons: list[str] = []
     values: list[tuple[float, str]] = []
-    for k, (c, t, v) in keys.items():
-        name = at(c, t, v)
+    for k, (c, t, v, item) in keys.items():
+        name = at(c, t, v) + (f" [{item}]" if item else "")
         ms = on[k]
         if not ms:
             missing.append(name)
@@ -348,10 +371,13 @@ def judge_cell(table: Table, ledger: set[tuple[str, str]], cell: str, build: Pat
                ledger_path: Path = DEFAULT_LEDGER) -> CellVerdict:
     """Judge every built binding and stretch row of `cell` from the files under `build`.
     `ledger` holds the (row, view) pairs of spec/ledger.toml."""
+    judged_rows = [r for r in table.rows
+                   if r.cell == cell and r.built and r.kind in ("binding", "stretch")]
+    needed = [v for v in VIEWS if any(v in r.views for r in judged_rows)]
     results: dict[str, ResultsFile | None] = {}
     errors: dict[str, str] = {}
     views: dict[str, dict[str, Any]] = {}
-    for view in VIEWS:
+    for view in needed:
         path = build / "results" / f"{view}.json"
         entry: dict[str, Any] = {"file": str(path), "status": "read", "error": None, "run": None,
                                  "netlist": None}
@@ -369,12 +395,11 @@ def judge_cell(table: Table, ledger: set[tuple[str, str]], cell: str, build: Pat
             entry["error"] = str(e)
         views[view] = entry
     rows: list[RowVerdict] = []
-    for row in table.rows:
-        if row.cell != cell or not row.built or row.kind not in ("binding", "stretch"):
-            continue
+    for row in judged_rows:
         for view in row.views:
             rows.append(judge_row(row, view, results[view], errors.get(view),
-                                  in_ledger=row.kind == "binding" and (row.id, view) in ledger))
+                                  in_ledger=row.kind == "binding" and (row.id, view) in ledger,
+                                  sections=table.corners.mismatch_sections))
     drc = judge_drc(build / "signoff" / "drc.json", table.signoff.drc_errors_max)
     lvs = judge_lvs(build / "signoff" / "lvs.json")
     failures: list[str] = []

@@ -382,3 +382,12 @@ temperature_c'''
 new = '''process = ["tt", "ff"]
 temperature_c'''
 expect = "[corners]: process"
+
+[[garble]]
+id = "table_mismatch_row_corner_without_section"
+file = "table"
+old = '''process = ["ss", "ff"]
+temp_c'''
+new = '''process = ["ss", "sf"]
+temp_c'''
+expect = "mismatch_sections"

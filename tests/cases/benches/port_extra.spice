@@ -1,0 +1,5 @@
+* branch with a port the bench does not know (a substrate node left as a port)
+.subckt branch SWP SWN FRP FRN VCM PHI VSS VSUBS
+XC0 FRP SWP sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
+XC1 FRN SWN sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
+.ends branch

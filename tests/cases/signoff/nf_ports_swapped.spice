@@ -1,0 +1,3 @@
+.subckt nf D S G B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
+.ends nf

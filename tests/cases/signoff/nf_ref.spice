@@ -1,0 +1,4 @@
+* reference netlist written for the parser and flow tests
+.subckt nf S D G B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
+.ends nf

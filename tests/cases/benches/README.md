@@ -1,0 +1,4 @@
+Inputs of tests/test_benches.py, written for the tests (not captured from a tool run).
+The logs follow the layout of ngspice 45 batch output around the benches' tagged `CUQ`
+lines; the tests derive the broken variants (missing line, repeated line, garbled number,
+NaN, error message) from the good ones.
