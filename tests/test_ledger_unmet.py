@@ -32,18 +32,24 @@ def run_verdict(build: Path, ledger: Path, table_path: Path = TABLE_PATH) -> int
 
 
 def fresh_ledger(tmp: Path) -> Path:
+    """An empty ledger: the committed file's header comment and the empty mark, no entry."""
     p = tmp / "ledger.toml"
-    p.write_text(LEDGER.read_text())
+    head = [ln for ln in LEDGER.read_text().splitlines() if ln.startswith("#") and ln.strip() != L.EMPTY_MARK]
+    p.write_text("\n".join(head + [L.EMPTY_MARK]) + "\n")
     return p
 
 
 # ---------------------------------------------------------------- the committed files
 
 
-def test_committed_ledger_is_empty_and_loads() -> None:
-    led = L.load_ledger(LEDGER, table())
-    assert led.entries == ()
-    assert L.EMPTY_MARK in LEDGER.read_text()
+def test_committed_ledger_loads() -> None:
+    """The committed ledger loads; each entry is a built binding row in one of its views."""
+    t = table()
+    led = L.load_ledger(LEDGER, t)
+    rows = {r.id: r for r in t.rows}
+    for e in led.entries:
+        r = rows[e.row]
+        assert r.kind == "binding" and r.built and e.view in r.views, e
 
 
 def test_committed_misses_is_empty_and_loads() -> None:
@@ -120,6 +126,7 @@ def test_update_adds_met_binding_rows_and_never_removes(tmp_path: Path) -> None:
 def test_update_refuses_stale_verdict(tmp_path: Path) -> None:
     t = table()
     ledger = fresh_ledger(tmp_path)
+    before = ledger.read_text()
     build = make_build(tmp_path, t)
     run_verdict(build, ledger)
     data = json.loads((build / "verdict.json").read_text())
@@ -129,7 +136,7 @@ def test_update_refuses_stale_verdict(tmp_path: Path) -> None:
     (build / "verdict.json").write_text(json.dumps(data))
     with pytest.raises(L.LedgerError, match="run the verdict again"):
         L.update_ledger(ledger, t, build / "verdict.json")
-    assert ledger.read_text() == LEDGER.read_text()
+    assert ledger.read_text() == before
 
 
 def test_update_without_verdict_fails(tmp_path: Path) -> None:

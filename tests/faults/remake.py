@@ -1,0 +1,60 @@
+"""Remake the fault patches of tests/faults/ from the current sources (run from the repo root:
+`python tests/faults/remake.py`). Each patch is its header (a deliberate test bug) and a unified
+diff of one replacement in one file; a replacement whose old text is gone stops the script."""
+import subprocess, sys, pathlib, tempfile, shutil
+def make(name, header, path, old, new):
+    src = pathlib.Path(path).read_text()
+    assert src.count(old) == 1, (name, old)
+    d = pathlib.Path(tempfile.mkdtemp())
+    (d/'a'/path).parent.mkdir(parents=True); (d/'b'/path).parent.mkdir(parents=True)
+    (d/'a'/path).write_text(src); (d/'b'/path).write_text(src.replace(old, new))
+    diff = subprocess.run(['diff','-u','--label',f'a/{path}','--label',f'b/{path}',f'a/{path}',f'b/{path}'],cwd=d,capture_output=True,text=True).stdout
+    pathlib.Path(f'tests/faults/{name}.patch').write_text(header.strip()+'\n\n'+diff)
+    shutil.rmtree(d)
+B='cuquad/cells/branch.py'; N='cuquad/cells/branch_netlist.py'
+make('branch_device_missized', """
+This is a deliberate test bug, applied by tests/test_faults.py to a copy of the tree only.
+Fault device_missized: switch XSP written with half its W in the schematic netlist
+(the layout keeps the full W). LVS must report a property error.""", N,
+ 'f"XSP SWP PHI VCM VSS {pdk.NFET_LVT} W={_num(v.sw_w)} L={_num(v.sw_l)} nf=1",',
+ 'f"XSP SWP PHI VCM VSS {pdk.NFET_LVT} W={_num(v.sw_w / 2)} L={_num(v.sw_l)} nf=1",')
+make('branch_lvs_size_past_tolerance', """
+This is a deliberate test bug, applied by tests/test_faults.py to a copy of the tree only.
+Fault lvs_size_past_tolerance: switch XSP's W in the schematic netlist 1.05 % above the
+drawn W (10.105 against 10 at the default variant: delta 0.105 / 10.0525 = 1.04 %, past
+netgen's 1 % tolerance of the kit's setup). LVS alone must fail it.""", N,
+ 'f"XSP SWP PHI VCM VSS {pdk.NFET_LVT} W={_num(v.sw_w)} L={_num(v.sw_l)} nf=1",',
+ 'f"XSP SWP PHI VCM VSS {pdk.NFET_LVT} W={_num(v.sw_w * 1.0105)} L={_num(v.sw_l)} nf=1",')
+make('branch_lvs_ports_swapped', """
+This is a deliberate test bug, applied by tests/test_faults.py to a copy of the tree only.
+Fault lvs_ports_swapped: ports VCM and PHI swapped in the schematic's subcircuit line (the
+body is unchanged), so a parent that connects by position would drive the switch gates
+from VCM. LVS alone must fail it.""", N,
+ 'f".subckt {v.name} {\' \'.join(PORTS)}",',
+ 'f".subckt {v.name} SWP SWN FRP FRN PHI VCM VSS",')
+make('branch_net_short', """
+This is a deliberate test bug, applied by tests/test_faults.py to a copy of the tree only.
+Fault net_short: a met2 bar drawn across the P switch from its source strip to its drain
+strip, shorting VCM to SWP in the layout. LVS must fail it.""", B,
+ '    rect(cell, pdk.MET2, (swp_bus_x[0], sp.drain_m2[1], sp.drain_m2[2], sp.drain_m2[3]))\n',
+ '    rect(cell, pdk.MET2, (swp_bus_x[0], sp.drain_m2[1], sp.drain_m2[2], sp.drain_m2[3]))\n'
+ '    rect(cell, pdk.MET2, (sp.source_m2[0], sp.source_m2[1], pdk.snap(sp.source_m2[0] + 1.0), sp.drain_m2[3]))\n')
+make('branch_net_open', """
+This is a deliberate test bug, applied by tests/test_faults.py to a copy of the tree only.
+Fault net_open: the first P unit is drawn without its bottom-plate tab, so its bottom plate
+is cut off from SWP in the layout. LVS (or branch.cap_extracted) must catch it.""", B,
+ '''            if side == "P":
+                p_tracks.setdefault(gj, []).append(mim.bottom_tab(pl, u, up=True))''',
+ '''            if side == "P" and not p_tracks and not frp_cols:
+                mim.top_tab(pl, u, left=True, reach=TRACK4_IN + TRACK4_W)
+                frp_cols.setdefault(gi, []).append(uy[gj])
+            elif side == "P":
+                p_tracks.setdefault(gj, []).append(mim.bottom_tab(pl, u, up=True))''')
+make('branch_spacing_cut', """
+This is a deliberate test bug, applied by tests/test_faults.py to a copy of the tree only.
+Fault spacing_cut: a 1 x 1 um capm square on a met3 plate grown from the bottom-left dummy,
+0.835 um from that dummy's capm (capm.2a asks 0.84). DRC must catch it.""", B,
+ '    # dummy straps (met3) joining neighbouring dummies across the channels\n',
+ '    rect(cell, pdk.MET3, (pdk.snap(ux[0] - 2.2), uy[0], ux[0], pdk.snap(uy[0] + 1.28)))\n'
+ '    rect(cell, pdk.CAPM, (pdk.snap(ux[0] - 1.835), pdk.snap(uy[0] + 0.14), pdk.snap(ux[0] - 0.835), pdk.snap(uy[0] + 1.14)))\n'
+ '    # dummy straps (met3) joining neighbouring dummies across the channels\n')
