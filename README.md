@@ -54,4 +54,6 @@ A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DI
 
 ## Measured figures
 
-See `docs/measured.md`: each figure names the run that made it.
+Every binding row of the branch is met from the schematic and from the extraction; the
+figures, their margins and the run that made them are in `docs/measured.md`. The stretch row
+`branch.settle_1v0` (VDD 1.0 V) is missed at 5 of 9 corners (worst 0.13 V at ss -20 C).
