@@ -38,7 +38,7 @@ def reset_ok(text: str) -> dict[tuple[float, float], dict[str, float]]:
 
 # ------------------------------------------------------------------ readers
 def test_good_reset_output_parses() -> None:
-    v = reset_ok(case("reset_good.log"))
+    v = reset_ok(case("reset_good.out"))
     assert set(v) == {(27.0, 1.08), (27.0, 1.2)}
     assert v[(27.0, 1.08)]["vp"] == pytest.approx(1.25e-7)
     assert v[(27.0, 1.08)]["vn"] == pytest.approx(-3e-6)
@@ -46,13 +46,13 @@ def test_good_reset_output_parses() -> None:
 
 
 def test_missing_line_fails() -> None:
-    text = "\n".join(l for l in case("reset_good.log").splitlines() if "vdd=1.2 " not in l)
+    text = "\n".join(l for l in case("reset_good.out").splitlines() if "vdd=1.2 " not in l)
     with pytest.raises(parse.ParseError, match="missing"):
         reset_ok(text)
 
 
 def test_duplicate_line_fails() -> None:
-    lines = case("reset_good.log").splitlines()
+    lines = case("reset_good.out").splitlines()
     dup = next(l for l in lines if l.startswith("CUQ reset"))
     text = "\n".join(lines[:3] + [dup] + lines[3:])
     with pytest.raises(parse.ParseError, match="twice"):
@@ -61,15 +61,15 @@ def test_duplicate_line_fails() -> None:
 
 @pytest.mark.parametrize("bad", ["1.25E-0.7", "abc", "1.25E-07V", "", "0x10"])
 def test_garbled_number_fails(bad: str) -> None:
-    text = case("reset_good.log").replace("vp=1.25E-07", f"vp={bad}")
-    assert text != case("reset_good.log")
+    text = case("reset_good.out").replace("vp=1.25E-07", f"vp={bad}")
+    assert text != case("reset_good.out")
     with pytest.raises(parse.ParseError):
         reset_ok(text)
 
 
 @pytest.mark.parametrize("bad", ["nan", "NaN", "-nan", "inf", "-Inf"])
 def test_nan_or_infinite_fails(bad: str) -> None:
-    text = case("reset_good.log").replace("vd2=-4E-05", f"vd2={bad}")
+    text = case("reset_good.out").replace("vd2=-4E-05", f"vd2={bad}")
     with pytest.raises(parse.ParseError):
         reset_ok(text)
 
@@ -82,14 +82,14 @@ def test_nan_or_infinite_fails(bad: str) -> None:
     "tran simulation(s) aborted",
 ])
 def test_ngspice_error_message_fails(msg: str) -> None:
-    lines = case("reset_good.log").splitlines()
+    lines = case("reset_good.out").splitlines()
     text = "\n".join(lines[:10] + [msg] + lines[10:])
     with pytest.raises(parse.ParseError, match="ngspice reported a problem"):
         reset_ok(text)
 
 
 def test_end_line_missing_or_twice_fails() -> None:
-    good = case("reset_good.log")
+    good = case("reset_good.out")
     with pytest.raises(parse.ParseError, match="end line"):
         reset_ok(good.replace("CUQ end\n", ""))
     with pytest.raises(parse.ParseError, match="end line"):
@@ -97,7 +97,7 @@ def test_end_line_missing_or_twice_fails() -> None:
 
 
 def test_missing_extra_key_unknown_record_and_tag_fail() -> None:
-    good = case("reset_good.log")
+    good = case("reset_good.out")
     with pytest.raises(parse.ParseError, match="keys"):
         reset_ok(good.replace(" vd2=-4E-05", ""))
     with pytest.raises(parse.ParseError, match="keys"):
@@ -111,23 +111,23 @@ def test_missing_extra_key_unknown_record_and_tag_fail() -> None:
 
 
 def test_initial_condition_not_held_fails() -> None:
-    good = case("reset_good.log")
+    good = case("reset_good.out")
     with pytest.raises(branch.BenchError, match="initial condition"):
         reset_ok(good.replace("vdd=1.08 vp0=0.2", "vdd=1.08 vp0=0.45"))
 
 
 def test_cap_outputs_parse_and_gate() -> None:
-    c = branch.cap_values(case("cap_good.log"))
+    c = branch.cap_values(case("cap_good.out"))
     assert c == {"P": pytest.approx(5.1e-13), "N": pytest.approx(4.95e-13)}
-    mc = branch.cap_mc_values(case("cap_mc_good.log"), [1001, 1002])
+    mc = branch.cap_mc_values(case("cap_mc_good.out"), [1001, 1002])
     assert mc[1001] == pytest.approx((5.005e-13, 5e-13))
     assert mc[1002] == pytest.approx((4.99e-13, 5e-13))
     with pytest.raises(parse.ParseError, match="missing"):
-        branch.cap_mc_values(case("cap_mc_good.log"), [1001, 1002, 1003])
+        branch.cap_mc_values(case("cap_mc_good.out"), [1001, 1002, 1003])
     with pytest.raises(branch.BenchError, match="not positive"):
-        branch.cap_values(case("cap_good.log").replace("c=4.95E-13", "c=-4.95E-13"))
+        branch.cap_values(case("cap_good.out").replace("c=4.95E-13", "c=-4.95E-13"))
     with pytest.raises(branch.BenchError, match="not positive"):
-        branch.cap_values(case("cap_good.log").replace("c=4.95E-13", "c=0"))
+        branch.cap_values(case("cap_good.out").replace("c=4.95E-13", "c=0"))
 
 
 # ------------------------------------------------------------------ figures
@@ -168,7 +168,7 @@ def test_ratio_and_cap_errors() -> None:
 
 
 def test_reset_measurements_select_rows_and_supplies() -> None:
-    vals = reset_ok(case("reset_good.log"))
+    vals = reset_ok(case("reset_good.out"))
     ms = branch.reset_measurements(vals, "tt", [branch.SETTLE, branch.PEDESTAL])
     settle = {m.vdd: m for m in ms if m.row == branch.SETTLE}
     ped = [m for m in ms if m.row == branch.PEDESTAL]
