@@ -1,4 +1,5 @@
-"""Small drawing helpers over gdstk: rectangles on the grid, contact rows, labels."""
+"""Small drawing helpers over gdstk: rectangles on the grid, labels, pins and a placer that
+draws local shapes (and rows of cuts) at an origin, mirrored or not."""
 
 from __future__ import annotations
 
@@ -41,45 +42,6 @@ def pin(cell: gdstk.Cell, pin_layer: pdk.Layer, label_layer: pdk.Layer, name: st
 def count_fit(length: float, size: float, space: float) -> int:
     """How many squares of `size` with `space` between them fit in `length`."""
     return max(0, int(math.floor((length + space + 1e-9) / (size + space))))
-
-
-def row(cell: gdstk.Cell, layer: pdk.Layer, x0: float, x1: float, y0: float,
-        size: float, space: float, n_max: int | None = None) -> list[Rect]:
-    """A row of square cuts along x, centred in [x0, x1], bottom edge at y0."""
-    n = count_fit(x1 - x0, size, space)
-    if n_max is not None:
-        n = min(n, n_max)
-    if n < 1:
-        raise ValueError(f"no {size} um cut fits in {x1 - x0:.3f} um on layer {layer}")
-    span = n * size + (n - 1) * space
-    start = pdk.snap(x0 + (x1 - x0 - span) / 2)
-    out = []
-    for i in range(n):
-        xa = pdk.snap(start + i * (size + space))
-        out.append(rect(cell, layer, (xa, y0, pdk.snap(xa + size), pdk.snap(y0 + size))))
-    return out
-
-
-def grid(cell: gdstk.Cell, layer: pdk.Layer, r: Rect, size: float, space: float,
-         n_max: int | None = None) -> list[Rect]:
-    """A centred grid of square cuts inside r."""
-    x0, y0, x1, y1 = r
-    ny = count_fit(y1 - y0, size, space)
-    if n_max is not None:
-        ny = min(ny, n_max)
-    if ny < 1:
-        raise ValueError(f"no {size} um cut fits in {y1 - y0:.3f} um on layer {layer}")
-    span = ny * size + (ny - 1) * space
-    start = pdk.snap(y0 + (y1 - y0 - span) / 2)
-    out: list[Rect] = []
-    for j in range(ny):
-        out += row(cell, layer, x0, x1, pdk.snap(start + j * (size + space)), size, space, n_max)
-    return out
-
-
-def bbox(rects: list[Rect]) -> Rect:
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))
 
 
 class Placer:
