@@ -52,8 +52,44 @@ A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DI
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
 | `tests/` | tests; `cases/` (inputs the project wrote), `fixtures/` (taken from tool runs), `faults/` (patches) |
 
-## Measured figures
+## Measured figures of the branch
 
-Every binding row of the branch is met from the schematic and from the extraction; the
-figures, their margins and the run that made them are in `docs/measured.md`. The stretch row
-`branch.settle_1v0` (VDD 1.0 V) is missed at 5 of 9 corners (worst 0.13 V at ss -20 C).
+Run: `make signoff JOBS=8` on 2026-12-17 07:25 UTC at commit 516eb41d6515 (default
+`BranchVariant`: 4 units of 7.755 x 7.755 um a side, 499.91 fF nominal; switches
+`nfet_01v8_lvt` W=10 L=0.5; VCM 0.45 V). The benches were
+`python -m cuquad.benches --netlist build/branch/branch.spice --view schematic ...` and
+`python -m cuquad.benches --netlist build/branch/pex/branch.pex.spice --view extracted ...`;
+the verdict `python -m cuquad.spec.verdict --cell branch --build build/branch`. The whole
+`make signoff` took 25 s of wall time on 8 cores. Limits are the specification's
+(`../shared/spec/limits.toml`); the ledger `spec/ledger.toml` holds the rows as met by this run.
+
+| row | kind | view | worst figure | at | limit | margin |
+|---|---|---|---|---|---|---|
+| branch.settle | binding | schematic | 0.099 uV | ss -20 C 1.08 V | <= 0.2 mV | about 2000x |
+| branch.settle | binding | extracted | 0.37 uV | ss -20 C 1.08 V | <= 0.2 mV | about 500x |
+| branch.settle_1v0 | stretch | schematic | 131 mV | ss -20 C 1.0 V | <= 0.2 mV | missed (5 of 9 points) |
+| branch.settle_1v0 | stretch | extracted | 139 mV | ss -20 C 1.0 V | <= 0.2 mV | missed (5 of 9 points) |
+| branch.pedestal | binding | schematic | 4e-14 V | tt -20 C 1.2 V | <= 0.5 mV | the sides are identical |
+| branch.pedestal | binding | extracted | 30.2 uV | ff 85 C 1.2 V | <= 0.5 mV | 16x |
+| branch.pedestal_mc | binding | schematic | 40 of 40 (worst sample 0.209 mV, RMS 0.100 mV) | ff_mm 27 C 1.08 V | >= 38 of 40 <= 1.0 mV | 2 samples; worst sample 4.8x inside |
+| branch.pedestal_mc | binding | extracted | 40 of 40 (worst sample 0.204 mV, RMS 0.094 mV) | ff_mm 27 C 1.08 V | >= 38 of 40 <= 1.0 mV | 2 samples; worst sample 4.9x inside |
+| branch.ratio_mc | binding | schematic | 40 of 40 (worst sample 0.077 %, RMS 0.042 %) | tt_mm 27 C | >= 38 of 40 <= 0.1 % | 2 samples; worst sample 1.3x inside |
+| branch.cap_extracted | binding | extracted | 0.478 % (P), 0.461 % (N) | tt 27 C | <= 2 % | 4.2x |
+
+Notes on the figures:
+- The settle residuals at every corner but ss -20 C are 0.4 to 2.5 nV, the simulator's floor
+  (its minimum junction conductance times the switch's on-resistance), not settling.
+- At VDD 1.0 V (stretch row) the switch, with VGS(on) = 1.0 - 0.45 V, is too weak at -20 C and
+  at ss 27 C; the binding supplies 1.08 and 1.2 V settle everywhere.
+- The ratio spread (RMS 0.042 %) is what the kit's MIM mismatch coefficient predicts for 4 units
+  of 62.5 um^2 a side: sqrt(2) x 0.47 % / sqrt(4 x 62.5) = 0.042 %. With a 0.1 % bar the row
+  passes at 2.4 sigma a sample; the side capacitance (0.5 pF) and the kit's coefficient set it,
+  not the drawing.
+- The extracted plate-to-plate capacitance includes Magic's met4-over-met3 coupling: a full met4
+  plate over each unit gave 22.5 fF a side (4.5 %, over the limit); the drawing now keeps met4 to
+  a 2 x 2 via3 pad at the tab edge of each active unit (2.39 fF, 0.48 %).
+
+Sign-off of the same run: KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) 0
+markers; Magic `drc(full)` 0 error tiles; netgen "Circuits match uniquely.", no property errors,
+pins and port order equal; extraction 26 devices and 19 parasitic capacitors. Cell outline
+60.53 x 43.635 um.
