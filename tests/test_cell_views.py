@@ -85,3 +85,11 @@ def test_common_centroid() -> None:
     assert pa == pn
     grid = ["".join(v.side_of(r, c) for c in range(v.cols)) for r in range(v.rows)]
     assert grid == ["PNNP", "NPPN"]
+
+
+def test_committed_lef_is_the_generated_one(root: Path) -> None:
+    """views/branch/branch.lef, the hand-over LEF in the repository, equals what the default
+    variant generates now (regenerate it with `make gen` and copy it when the layout changes)."""
+    committed = root / "views" / "branch" / "branch.lef"
+    assert committed.is_file(), "views/branch/branch.lef is missing"
+    assert committed.read_text() == branch(BranchVariant()).lef

@@ -50,6 +50,7 @@ A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DI
 | `benches/`, `cuquad/benches/` | ngspice decks with control scripts; the runner and parsers |
 | `signoff/`, `cuquad/signoff/` | Magic Tcl and the DRC, LVS and extraction steps |
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
+| `views/` | hand-over views committed with the sources: `branch/branch.lef` (a test keeps it equal to the generated one) |
 | `tests/` | tests; `cases/` (inputs the project wrote), `fixtures/` (taken from tool runs), `faults/` (patches) |
 
 ## Measured figures of the branch
