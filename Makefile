@@ -28,8 +28,13 @@ tools:
 	 if [ -n "$$missing" ]; then echo "error: missing tools:$$missing"; exit 1; fi
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT must name the folder holding sky130A"; exit 1; }
 
-gen: setup
+SOURCES := $(shell find cuquad -name '*.py') pyproject.toml
+
+gen: setup $(B)/.generated
+
+$(B)/.generated: $(SOURCES)
 	$(PY) -m cuquad.cells --out $(B)
+	touch $@
 
 drc: gen
 	$(PY) -m cuquad.signoff drc --gds $(B)/$(CELL).gds --cell $(CELL) --out $(B)/signoff
