@@ -18,18 +18,9 @@
 #   end cuquad-magic-drc
 # The end line is written last; a report without it means the run did not finish.
 
-foreach v {cuquad_gds cuquad_cell cuquad_report} {
-    if {![info exists $v]} { error "drc_magic.tcl: variable $v is not set" }
-}
-if {![file isfile $cuquad_gds]} { error "drc_magic.tcl: no GDS file $cuquad_gds" }
+source [file join [file dirname [info script]] read_gds.tcl]
+cuquad_read_gds drc_magic.tcl {cuquad_gds cuquad_cell cuquad_report}
 file delete -force $cuquad_report
-
-gds read $cuquad_gds
-if {[cellname list exists $cuquad_cell] eq "0"} {
-    error "drc_magic.tcl: cell $cuquad_cell is not in $cuquad_gds"
-}
-load $cuquad_cell
-select top cell
 set bbox [box values]
 if {[lindex $bbox 2] <= [lindex $bbox 0] || [lindex $bbox 3] <= [lindex $bbox 1]} {
     error "drc_magic.tcl: cell $cuquad_cell is empty"

@@ -11,18 +11,9 @@
 # ext2spice lvs: hierarchical netlist, no parasitics, the form netgen's kit setup expects.
 # The .subckt port order follows the order of the port labels in the layout.
 
-foreach v {cuquad_gds cuquad_cell cuquad_spice cuquad_status} {
-    if {![info exists $v]} { error "extract_lvs.tcl: variable $v is not set" }
-}
-if {![file isfile $cuquad_gds]} { error "extract_lvs.tcl: no GDS file $cuquad_gds" }
+source [file join [file dirname [info script]] read_gds.tcl]
+cuquad_read_gds extract_lvs.tcl {cuquad_gds cuquad_cell cuquad_spice cuquad_status}
 file delete -force $cuquad_spice $cuquad_status
-
-gds read $cuquad_gds
-if {[cellname list exists $cuquad_cell] eq "0"} {
-    error "extract_lvs.tcl: cell $cuquad_cell is not in $cuquad_gds"
-}
-load $cuquad_cell
-select top cell
 extract all
 ext2spice lvs
 ext2spice -o $cuquad_spice

@@ -13,18 +13,9 @@
 # the shared notes give it, with no resistance extraction run (no extresist), so no parasitic
 # resistors are written. hierarchy off writes one flat .subckt for the top cell.
 
-foreach v {cuquad_gds cuquad_cell cuquad_spice cuquad_status} {
-    if {![info exists $v]} { error "extract_pex.tcl: variable $v is not set" }
-}
-if {![file isfile $cuquad_gds]} { error "extract_pex.tcl: no GDS file $cuquad_gds" }
+source [file join [file dirname [info script]] read_gds.tcl]
+cuquad_read_gds extract_pex.tcl {cuquad_gds cuquad_cell cuquad_spice cuquad_status}
 file delete -force $cuquad_spice $cuquad_status
-
-gds read $cuquad_gds
-if {[cellname list exists $cuquad_cell] eq "0"} {
-    error "extract_pex.tcl: cell $cuquad_cell is not in $cuquad_gds"
-}
-load $cuquad_cell
-select top cell
 extract all
 ext2spice lvs
 ext2spice cthresh 0

@@ -22,3 +22,7 @@ Written by the project (most cut, garbled or edited from the captured reports in
 - `pex_ok.spice`: a netlist in the form ext2spice writes; `pex_floating_substrate.spice`
   (substrate left as internal `VSUBS`), `pex_missing_port.spice` (port B gone),
   `pex_unread_line.spice` (an inductor line), `pex_truncated.spice` (no `.ends`).
+
+The KLayout cases keep the rule descriptions of the captured reports as the kit's deck
+`sky130A_mr.drc` writes them, for example "npc.2 : min. npc spacing, should be manually merged
+if less than : 0.27um"; that wording is the deck's, not a statement about work done here.
