@@ -40,20 +40,24 @@ drc: gen
 	$(PY) -m cuquad.signoff drc --gds $(B)/$(CELL).gds --cell $(CELL) --out $(B)/signoff
 
 lvs: gen
-	$(PY) -m cuquad.signoff lvs --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/signoff
+	$(PY) -m cuquad.signoff lvs --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice \
+	  --interface $(B)/cell.json --out $(B)/signoff
 
 pex: gen
 	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/pex
 
 sim-schematic: gen
-	$(PY) -m cuquad.benches --netlist $(B)/$(CELL).spice --view schematic --out $(B)/sim/schematic \
+	$(PY) -m cuquad.benches --netlist $(B)/$(CELL).spice --variant $(B)/cell.json --view schematic --out $(B)/sim/schematic \
 	  --results $(B)/results/schematic.json --jobs $(JOBS)
 
-sim-extracted: pex
-	$(PY) -m cuquad.benches --netlist $(B)/pex/$(CELL).pex.spice --view extracted --out $(B)/sim/extracted \
+# run after pex (make signoff runs them in that order); a failed or stale extraction makes the
+# extracted results stale, which the verdict judges as undecided
+sim-extracted: gen
+	$(PY) -m cuquad.benches --netlist $(B)/pex/$(CELL).pex.spice --variant $(B)/cell.json --view extracted --out $(B)/sim/extracted \
 	  --results $(B)/results/extracted.json --jobs $(JOBS)
 
-sim: sim-schematic sim-extracted
+sim: gen
+	@rc=0; for t in sim-schematic pex sim-extracted; do $(MAKE) --no-print-directory $$t || rc=1; done; exit $$rc
 
 verdict:
 	$(PY) -m cuquad.spec.verdict --cell $(CELL) --build $(B)
@@ -62,7 +66,7 @@ verdict:
 # the target fails if any step or any gate failed.
 signoff: gen
 	@rc=0; \
-	 for t in drc lvs sim-schematic sim-extracted; do $(MAKE) --no-print-directory $$t || rc=1; done; \
+	 for t in drc lvs pex sim-schematic sim-extracted; do $(MAKE) --no-print-directory $$t || rc=1; done; \
 	 $(MAKE) --no-print-directory verdict || rc=1; \
 	 exit $$rc
 

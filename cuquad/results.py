@@ -1,8 +1,10 @@
 """The files that pass figures from the benches and sign-off steps to the verdicts.
 
 One results file per view (`schematic`, `extracted`, `layout`): a list of measurements, each
-one figure of one row at one condition, plus the run that made them. A sign-off file per
-step (`drc`, `lvs`, `pex`) holds that step's parsed verdict. Readers treat a missing file, a
+one figure of one row at one condition, the run that made them and the hashes of the inputs
+they were made from (cuquad.provenance). A step that fails writes a failure file in its place
+(`"failed": true` and the error). A sign-off file per step (`drc`, `lvs`, `pex`, `abut`) holds
+that step's parsed verdict and its inputs. Readers treat a missing file, a failure file, a
 missing field or a value that is not a finite number as a failure, never as a pass.
 """
 
@@ -11,10 +13,13 @@ from __future__ import annotations
 import datetime as _dt
 import json
 import math
+import shutil
 import subprocess
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Any
+
+from cuquad.provenance import Inputs, ProvenanceError
 
 
 class ResultsError(ValueError):
@@ -68,18 +73,27 @@ class Measurement:
         return s if self.sample is None else f"{s} #{self.sample}"
 
 
+def _finite(v: object) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(float(v))
+
+
+MEASUREMENT_KEYS = frozenset({"row", "corner", "temp", "vdd", "value", "sample", "note"})
+
+
 @dataclass
 class ResultsFile:
     view: str  # "schematic", "extracted" or "layout"
     netlist: str  # the netlist or layout the figures were measured on
     run: Run
+    inputs: Inputs  # the hashes of what the figures were made from
     measurements: list[Measurement] = field(default_factory=list)
 
     def write(self, path: Path) -> None:
         path.parent.mkdir(parents=True, exist_ok=True)
         data = {"view": self.view, "netlist": self.netlist, "run": asdict(self.run),
+                "inputs": self.inputs.to_json(),
                 "measurements": [asdict(m) for m in self.measurements]}
-        path.write_text(json.dumps(data, indent=1) + "\n")
+        path.write_text(json.dumps(data, indent=1, allow_nan=False) + "\n")
 
     @staticmethod
     def read(path: Path) -> "ResultsFile":
@@ -87,34 +101,75 @@ class ResultsFile:
             data = json.loads(path.read_text())
         except FileNotFoundError as e:
             raise ResultsError(f"{path}: results file is missing") from e
-        except json.JSONDecodeError as e:
+        except (json.JSONDecodeError, UnicodeDecodeError) as e:
             raise ResultsError(f"{path}: not JSON ({e})") from e
+        if not isinstance(data, dict):
+            raise ResultsError(f"{path}: not a JSON object")
+        if data.get("failed") is not None:
+            raise ResultsError(f"{path}: the step that writes it failed: {data.get('error')!r}")
         try:
             run = Run(**data["run"])
+            inputs = Inputs.from_json(data["inputs"], str(path))
             ms = []
             for i, m in enumerate(data["measurements"]):
+                if not isinstance(m, dict) or not set(m) <= MEASUREMENT_KEYS:
+                    raise ResultsError(f"{path}: measurement {i} is not a table of {sorted(MEASUREMENT_KEYS)}")
+                where = f"{path}: measurement {i} ({m.get('row')})"
                 value = m["value"]
-                if not isinstance(value, (int, float)) or not math.isfinite(float(value)):
-                    raise ResultsError(f"{path}: measurement {i} ({m.get('row')}) has no finite value: {value!r}")
-                ms.append(Measurement(row=str(m["row"]), corner=str(m["corner"]), temp=float(m["temp"]),
-                                      vdd=float(m["vdd"]), value=float(value),
-                                      sample=None if m.get("sample") is None else int(m["sample"]),
+                if not _finite(value):
+                    raise ResultsError(f"{where} has no finite value: {value!r}")
+                for k in ("temp", "vdd"):
+                    if not _finite(m[k]):
+                        raise ResultsError(f"{where}: {k} {m[k]!r} is not a finite number")
+                sample = m.get("sample")
+                if sample is not None and (not isinstance(sample, int) or isinstance(sample, bool)):
+                    raise ResultsError(f"{where}: sample {sample!r} is not a whole number")
+                for k in ("row", "corner"):
+                    if not isinstance(m[k], str) or not m[k]:
+                        raise ResultsError(f"{where}: {k} {m[k]!r} is not a non-empty string")
+                ms.append(Measurement(row=m["row"], corner=m["corner"], temp=float(m["temp"]),
+                                      vdd=float(m["vdd"]), value=float(value), sample=sample,
                                       note=str(m.get("note", ""))))
-            return ResultsFile(view=str(data["view"]), netlist=str(data["netlist"]), run=run, measurements=ms)
+            return ResultsFile(view=str(data["view"]), netlist=str(data["netlist"]), run=run,
+                               inputs=inputs, measurements=ms)
+        except ProvenanceError as e:
+            raise ResultsError(str(e)) from e
         except (KeyError, TypeError) as e:
             raise ResultsError(f"{path}: missing or wrong field: {e}") from e
 
 
+def write_failure(path: Path, step: str, error: str, inputs: Inputs | None = None) -> None:
+    """The file a failed step leaves in place of its output: it reads as a failure, never as a
+    pass or as the figures of an earlier run."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data: dict[str, Any] = {"failed": True, "step": step, "ok": False, "error": error}
+    if inputs is not None:
+        data["inputs"] = inputs.to_json()
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def remove(*paths: Path) -> None:
+    """Remove a step's earlier outputs before it runs (files or folders)."""
+    for p in paths:
+        if p.is_dir() and not p.is_symlink():
+            shutil.rmtree(p)
+        elif p.exists() or p.is_symlink():
+            p.unlink()
+
+
 def read_json(path: Path, required: tuple[str, ...]) -> dict[str, Any]:
-    """Read a sign-off file and check its required fields are there."""
+    """Read a sign-off file and check its required fields are there. A failure file (the step
+    failed or could not run) raises with the step's error."""
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError as e:
         raise ResultsError(f"{path}: sign-off file is missing") from e
-    except json.JSONDecodeError as e:
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
         raise ResultsError(f"{path}: not JSON ({e})") from e
     if not isinstance(data, dict):
         raise ResultsError(f"{path}: not a JSON object")
+    if data.get("failed") is not None or "error" in data:
+        raise ResultsError(f"{path}: the step failed or could not run: {data.get('error')!r}")
     missing = [k for k in required if k not in data]
     if missing:
         raise ResultsError(f"{path}: missing fields {missing}")

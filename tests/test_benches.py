@@ -20,7 +20,9 @@ from cuquad.benches.__main__ import main
 from cuquad.benches.decks import DeckError, Dut
 from cuquad.benches.runner import Job, run_jobs
 from cuquad.benches.seeds import MC_SEEDS, mc_seeds
-from cuquad.results import Measurement, ResultsFile
+from cuquad.cells.__main__ import variant_fields
+from cuquad.results import Measurement, ResultsError, ResultsFile
+from cuquad.spec.table import load_table
 from cuquad.variant import BranchVariant
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,6 +36,17 @@ def case(name: str) -> str:
 
 def reset_ok(text: str) -> dict[tuple[float, float], dict[str, float]]:
     return branch.reset_values(text, [27.0], [1.08, 1.2])
+
+
+def plan(view: str = "schematic", rows: list[str] | None = None) -> branch.Plan:
+    return branch.plan_for(load_table(), view, rows)
+
+
+def cell_json(tmp_path: Path) -> Path:
+    p = tmp_path / "cell.json"
+    p.write_text(json.dumps({"cell": "branch", "ports": ["SWP", "SWN", "FRP", "FRN", "VCM", "PHI", "VSS"],
+                             "variant": variant_fields(BranchVariant())}))
+    return p
 
 
 # ------------------------------------------------------------------ readers
@@ -169,14 +182,40 @@ def test_ratio_and_cap_errors() -> None:
 
 def test_reset_measurements_select_rows_and_supplies() -> None:
     vals = reset_ok(case("reset_good.out"))
-    ms = branch.reset_measurements(vals, "tt", [branch.SETTLE, branch.PEDESTAL])
+    ms = branch.reset_measurements(vals, "tt", plan("schematic", [branch.SETTLE, branch.PEDESTAL]))
     settle = {m.vdd: m for m in ms if m.row == branch.SETTLE}
     ped = [m for m in ms if m.row == branch.PEDESTAL]
     assert set(settle) == {1.08, 1.2}
     assert settle[1.08].value == pytest.approx(3e-6) and settle[1.08].note == "side N"
     assert [m.vdd for m in ped] == [1.2]
     assert ped[0].value == pytest.approx(4e-5 + 2.55351e-15)
-    assert not branch.reset_measurements(vals, "tt", [branch.SETTLE_1V0])
+    assert not branch.reset_measurements(vals, "tt", plan("schematic", [branch.SETTLE_1V0]))
+    # an extended corner of a row run over the acceptance corners; a corner of no row
+    assert {m.row for m in branch.reset_measurements(vals, "hh", plan())} == {branch.SETTLE, branch.PEDESTAL}
+    assert not branch.reset_measurements(vals, "xx", plan())
+
+
+def test_reset_sections_cover_every_grid_point() -> None:
+    p = plan()
+    secs = branch.reset_sections(p)
+    t = load_table()
+    assert set(secs) == set(t.corners.process) | set(t.corners.extended)
+    for s, (temps, vdds) in secs.items():
+        assert temps == (-20.0, 27.0, 85.0) and vdds == (1.0, 1.08, 1.2), s
+
+
+def test_plan_follows_the_table_grid(tmp_path: Path) -> None:
+    """A grid cut in the table is a grid cut in the runs: the benches hold no condition."""
+    from cuquad.spec.table import dump_toml
+    import tomllib
+    data = tomllib.loads((ROOT / "spec" / "cuquad.toml").read_text())
+    for r in data["row"]:
+        if r["id"] == branch.SETTLE:
+            r["temp_c"] = [27]
+    cut = tmp_path / "cut.toml"
+    cut.write_text(dump_toml(data))
+    p = branch.plan_for(load_table(cut), "schematic", [branch.SETTLE])
+    assert branch.reset_sections(p)["ss"] == ((27.0,), (1.08, 1.2))
 
 
 def test_worst_takes_the_greatest_in_both_orders() -> None:
@@ -191,22 +230,22 @@ def test_worst_takes_the_greatest_in_both_orders() -> None:
     assert "5e-06 at ss -20C 1.08V" in line
 
 
-def test_rows_for_views() -> None:
-    assert branch.CAP_EXTRACTED not in branch.rows_for("schematic")
-    assert branch.RATIO_MC not in branch.rows_for("extracted")
-    assert branch.rows_for("extracted", [branch.CAP_EXTRACTED]) == (branch.CAP_EXTRACTED,)
+def test_plan_views() -> None:
+    assert branch.CAP_EXTRACTED not in plan("schematic").ids()
+    assert branch.RATIO_MC not in plan("extracted").ids()
+    assert plan("extracted", [branch.CAP_EXTRACTED]).ids() == (branch.CAP_EXTRACTED,)
     with pytest.raises(branch.BenchError, match="not measured on the extracted"):
-        branch.rows_for("extracted", [branch.RATIO_MC])
+        plan("extracted", [branch.RATIO_MC])
     with pytest.raises(branch.BenchError, match="not measured on the schematic"):
-        branch.rows_for("schematic", [branch.CAP_EXTRACTED])
-    with pytest.raises(branch.BenchError, match="not a branch bench row"):
-        branch.rows_for("schematic", ["branch.nothing"])
+        plan("schematic", [branch.CAP_EXTRACTED])
+    with pytest.raises(branch.BenchError, match="not a built branch bench row"):
+        plan("schematic", ["branch.nothing"])
     with pytest.raises(branch.BenchError, match="view"):
-        branch.rows_for("layout")
+        plan("layout")
 
 
 def test_seeds_fixed() -> None:
-    assert len(MC_SEEDS) >= branch.MC_SAMPLES and len(set(MC_SEEDS)) == len(MC_SEEDS)
+    assert len(MC_SEEDS) >= 40 and len(set(MC_SEEDS)) == len(MC_SEEDS)
     assert all(s >= 1 for s in MC_SEEDS)
     assert mc_seeds(40) == MC_SEEDS[:40]
     with pytest.raises(ValueError):
@@ -295,13 +334,16 @@ def test_runner_good_run_folder_and_one_thread(fake_ngspice: Path, tmp_path: Pat
     assert len(lines) == 1 and lines[0].split()[:2] == ["a", "ok"]
 
 
-@pytest.mark.parametrize("mode, why", [("exit1", "exited with 1"), ("error", "ngspice reported"),
-                                       ("short", "end line"), ("hang", "timed out")])
+# The run time-out is a guard that turns a hung run into a failure. Only the run that hangs
+# (the stand-in sleeps an hour) meets it; the others finish long before the guard of 600 s.
+@pytest.mark.parametrize("mode, why, guard", [("exit1", "exited with 1", 600.0),
+                                              ("error", "ngspice reported", 600.0),
+                                              ("short", "end line", 600.0), ("hang", "timed out", 5.0)])
 def test_runner_failures(fake_ngspice: Path, tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
-                         mode: str, why: str) -> None:
+                         mode: str, why: str, guard: float) -> None:
     monkeypatch.setenv("FAKE_NGSPICE_MODE", mode)
     lines: list[str] = []
-    [o] = run_jobs([_echo_job("a")], tmp_path / "out", 1, timeout=2.0, log=lines.append)
+    [o] = run_jobs([_echo_job("a")], tmp_path / "out", 1, timeout=guard, log=lines.append)
     assert not o.ok and o.value is None and why in o.error
     assert lines[0].split()[:2] == ["a", "FAILED"]
 
@@ -315,8 +357,8 @@ def test_runner_missing_ngspice(tmp_path: Path, monkeypatch: pytest.MonkeyPatch)
 
 def _cli(tmp_path: Path, netlist: Path, view: str, *rows: str) -> tuple[int, Path]:
     res = tmp_path / "res.json"
-    args = ["--netlist", str(netlist), "--view", view, "--out", str(tmp_path / "sim"),
-            "--results", str(res), "--jobs", "2", "--timeout", "20"]
+    args = ["--netlist", str(netlist), "--variant", str(cell_json(tmp_path)), "--view", view,
+            "--out", str(tmp_path / "sim"), "--results", str(res), "--jobs", "2"]
     if rows:
         args += ["--rows", *rows]
     return main(args), res
@@ -330,8 +372,12 @@ def test_cli_writes_results(fake_ngspice: Path, tmp_path: Path) -> None:
     rows = {m.row for m in rf.measurements}
     assert rows == {branch.SETTLE, branch.SETTLE_1V0, branch.PEDESTAL, branch.PEDESTAL_MC, branch.RATIO_MC}
     count = {r: sum(1 for m in rf.measurements if m.row == r) for r in rows}
-    assert count == {branch.SETTLE: 18, branch.SETTLE_1V0: 9, branch.PEDESTAL: 9,
+    # the grid's points, and the same temperatures and supplies at the six extended corners
+    assert count == {branch.SETTLE: 18 * 3, branch.SETTLE_1V0: 9 * 3, branch.PEDESTAL: 9 * 3,
                      branch.PEDESTAL_MC: 80, branch.RATIO_MC: 40}
+    t = load_table()
+    ext = {m.corner for m in rf.measurements if m.row == branch.SETTLE} - set(t.corners.process)
+    assert ext == set(t.corners.extended)
     ped_mc = [m for m in rf.measurements if m.row == branch.PEDESTAL_MC]
     assert {m.corner for m in ped_mc} == {"ss_mm", "ff_mm"}
     assert sorted({m.sample for m in ped_mc if m.sample is not None}) == list(range(40))
@@ -350,12 +396,16 @@ def test_cli_extracted_cap_row(fake_ngspice: Path, tmp_path: Path) -> None:
 
 
 @pytest.mark.parametrize("mode", ["exit1", "error"])
-def test_cli_failure_writes_nothing(fake_ngspice: Path, tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
-                                    mode: str) -> None:
-    monkeypatch.setenv("FAKE_NGSPICE_MODE", mode)
-    (tmp_path / "res.json").write_text(json.dumps({"stale": True}))
+def test_cli_failure_writes_a_failure_file(fake_ngspice: Path, tmp_path: Path,
+                                           monkeypatch: pytest.MonkeyPatch, mode: str) -> None:
+    # a good run first, so an earlier results file is there to be left behind
     rc, res = _cli(tmp_path, CASES / "ports_reordered.spice", "schematic", branch.SETTLE)
-    assert rc == 1 and not res.exists()
+    assert rc == 0 and ResultsFile.read(res).measurements
+    monkeypatch.setenv("FAKE_NGSPICE_MODE", mode)
+    rc, res = _cli(tmp_path, CASES / "ports_reordered.spice", "schematic", branch.SETTLE)
+    assert rc == 1
+    with pytest.raises(ResultsError, match="failed"):
+        ResultsFile.read(res)
 
 
 def test_cli_refuses_missing_port_and_wrong_row(fake_ngspice: Path, tmp_path: Path) -> None:
@@ -384,8 +434,8 @@ def test_real_settle_deck_tt_27_1v2(tmp_path: Path) -> None:
     reordered.write_text(text.replace(line, " ".join(words[:2] + list(reversed(words[2:])))))
     jobs = []
     for name, path in (("orig", src), ("reordered", reordered)):
-        j = branch.reset_job(Dut.of(path, variant.name), "tt", [branch.SETTLE], variant,
-                             temps=[27.0], vdds=[1.2])
+        j = branch.reset_job(Dut.of(path, variant.name), "tt", plan("schematic", [branch.SETTLE]),
+                             variant, temps=[27.0], vdds=[1.2])
         jobs.append(Job(name, j.deck, j.parse))
     outs = run_jobs(jobs, tmp_path / "sim", 2)
     assert all(o.ok for o in outs), [o.error for o in outs]

@@ -190,7 +190,7 @@ def test_unmet_lists_failed_and_undecided_rows_with_figure(tmp_path: Path) -> No
     t = table()
     over: Overrides = {"schematic": {("branch.settle", "ss", -20.0, 1.08, None): 0.25e-3},
                        "extracted": {("branch.pedestal", "tt", 27.0, 1.2, None): None}}
-    build = make_build(tmp_path, t, over=over, lvs="lvs_fail.json")
+    build = make_build(tmp_path, t, over=over, lvs="lvs_not_unique.json")
     ledger = fresh_ledger(tmp_path)
     assert run_verdict(build, ledger) == 1  # LVS
     rc, out = unmet_main("--build", str(build))
@@ -259,7 +259,7 @@ def test_unmet_empty_only_when_all_met_and_built(tmp_path: Path) -> None:
     assert "branch.cap_extracted [extracted]: FAIL" in out and "unmet list: 1 item(s)" in out
 
     # DRC failing
-    make_build(tmp_path, t, drc="drc_fail.json")
+    make_build(tmp_path, t, drc="drc_one_klayout_marker.json")
     run_verdict(build, ledger, tp)
     rc, out = unmet_main(*base, "--misses", empty)
     assert "branch: DRC FAIL" in out and "unmet list: 1 item(s)" in out
@@ -267,27 +267,48 @@ def test_unmet_empty_only_when_all_met_and_built(tmp_path: Path) -> None:
     # a cell, a row and a fault not built
     make_build(tmp_path, t)
     run_verdict(build, ledger, tp)
-    for old, new, item in [
-        ('id = "branch"\nwhat = "switched-capacitor branch: differential unit-capacitor pair with VCM reset switches"'
-         '\nrelease = "first"\nstate = "built"',
-         'id = "branch"\nwhat = "switched-capacitor branch: differential unit-capacitor pair with VCM reset switches"'
-         '\nrelease = "first"\nstate = "built"\n\n[[cell]]\nid = "ota"\nwhat = "x"\nrelease = "first"\n'
-         'state = "not built"', "cells not built (1)"),
-        ('id = "branch.settle_1v0"\nkind = "stretch"\nwhat = "branch.settle at VDD 1.0"\nmax = 0.0002\n'
-         'views = ["schematic", "extracted"]\nstate = "built"',
-         'id = "branch.settle_1v0"\nkind = "stretch"\nwhat = "branch.settle at VDD 1.0"\nmax = 0.0002\n'
-         'views = ["schematic", "extracted"]\nstate = "not built"', "branch.settle_1v0 (stretch)"),
-        ('id = "net_open"\nwhat = "a net opened in the layout"\ncaught_by = ["lvs"]\nstate = "built"\n'
-         'designs = ["branch"]\npatch = "tests/faults/branch_net_open.patch"',
-         'id = "net_open"\nwhat = "a net opened in the layout"\ncaught_by = ["lvs"]\nstate = "not built"\n'
-         'designs = ["branch"]', "net_open (on branch)"),
-    ]:
-        text = tp.read_text()
-        assert text.count(old) == 1, old
+
+    def cell(d: dict[str, Any]) -> None:
+        d["cell"].append({"id": "ota", "what": "x", "release": "first", "state": "not built"})
+
+    def row(d: dict[str, Any]) -> None:
+        next(r for r in d["row"] if r["id"] == "branch.settle_1v0")["state"] = "not built"
+
+    def fault(d: dict[str, Any]) -> None:
+        f = next(f for f in d["fault"] if f["id"] == "net_open")
+        f["state"] = "not built"
+        del f["patch"]
+
+    for change, item in ((cell, "cells not built (1)"), (row, "branch.settle_1v0 (stretch)"),
+                         (fault, "net_open (on branch)")):
+        data = tomllib.loads(tp.read_text())
+        change(data)
         tp2 = tmp_path / "variant.toml"
-        tp2.write_text(text.replace(old, new))
+        tp2.write_text(dump_toml(data))
         rc, out = unmet_main("--build", str(build), "--table", str(tp2), "--repo", str(repo), "--misses", empty)
         assert rc == 0 and item in out and "unmet list: 1 item(s)" in out, out
+
+
+@pytest.mark.parametrize("changed", ["branch.gds", "branch.spice", "cell.json", "pex/branch.pex.spice",
+                                     "results/schematic.json", "signoff/lvs.json"])
+def test_unmet_and_ledger_refuse_a_stale_verdict(tmp_path: Path, changed: str) -> None:
+    """A verdict written before a design file, a results file or a sign-off file changed judged
+    other inputs: the unmet list holds every binding row of the cell, the ledger adds nothing."""
+    t = table()
+    build = make_build(tmp_path, t)
+    ledger = fresh_ledger(tmp_path)
+    assert run_verdict(build, ledger) == 0
+    rc, out = unmet_main("--build", str(build))
+    assert "stale" not in out and "binding rows built but not met" not in out
+    p = build / changed
+    p.write_text(p.read_text() + " ")
+    rc, out = unmet_main("--build", str(build))
+    assert rc == 0
+    for r in t.rows:
+        if r.cell == "branch" and r.built and r.kind == "binding":
+            assert f"{r.id} {list(r.views)}: the verdict of cell branch is stale" in out, r.id
+    with pytest.raises(L.LedgerError, match="judged other inputs"):
+        L.update_ledger(ledger, t, build / "verdict.json")
 
 
 def test_unmet_verdict_of_other_limits_is_not_met(tmp_path: Path) -> None:

@@ -109,6 +109,64 @@ def test_truncated_file_fails(copies: dict[str, Path], which: str) -> None:
     assert _outcome(copies["table"], copies["limits"]) != ""
 
 
+def _entries(data: dict[str, Any]) -> list[tuple[str, str, str]]:
+    """(array or section, id or "", key) of every key the specification holds."""
+    out: list[tuple[str, str, str]] = []
+    for sec in T.SECTIONS:
+        out += [(sec, "", k) for k in data[sec]]
+    for name in T.ENTRY_ARRAYS:
+        for e in data[name]:
+            out += [(name, e["id"], k) for k in e if k != "id"]
+    return out
+
+
+SPEC_KEYS = _entries(tomllib.loads(limits_path().read_text()))
+
+
+def _changed(v: Any) -> Any:
+    """A value of the same kind that differs from v."""
+    if isinstance(v, bool):
+        return not v
+    if isinstance(v, (int, float)):
+        return v * 1.001 + 1e-9 if isinstance(v, float) else v + 1
+    if isinstance(v, str):
+        return v + " (changed)"
+    if isinstance(v, list):
+        return v[:-1] if len(v) > 1 else v + v
+    if isinstance(v, dict):
+        k = next(iter(v))
+        return dict(v, **{k: _changed(v[k])})
+    raise AssertionError(f"no change for {v!r}")
+
+
+def _key_test(tmp_path: Path, where: tuple[str, str, str], how: str) -> str:
+    name, eid, key = where
+    data = tomllib.loads(TABLE.read_text())
+    target = data[name] if not eid else next(e for e in data[name] if e["id"] == eid)
+    if how == "removed":
+        del target[key]
+    else:
+        target[key] = _changed(target[key])
+    p = tmp_path / "cut.toml"
+    p.write_text(T.dump_toml(data))
+    return _outcome(p, limits_path())
+
+
+@pytest.mark.parametrize("where", SPEC_KEYS, ids=["/".join(x for x in w if x) for w in SPEC_KEYS])
+def test_every_key_of_the_spec_is_compared(tmp_path: Path, where: tuple[str, str, str]) -> None:
+    """Each key of each section, cell, row and fault (grids included), removed from a copy of
+    the table or changed there, makes the comparison fail."""
+    for how in ("removed", "changed"):
+        out = _key_test(tmp_path, where, how)
+        assert out, f"{where} {how}: the table still compared equal"
+
+
+def test_the_table_adds_only_its_own_keys() -> None:
+    assert T.ADDED_ROW_KEYS == frozenset({"state", "items"})
+    assert T.ADDED_CELL_KEYS == frozenset({"state"})
+    assert T.ADDED_FAULT_KEYS == frozenset({"state", "designs", "patch"})
+
+
 def test_load_table_missing_is_an_error(tmp_path: Path) -> None:
     with pytest.raises(SpecError, match="missing"):
         load_table(tmp_path / "cuquad.toml")
@@ -142,11 +200,14 @@ def test_built_rows_and_their_conditions() -> None:
 def test_count_rows_sample_max_matches_their_text() -> None:
     t = load_table(TABLE)
     count_rows = [r for r in t.rows if r.is_count]
-    assert {r.id for r in count_rows} == {"branch.pedestal_mc", "branch.ratio_mc"}
+    assert {r.id for r in count_rows} == {"branch.pedestal_mc", "branch.ratio_mc", "ota.mc", "bandpass.mc"}
     for r in count_rows:
-        assert r.sample_max == T.sample_max_from_what(r.what), r.id
+        if r.sample_max is not None:
+            assert r.sample_max == T.sample_max_from_what(r.what), r.id
         assert r.samples == t.mc.samples
         assert r.min == t.mc.pass_at_least
+    assert t.row("ota.mc").sample_max is None and t.row("ota.mc").sample_rows == ("ota.settle", "ota.cm")
+    assert t.row("bandpass.mc").sample_rows == ("bandpass.f0", "bandpass.q")
     assert t.row("branch.pedestal_mc").sample_max == 1.0e-3
     assert t.row("branch.ratio_mc").sample_max == 0.001
 

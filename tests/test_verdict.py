@@ -1,12 +1,15 @@
 """Verdicts of built rows (cuquad.spec.verdict) on synthetic results files.
 
 The results are expanded from tests/cases/verdict/branch_pass.toml (every row inside its limit)
-into a temporary build folder; each test moves single points just past or just inside a limit,
-removes points, garbles files, or swaps sign-off files from tests/cases/verdict/."""
+into a temporary build folder holding made-up design files (their hashes are all that is read);
+each results and sign-off file records the inputs of that build, as the flow's steps do. Each
+test moves single points just past or just inside a limit, removes points, garbles files,
+swaps sign-off files from tests/cases/verdict/, or changes a design file after the fact."""
 
 from __future__ import annotations
 
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -16,6 +19,7 @@ from typing import Any
 
 import pytest
 
+from cuquad import provenance
 from cuquad.results import Measurement, ResultsFile, Run
 from cuquad.spec import verdict as V
 from cuquad.spec.table import Row, Table, dump_toml, load_table
@@ -47,7 +51,24 @@ def window_table(tmp: Path) -> Table:
     return load_table(p)
 
 
-def results(t: Table, cell: str, view: str, over: dict[Key, float | None] | None = None) -> ResultsFile:
+def write_design(build: Path, cell: str) -> None:
+    """Made-up design files of a build: only their hashes are read by the verdict."""
+    build.mkdir(parents=True, exist_ok=True)
+    for name in (f"{cell}.gds", f"{cell}.spice", f"{cell}.lef", "cell.json", f"pex/{cell}.pex.spice"):
+        (build / name).parent.mkdir(parents=True, exist_ok=True)
+        (build / name).write_text(f"synthetic {name} of {cell}\n")
+
+
+def with_inputs(data: Any, step: str, build: Path, cell: str) -> Any:
+    """A sign-off case as the step writes it: with the inputs of the build (unless the case is
+    not a table, or names its own inputs)."""
+    if isinstance(data, dict) and "inputs" not in data and "error" not in data:
+        data = dict(data, inputs=provenance.expected(step, build, cell).to_json())
+    return data
+
+
+def results(t: Table, cell: str, view: str, over: dict[Key, float | None] | None = None,
+            build: Path | None = None) -> ResultsFile:
     over = over or {}
     ms: list[Measurement] = []
     for row in t.rows:
@@ -70,20 +91,34 @@ def results(t: Table, cell: str, view: str, over: dict[Key, float | None] | None
                     if value is not None:
                         ms.append(Measurement(row=row.id, corner=corner, temp=temp, vdd=vdd, value=value,
                                               sample=s, note=item))
-    return ResultsFile(view=view, netlist=f"synthetic {view} netlist", run=RUN, measurements=ms)
+    inputs = provenance.expected(f"sim-{view}", build if build is not None else Path("/nonexistent"), cell)
+    return ResultsFile(view=view, netlist=f"synthetic {view} netlist", run=RUN, inputs=inputs,
+                       measurements=ms)
+
+
+def put_case(build: Path, step: str, case: str, cell: str = "branch") -> None:
+    """Write a sign-off case where the flow keeps that step's file, with the build's inputs."""
+    dest = V.gate_paths(build)[step]
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    text = (CASES / case).read_text()
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError:
+        dest.write_text(text)
+        return
+    dest.write_text(json.dumps(with_inputs(data, step, build, cell)))
 
 
 def make_build(tmp: Path, t: Table, cell: str = "branch", over: Overrides | None = None,
                drc: str | None = "drc_pass.json", lvs: str | None = "lvs_pass.json",
-               views: tuple[str, ...] = VIEWS2) -> Path:
+               pex: str | None = "pex_pass.json", views: tuple[str, ...] = VIEWS2) -> Path:
     build = tmp / "build" / cell
+    write_design(build, cell)
     for view in views:
-        results(t, cell, view, (over or {}).get(view)).write(build / "results" / f"{view}.json")
-    (build / "signoff").mkdir(parents=True, exist_ok=True)
-    if drc:
-        shutil.copy(CASES / drc, build / "signoff" / "drc.json")
-    if lvs:
-        shutil.copy(CASES / lvs, build / "signoff" / "lvs.json")
+        results(t, cell, view, (over or {}).get(view), build).write(build / "results" / f"{view}.json")
+    for step, case in (("drc", drc), ("lvs", lvs), ("pex", pex)):
+        if case:
+            put_case(build, step, case, cell)
     return build
 
 
@@ -239,10 +274,57 @@ def test_missing_sample_is_undecided(tmp_path: Path) -> None:
     v = judge(t, make_build(tmp_path, t, over={"extracted": {("branch.pedestal_mc", "ff", 27.0, 1.08, 17): None}}))
     r = row_of(v, "branch.pedestal_mc", "extracted")
     assert r.status == V.UNDECIDED
-    assert r.missing == ("ff_mm 27C 1.08V: 1 of 40 samples",)
+    assert r.missing == ("ff_mm 27C 1.08V: 1 of 40 samples (indices [17])",)
 
 
-def test_repeated_point_and_extra_sample_are_undecided(tmp_path: Path) -> None:
+def _edit_ff_mm_samples(build: Path, change: Any) -> None:
+    p = build / "results" / "schematic.json"
+    rf = ResultsFile.read(p)
+    ms = [m for m in rf.measurements]
+    rf.measurements = change(ms)
+    rf.write(p)
+
+
+def _ped(sample: int | None, value: float = 0.5e-3) -> Measurement:
+    return Measurement("branch.pedestal_mc", "ff_mm", 27.0, 1.08, value, sample)
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("duplicate", "appear more than once"),  # sample 5 twice, 41 figures
+    ("duplicate_replacing", "appear more than once"),  # sample 5 twice, sample 6 gone: 40 figures
+    ("no_index_added", "no sample index"),  # a 41st figure with no index
+    ("no_index_replacing", "no sample index"),  # sample 6's figure without its index: 40 figures
+    ("index_1000_replacing", "outside 0..39"),  # sample 6 as index 1000: 40 distinct indices
+    ("index_40_replacing", "outside 0..39"),
+    ("index_minus_1_replacing", "outside 0..39"),
+    ("missing", "short of samples"),
+])
+def test_count_row_sample_indices(tmp_path: Path, damage: str, words: str) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+
+    def change(ms: list[Measurement]) -> list[Measurement]:
+        is6 = [m.row == "branch.pedestal_mc" and m.corner == "ff_mm" and m.sample == 6 for m in ms]
+        k = is6.index(True)
+        if damage == "duplicate":
+            return ms + [_ped(5)]
+        if damage == "duplicate_replacing":
+            return ms[:k] + [_ped(5)] + ms[k + 1:]
+        if damage == "no_index_added":
+            return ms + [_ped(None)]
+        if damage == "no_index_replacing":
+            return ms[:k] + [_ped(None)] + ms[k + 1:]
+        if damage.startswith("index_"):
+            i = {"index_1000_replacing": 1000, "index_40_replacing": 40, "index_minus_1_replacing": -1}[damage]
+            return ms[:k] + [_ped(i)] + ms[k + 1:]
+        return ms[:k] + ms[k + 1:]
+    _edit_ff_mm_samples(build, change)
+    r = row_of(judge(t, build, {("branch.pedestal_mc", "schematic")}), "branch.pedestal_mc", "schematic")
+    assert r.status == V.UNDECIDED and r.figure is None
+    assert words in " ".join(r.reasons), r.reasons
+
+
+def test_repeated_point_and_out_of_range_sample_are_undecided(tmp_path: Path) -> None:
     t = table()
     build = make_build(tmp_path, t)
     p = build / "results" / "schematic.json"
@@ -255,7 +337,7 @@ def test_repeated_point_and_extra_sample_are_undecided(tmp_path: Path) -> None:
     assert row_of(v, "branch.ratio_mc", "schematic").status == V.UNDECIDED
 
 
-def test_extra_points_are_printed_not_judged(tmp_path: Path) -> None:
+def test_extended_corner_is_printed_not_judged(tmp_path: Path) -> None:
     t = table()
     build = make_build(tmp_path, t)
     p = build / "results" / "schematic.json"
@@ -264,34 +346,84 @@ def test_extra_points_are_printed_not_judged(tmp_path: Path) -> None:
     rf.write(p)
     v = judge(t, build)
     r = row_of(v, "branch.settle", "schematic")
-    assert r.status == V.PASS and r.extra == ("sf 27C 1.2V = 9",)
-    assert "extra, not in the row's conditions" in V.format_report(v)
+    assert r.status == V.PASS and r.extended == ("sf 27C 1.2V = 9",) and r.extra == ()
+    assert "extended corner, printed, gates nothing: sf 27C 1.2V = 9" in V.format_report(v)
 
 
-@pytest.mark.parametrize("damage", ["missing", "not_json", "nan_value", "no_run", "wrong_view"])
+@pytest.mark.parametrize("m", [
+    Measurement("branch.settle", "sf", 27.0, 1.3, 1e-6),  # an extended corner off the row's supplies
+    Measurement("branch.settle", "tt", 30.0, 1.2, 1e-6),  # a temperature the grid does not hold
+    Measurement("branch.cap_extracted", "hh", 27.0, 1.2, 1e-3, note="P"),  # row not over the acceptance corners
+    Measurement("branch.settle", "tt", 27.0, 1.2, 1e-6, sample=3),  # a sample index on a nominal row
+], ids=["ext_off_grid", "temp_off_grid", "ext_of_narrow_row", "sample_on_nominal"])
+def test_figure_off_the_grid_is_undecided(tmp_path: Path, m: Measurement) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+    view = "extracted" if m.row == "branch.cap_extracted" else "schematic"
+    p = build / "results" / f"{view}.json"
+    rf = ResultsFile.read(p)
+    rf.measurements.append(m)
+    rf.write(p)
+    r = row_of(judge(t, build), m.row, view)
+    assert r.status == V.UNDECIDED and len(r.extra) == 1, r.reasons
+    assert "does not hold" in r.reasons[0]
+
+
+DAMAGES = ["missing", "not_json", "null_value", "nan_value", "inf_value", "minus_inf_value",
+           "bool_value", "string_value", "no_run", "wrong_view", "no_inputs", "inputs_digest_wrong",
+           "failure_file", "sample_float", "sample_string", "unknown_key", "temp_nan"]
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
 @pytest.mark.parametrize("view", VIEWS2)
 def test_missing_or_garbled_results_file_is_undecided(tmp_path: Path, damage: str, view: str) -> None:
     t = table()
     build = make_build(tmp_path, t)
     p = build / "results" / f"{view}.json"
+    text: str | None = None
     if damage == "missing":
         p.unlink()
     elif damage == "not_json":
         shutil.copy(CASES / "garbled.json", p)
+    elif damage == "failure_file":
+        p.write_text(json.dumps({"failed": True, "step": f"sim-{view}", "ok": False, "error": "crash"}))
     else:
         data = json.loads(p.read_text())
-        if damage == "nan_value":
-            data["measurements"][3]["value"] = None
+        m = data["measurements"][3]
+        if damage == "null_value":
+            m["value"] = None
+        elif damage in ("nan_value", "inf_value", "minus_inf_value", "temp_nan"):
+            # a real NaN or infinity, as Python's json module writes (and reads) it
+            key = "temp" if damage == "temp_nan" else "value"
+            m[key] = {"nan_value": math.nan, "inf_value": math.inf, "temp_nan": math.nan,
+                      "minus_inf_value": -math.inf}[damage]
+        elif damage == "bool_value":
+            m["value"] = True
+        elif damage == "string_value":
+            m["value"] = "1e-6"
+        elif damage == "sample_float":
+            m["sample"] = 2.5
+        elif damage == "sample_string":
+            m["sample"] = "2"
+        elif damage == "unknown_key":
+            m["weight"] = 1
         elif damage == "no_run":
             del data["run"]
+        elif damage == "no_inputs":
+            del data["inputs"]
+        elif damage == "inputs_digest_wrong":
+            data["inputs"]["digest"] = "0" * 64
         else:
             data["view"] = "extracted" if view == "schematic" else "schematic"
-        p.write_text(json.dumps(data))
+        text = json.dumps(data)
+        p.write_text(text)
+    if damage in ("nan_value", "inf_value", "minus_inf_value", "temp_nan"):
+        assert text is not None and ("NaN" in text or "Infinity" in text)
     ledger = {("branch.settle", view)}
     v = judge(t, build, ledger)
     for r in v.rows:
         assert r.status == (V.UNDECIDED if r.view == view else V.PASS), (r.row, r.view)
-    assert v.views[view]["status"] == ("missing" if damage == "missing" else "garbled")
+    assert v.views[view]["status"] == ("missing" if damage == "missing" else "garbled or failed")
     assert v.exit_status == 1  # the ledger row is undecided
 
 
@@ -309,8 +441,12 @@ def _row(**kw: Any) -> Row:
     return Row(**base)
 
 
+NO_INPUTS = provenance.Inputs({"design:none": ("(none)", provenance.MISSING)})
+
+
 def _rf(values: dict[tuple[str, int | None], float], row: str = "x.y") -> ResultsFile:
-    return ResultsFile("schematic", "n", RUN, [Measurement(row, c, 27.0, 1.2, v, s) for (c, s), v in values.items()])
+    return ResultsFile("schematic", "n", RUN, NO_INPUTS,
+                       [Measurement(row, c, 27.0, 1.2, v, s) for (c, s), v in values.items()])
 
 
 @pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
@@ -416,24 +552,118 @@ def test_stretch_row_failing_never_gates(tmp_path: Path) -> None:
     assert ("branch.settle_1v0", "schematic") not in v.met_not_in_ledger
 
 
-@pytest.mark.parametrize("drc,lvs,ok", [
-    ("drc_pass.json", "lvs_pass.json", True),
-    (None, "lvs_pass.json", False),
-    ("drc_pass.json", None, False),
-    ("drc_fail.json", "lvs_pass.json", False),
-    ("drc_errors_but_ok.json", "lvs_pass.json", False),
-    ("drc_one_error_but_ok.json", "lvs_pass.json", False),
-    ("drc_wrong_type.json", "lvs_pass.json", False),
-    ("garbled.json", "lvs_pass.json", False),
-    ("drc_pass.json", "lvs_fail.json", False),
-    ("drc_pass.json", "lvs_pins_fail_but_ok.json", False),
-    ("drc_pass.json", "lvs_field_missing.json", False),
-    ("drc_pass.json", "garbled.json", False),
-])
-def test_drc_and_lvs_gate(tmp_path: Path, drc: str | None, lvs: str | None, ok: bool) -> None:
+# Each case fails exactly one term of its gate, just past its limit where it has one (one
+# KLayout marker, one Magic tile, one property error, one pin).
+ONE_TERM = [
+    ("drc", "drc_one_klayout_marker.json", "klayout_markers"),
+    ("drc", "drc_one_magic_tile.json", "magic_tiles"),
+    ("drc", "drc_klayout_incomplete.json", "klayout_complete"),
+    ("drc", "drc_magic_incomplete.json", "magic_complete"),
+    ("drc", "drc_not_ok.json", "ok"),
+    ("lvs", "lvs_not_unique.json", "unique"),
+    ("lvs", "lvs_one_property_error.json", "no_property_errors"),
+    ("lvs", "lvs_pins.json", "pins"),
+    ("lvs", "lvs_port_order.json", "port_order"),
+    ("lvs", "lvs_incomplete.json", "complete"),
+    ("lvs", "lvs_own_black_box.json", "no_own_black_box"),
+    ("lvs", "lvs_not_layout_based.json", "layout_based"),
+    ("lvs", "lvs_not_ok.json", "ok"),
+    ("pex", "pex_not_ok.json", "ok"),
+]
+TERMS = {"drc": V.DRC_TERMS, "lvs": V.LVS_TERMS, "pex": V.PEX_TERMS}
+
+
+def test_every_term_has_its_case() -> None:
+    for gate, terms in TERMS.items():
+        have = {term for g, _, term in ONE_TERM if g == gate} | {"fresh"}
+        assert have == set(terms), gate
+
+
+@pytest.mark.parametrize("gate,case,term", ONE_TERM, ids=[c for _, c, _ in ONE_TERM])
+def test_one_term_fails_its_gate(tmp_path: Path, gate: str, case: str, term: str) -> None:
     t = table()
-    v = judge(t, make_build(tmp_path, t, drc=drc, lvs=lvs))
-    assert (v.exit_status == 0) is ok, v.failures
+    v = judge(t, make_build(tmp_path, t, **{gate: case}))
+    g = v.gates[gate]
+    assert g.status == V.FAIL and g.failing_terms() == [term], (g.terms, g.reasons)
+    assert v.exit_status == 1 and any(f.startswith(gate.upper()) for f in v.failures)
+    for other, og in v.gates.items():
+        if other != gate:
+            assert og.status == V.PASS, (other, og.reasons)
+
+
+def test_all_gates_pass_on_their_pass_cases(tmp_path: Path) -> None:
+    t = table()
+    v = judge(t, make_build(tmp_path, t))
+    for name, g in v.gates.items():
+        assert g.status == V.PASS and all(x is True for x in g.terms.values()), (name, g.terms)
+        assert set(g.terms) == set(TERMS[name])
+
+
+@pytest.mark.parametrize("gate,case", [
+    ("drc", None), ("lvs", None), ("pex", None),
+    ("drc", "drc_wrong_type.json"), ("drc", "garbled.json"),
+    ("lvs", "lvs_field_missing.json"), ("lvs", "garbled.json"), ("lvs", "lvs_failure_file.json"),
+    ("pex", "garbled.json"),
+])
+def test_missing_or_garbled_signoff_file_fails(tmp_path: Path, gate: str, case: str | None) -> None:
+    t = table()
+    v = judge(t, make_build(tmp_path, t, **{gate: case}))
+    g = v.gates[gate]
+    assert g.status == V.FAIL and all(x is None for x in g.terms.values())
+    assert v.exit_status == 1
+
+
+# ---------------------------------------------------------------- freshness
+
+
+@pytest.mark.parametrize("changed, stale_gates, stale_views", [
+    ("branch.gds", {"drc", "lvs", "pex"}, {"extracted"}),
+    ("branch.spice", {"lvs", "pex"}, {"schematic", "extracted"}),
+    ("cell.json", {"lvs"}, {"schematic", "extracted"}),
+    ("pex/branch.pex.spice", set(), {"extracted"}),
+    ("branch.lef", set(), set()),  # read by no step the verdict judges yet
+])
+def test_a_changed_input_makes_its_outputs_stale(tmp_path: Path, changed: str, stale_gates: set[str],
+                                                 stale_views: set[str]) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+    assert judge(t, build).exit_status == 0
+    (build / changed).write_text("changed after the steps ran\n")
+    ledger = {("branch.settle", "schematic"), ("branch.settle", "extracted")}
+    v = judge(t, build, ledger)
+    for name, g in v.gates.items():
+        if name in stale_gates:
+            assert g.status == V.FAIL and g.failing_terms() == ["fresh"], (name, g.terms)
+            assert any("stale" in r for r in g.reasons)
+        else:
+            assert g.status == V.PASS, (name, g.reasons)
+    for r in v.rows:
+        assert r.status == (V.UNDECIDED if r.view in stale_views else
+                            V.PASS), (r.row, r.view)
+    assert (v.exit_status == 1) is bool(stale_gates or stale_views)
+
+
+def test_a_removed_input_makes_its_outputs_stale(tmp_path: Path) -> None:
+    t = table()
+    build = make_build(tmp_path, t)
+    (build / "pex" / "branch.pex.spice").unlink()
+    v = judge(t, build)
+    assert all(r.status == V.UNDECIDED for r in v.rows if r.view == "extracted")
+    assert "missing" in v.views["extracted"]["error"]
+
+
+def test_changed_step_code_makes_its_output_stale(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    """A sign-off file made by other step code (its recorded hash of a script differs)."""
+    t = table()
+    build = make_build(tmp_path, t)
+    path = V.gate_paths(build)["drc"]
+    data = json.loads(path.read_text())
+    role = "code:signoff/drc_magic.tcl"
+    data["inputs"]["files"][role]["sha256"] = "0" * 64
+    data["inputs"] = provenance.Inputs({k: (e["path"], e["sha256"]) for k, e in data["inputs"]["files"].items()}).to_json()
+    path.write_text(json.dumps(data))
+    g = judge(t, build).gates["drc"]
+    assert g.failing_terms() == ["fresh"] and role in " ".join(g.reasons)
 
 
 # ---------------------------------------------------------------- verdict.json and the CLI
@@ -453,7 +683,8 @@ def test_main_writes_verdict_json(tmp_path: Path, capsys: pytest.CaptureFixture[
     data = json.loads((build / "verdict.json").read_text())
     assert data["schema"] == V.SCHEMA and data["cell"] == "branch" and data["gate"]["exit"] == 0
     vf = V.read_verdict(build / "verdict.json")
-    assert len(vf.rows) == 10 and vf.signoff == {"drc": "PASS", "lvs": "PASS"}
+    assert len(vf.rows) == 10 and vf.signoff == {"drc": "PASS", "lvs": "PASS", "pex": "PASS"}
+    assert vf.stale(build) == []
 
 
 def test_main_bad_inputs_exit_2(tmp_path: Path) -> None:
@@ -478,7 +709,8 @@ def test_read_verdict_refuses_garbled(tmp_path: Path) -> None:
     p.write_text(json.dumps({"schema": V.SCHEMA, "cell": "branch", "rows": [
         {"row": "branch.settle", "kind": "binding", "view": "schematic", "status": "PASS",
          "figure": None, "figure_at": None, "limit": {"max": 2e-4}, "run": "r", "reasons": []}],
-        "signoff": {"drc": {"status": "PASS"}, "lvs": {"status": "PASS"}}}))
+        "signoff": {"drc": {"status": "PASS"}, "lvs": {"status": "PASS"}, "pex": {"status": "PASS"}},
+        "state": {"file:x": "y"}, "views": {"schematic": {}}}))
     with pytest.raises(V.VerdictError, match="no figure"):
         V.read_verdict(p)
 

@@ -1,15 +1,22 @@
 """The benches of the `branch` rows: which runs measure which row, and the figures.
 
-Rows (the limits are in the specification's limits.toml and are not held here; this module
-only measures):
+The rows, their views and their condition grids (process x temp_c x vdd, mismatch, samples)
+are read from the project's spec table (spec/cuquad.toml, a copy of the specification's); no
+limit and no condition is held here. This module only measures:
   branch.settle        residual max(|V(SWP)-VCM|, |V(SWN)-VCM|) at the start of the PHI fall,
-                       plates starting VCM +- 0.2 V; tt ss ff x -20 27 85 C x VDD 1.08, 1.2
-  branch.settle_1v0    the same at VDD 1.0
+                       plates starting VCM +- 0.2 V
+  branch.settle_1v0    the same (the row's grid holds VDD 1.0)
   branch.pedestal      |change of V(SWP)-V(SWN)| from the start of the fall to 20 ns after its
-                       end; tt ss ff x -20 27 85 C, VDD 1.2, nominal devices
-  branch.pedestal_mc   the same per fixed-seed sample, sections ss_mm and ff_mm, 27 C, 1.08 V
-  branch.ratio_mc      |C(P)/C(N) - 1| per fixed-seed sample, tt_mm, 27 C (schematic only)
-  branch.cap_extracted |C/Cnom - 1| of each side, tt 27 C (extracted only)
+                       end, nominal devices
+  branch.pedestal_mc   the same per fixed-seed sample, in each process corner's mismatch section
+  branch.ratio_mc      |C(P)/C(N) - 1| per fixed-seed sample (an AC run: the supply of the
+                       row's grid is recorded, the bench has none)
+  branch.cap_extracted |C/Cnom - 1| of each side
+One reset transient per library section covers every temperature and supply the reset rows
+need there. A nominal row whose process corners are the specification's acceptance corners
+(corners.process) is also run at the extended corners (corners.extended): their figures are
+written with that corner's name, printed by the verdict and judged by no row that does not
+name them.
 """
 
 from __future__ import annotations
@@ -21,8 +28,9 @@ from typing import Final, Mapping, Sequence
 from cuquad.benches import decks, parse
 from cuquad.benches.decks import Dut, ResetTiming, num
 from cuquad.benches.runner import Job
-from cuquad.benches.seeds import MC_SEEDS
+from cuquad.benches.seeds import mc_seeds
 from cuquad.results import Measurement
+from cuquad.spec.table import Row, Table
 from cuquad.variant import BranchVariant
 
 SETTLE: Final = "branch.settle"
@@ -32,32 +40,10 @@ PEDESTAL_MC: Final = "branch.pedestal_mc"
 RATIO_MC: Final = "branch.ratio_mc"
 CAP_EXTRACTED: Final = "branch.cap_extracted"
 
-# The views each row is measured on (limits.toml, `views` of each row).
-ROW_VIEWS: Final[Mapping[str, tuple[str, ...]]] = {
-    SETTLE: ("schematic", "extracted"),
-    SETTLE_1V0: ("schematic", "extracted"),
-    PEDESTAL: ("schematic", "extracted"),
-    PEDESTAL_MC: ("schematic", "extracted"),
-    RATIO_MC: ("schematic",),
-    CAP_EXTRACTED: ("extracted",),
-}
+# The rows each bench measures.
+RESET_ROWS: Final = (SETTLE, SETTLE_1V0, PEDESTAL)
+BENCH_ROWS: Final = (SETTLE, SETTLE_1V0, PEDESTAL, PEDESTAL_MC, RATIO_MC, CAP_EXTRACTED)
 VIEWS: Final = ("schematic", "extracted")
-
-# Conditions (limits.toml: [corners], [mc] and the rows' conditions).
-PROCESS: Final = ("tt", "ss", "ff")
-TEMPS: Final = (-20.0, 27.0, 85.0)
-SETTLE_VDDS: Final = (1.08, 1.2)
-SETTLE_1V0_VDDS: Final = (1.0,)
-PEDESTAL_VDD: Final = 1.2
-MC_TEMP: Final = 27.0
-MC_VDD: Final = 1.08
-PEDESTAL_MC_SECTIONS: Final = ("ss_mm", "ff_mm")
-RATIO_SECTION: Final = "tt_mm"
-RATIO_VDD: Final = 1.2
-CAP_SECTION: Final = "tt"
-CAP_TEMP: Final = 27.0
-CAP_VDD: Final = 1.2
-MC_SAMPLES: Final = 40
 
 # Bench settings (not limits).
 STEP: Final = 0.2  # V, plates start this far either side of VCM
@@ -164,76 +150,153 @@ def switch_op_values(output: str) -> SwitchOp:
 
 # ------------------------------------------------------------------ jobs
 Measure = Job[list[Measurement]]
+Point = tuple[float, float]  # temperature C, supply V
 
 
-def reset_vdds(rows: Sequence[str]) -> tuple[float, ...]:
-    """The supplies a reset run needs for the rows asked for, lowest first."""
-    vdds: set[float] = set()
-    if SETTLE in rows:
-        vdds.update(SETTLE_VDDS)
-    if SETTLE_1V0 in rows:
-        vdds.update(SETTLE_1V0_VDDS)
-    if PEDESTAL in rows:
-        vdds.add(PEDESTAL_VDD)
-    return tuple(sorted(vdds))
+@dataclass(frozen=True)
+class Plan:
+    """The built rows of the branch measured on one view, as the spec table gives them."""
+
+    view: str
+    rows: tuple[Row, ...]
+    extended: tuple[str, ...]  # the table's extended corners
+    acceptance: tuple[str, ...]  # the table's acceptance process corners
+    sections: Mapping[str, str]  # process corner -> mismatch section
+
+    def row(self, row_id: str) -> Row | None:
+        for r in self.rows:
+            if r.id == row_id:
+                return r
+        return None
+
+    def ids(self) -> tuple[str, ...]:
+        return tuple(r.id for r in self.rows)
+
+    def corners_of(self, row: Row) -> tuple[str, ...]:
+        """Library sections a nominal row is run at: its own corners, and the extended ones
+        when its corners are the acceptance corners."""
+        own = tuple(row.process)
+        if not row.mismatch and set(own) == set(self.acceptance):
+            return own + tuple(c for c in self.extended if c not in own)
+        return own
+
+    def points(self, row: Row, corner: str) -> list[Point]:
+        """(temperature, supply) points of a row at a section (its own or an extended one)."""
+        if corner not in self.corners_of(row):
+            return []
+        return [(t, v) for t in row.temp_c for v in row.vdd]
 
 
-def reset_measurements(values: Mapping[tuple[float, float], Mapping[str, float]], section: str,
-                       rows: Sequence[str]) -> list[Measurement]:
+def plan_for(table: Table, view: str, asked: Sequence[str] | None = None) -> Plan:
+    """The rows to measure on a view: every built binding or stretch row of the branch that
+    lists the view, or those asked for (each must be such a row)."""
+    if view not in VIEWS:
+        raise BenchError(f"view: {view!r} is not one of {VIEWS}")
+    built = [r for r in table.rows if r.cell == "branch" and r.built and r.kind in ("binding", "stretch")]
+    unknown = [r.id for r in built if r.id not in BENCH_ROWS]
+    if unknown:
+        raise BenchError(f"rows {unknown} are built in {table.path} but have no bench here")
+    on_view = [r for r in built if view in r.views]
+    if asked is not None:
+        if not asked:
+            raise BenchError("no rows asked for")
+        by_id = {r.id: r for r in built}
+        for a in asked:
+            if a not in by_id:
+                raise BenchError(f"row {a!r} is not a built branch bench row; rows: {sorted(by_id)}")
+            if view not in by_id[a].views:
+                raise BenchError(f"row {a!r} is not measured on the {view} view (views {by_id[a].views})")
+        on_view = [by_id[a] for a in dict.fromkeys(asked)]
+    for r in on_view:
+        if not r.grid():
+            raise BenchError(f"row {r.id}: no condition grid in {table.path}")
+        if r.mismatch and any(p not in table.corners.mismatch_sections for p in r.process):
+            raise BenchError(f"row {r.id}: a process corner has no mismatch section")
+    return Plan(view, tuple(on_view), tuple(table.corners.extended), tuple(table.corners.process),
+                dict(table.corners.mismatch_sections))
+
+
+def reset_measurements(values: Mapping[Point, Mapping[str, float]], section: str,
+                       plan: Plan) -> list[Measurement]:
+    """The figures of every reset row at the points of `values` that the row's grid (or its
+    extended corners) holds at `section`."""
     out = []
-    for (t, v), r in values.items():
-        res, side = settle_residual(r["vp"], r["vn"])
-        if SETTLE in rows and v in SETTLE_VDDS:
-            out.append(Measurement(SETTLE, section, t, v, res, note=f"side {side}"))
-        if SETTLE_1V0 in rows and v in SETTLE_1V0_VDDS:
-            out.append(Measurement(SETTLE_1V0, section, t, v, res, note=f"side {side}"))
-        if PEDESTAL in rows and v == PEDESTAL_VDD:
-            out.append(Measurement(PEDESTAL, section, t, v, pedestal(r["vd1"], r["vd2"])))
+    for rid in RESET_ROWS:
+        row = plan.row(rid)
+        if row is None:
+            continue
+        want = set(plan.points(row, section))
+        for (t, v), r in values.items():
+            if (t, v) not in want:
+                continue
+            if rid == PEDESTAL:
+                out.append(Measurement(rid, section, t, v, pedestal(r["vd1"], r["vd2"])))
+            else:
+                res, side = settle_residual(r["vp"], r["vn"])
+                out.append(Measurement(rid, section, t, v, res, note=f"side {side}"))
     return out
 
 
-def reset_job(dut: Dut, section: str, rows: Sequence[str], variant: BranchVariant,
-              temps: Sequence[float] = TEMPS, vdds: Sequence[float] | None = None,
-              wrdata: str = "") -> Measure:
-    vv = reset_vdds(rows) if vdds is None else tuple(vdds)
-    deck = decks.reset_deck(dut, section, temps, vv, variant.vcm, STEP, TIMING, wrdata=wrdata)
+def reset_sections(plan: Plan) -> dict[str, tuple[tuple[float, ...], tuple[float, ...]]]:
+    """Library section -> (temperatures, supplies) one reset run there must cover."""
+    out: dict[str, tuple[set[float], set[float]]] = {}
+    for rid in RESET_ROWS:
+        row = plan.row(rid)
+        if row is None:
+            continue
+        for c in plan.corners_of(row):
+            ts, vs = out.setdefault(c, (set(), set()))
+            ts.update(row.temp_c)
+            vs.update(row.vdd)
+    return {c: (tuple(sorted(ts)), tuple(sorted(vs))) for c, (ts, vs) in out.items()}
+
+
+def reset_job(dut: Dut, section: str, plan: Plan, variant: BranchVariant,
+              temps: Sequence[float], vdds: Sequence[float], wrdata: str = "") -> Measure:
+    deck = decks.reset_deck(dut, section, temps, vdds, variant.vcm, STEP, TIMING, wrdata=wrdata)
 
     def read(output: str) -> list[Measurement]:
-        return reset_measurements(reset_values(output, temps, vv), section, rows)
+        return reset_measurements(reset_values(output, temps, vdds), section, plan)
     return Job(f"reset_{section}", deck, read)
 
 
-def pedestal_mc_job(dut: Dut, section: str, variant: BranchVariant,
-                    seeds: Sequence[int] = MC_SEEDS[:MC_SAMPLES]) -> Measure:
-    deck = decks.reset_mc_deck(dut, section, MC_TEMP, MC_VDD, variant.vcm, STEP, seeds, TIMING)
+def _tag(section: str, t: float, v: float) -> str:
+    return f"{section}_{num(t)}C_{num(v)}V".replace("-", "m")
+
+
+def pedestal_mc_job(dut: Dut, section: str, temp: float, vdd: float, samples: int,
+                    variant: BranchVariant) -> Measure:
+    seeds = mc_seeds(samples)
+    deck = decks.reset_mc_deck(dut, section, temp, vdd, variant.vcm, STEP, seeds, TIMING)
 
     def read(output: str) -> list[Measurement]:
         vals = reset_mc_values(output, seeds)
-        return [Measurement(PEDESTAL_MC, section, MC_TEMP, MC_VDD, pedestal(vals[s]["vd1"], vals[s]["vd2"]),
+        return [Measurement(PEDESTAL_MC, section, temp, vdd, pedestal(vals[s]["vd1"], vals[s]["vd2"]),
                             sample=k, note=f"seed {s}") for k, s in enumerate(seeds)]
-    return Job(f"pedestal_mc_{section}", deck, read)
+    return Job(f"pedestal_mc_{_tag(section, temp, vdd)}", deck, read)
 
 
-def ratio_mc_job(dut: Dut, variant: BranchVariant,
-                 seeds: Sequence[int] = MC_SEEDS[:MC_SAMPLES]) -> Measure:
-    deck = decks.cap_mc_deck(dut, RATIO_SECTION, MC_TEMP, variant.vcm, AC_FREQ, seeds)
+def ratio_mc_job(dut: Dut, section: str, temp: float, vdd: float, samples: int,
+                 variant: BranchVariant) -> Measure:
+    seeds = mc_seeds(samples)
+    deck = decks.cap_mc_deck(dut, section, temp, variant.vcm, AC_FREQ, seeds)
 
     def read(output: str) -> list[Measurement]:
         vals = cap_mc_values(output, seeds)
-        return [Measurement(RATIO_MC, RATIO_SECTION, MC_TEMP, RATIO_VDD, ratio_error(*vals[s]), sample=k,
+        return [Measurement(RATIO_MC, section, temp, vdd, ratio_error(*vals[s]), sample=k,
                             note=f"seed {s}; C(P) {vals[s][0]:.6g} F, C(N) {vals[s][1]:.6g} F")
                 for k, s in enumerate(seeds)]
-    return Job(f"ratio_mc_{RATIO_SECTION}", deck, read)
+    return Job(f"ratio_mc_{_tag(section, temp, vdd)}", deck, read)
 
 
-def cap_job(dut: Dut, variant: BranchVariant) -> Measure:
-    deck = decks.cap_deck(dut, CAP_SECTION, CAP_TEMP, variant.vcm, AC_FREQ)
+def cap_job(dut: Dut, section: str, temp: float, vdd: float, variant: BranchVariant) -> Measure:
+    deck = decks.cap_deck(dut, section, temp, variant.vcm, AC_FREQ)
 
     def read(output: str) -> list[Measurement]:
         vals = cap_values(output)
-        return [Measurement(CAP_EXTRACTED, CAP_SECTION, CAP_TEMP, CAP_VDD, cap_error(vals[s], variant.c_nominal),
+        return [Measurement(CAP_EXTRACTED, section, temp, vdd, cap_error(vals[s], variant.c_nominal),
                             note=s) for s in ("P", "N")]
-    return Job(f"cap_{CAP_SECTION}", deck, read)
+    return Job(f"cap_{_tag(section, temp, vdd)}", deck, read)
 
 
 def switch_op_job(section: str, temp: float, vdd: float, variant: BranchVariant) -> Job[SwitchOp]:
@@ -241,34 +304,22 @@ def switch_op_job(section: str, temp: float, vdd: float, variant: BranchVariant)
     return Job(f"switch_op_{section}_{num(temp)}_{num(vdd)}", deck, switch_op_values)
 
 
-def rows_for(view: str, asked: Sequence[str] | None = None) -> tuple[str, ...]:
-    """The rows to measure on a view: those asked for (each must be measured on that view),
-    or every row of the view."""
-    if view not in VIEWS:
-        raise BenchError(f"view: {view!r} is not one of {VIEWS}")
-    if asked is None:
-        return tuple(r for r in ROW_VIEWS if view in ROW_VIEWS[r])
-    for r in asked:
-        if r not in ROW_VIEWS:
-            raise BenchError(f"row {r!r} is not a branch bench row; rows: {sorted(ROW_VIEWS)}")
-        if view not in ROW_VIEWS[r]:
-            raise BenchError(f"row {r!r} is not measured on the {view} view (views {ROW_VIEWS[r]})")
-    if not asked:
-        raise BenchError("no rows asked for")
-    return tuple(dict.fromkeys(asked))
-
-
-def jobs(dut: Dut, view: str, rows: Sequence[str], variant: BranchVariant) -> list[Measure]:
-    """The runs that measure `rows` (already checked with `rows_for`) on one netlist."""
+def jobs(dut: Dut, plan: Plan, variant: BranchVariant) -> list[Measure]:
+    """The runs that measure the plan's rows on one netlist, every point of each row's grid."""
     out: list[Measure] = []
-    if reset_vdds(rows):
-        out += [reset_job(dut, p, rows, variant) for p in PROCESS]
-    if PEDESTAL_MC in rows:
-        out += [pedestal_mc_job(dut, s, variant) for s in PEDESTAL_MC_SECTIONS]
-    if RATIO_MC in rows:
-        out.append(ratio_mc_job(dut, variant))
-    if CAP_EXTRACTED in rows:
-        out.append(cap_job(dut, variant))
+    for section, (temps, vdds) in reset_sections(plan).items():
+        out.append(reset_job(dut, section, plan, variant, temps, vdds))
+    for rid, make in ((PEDESTAL_MC, pedestal_mc_job), (RATIO_MC, ratio_mc_job)):
+        row = plan.row(rid)
+        if row is None:
+            continue
+        if row.samples is None:
+            raise BenchError(f"row {rid}: the table gives it no samples")
+        for p, t, v in row.grid():
+            out.append(make(dut, plan.sections[p], t, v, row.samples, variant))
+    row = plan.row(CAP_EXTRACTED)
+    if row is not None:
+        out += [cap_job(dut, p, t, v, variant) for p, t, v in row.grid()]
     return out
 
 

@@ -1,9 +1,14 @@
-"""`python -m cuquad.cells [--out DIR] [--set name=value ...]`: write a branch variant's views."""
+"""`python -m cuquad.cells [--out DIR] [--set name=value ...]`: write a branch variant's views.
+
+Writes DIR/<name>.spice, .gds and .lef, and DIR/cell.json: the cell's name, its declared
+port order (the order a parent connects it by position; LVS checks the schematic against it)
+and every field of the variant (the benches read the variant from it)."""
 
 from __future__ import annotations
 
 import argparse
 import dataclasses
+import json
 import sys
 from pathlib import Path
 
@@ -27,6 +32,30 @@ def variant_from(sets: list[str]) -> BranchVariant:
     return BranchVariant(**kw)  # type: ignore[arg-type]
 
 
+def variant_fields(v: BranchVariant) -> dict[str, object]:
+    return dataclasses.asdict(v)
+
+
+def read_variant(path: Path) -> BranchVariant:
+    """The variant recorded in a cell.json; a missing or garbled file raises VariantError."""
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError as e:
+        raise VariantError(f"{path}: cell file is missing (run the generator first)") from e
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise VariantError(f"{path}: not JSON ({e})") from e
+    if not isinstance(data, dict) or not isinstance(data.get("variant"), dict):
+        raise VariantError(f"{path}: no `variant` table")
+    fields = {f.name for f in dataclasses.fields(BranchVariant)}
+    given = data["variant"]
+    if set(given) != fields:
+        raise VariantError(f"{path}: variant fields {sorted(given)} are not {sorted(fields)}")
+    try:
+        return BranchVariant(**given)
+    except TypeError as e:
+        raise VariantError(f"{path}: {e}") from e
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m cuquad.cells", description=__doc__)
     ap.add_argument("--out", type=Path, default=Path("build/branch"))
@@ -39,6 +68,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     paths = view.write(a.out)
+    paths["cell"] = a.out / "cell.json"
+    paths["cell"].write_text(json.dumps({"cell": v.name, "ports": list(view.ports),
+                                         "variant": variant_fields(v)}, indent=1) + "\n")
     for k, p in paths.items():
         print(f"wrote {k}: {p}")
     print(f"{v.name}: {view.size[0]:.3f} x {view.size[1]:.3f} um, {v.units_per_side} units a side, "

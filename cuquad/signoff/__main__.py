@@ -1,23 +1,31 @@
 """Command line of the sign-off steps.
 
     python -m cuquad.signoff drc --gds G --cell C --out DIR
-    python -m cuquad.signoff lvs --gds G --cell C --netlist REF.spice --out DIR
+    python -m cuquad.signoff lvs --gds G --cell C --netlist REF.spice --interface CELL.json --out DIR
     python -m cuquad.signoff lvs --extracted EXT.spice --cell C --netlist REF.spice --out DIR
     python -m cuquad.signoff pex --gds G --cell C --netlist REF.spice --out DIR
     python -m cuquad.signoff pex --gds G --cell C --ports P1,P2,... --out DIR
 
+Before a step runs it removes its earlier outputs (DIR/<step>.json, its reports, run folders
+and netlists), so nothing of an earlier run can be read as this run's. It records the hashes
+of its inputs (cuquad.provenance) in DIR/<step>.json; the verdict judges the file only when
+they equal the current build's.
+
 Exit status: 0 the step passed; 1 it ran and found errors; 2 it could not run (a missing
-tool, kit file, input or report, a report that cannot be read, a time-out). In both failing
-cases DIR/<step>.json says "ok": false (with "error" when the step could not run).
+tool, kit file, input or report, a report that cannot be read, a time-out, or any other
+exception). In both failing cases DIR/<step>.json says "ok": false (with "error" and
+"failed" when the step could not run).
 """
 
 from __future__ import annotations
 
 import argparse
 import sys
+import traceback
 from pathlib import Path
 
-from cuquad.pdk import KitError
+from cuquad.provenance import Inputs, step_inputs
+from cuquad.results import remove, write_failure
 from cuquad.signoff import drc as drc_mod
 from cuquad.signoff import lvs as lvs_mod
 from cuquad.signoff import pex as pex_mod
@@ -37,6 +45,8 @@ def _parser() -> argparse.ArgumentParser:
     lv.add_argument("--extracted", type=Path, help="compare this netlist; skip extraction")
     lv.add_argument("--cell", required=True)
     lv.add_argument("--netlist", type=Path, required=True, help="reference (schematic) netlist")
+    lv.add_argument("--interface", type=Path,
+                    help="JSON file holding the cell's declared port order as \"ports\" (cell.json)")
     lv.add_argument("--out", type=Path, required=True)
     px = sub.add_parser("pex", help="Magic extraction with parasitic capacitance")
     px.add_argument("--gds", type=Path, required=True)
@@ -47,29 +57,55 @@ def _parser() -> argparse.ArgumentParser:
     return p
 
 
+def old_outputs(step: str, out: Path, cell: str) -> list[Path]:
+    """What an earlier run of `step` left in `out`."""
+    if step == "drc":
+        return [out / "drc.json", out / "klayout", out / "magic"]
+    if step == "lvs":
+        return [out / "lvs.json", out / "lvs.report", out / f"{cell}.ext.spice", out / "extract",
+                out / "netgen"]
+    return [out / "pex.json", out / f"{cell}.pex.spice", out / "pex"]
+
+
+def inputs_of(args: argparse.Namespace) -> Inputs:
+    """The hashes of what this run of a step reads (cuquad.provenance)."""
+    if args.step == "drc":
+        return step_inputs("drc", {"gds": args.gds})
+    if args.step == "lvs":
+        layout = args.gds if args.gds is not None else args.extracted
+        return step_inputs("lvs", {"gds": layout, "netlist": args.netlist, "interface": args.interface})
+    return step_inputs("pex", {"gds": args.gds, "netlist": args.netlist})
+
+
 def main(argv: list[str] | None = None) -> int:
     args = _parser().parse_args(argv)
-    out: Path = args.out
+    out: Path = args.out.resolve()
+    result = out / f"{args.step}.json"
+    inputs: Inputs | None = None
     try:
+        remove(*old_outputs(args.step, out, args.cell))
+        inputs = inputs_of(args)
         if args.step == "drc":
             data = drc_mod.drc(args.gds, args.cell, out)
-            print(drc_mod.summary(data))
+            text = drc_mod.summary(data)
         elif args.step == "lvs":
             if (args.gds is None) == (args.extracted is None):
                 raise SignoffError("lvs: give exactly one of --gds and --extracted")
             data = lvs_mod.lvs(args.gds, args.cell, args.netlist, out, args.extracted)
-            print(lvs_mod.summary(data))
+            text = lvs_mod.summary(data)
         else:
             ports = [s.strip() for s in args.ports.split(",") if s.strip()] if args.ports else None
             data = pex_mod.pex(args.gds, args.cell, out, args.netlist, ports)
-            print(pex_mod.summary(data))
-    except (SignoffError, KitError, OSError) as e:
-        print(f"{args.step}: ERROR: {e}", file=sys.stderr)
-        try:
-            write_json(out.resolve() / f"{args.step}.json",
-                       {"ok": False, "error": str(e), "cell": args.cell})
-        except OSError:
-            pass
+            text = pex_mod.summary(data)
+        data["inputs"] = inputs.to_json()
+        write_json(result, data)
+        print(text)
+    except Exception as e:  # any failure of a step leaves a failure file, never an old pass
+        kind = "" if isinstance(e, (SignoffError, OSError, ValueError)) else f"{type(e).__name__}: "
+        print(f"{args.step}: ERROR: {kind}{e}", file=sys.stderr)
+        if not isinstance(e, (SignoffError, OSError)):
+            traceback.print_exc()
+        write_failure(result, args.step, f"{kind}{e}", inputs)
         return 2
     return 0 if data["ok"] is True else 1
 

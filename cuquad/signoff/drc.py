@@ -271,6 +271,8 @@ def drc(gds: Path, cell: str, out: Path) -> dict[str, object]:
         "klayout_errors": kl.errors, "klayout_categories": kl.failing(),
         "klayout_categories_checked": len(kl.categories),
         "magic_errors": mg.errors, "magic_rules": dict(mg.rules),
+        # both reports were read whole: a report the parsers could not read raises instead
+        "klayout_complete": True, "magic_complete": True,
         "ok": verdict(kl, mg),
         "klayout_locations": {k: v for k, v in kl.locations.items()},
         "magic_locations": {k: [list(b) for b in v] for k, v in mg.boxes.items()},

@@ -111,12 +111,17 @@ def load_ledger(path: Path, table: Table) -> Ledger:
 
 def update_ledger(ledger_path: Path, table: Table, verdict_path: Path) -> list[MetEntry]:
     """Append every binding row+view PASS in the verdict and not yet in the ledger; return them.
-    The verdict's limits must be the table's current limits (else the verdict is stale)."""
+    The verdict must judge the present build (no file it judged and no step's inputs changed
+    since it was written) and its limits must be the table's current limits."""
     ledger = load_ledger(ledger_path, table)
     try:
         verdict = read_verdict(verdict_path)
     except VerdictError as e:
         raise LedgerError(str(e)) from e
+    stale = verdict.stale(Path(verdict_path).parent)
+    if stale:
+        raise LedgerError(f"{verdict_path} judged other inputs than the present build: "
+                          f"{'; '.join(stale)}; run the flow and the verdict again")
     have = ledger.pairs()
     new: list[MetEntry] = []
     for r in verdict.rows:

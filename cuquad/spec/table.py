@@ -1,9 +1,10 @@
 """The project's spec table (spec/cuquad.toml): loaded, typed and compared with the spec of record.
 
-spec/cuquad.toml copies every value of the specification of record (shared/spec/limits.toml)
-and adds, beside each entry, its state ("built" or "not built") and, for built rows, the
-condition grid in machine-readable form. `compare_with_spec` returns every difference between
-the two files; a missing or unparseable file raises `SpecError`, never a skip.
+spec/cuquad.toml copies every value of the cuquad specification (its data file under
+shared/spec/), the rows' condition grids included, and adds beside each entry only its state
+("built" or "not built"), a row's `items` and a fault's `designs` and `patch`.
+`compare_with_spec` returns every difference between the two files, key by key; a missing or
+unparseable file raises `SpecError`, never a skip.
 
 Run `python -m cuquad.spec.table` to print the differences (exit 1 if there are any).
 """
@@ -29,7 +30,8 @@ STATES = ("built", "not built")
 VIEWS = ("schematic", "extracted", "layout")
 
 # Keys the project adds beside the entries of limits.toml; no other key may differ.
-ADDED_ROW_KEYS = frozenset({"state", "process", "temp_c", "vdd", "mismatch", "samples", "sample_max", "items"})
+ADDED_ROW_KEYS = frozenset({"state", "items"})
+GRID_KEYS = frozenset({"process", "temp_c", "vdd", "mismatch", "samples", "sample_max"})
 ADDED_CELL_KEYS = frozenset({"state"})
 ADDED_FAULT_KEYS = frozenset({"state", "designs", "patch"})
 ADDED_KEYS = {"row": ADDED_ROW_KEYS, "cell": ADDED_CELL_KEYS, "fault": ADDED_FAULT_KEYS}
@@ -175,6 +177,16 @@ class Row:
     @property
     def is_count(self) -> bool:
         return self.samples is not None
+
+    @property
+    def sample_rows(self) -> tuple[str, ...]:
+        """The rows each sample of a count row must meet, where its `what` says "samples
+        meeting a and b" (and it has no sample_max)."""
+        rid = r"[a-z0-9_]+\.[a-z0-9_]+"
+        m = re.match(rf"samples meeting ({rid}(?:(?:, | and ){rid})*)", self.what)
+        if m is None:
+            return ()
+        return tuple(re.split(r", | and ", m.group(1)))
 
     @property
     def lower(self) -> float | None:
@@ -357,7 +369,7 @@ def _close(a: float, b: float) -> bool:
 
 def _load_row(d: Mapping[str, Any], where: str, corners: Corners) -> Row:
     allowed = {"id", "kind", "what", "views", "conditions", "min", "max", "min_db", "max_db",
-               "published"} | ADDED_ROW_KEYS
+               "published"} | ADDED_ROW_KEYS | GRID_KEYS
     _keys(d, frozenset(allowed), where)
     rid = _str(d, "id", where)
     where = f"row {rid}"
@@ -396,18 +408,22 @@ def _load_row(d: Mapping[str, Any], where: str, corners: Corners) -> Row:
     if lo is not None and hi is not None and not lo < hi:
         raise SpecError(f"{where}: lower limit {lo} is not below upper limit {hi}")
     if row.samples is not None or row.sample_max is not None:
-        if row.samples is None or row.sample_max is None:
-            raise SpecError(f"{where}: a count row needs both samples and sample_max")
+        if row.samples is None:
+            raise SpecError(f"{where}: sample_max without samples")
         if row.samples < 1:
             raise SpecError(f"{where}.samples: {row.samples} must be 1 or more")
         if row.min is None or row.upper is not None or row.min_db is not None:
             raise SpecError(f"{where}: a count row has a `min` count and no other limit")
         if not (0 <= row.min <= row.samples and float(row.min).is_integer()):
             raise SpecError(f"{where}.min: {row.min} is not a whole count within 0..{row.samples}")
-        stated = sample_max_from_what(row.what)
-        if not _close(stated, row.sample_max):
-            raise SpecError(f"{where}.sample_max: {row.sample_max!r} differs from the {stated!r} "
-                            f"its `what` states")
+        if row.sample_max is not None:
+            stated = sample_max_from_what(row.what)
+            if not _close(stated, row.sample_max):
+                raise SpecError(f"{where}.sample_max: {row.sample_max!r} differs from the {stated!r} "
+                                f"its `what` states")
+        elif not row.sample_rows:
+            raise SpecError(f"{where}: a count row needs sample_max or the rows each sample must "
+                            f"meet named in its `what` ('samples meeting a and b')")
         if row.mismatch is not True:
             raise SpecError(f"{where}: a count row of mismatch samples needs mismatch = true")
     if row.built and kind in ("binding", "stretch"):
@@ -514,6 +530,11 @@ def _load(path: Path, data: Mapping[str, Any]) -> Table:
     cell_ids = {x.id for x in cells}
 
     rows = [_load_row(d, f"row {d.get('id', i)}", corners) for i, d in enumerate(entries("row"))]
+    row_ids = {r.id for r in rows}
+    for r in rows:
+        bad = [x for x in r.sample_rows if x not in row_ids]
+        if bad:
+            raise SpecError(f"row {r.id}: its samples must meet rows {bad} that the table does not hold")
 
     faults: list[Fault] = []
     for i, d in enumerate(entries("fault")):

@@ -3,7 +3,9 @@
     python -m cuquad.spec.unmet --build build/branch [--build build/<other cell> ...]
 
 Lists every built binding row not met in its cell's verdict (with the figure and view), every
-built binding row whose verdict is missing, DRC or LVS of a judged cell that did not pass, every
+built binding row whose verdict is missing or stale (a file it judged, or a step's inputs,
+changed since it was written: it judged other inputs), every sign-off gate of a judged cell
+that did not pass, every
 row, cell and fault whose state is "not built", every built fault whose patch file is missing,
 and every listed miss of spec/misses.toml. Prints "unmet list: empty" only when all of these are
 empty. It always prints and exits 0 (it is a list, not a gate), except when its own inputs (the
@@ -84,16 +86,22 @@ def _limit_text(limit: Mapping[str, float]) -> str:
 
 
 def unmet_list(table: Table, verdicts: Mapping[str, VerdictFile | None], misses: Sequence[Miss],
-               repo: Path = REPO_ROOT) -> UnmetList:
-    """`verdicts` maps a cell to its verdict (None: the verdict file is missing)."""
+               repo: Path = REPO_ROOT, stale: Mapping[str, Sequence[str]] | None = None) -> UnmetList:
+    """`verdicts` maps a cell to its verdict (None: the verdict file is missing); `stale` maps a
+    cell to the reasons its verdict does not judge the present build (VerdictFile.stale)."""
     not_met: list[str] = []
     no_verdict: list[str] = []
+    stale = stale or {}
     for row in table.rows:
         if row.kind != "binding" or not row.built:
             continue
         v = verdicts.get(row.cell)
         if v is None:
             no_verdict.append(f"{row.id} {list(row.views)}: no verdict.json for cell {row.cell}")
+            continue
+        if stale.get(row.cell):
+            no_verdict.append(f"{row.id} {list(row.views)}: the verdict of cell {row.cell} is stale "
+                              f"({'; '.join(stale[row.cell][:3])})")
             continue
         judged = {(r.row, r.view): r for r in v.rows}
         for view in row.views:
@@ -110,7 +118,7 @@ def unmet_list(table: Table, verdicts: Mapping[str, VerdictFile | None], misses:
                                f", run {r.run or '(none)'}{why}")
     signoff: list[str] = []
     for cell, v in sorted(verdicts.items()):
-        if v is None:
+        if v is None or stale.get(cell):
             continue
         for gate, status in sorted(v.signoff.items()):
             if status != PASS:
@@ -123,7 +131,7 @@ def unmet_list(table: Table, verdicts: Mapping[str, VerdictFile | None], misses:
     listed = [f"{m.id}: {m.test} -- {m.what} (since {m.since})" for m in misses]
     return UnmetList((
         ("binding rows built but not met", tuple(not_met)),
-        ("binding rows whose verdict is missing", tuple(no_verdict)),
+        ("binding rows whose verdict is missing or stale", tuple(no_verdict)),
         ("sign-off not passed", tuple(signoff)),
         ("rows not built", tuple(rows_nb)),
         ("cells not built", tuple(cells_nb)),
@@ -146,12 +154,14 @@ def main(argv: Sequence[str] | None = None) -> int:
         table = load_table(args.table)
         misses = load_misses(args.misses)
         verdicts: dict[str, VerdictFile | None] = {}
+        stale: dict[str, list[str]] = {}
         for b in builds:
             path = b / "verdict.json"
             v: VerdictFile | None
             if path.exists():
                 v = read_verdict(path)
                 cell = v.cell
+                stale[cell] = v.stale(b)
             else:
                 v, cell = None, b.name
             if cell in verdicts and verdicts[cell] is not None:
@@ -160,7 +170,7 @@ def main(argv: Sequence[str] | None = None) -> int:
     except (SpecError, UnmetError, VerdictError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    print(unmet_list(table, verdicts, misses, args.repo).format())
+    print(unmet_list(table, verdicts, misses, args.repo, stale).format())
     return 0
 
 

@@ -1,24 +1,40 @@
 """Verdicts of a cell's built rows, and its DRC and LVS gates.
 
-Reads `<build>/results/{schematic,extracted,layout}.json` (cuquad.results.ResultsFile) and
-`<build>/signoff/{drc,lvs}.json`, judges every built binding and stretch row of the cell in each
-view its row lists, prints a verdict table per row, view and condition point, and writes
-`<build>/verdict.json`.
+Reads `<build>/results/{schematic,extracted,layout}.json` (cuquad.results.ResultsFile),
+`<build>/signoff/{drc,lvs}.json` and `<build>/pex/pex.json`, judges every built binding and
+stretch row of the cell in each view its row lists, prints a verdict table per row, view and
+condition point, and writes `<build>/verdict.json` (the old one is removed first).
+
+Freshness: a results or sign-off file is judged only when the input hashes it records equal
+those of the current build and tree (cuquad.provenance.expected): otherwise its rows are
+UNDECIDED and its gate fails. The extracted view also needs a fresh, passing extraction
+(pex.json). verdict.json records the hash of every file it judged and the current inputs, so
+the unmet list and the ledger can tell a verdict of other inputs.
 
 A row is judged over its whole condition grid (process x temp_c x vdd from spec/cuquad.toml, and
-for count rows `samples` per grid point). A missing point, a repeated point, or a view whose
-results file is missing or garbled leaves the row UNDECIDED, which is a failure.
+for count rows `samples` per grid point). A missing point, a repeated point, a figure the grid
+does not hold, or a view whose results file is missing, garbled, failed or stale leaves the row
+UNDECIDED, which is a failure. Figures at the table's extended corners (corners.extended) of a
+row run over the acceptance corners are printed beside the row and judged by nothing.
 
 - max rows: the greatest value (its point named) must be <= max.
 - min rows: the least value must be >= min. Window rows (min and max): both.
 - count rows: at each grid point count the samples with value <= sample_max; the least count
-  over the points (its point named) must be >= min.
+  over the points (its point named) must be >= min. Every sample index 0..samples-1 must be
+  there exactly once; a figure with no index or an index outside that range is UNDECIDED.
 - mismatch rows: measurements name the kit's mismatch section (corners.mismatch_sections, e.g.
   ss_mm) as their corner, since that is the model section the bench ran.
 
+Sign-off gates, each a list of named terms that must all hold:
+- DRC: klayout_markers (KLayout markers <= drc_errors_max), magic_tiles (Magic error tiles <=
+  drc_errors_max), klayout_complete, magic_complete (each report read whole), ok, fresh.
+- LVS: unique, no_property_errors, pins, port_order, complete, no_own_black_box,
+  layout_based, ok, fresh.
+- PEX: ok, fresh.
+
 Exit status: 0, or 1 when a binding row in spec/ledger.toml fails or is undecided in a view the
-ledger lists (or the ledger names a row and view that was not judged), or when DRC or LVS fails
-or its file is missing; 2 when the table or the ledger is missing or garbled. A binding row not
+ledger lists (or the ledger names a row and view that was not judged), or when a sign-off gate
+fails or its file is missing; 2 when the table or the ledger is missing or garbled. A binding row not
 in the ledger that fails only goes on the unmet list; stretch rows are printed and never gate.
 
     python -m cuquad.spec.verdict --cell branch --build build/branch
@@ -34,6 +50,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any, Mapping, Sequence
 
+from cuquad import provenance
+from cuquad.provenance import Inputs, ProvenanceError
 from cuquad.results import Measurement, ResultsError, ResultsFile, read_json
 from cuquad.spec.table import DEFAULT_TABLE, REPO_ROOT, VIEWS, Row, SpecError, Table, load_table
 
@@ -41,8 +59,15 @@ SCHEMA = "cuquad.verdict/1"
 PASS, FAIL, UNDECIDED = "PASS", "FAIL", "UNDECIDED"
 STATUSES = (PASS, FAIL, UNDECIDED)
 DEFAULT_LEDGER = REPO_ROOT / "spec" / "ledger.toml"
-DRC_FIELDS = ("klayout_errors", "magic_errors", "ok")
-LVS_FIELDS = ("final_result", "unique", "property_errors", "pins_ok", "ok")
+DRC_FIELDS = ("klayout_errors", "magic_errors", "klayout_complete", "magic_complete", "ok", "inputs")
+LVS_FIELDS = ("final_result", "unique", "property_errors", "pins_ok", "port_order_ok", "complete",
+              "black_boxes", "own_black_boxes", "layout_based", "ok", "inputs")
+PEX_FIELDS = ("ok", "missing_ports", "floating_substrate", "inputs")
+DRC_TERMS = ("klayout_markers", "magic_tiles", "klayout_complete", "magic_complete", "ok", "fresh")
+LVS_TERMS = ("unique", "no_property_errors", "pins", "port_order", "complete", "no_own_black_box",
+             "layout_based", "ok", "fresh")
+PEX_TERMS = ("ok", "fresh")
+GATES = ("drc", "lvs", "pex")
 
 
 class VerdictError(ValueError):
@@ -89,6 +114,7 @@ class RowVerdict:
     points: tuple[Point, ...] = ()
     missing: tuple[str, ...] = ()
     extra: tuple[str, ...] = ()
+    extended: tuple[str, ...] = ()  # figures at the extended corners: printed, judged by nothing
     reasons: tuple[str, ...] = ()
     run: str | None = None
     netlist: str | None = None
@@ -107,23 +133,30 @@ class RowVerdict:
             "points": [{"at": p.at, "corner": p.corner, "temp": p.temp, "vdd": p.vdd,
                         "value": p.value, "count": p.count, "samples": p.samples, "ok": p.ok}
                        for p in self.points],
-            "missing": list(self.missing), "extra": list(self.extra), "reasons": list(self.reasons),
+            "missing": list(self.missing), "extra": list(self.extra), "extended": list(self.extended),
+            "reasons": list(self.reasons),
             "run": self.run, "netlist": self.netlist, "in_ledger": self.in_ledger, "gates": self.gates,
         }
 
 
 @dataclass(frozen=True)
 class GateVerdict:
-    """DRC or LVS: PASS or FAIL (a missing or garbled file is a FAIL)."""
+    """A sign-off gate: PASS only when every named term holds (a missing, garbled, failed or
+    stale file is a FAIL). `terms` maps each term to whether it holds (None: not judged)."""
 
     name: str
     file: str
     status: str
     reasons: tuple[str, ...] = ()
     data: dict[str, Any] = field(default_factory=dict)
+    terms: dict[str, bool | None] = field(default_factory=dict)
+
+    def failing_terms(self) -> list[str]:
+        return [k for k, v in self.terms.items() if v is not True]
 
     def to_json(self) -> dict[str, Any]:
-        return {"file": self.file, "status": self.status, "reasons": list(self.reasons), "data": self.data}
+        return {"file": self.file, "status": self.status, "terms": self.terms,
+                "reasons": list(self.reasons), "data": self.data}
 
 
 # ---------------------------------------------------------------- judging one row in one view
@@ -134,13 +167,16 @@ def _fmt(x: float) -> str:
 
 
 def judge_row(row: Row, view: str, results: ResultsFile | None, error: str | None = None,
-              in_ledger: bool = False, sections: Mapping[str, str] | None = None) -> RowVerdict:
+              in_ledger: bool = False, sections: Mapping[str, str] | None = None,
+              extended: Sequence[str] = (), acceptance: Sequence[str] = ()) -> RowVerdict:
     """Judge one built row in one view. `results` None means the view's file could not be read
-    (`error` says why): the row is UNDECIDED.
+    or is stale (`error` says why): the row is UNDECIDED.
 
     A mismatch row (mismatch = true) is measured with the kit's mismatch section of each process
     corner (`sections`, the table's corners.mismatch_sections, e.g. ss -> ss_mm), and its
-    measurements name that section as their corner; a nominal row's name the process corner."""
+    measurements name that section as their corner; a nominal row's name the process corner.
+    A nominal row whose corners are the `acceptance` corners may also carry figures at the
+    `extended` corners (same temperatures and supplies): they are printed, never judged."""
     limit = row.limit()
     base: dict[str, Any] = {"row": row.id, "kind": row.kind, "view": view, "limit": limit,
                             "in_ledger": in_ledger}
@@ -158,17 +194,29 @@ def judge_row(row: Row, view: str, results: ResultsFile | None, error: str | Non
             return RowVerdict(status=UNDECIDED, reasons=(
                 f"no mismatch section for process corners {unknown} in the table",), **base)
         grid = [(sections[c], t, v) for c, t, v in grid]
+    ext_keys: set[tuple[str, float, float]] = set()
+    if not row.mismatch and acceptance and set(row.process) == set(acceptance):
+        ext_keys = {(c, _k(t), _k(v)) for c in extended if c not in row.process
+                    for t in row.temp_c for v in row.vdd}
     mine = [m for m in results.measurements if m.row == row.id]
     extra: list[str] = []
+    ext: list[str] = []
+
+    def side_text(m: Measurement) -> str:
+        return f"{m.key()}{f' [{m.note}]' if m.note else ''} = {_fmt(m.value)}"
+
     if row.is_count:
+        if row.sample_max is None:
+            return RowVerdict(status=UNDECIDED, reasons=(
+                "a count row judged by other rows' limits per sample has no verdict here yet",), **base)
         keys = {(c, _k(t), _k(v)): (c, t, v) for c, t, v in grid}
         on: dict[tuple[str, float, float], list[Measurement]] = {k: [] for k in keys}
         for m in mine:
             k = (m.corner, _k(m.temp), _k(m.vdd))
-            if k in on and m.sample is not None:
-                on[k].append(m)
+            if k in on:
+                on[k].append(m)  # a figure with no or a bad sample index is judged there
             else:
-                extra.append(f"{m.key()} = {_fmt(m.value)}")
+                extra.append(side_text(m))
         return _judge_count(row, keys, on, extra, base)
     # a nominal row: one figure per condition point, or per point and item (the measurement's
     # note names the item) where the row lists items
@@ -179,18 +227,23 @@ def judge_row(row: Row, view: str, results: ResultsFile | None, error: str | Non
         ik = (m.corner, _k(m.temp), _k(m.vdd), m.note if row.items else "")
         if ik in ion and m.sample is None:
             ion[ik].append(m)
+        elif (m.corner, _k(m.temp), _k(m.vdd)) in ext_keys and m.sample is None:
+            ext.append(side_text(m))
         else:
-            extra.append(f"{m.key()}{f' [{m.note}]' if m.note else ''} = {_fmt(m.value)}")
-    return _judge_nominal(row, ikeys, ion, extra, base)
+            extra.append(side_text(m))
+    return _judge_nominal(row, ikeys, ion, extra, base, tuple(ext))
 
 
 def _judge_nominal(row: Row, keys: dict[tuple[str, float, float, str], tuple[str, float, float, str]],
                    on: dict[tuple[str, float, float, str], list[Measurement]], extra: list[str],
-                   base: dict[str, Any]) -> RowVerdict:
+                   base: dict[str, Any], extended: tuple[str, ...] = ()) -> RowVerdict:
     lo, hi = row.lower, row.upper
     points: list[Point] = []
     missing: list[str] = []
     reasons: list[str] = []
+    base = dict(base, extended=extended)
+    if extra:
+        reasons.append(f"{len(extra)} figure(s) the row's grid does not hold: {'; '.join(extra)}")
     values: list[tuple[float, str]] = []
     for k, (c, t, v, item) in keys.items():
         name = at(c, t, v) + (f" [{item}]" if item else "")
@@ -245,19 +298,33 @@ def _judge_count(row: Row, keys: dict[tuple[str, float, float], tuple[str, float
     missing: list[str] = []
     reasons: list[str] = []
     counts: list[tuple[int, str]] = []
+    if extra:
+        reasons.append(f"{len(extra)} figure(s) the row's grid does not hold: {'; '.join(extra)}")
     for k, (c, t, v) in keys.items():
         name = at(c, t, v)
         ms = on[k]
-        idx = [m.sample for m in ms]
-        dup = sorted({i for i in idx if idx.count(i) > 1 and i is not None})
+        bad = False
+        no_index = [m for m in ms if m.sample is None]
+        if no_index:
+            reasons.append(f"{name}: {len(no_index)} figure(s) with no sample index")
+            bad = True
+        idx = [m.sample for m in ms if m.sample is not None]
+        outside = sorted({i for i in idx if not 0 <= i < row.samples})
+        if outside:
+            reasons.append(f"{name}: sample indices {outside} outside 0..{row.samples - 1}")
+            bad = True
+        dup = sorted({i for i in idx if idx.count(i) > 1})
         if dup:
             reasons.append(f"{name}: samples {dup} appear more than once")
-        n = len(set(idx))
-        if n < row.samples:
-            missing.append(f"{name}: {row.samples - n} of {row.samples} samples")
-        elif n > row.samples:
-            reasons.append(f"{name}: {n} samples, the row states {row.samples}")
-        if dup or n != row.samples:
+            bad = True
+        have = {i for i in idx if 0 <= i < row.samples}
+        absent = sorted(set(range(row.samples)) - have)
+        if absent:
+            missing.append(f"{name}: {len(absent)} of {row.samples} samples (indices {absent[:10]}"
+                           f"{' ...' if len(absent) > 10 else ''})")
+            bad = True
+        n = len(have)
+        if bad:
             points.append(Point(name, c, t, v, samples=n))
             continue
         count = sum(1 for m in ms if m.value <= row.sample_max)
@@ -289,6 +356,8 @@ def _typed(data: dict[str, Any], types: dict[str, type]) -> list[str]:
         v = data.get(k)
         if t is int:
             good = isinstance(v, int) and not isinstance(v, bool) and v >= 0
+        elif t is list:
+            good = isinstance(v, list) and all(isinstance(x, str) for x in v)
         else:
             good = isinstance(v, t)
         if not good:
@@ -296,47 +365,140 @@ def _typed(data: dict[str, Any], types: dict[str, type]) -> list[str]:
     return bad
 
 
-def judge_drc(path: Path, errors_max: int) -> GateVerdict:
+def freshness(data: Mapping[str, Any], current: Inputs | None, where: str) -> list[str]:
+    """Why a file's recorded inputs are not the current ones (empty: it is fresh)."""
+    if current is None:
+        return [f"{where}: the current inputs could not be named"]
     try:
-        data = read_json(path, DRC_FIELDS)
+        recorded = Inputs.from_json(data.get("inputs"), where)
+    except ProvenanceError as e:
+        return [str(e)]
+    diffs = provenance.differences(recorded, current)
+    return [f"{where} is stale: {d}" for d in diffs]
+
+
+def _gate(name: str, path: Path, fields: tuple[str, ...], terms: tuple[str, ...],
+          current: Inputs | None) -> tuple[dict[str, Any] | None, GateVerdict | None, list[str]]:
+    """Read a sign-off file; on failure return the FAIL verdict with every term unjudged."""
+    try:
+        data = read_json(path, fields)
     except ResultsError as e:
-        return GateVerdict("drc", str(path), FAIL, (str(e),))
-    bad = _typed(data, {"klayout_errors": int, "magic_errors": int, "ok": bool})
+        return None, GateVerdict(name, str(path), FAIL, (str(e),), {}, {t: None for t in terms}), []
+    return data, None, freshness(data, current, str(path))
+
+
+def judge_drc(path: Path, errors_max: int, current: Inputs | None = None) -> GateVerdict:
+    data, failed, stale = _gate("drc", path, DRC_FIELDS, DRC_TERMS, current)
+    if data is None:
+        assert failed is not None
+        return failed
+    bad = _typed(data, {"klayout_errors": int, "magic_errors": int, "klayout_complete": bool,
+                        "magic_complete": bool, "ok": bool})
     if bad:
-        return GateVerdict("drc", str(path), FAIL, tuple(f"{path}: {b}" for b in bad), data)
+        return GateVerdict("drc", str(path), FAIL, tuple(f"{path}: {b}" for b in bad), data,
+                           {t: None for t in DRC_TERMS})
+    terms: dict[str, bool | None] = {
+        "klayout_markers": data["klayout_errors"] <= errors_max,
+        "magic_tiles": data["magic_errors"] <= errors_max,
+        "klayout_complete": data["klayout_complete"] is True,
+        "magic_complete": data["magic_complete"] is True,
+        "ok": data["ok"] is True,
+        "fresh": not stale,
+    }
     reasons = []
-    if data["ok"] is not True:
-        reasons.append("ok is false")
-    for k in ("klayout_errors", "magic_errors"):
-        if data[k] > errors_max:
-            reasons.append(f"{k} = {data[k]} (at most {errors_max})")
-    return GateVerdict("drc", str(path), FAIL if reasons else PASS, tuple(reasons), data)
+    if not terms["klayout_markers"]:
+        reasons.append(f"klayout_markers: {data['klayout_errors']} (at most {errors_max})")
+    if not terms["magic_tiles"]:
+        reasons.append(f"magic_tiles: {data['magic_errors']} (at most {errors_max})")
+    for t in ("klayout_complete", "magic_complete"):
+        if not terms[t]:
+            reasons.append(f"{t}: the report was not read whole")
+    if not terms["ok"]:
+        reasons.append("ok: the step's own verdict is false")
+    reasons += stale
+    return GateVerdict("drc", str(path), FAIL if reasons else PASS, tuple(reasons), data, terms)
 
 
-def judge_lvs(path: Path) -> GateVerdict:
-    try:
-        data = read_json(path, LVS_FIELDS)
-    except ResultsError as e:
-        return GateVerdict("lvs", str(path), FAIL, (str(e),))
+def judge_lvs(path: Path, current: Inputs | None = None) -> GateVerdict:
+    data, failed, stale = _gate("lvs", path, LVS_FIELDS, LVS_TERMS, current)
+    if data is None:
+        assert failed is not None
+        return failed
     bad = _typed(data, {"final_result": str, "unique": bool, "property_errors": bool,
-                        "pins_ok": bool, "ok": bool})
+                        "pins_ok": bool, "port_order_ok": bool, "complete": bool,
+                        "black_boxes": list, "own_black_boxes": list, "layout_based": bool, "ok": bool})
     if bad:
-        return GateVerdict("lvs", str(path), FAIL, tuple(f"{path}: {b}" for b in bad), data)
-    reasons = []
-    if data["ok"] is not True:
-        reasons.append("ok is false")
-    if data["unique"] is not True:
-        reasons.append("no unique match")
-    if data["property_errors"] is not False:
-        reasons.append("property errors")
-    if data["pins_ok"] is not True:
-        reasons.append("pins do not match")
+        return GateVerdict("lvs", str(path), FAIL, tuple(f"{path}: {b}" for b in bad), data,
+                           {t: None for t in LVS_TERMS})
+    terms: dict[str, bool | None] = {
+        "unique": data["unique"] is True,
+        "no_property_errors": data["property_errors"] is False,
+        "pins": data["pins_ok"] is True,
+        "port_order": data["port_order_ok"] is True,
+        "complete": data["complete"] is True,
+        "no_own_black_box": data["own_black_boxes"] == [],
+        "layout_based": data["layout_based"] is True,
+        "ok": data["ok"] is True,
+        "fresh": not stale,
+    }
+    words = {"unique": "no unique match", "no_property_errors": "property errors",
+             "pins": "pins do not match", "port_order": "the port order differs from the interface",
+             "complete": "the report is incomplete", "layout_based": "not extracted from the layout",
+             "ok": "the step's own verdict is false"}
+    reasons = [f"{t}: {w}" for t, w in words.items() if not terms[t]]
+    if not terms["no_own_black_box"]:
+        reasons.append(f"no_own_black_box: black boxes of the project's cells {data['own_black_boxes']}")
+    reasons += stale
     if reasons:
         reasons.append(f"final result: {data['final_result']!r}")
-    return GateVerdict("lvs", str(path), FAIL if reasons else PASS, tuple(reasons), data)
+    return GateVerdict("lvs", str(path), FAIL if reasons else PASS, tuple(reasons), data, terms)
+
+
+def judge_pex(path: Path, current: Inputs | None = None) -> GateVerdict:
+    data, failed, stale = _gate("pex", path, PEX_FIELDS, PEX_TERMS, current)
+    if data is None:
+        assert failed is not None
+        return failed
+    bad = _typed(data, {"ok": bool, "missing_ports": list, "floating_substrate": bool})
+    if bad:
+        return GateVerdict("pex", str(path), FAIL, tuple(f"{path}: {b}" for b in bad), data,
+                           {t: None for t in PEX_TERMS})
+    terms: dict[str, bool | None] = {"ok": data["ok"] is True, "fresh": not stale}
+    reasons = [] if terms["ok"] else [f"ok: the extraction's check failed (missing ports "
+                                      f"{data['missing_ports']}, floating substrate {data['floating_substrate']})"]
+    reasons += stale
+    return GateVerdict("pex", str(path), FAIL if reasons else PASS, tuple(reasons), data, terms)
 
 
 # ---------------------------------------------------------------- the whole cell
+
+
+def gate_paths(build: Path) -> dict[str, Path]:
+    """Where the flow writes each sign-off file of a cell's build."""
+    return {"drc": build / "signoff" / "drc.json", "lvs": build / "signoff" / "lvs.json",
+            "pex": build / "pex" / "pex.json"}
+
+
+def current_inputs(step: str, build: Path, cell: str) -> Inputs | None:
+    """The inputs a fresh output of `step` records now; None when they cannot be named."""
+    try:
+        return provenance.expected(step, build, cell)
+    except (ProvenanceError, ValueError, OSError):
+        return None
+
+
+def state_of(build: Path, cell: str, views: Sequence[str]) -> dict[str, str]:
+    """The hashes a verdict stands on: every file it judges and every step's current inputs.
+    A verdict whose recorded state differs from the present one judged other inputs."""
+    out: dict[str, str] = {}
+    files = {f"results/{v}.json": build / "results" / f"{v}.json" for v in views}
+    files.update({f"{g}.json": p for g, p in gate_paths(build).items()})
+    for name, path in sorted(files.items()):
+        out[f"file:{name}"] = provenance.sha256_file(path)
+    for step in [f"sim-{v}" for v in views] + list(GATES):
+        cur = current_inputs(step, build, cell)
+        out[f"step:{step}"] = provenance.MISSING if cur is None else cur.digest()
+    return out
 
 
 @dataclass(frozen=True)
@@ -347,10 +509,18 @@ class CellVerdict:
     ledger: Path
     views: dict[str, dict[str, Any]]
     rows: tuple[RowVerdict, ...]
-    drc: GateVerdict
-    lvs: GateVerdict
+    gates: dict[str, GateVerdict]
     failures: tuple[str, ...]  # what makes the exit status non-zero
     met_not_in_ledger: tuple[tuple[str, str], ...]
+    state: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def drc(self) -> GateVerdict:
+        return self.gates["drc"]
+
+    @property
+    def lvs(self) -> GateVerdict:
+        return self.gates["lvs"]
 
     @property
     def exit_status(self) -> int:
@@ -361,19 +531,27 @@ class CellVerdict:
             "schema": SCHEMA, "cell": self.cell, "build": str(self.build), "table": str(self.table),
             "ledger": str(self.ledger), "views": self.views,
             "rows": [r.to_json() for r in self.rows],
-            "signoff": {"drc": self.drc.to_json(), "lvs": self.lvs.to_json()},
+            "signoff": {k: g.to_json() for k, g in self.gates.items()},
             "gate": {"exit": self.exit_status, "failures": list(self.failures)},
             "met_not_in_ledger": [{"row": r, "view": v} for r, v in self.met_not_in_ledger],
+            "state": self.state,
         }
 
 
 def judge_cell(table: Table, ledger: set[tuple[str, str]], cell: str, build: Path,
                ledger_path: Path = DEFAULT_LEDGER) -> CellVerdict:
-    """Judge every built binding and stretch row of `cell` from the files under `build`.
-    `ledger` holds the (row, view) pairs of spec/ledger.toml."""
+    """Judge every built binding and stretch row of `cell` from the files under `build`, and its
+    sign-off gates. `ledger` holds the (row, view) pairs of spec/ledger.toml."""
     judged_rows = [r for r in table.rows
                    if r.cell == cell and r.built and r.kind in ("binding", "stretch")]
     needed = [v for v in VIEWS if any(v in r.views for r in judged_rows)]
+    state = state_of(build, cell, needed)
+    paths = gate_paths(build)
+    gates = {
+        "drc": judge_drc(paths["drc"], table.signoff.drc_errors_max, current_inputs("drc", build, cell)),
+        "lvs": judge_lvs(paths["lvs"], current_inputs("lvs", build, cell)),
+        "pex": judge_pex(paths["pex"], current_inputs("pex", build, cell)),
+    }
     results: dict[str, ResultsFile | None] = {}
     errors: dict[str, str] = {}
     views: dict[str, dict[str, Any]] = {}
@@ -385,13 +563,23 @@ def judge_cell(table: Table, ledger: set[tuple[str, str]], cell: str, build: Pat
             rf = ResultsFile.read(path)
             if rf.view != view:
                 raise ResultsError(f"{path}: holds view {rf.view!r}, not {view!r}")
+            cur = current_inputs(f"sim-{view}", build, cell)
+            why = ([f"{path}: the current inputs could not be named"] if cur is None
+                   else [f"{path} is stale: {d}" for d in provenance.differences(rf.inputs, cur)])
+            if view == "extracted" and gates["pex"].status != PASS:
+                why.append(f"the extraction it was measured on did not pass or is stale "
+                           f"({'; '.join(gates['pex'].reasons)})")
+            if why:
+                entry["status"] = "stale"
+                raise ResultsError("; ".join(why))
             results[view] = rf
             entry["run"] = rf.run.label()
             entry["netlist"] = rf.netlist
         except ResultsError as e:
             results[view] = None
             errors[view] = str(e)
-            entry["status"] = "missing" if not path.exists() else "garbled"
+            if entry["status"] != "stale":
+                entry["status"] = "missing" if not path.exists() else "garbled or failed"
             entry["error"] = str(e)
         views[view] = entry
     rows: list[RowVerdict] = []
@@ -399,9 +587,8 @@ def judge_cell(table: Table, ledger: set[tuple[str, str]], cell: str, build: Pat
         for view in row.views:
             rows.append(judge_row(row, view, results[view], errors.get(view),
                                   in_ledger=row.kind == "binding" and (row.id, view) in ledger,
-                                  sections=table.corners.mismatch_sections))
-    drc = judge_drc(build / "signoff" / "drc.json", table.signoff.drc_errors_max)
-    lvs = judge_lvs(build / "signoff" / "lvs.json")
+                                  sections=table.corners.mismatch_sections,
+                                  extended=table.corners.extended, acceptance=table.corners.process))
     failures: list[str] = []
     judged = {(r.row, r.view): r for r in rows}
     for row_id, view in sorted(ledger):
@@ -412,13 +599,13 @@ def judge_cell(table: Table, ledger: set[tuple[str, str]], cell: str, build: Pat
             failures.append(f"{row_id} [{view}]: in the ledger but not judged (row not built or view not listed)")
         elif r.status != PASS:
             failures.append(f"{row_id} [{view}]: in the ledger and {r.status}")
-    for g in (drc, lvs):
+    for g in gates.values():
         if g.status != PASS:
             failures.append(f"{g.name.upper()}: {g.status} ({'; '.join(g.reasons)})")
     met_new = tuple((r.row, r.view) for r in rows if r.kind == "binding" and r.status == PASS and not r.in_ledger)
     return CellVerdict(cell=cell, build=build, table=table.path, ledger=ledger_path, views=views,
-                       rows=tuple(rows), drc=drc, lvs=lvs, failures=tuple(failures),
-                       met_not_in_ledger=met_new)
+                       rows=tuple(rows), gates=gates, failures=tuple(failures),
+                       met_not_in_ledger=met_new, state=state)
 
 
 # ---------------------------------------------------------------- printing
@@ -470,8 +657,10 @@ def format_report(v: CellVerdict) -> str:
             else:
                 extra = f" ({p.samples} samples)" if p.samples is not None else ""
                 out.append(f"  {p.at:<18} {'--':>12}   not judged{extra}")
+        for x in r.extended:
+            out.append(f"  extended corner, printed, gates nothing: {x}")
         for x in r.extra:
-            out.append(f"  extra, not in the row's conditions (not judged): {x}")
+            out.append(f"  not in the row's grid (the row is undecided): {x}")
         for reason in r.reasons:
             out.append(f"  ! {reason}")
     out.append("")
@@ -479,9 +668,12 @@ def format_report(v: CellVerdict) -> str:
     for r in v.rows:
         out.append(f"  {r.row} [{r.view}]: {r.status}; {_figure_text(r)}; limit {_limit_text(r.limit)}; "
                    f"run {r.run or '(none)'}; {_role(r)}")
-    for g in (v.drc, v.lvs):
+    for g in v.gates.values():
         why = f" ({'; '.join(g.reasons)})" if g.reasons else ""
+        terms = ", ".join(f"{k} {'ok' if t is True else 'FAIL' if t is False else 'not judged'}"
+                          for k, t in g.terms.items())
         out.append(f"  {g.name.upper()}: {g.status}{why}  [{g.file}]")
+        out.append(f"    terms: {terms}")
     if not v.rows:
         out.append(f"  no built binding or stretch row of cell {v.cell} in {v.table}")
     unmet = [r for r in v.rows if r.kind == "binding" and not r.in_ledger and r.status != PASS]
@@ -496,7 +688,7 @@ def format_report(v: CellVerdict) -> str:
         out.append("GATE FAILED:")
         out.extend(f"  {f}" for f in v.failures)
     else:
-        out.append("gate passed: every ledger row of the cell met, DRC and LVS passed")
+        out.append("gate passed: every ledger row of the cell met, every sign-off gate passed")
     return "\n".join(out)
 
 
@@ -523,7 +715,19 @@ class VerdictFile:
     path: Path
     cell: str
     rows: tuple[JudgedRow, ...]
-    signoff: dict[str, str]  # "drc"/"lvs" -> status
+    signoff: dict[str, str]  # gate name ("drc", "lvs", "pex") -> status
+    state: dict[str, str]  # the hashes the verdict stood on (state_of)
+    views: tuple[str, ...]  # the views it judged
+
+    def stale(self, build: Path) -> list[str]:
+        """Why this verdict does not judge the present build (empty: it does): a file it judged
+        or a step's inputs changed since it was written."""
+        now = state_of(build, self.cell, self.views)
+        out = []
+        for k in sorted(set(now) | set(self.state)):
+            if now.get(k) != self.state.get(k):
+                out.append(f"{k} changed since {self.path} was written")
+        return out
 
 
 def read_verdict(path: Path) -> VerdictFile:
@@ -553,11 +757,19 @@ def read_verdict(path: Path) -> VerdictFile:
                                   None if r["figure_at"] is None else str(r["figure_at"]), limit,
                                   None if r["run"] is None else str(r["run"]),
                                   tuple(str(x) for x in r["reasons"])))
-        signoff = {k: str(data["signoff"][k]["status"]) for k in ("drc", "lvs")}
+        signoff = {k: str(data["signoff"][k]["status"]) for k in GATES}
         for k, s in signoff.items():
             if s not in (PASS, FAIL):
                 raise VerdictError(f"{path}: signoff.{k}.status {s!r} unknown")
-        return VerdictFile(Path(path), str(data["cell"]), tuple(rows), signoff)
+        state = data["state"]
+        if not isinstance(state, dict) or not state or not all(
+                isinstance(k, str) and isinstance(x, str) for k, x in state.items()):
+            raise VerdictError(f"{path}: state is not a table of hashes")
+        views = data["views"]
+        if not isinstance(views, dict) or not all(v in VIEWS for v in views):
+            raise VerdictError(f"{path}: views is not a table of views")
+        return VerdictFile(Path(path), str(data["cell"]), tuple(rows), signoff, dict(state),
+                           tuple(views))
     except (KeyError, TypeError, ValueError, AttributeError) as e:
         if isinstance(e, VerdictError):
             raise
@@ -583,9 +795,11 @@ def main(argv: Sequence[str] | None = None) -> int:
     if args.cell not in {c.id for c in table.cells}:
         print(f"error: {args.cell!r} is not a cell of {args.table}", file=sys.stderr)
         return 2
+    out = build / "verdict.json"
+    if out.exists():
+        out.unlink()  # an old verdict never stands in for this one
     v = judge_cell(table, ledger.pairs(), args.cell, build, args.ledger)
     print(format_report(v))
-    out = build / "verdict.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(v.to_json(), indent=1) + "\n")
     print(f"wrote {out}; exit {v.exit_status}")

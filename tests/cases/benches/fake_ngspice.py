@@ -2,7 +2,7 @@
 
 It reads the deck's foreach lists and prints the tagged lines a real run would print, with
 fixed values. FAKE_NGSPICE_MODE picks a behaviour: good (default), exit1 (exits 1 after good
-output), hang (sleeps 60 s), error (adds an ngspice error line), short (stops before the end
+output), hang (sleeps an hour: only the run time-out ends it), error (adds an ngspice error line), short (stops before the end
 line). It writes env.txt (its arguments, OMP_NUM_THREADS and the .spiceinit it found).
 """
 
@@ -28,7 +28,7 @@ def main() -> int:
     Path("env.txt").write_text(
         f"args={' '.join(args)}\nOMP_NUM_THREADS={os.environ.get('OMP_NUM_THREADS', '(unset)')}\n{init}")
     if mode == "hang":
-        time.sleep(60)
+        time.sleep(3600)
     deck = Path(args[-1]).read_text()
     loops = lists(deck)
     print("Note: Compatibility modes selected: hs a")

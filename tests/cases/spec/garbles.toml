@@ -113,14 +113,12 @@ expect = "row branch.ratio_mc: conditions"
 [[garble]]
 id = "limit_added"
 file = "table"
-old = '''min = 38
-views = ["schematic", "extracted"]
-conditions = "mc.process each, mc.vdd"'''
-new = '''min = 38
-max = 40
-views = ["schematic", "extracted"]
-conditions = "mc.process each, mc.vdd"'''
-expect = "row bandpass.mc: max = 40 is in the table but not in the spec"
+old = '''what = "supply current of both OTAs together, averaged over a clock period"
+max = 500e-6'''
+new = '''what = "supply current of both OTAs together, averaged over a clock period"
+min = 0.0
+max = 500e-6'''
+expect = "row bandpass.idd: min = 0.0 is in the table but not in the spec"
 
 [[garble]]
 id = "process_corner_removed"
@@ -253,6 +251,10 @@ id = "bandpass.snr"
 kind = "stretch"
 what = "signal-to-noise ratio, trnoise kT/C sources sized from .noise"
 min_db = 60.0
+process = ["tt"]
+temp_c = [27]
+vdd = [1.2]
+mismatch = false
 state = "not built"
 '''
 new = ""
@@ -266,6 +268,10 @@ id = "bandpass.snr"
 kind = "stretch"
 what = "signal-to-noise ratio, trnoise kT/C sources sized from .noise"
 min_db = 60.0
+process = ["tt"]
+temp_c = [27]
+vdd = [1.2]
+mismatch = false
 '''
 new = ""
 expect = "row bandpass.snr: in the table, not in the spec"
@@ -344,34 +350,40 @@ expect = "row branch.settle: max"
 [[garble]]
 id = "table_sample_max_off_its_text"
 file = "table"
-old = "sample_max = 1.0e-3"
-new = "sample_max = 1.1e-3"
+old = '''samples = 40
+sample_max = 1.0e-3
+state = "built"
+[[row]]
+id = "branch.ratio_mc"'''
+new = '''samples = 40
+sample_max = 1.1e-3
+state = "built"
+[[row]]
+id = "branch.ratio_mc"'''
 expect = "sample_max"
 
 [[garble]]
 id = "table_state_unknown"
 file = "table"
-old = '''state = "built"
-process = ["tt"]
-temp_c = [27]
-vdd = [1.2]
-mismatch = false'''
-new = '''state = "done"
-process = ["tt"]
-temp_c = [27]
-vdd = [1.2]
-mismatch = false'''
+old = '''mismatch = false
+state = "built"
+items = ["P", "N"]'''
+new = '''mismatch = false
+state = "done"
+items = ["P", "N"]'''
 expect = "state"
 
 [[garble]]
 id = "table_built_row_without_conditions"
 file = "table"
-old = '''state = "built"
-process = ["tt"]
+old = '''process = ["tt"]
 temp_c = [27]
 vdd = [1.2]
-mismatch = false'''
-new = '''state = "built"'''
+mismatch = false
+state = "built"
+items = ["P", "N"]'''
+new = '''state = "built"
+items = ["P", "N"]'''
 expect = "carries its conditions"
 
 [[garble]]
@@ -387,7 +399,118 @@ expect = "[corners]: process"
 id = "table_mismatch_row_corner_without_section"
 file = "table"
 old = '''process = ["ss", "ff"]
-temp_c'''
+temp_c = [27]
+vdd = [1.08]
+mismatch = true
+samples = 40
+sample_max = 1.0e-3
+state = "built"'''
 new = '''process = ["ss", "sf"]
-temp_c'''
+temp_c = [27]
+vdd = [1.08]
+mismatch = true
+samples = 40
+sample_max = 1.0e-3
+state = "built"'''
 expect = "mismatch_sections"
+
+# Condition grids: one grid of one row cut in the table (a test of the comparison's grid keys).
+[[garble]]
+id = "settle_grid_temperature_cut"
+file = "table"
+old = '''conditions = "all process corners x temperatures, at VDD 1.08 and 1.2"
+process = ["tt", "ss", "ff"]
+temp_c = [-20, 27, 85]
+vdd = [1.08, 1.2]
+mismatch = false
+state = "built"
+[[row]]
+id = "branch.settle_1v0"'''
+new = '''conditions = "all process corners x temperatures, at VDD 1.08 and 1.2"
+process = ["tt", "ss", "ff"]
+temp_c = [27]
+vdd = [1.08, 1.2]
+mismatch = false
+state = "built"
+[[row]]
+id = "branch.settle_1v0"'''
+expect = "row branch.settle: temp_c"
+
+[[garble]]
+id = "settle_grid_process_cut"
+file = "table"
+old = '''conditions = "all process corners x temperatures, at VDD 1.08 and 1.2"
+process = ["tt", "ss", "ff"]
+temp_c = [-20, 27, 85]
+vdd = [1.08, 1.2]
+mismatch = false
+state = "built"
+[[row]]
+id = "branch.settle_1v0"'''
+new = '''conditions = "all process corners x temperatures, at VDD 1.08 and 1.2"
+process = ["tt"]
+temp_c = [-20, 27, 85]
+vdd = [1.08, 1.2]
+mismatch = false
+state = "built"
+[[row]]
+id = "branch.settle_1v0"'''
+expect = "row branch.settle: process"
+
+[[garble]]
+id = "settle_grid_supply_cut"
+file = "table"
+old = '''conditions = "all process corners x temperatures, at VDD 1.08 and 1.2"
+process = ["tt", "ss", "ff"]
+temp_c = [-20, 27, 85]
+vdd = [1.08, 1.2]
+mismatch = false
+state = "built"
+[[row]]
+id = "branch.settle_1v0"'''
+new = '''conditions = "all process corners x temperatures, at VDD 1.08 and 1.2"
+process = ["tt", "ss", "ff"]
+temp_c = [-20, 27, 85]
+vdd = [1.2]
+mismatch = false
+state = "built"
+[[row]]
+id = "branch.settle_1v0"'''
+expect = "row branch.settle: vdd"
+
+[[garble]]
+id = "ota_mc_samples_cut"
+file = "table"
+old = '''mismatch = true
+samples = 40
+state = "not built"
+[[row]]
+id = "ota.az_current_ratio"'''
+new = '''mismatch = true
+samples = 41
+state = "not built"
+[[row]]
+id = "ota.az_current_ratio"'''
+expect = "row ota.mc: samples"
+
+[[garble]]
+id = "pedestal_mc_mismatch_off"
+file = "table"
+old = '''conditions = "ss and ff with mismatch, VDD 1.08"
+process = ["ss", "ff"]
+temp_c = [27]
+vdd = [1.08]
+mismatch = true'''
+new = '''conditions = "ss and ff with mismatch, VDD 1.08"
+process = ["ss", "ff"]
+temp_c = [27]
+vdd = [1.08]
+mismatch = false'''
+expect = "mismatch"
+
+[[garble]]
+id = "ota_row_removed_from_table"
+file = "table"
+old = '''id = "ota.startup"'''
+new = '''id = "ota.start"'''
+expect = "row ota.startup: in the spec, missing from the table"
