@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import datetime
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,8 @@ import gdstk
 from cuquad import pdk
 
 Rect = tuple[float, float, float, float]
+# The GDS header's time stamp: fixed, so one design always gives the same file (and hash).
+GDS_TIMESTAMP = datetime.datetime(2026, 1, 1)
 
 
 @dataclass(frozen=True)
@@ -43,6 +46,6 @@ class CellView:
             "lef": outdir / f"{self.name}.lef",
         }
         paths["spice"].write_text(self.netlist)
-        self.library.write_gds(str(paths["gds"]))
+        self.library.write_gds(str(paths["gds"]), timestamp=GDS_TIMESTAMP)
         paths["lef"].write_text(self.lef)
         return paths
