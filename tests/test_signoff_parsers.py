@@ -125,6 +125,10 @@ def test_magic_exactly_one_box_fails() -> None:
     ("magic_drc_box_before_rule.txt", "nf", "before any rule"),
     ("magic_drc_no_header.txt", "nf", "only 6 lines"),
     ("magic_drc_bad_header.txt", "nf", "first line"),
+    ("magic_drc_bad_scale.txt", "nf", "not a positive scale"),
+    ("magic_drc_zero_scale.txt", "nf", "not a positive scale"),
+    ("magic_drc_negative_scale.txt", "nf", "not a positive scale"),
+    ("magic_drc_no_scale.txt", "nf", "only 6 lines"),
     ("empty.txt", "nf", "only 0 lines"),
 ])
 def test_magic_garbled_or_truncated_fails(name: str, cell: str, message: str) -> None:

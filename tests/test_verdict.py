@@ -295,6 +295,7 @@ def _ped(sample: int | None, value: float = 0.5e-3) -> Measurement:
     ("no_index_added", "no sample index"),  # a 41st figure with no index
     ("no_index_replacing", "no sample index"),  # sample 6's figure without its index: 40 figures
     ("index_1000_replacing", "outside 0..39"),  # sample 6 as index 1000: 40 distinct indices
+    ("index_1000_added", "outside 0..39"),  # every sample there, and a 41st figure at index 1000
     ("index_40_replacing", "outside 0..39"),
     ("index_minus_1_replacing", "outside 0..39"),
     ("missing", "short of samples"),
@@ -314,6 +315,8 @@ def test_count_row_sample_indices(tmp_path: Path, damage: str, words: str) -> No
             return ms + [_ped(None)]
         if damage == "no_index_replacing":
             return ms[:k] + [_ped(None)] + ms[k + 1:]
+        if damage == "index_1000_added":
+            return ms + [_ped(1000)]
         if damage.startswith("index_"):
             i = {"index_1000_replacing": 1000, "index_40_replacing": 40, "index_minus_1_replacing": -1}[damage]
             return ms[:k] + [_ped(i)] + ms[k + 1:]

@@ -1,0 +1,109 @@
+"""Remake the mutation patches of tests/mutations/ from the current sources (run from the repo
+root: `python tests/mutations/remake.py`). A mutation weakens one gate of the product code the
+way an audit found gates could be weakened unseen; each patch is its header (a deliberate test
+bug, what it does, the tests that must catch it) and a unified diff of one replacement in one
+file. tests/test_mutations.py applies each to a copy of the tree and runs the tests it names
+there: they must fail. A replacement whose old text is gone stops this script."""
+
+from __future__ import annotations
+
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+HEAD = "This is a deliberate test bug, applied by tests/test_mutations.py to a copy of the tree only."
+
+
+def make(name: str, what: str, tests: list[str], path: str, old: str, new: str) -> None:
+    src = Path(path).read_text()
+    assert src.count(old) == 1, (name, old)
+    d = Path(tempfile.mkdtemp())
+    try:
+        for side, text in (("a", src), ("b", src.replace(old, new))):
+            (d / side / path).parent.mkdir(parents=True)
+            (d / side / path).write_text(text)
+        diff = subprocess.run(["diff", "-u", "--label", f"a/{path}", "--label", f"b/{path}",
+                               f"a/{path}", f"b/{path}"], cwd=d, capture_output=True, text=True).stdout
+        header = f"{HEAD}\nMutation: {what}\nCaught by: {' '.join(tests)}\n"
+        Path(f"tests/mutations/{name}.patch").write_text(header + "\n" + diff)
+    finally:
+        shutil.rmtree(d)
+
+
+VERDICT = "cuquad/spec/verdict.py"
+ONE_TERM = "tests/test_verdict.py::test_one_term_fails_its_gate"
+
+# ---------------------------------------------------------------- sign-off gates of the verdict
+make("lvs_unique_dropped", "the LVS gate no longer asks for a unique match", [ONE_TERM], VERDICT,
+     '"unique": data["unique"] is True,', '"unique": True,')
+make("lvs_property_errors_dropped", "the LVS gate no longer asks for no property errors", [ONE_TERM], VERDICT,
+     '"no_property_errors": data["property_errors"] is False,', '"no_property_errors": True,')
+make("lvs_ok_dropped", "the LVS gate no longer reads the step's own verdict", [ONE_TERM], VERDICT,
+     '"layout_based": data["layout_based"] is True,\n        "ok": data["ok"] is True,',
+     '"layout_based": data["layout_based"] is True,\n        "ok": True,')
+make("lvs_port_order_dropped", "the LVS gate no longer asks for the interface's port order", [ONE_TERM],
+     VERDICT, '"port_order": data["port_order_ok"] is True,', '"port_order": True,')
+make("lvs_black_box_dropped", "the LVS gate lets a black box of the project's cells pass", [ONE_TERM],
+     VERDICT, '"no_own_black_box": data["own_black_boxes"] == [],', '"no_own_black_box": True,')
+make("lvs_layout_based_dropped", "the LVS gate takes a netlist not extracted from the layout", [ONE_TERM],
+     VERDICT, '"layout_based": data["layout_based"] is True,\n        "ok"', '"layout_based": True,\n        "ok"')
+make("drc_ok_dropped", "the DRC gate no longer reads the step's own verdict (`ok is false`)", [ONE_TERM],
+     VERDICT, '"magic_complete": data["magic_complete"] is True,\n        "ok": data["ok"] is True,',
+     '"magic_complete": data["magic_complete"] is True,\n        "ok": True,')
+make("drc_one_magic_tile_passes", "the DRC gate lets one Magic error tile pass", [ONE_TERM], VERDICT,
+     '"magic_tiles": data["magic_errors"] <= errors_max,', '"magic_tiles": data["magic_errors"] <= errors_max + 1,')
+make("drc_fresh_dropped", "the DRC gate judges a drc.json made from other inputs",
+     ["tests/test_verdict.py::test_a_changed_input_makes_its_outputs_stale",
+      "tests/test_verdict.py::test_changed_step_code_makes_its_output_stale"], VERDICT,
+     '"ok": data["ok"] is True,\n        "fresh": not stale,\n    }\n    reasons = []\n    if not terms["klayout_markers"]',
+     '"ok": data["ok"] is True,\n        "fresh": True,\n    }\n    reasons = []\n    if not terms["klayout_markers"]')
+
+# ---------------------------------------------------------------- figures and rows
+make("finite_guard_dropped", "a results file's figure is taken whatever number it is (NaN, infinity, a bool)",
+     ["tests/test_verdict.py::test_missing_or_garbled_results_file_is_undecided"], "cuquad/results.py",
+     "if not _finite(value):", "if not isinstance(value, (int, float)):")
+make("count_duplicate_check_removed", "a count row no longer refuses a sample that appears twice",
+     ["tests/test_verdict.py::test_count_row_sample_indices"], VERDICT,
+     '        if dup:\n            reasons.append(f"{name}: samples {dup} appear more than once")\n            bad = True\n',
+     "")
+make("count_no_index_counted", "a count row counts a figure that has no sample index",
+     ["tests/test_verdict.py::test_count_row_sample_indices"], VERDICT,
+     '        if no_index:\n            reasons.append(f"{name}: {len(no_index)} figure(s) with no sample index")\n            bad = True\n',
+     "")
+make("count_index_outside_accepted", "a count row takes a sample index outside 0..samples-1 (index 1000 of 40)",
+     ["tests/test_verdict.py::test_count_row_sample_indices"], VERDICT,
+     '        if outside:\n            reasons.append(f"{name}: sample indices {outside} outside 0..{row.samples - 1}")\n            bad = True\n',
+     "")
+make("extra_figures_accepted", "a nominal row ignores a figure its grid does not hold",
+     ["tests/test_verdict.py::test_figure_off_the_grid_is_undecided"], VERDICT,
+     "    base = dict(base, extended=extended)\n    if extra:",
+     "    base = dict(base, extended=extended)\n    if False:")
+
+# ---------------------------------------------------------------- freshness of views, unmet list, ledger
+make("results_staleness_ignored", "the verdict judges a results file made from other inputs",
+     ["tests/test_verdict.py::test_a_changed_input_makes_its_outputs_stale",
+      "tests/test_verdict.py::test_a_removed_input_makes_its_outputs_stale"], VERDICT,
+     '            if why:\n                entry["status"] = "stale"', '            if False:\n                entry["status"] = "stale"')
+make("unmet_staleness_ignored", "the unmet list takes a verdict written before its inputs changed",
+     ["tests/test_ledger_unmet.py::test_unmet_and_ledger_refuse_a_stale_verdict"], "cuquad/spec/unmet.py",
+     "        if stale.get(row.cell):", "        if False:")
+make("ledger_staleness_ignored", "the ledger adds rows from a verdict written before its inputs changed",
+     ["tests/test_ledger_unmet.py::test_unmet_and_ledger_refuse_a_stale_verdict"], "cuquad/spec/ledger.py",
+     "    if stale:\n        raise LedgerError", "    if False:\n        raise LedgerError")
+
+# ---------------------------------------------------------------- steps
+make("step_catches_only_known_errors", "the sign-off command line leaves an unexpected exception uncaught (no failure file)",
+     ["tests/test_steps.py::test_any_exception_in_a_step_leaves_a_failure_file"], "cuquad/signoff/__main__.py",
+     "    except Exception as e:  # any failure", "    except (SignoffError, OSError) as e:  # any failure")
+make("step_keeps_old_outputs", "a sign-off step no longer removes its earlier outputs before it runs",
+     ["tests/test_steps.py::test_old_outputs_are_gone_before_the_step_runs"], "cuquad/signoff/__main__.py",
+     "        remove(*old_outputs(args.step, out, args.cell))\n", "")
+make("verdict_keeps_old_file", "the verdict leaves the old verdict.json in place while it judges",
+     ["tests/test_steps.py::test_verdict_removes_its_old_file_before_judging"], VERDICT,
+     "        out.unlink()  # an old verdict never stands in for this one", "        pass")
+
+# ---------------------------------------------------------------- report readers
+make("magic_scale_not_checked", "the Magic DRC report reader no longer checks the scale line",
+     ["tests/test_signoff_parsers.py::test_magic_garbled_or_truncated_fails"], "cuquad/signoff/drc.py",
+     "    if not (scale > 0 and math.isfinite(scale)):", "    if False:")

@@ -1,0 +1,77 @@
+"""Mutations of the gates: each patch of tests/mutations/ (a deliberate test bug) weakens one gate
+of the product code; applied to a copy of the tree, the tests its header names must fail there.
+The same tests on an unpatched copy are the control: they must pass. No flow run is needed: the
+named tests are of the kind that run without the tools (pytest marker `not flow`)."""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MUTATIONS = ROOT / "tests" / "mutations"
+PATCHES = sorted(MUTATIONS.glob("*.patch"))
+HEAD = "This is a deliberate test bug"
+
+
+def header(patch: Path) -> tuple[str, list[str]]:
+    """The mutation's description and the tests that must catch it, from its first lines."""
+    lines = patch.read_text().splitlines()
+    if not lines or not lines[0].startswith(HEAD):
+        raise AssertionError(f"{patch.name}: the first line must say it is a deliberate test bug")
+    what = [ln for ln in lines[:4] if ln.startswith("Mutation: ")]
+    caught = [ln for ln in lines[:4] if ln.startswith("Caught by: ")]
+    if len(what) != 1 or len(caught) != 1:
+        raise AssertionError(f"{patch.name}: needs one 'Mutation:' and one 'Caught by:' line in its header")
+    tests = caught[0][len("Caught by: "):].split()
+    if not tests or not all("::" in t and t.startswith("tests/") for t in tests):
+        raise AssertionError(f"{patch.name}: 'Caught by:' must name tests as tests/<file>::<test>")
+    return what[0][len("Mutation: "):], tests
+
+
+def copy_tree(dst: Path) -> Path:
+    out = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
+                         cwd=ROOT, capture_output=True, check=True).stdout.decode()
+    for name in out.split("\0"):
+        if name and (ROOT / name).is_file() and not name.startswith("build/"):
+            (dst / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, dst / name)
+    return dst
+
+
+def run_tests(copy: Path, tests: list[str]) -> subprocess.CompletedProcess[str]:
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-x",
+                           "-m", "not flow", *tests], cwd=copy, env=env, capture_output=True, text=True,
+                          timeout=1800)
+
+
+def test_there_are_mutations() -> None:
+    assert len(PATCHES) >= 20
+    for p in PATCHES:
+        header(p)
+
+
+def test_control_named_tests_pass_unpatched(tmp_path: Path) -> None:
+    tests = sorted({t for p in PATCHES for t in header(p)[1]})
+    r = run_tests(copy_tree(tmp_path / "tree"), tests)
+    assert r.returncode == 0, r.stdout[-4000:] + r.stderr[-2000:]
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
+def test_mutation_is_caught(tmp_path: Path, patch: Path) -> None:
+    what, tests = header(patch)
+    copy = copy_tree(tmp_path / "tree")
+    a = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert a.returncode == 0, f"{patch.name} does not apply: {a.stderr}"
+    r = run_tests(copy, tests)
+    # 1: tests ran and failed. 2 (interrupted or a collection error), 4 (usage) and 5 (no test
+    # collected) mean the named tests did not run: that catches nothing.
+    assert r.returncode == 1, (f"{patch.name} ({what}): the tests {tests} exit {r.returncode}; "
+                               f"a mutation is caught only when they run and fail\n{r.stdout[-3000:]}")
+    assert " failed" in r.stdout, r.stdout[-2000:]

@@ -12,7 +12,9 @@ Written by the project (most cut, garbled or edited from the captured reports in
   `magic_drc_no_end`, `magic_drc_garbled_box` (a letter O for a zero), `magic_drc_totals_mismatch`,
   `magic_drc_wrong_style` (`drc(fast)`), `magic_drc_rule_without_box`, `magic_drc_stray_line`
   (Magic's own summary line), `magic_drc_box_before_rule`, `magic_drc_no_header`,
-  `magic_drc_bad_header`.
+  `magic_drc_bad_header`; `magic_drc_bad_scale` (`scale abc`), `magic_drc_zero_scale`,
+  `magic_drc_negative_scale`, `magic_drc_no_scale` (the clean report with its scale line
+  changed or removed).
 - `netgen_truncated_before_final.report`, `netgen_property_cut_after_final.report` (the property
   error report cut just after its final-result line), `netgen_own_blackbox.report` (a project
   cell `nf_unit` as a black box), `netgen_wrong_cell.report` (circuit 1 named `nx`),
