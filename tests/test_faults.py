@@ -1,14 +1,18 @@
-"""Faults: each a patch under tests/faults/, applied to a copy of the tree; the checks the
-specification names for it must catch it. The list is the project's spec table: every
-fault built for the branch is run, on every run, in a fixed order.
+"""Faults: each a patch under tests/faults/, applied to a copy of the tree; the checks named for it
+must catch it, on the term named for it (tests/faults/terms.toml).
 
-- "lvs" and "lvs only": the copy's layout is extracted by Magic and compared by netgen with
-  the copy's schematic netlist (the project's LVS step, which also holds the port order);
-  the step must fail. For "lvs only" nothing else is run on the copy.
-- "drc": the copy's layout goes through both DRC decks; the step must fail and the rule
-  named in the fault's `rule` entry of this file must be among the errors.
-- "spec": for device_missized the specification lists spec and LVS; this test asks LVS to
-  catch it (the halved W is in the netlist only, so the schematic benches are not run here).
+Every fault the specification plants on the branch (the project's spec table lists them and
+their patches) and the project's own faults (terms.toml, `own = true`) run on every run, in a
+fixed order. For each, the copy is generated from its patched sources and the named checks run
+there as the flow runs them:
+- "lvs": the LVS step (Magic extraction, netgen with the cell's declared interface); it must run
+  (exit 1, no failure file) and the verdict's LVS gate must fail on the named terms, with the
+  named devices and property among netgen's property errors;
+- "drc": both DRC decks; the step must run and report the named KLayout category and Magic rule;
+- "spec": the spec bench of the named row on the copy's schematic netlist; the row's verdict
+  must fail at the named condition point.
+A check that crashes, cannot run or fails on another term has caught nothing. The same checks
+on an unpatched copy are the control: they must pass, or no fault counts as caught.
 """
 
 from __future__ import annotations
@@ -20,85 +24,207 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+from typing import Any
 
 import pytest
 
-from conftest import ROOT
+from cuquad import provenance
+from cuquad.results import ResultsFile
+from cuquad.spec import verdict as V
+from cuquad.spec.table import load_table
 
+ROOT = Path(__file__).resolve().parents[1]
 SPEC_TABLE = ROOT / "spec" / "cuquad.toml"
-DRC_RULE = {"spacing_cut": ("capm.2a", "MiM cap spacing")}  # KLayout category, Magic rule text
+TERMS = ROOT / "tests" / "faults" / "terms.toml"
+CATALOG: list[dict[str, Any]] = tomllib.loads(TERMS.read_text())["fault"]
 
 
-def built_faults() -> list[dict[str, object]]:
+def spec_faults() -> list[dict[str, Any]]:
     table = tomllib.loads(SPEC_TABLE.read_text())
     out = [f for f in table["fault"] if f.get("state") == "built" and "branch" in f.get("designs", [])]
     return sorted(out, key=lambda f: str(f["id"]))
 
 
-def copy_tree(dst: Path) -> None:
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+def copy_tree(dst: Path) -> Path:
+    files = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
+                           cwd=ROOT, capture_output=True, check=True).stdout
     for name in files.decode().split("\0"):
-        if not name:
+        if not name or name.startswith("build/"):
             continue
         src = ROOT / name
         if src.is_file():
             (dst / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(src, dst / name)
+    return dst
 
 
 def run(copy: Path, *args: str) -> subprocess.CompletedProcess[str]:
     env = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
     return subprocess.run([sys.executable, "-m", *args], cwd=copy, env=env, capture_output=True, text=True,
-                          timeout=900)
+                          timeout=3600)
 
 
-def prepared_copy(tmp_path: Path, patch: Path) -> Path:
-    copy = tmp_path / "tree"
-    copy_tree(copy)
-    first = patch.read_text().splitlines()[0]
-    assert "deliberate test bug" in first, f"{patch.name}: first line must say it is a deliberate test bug"
-    r = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert r.returncode == 0, f"{patch.name} does not apply: {r.stderr}"
+def prepared_copy(dst: Path, patch: Path | None) -> Path:
+    copy = copy_tree(dst)
+    if patch is not None:
+        first = patch.read_text().splitlines()[0]
+        assert "deliberate test bug" in first, f"{patch.name}: first line must say it is a deliberate test bug"
+        r = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=copy, capture_output=True, text=True)
+        assert r.returncode == 0, f"{patch.name} does not apply: {r.stderr}"
     g = run(copy, "cuquad.cells", "--out", "build/branch")
     assert g.returncode == 0, g.stderr
     return copy
 
 
-def lvs_fails(copy: Path) -> str:
+class NotCaught(AssertionError):
+    """The check did not catch the fault on its term (or could not run)."""
+
+
+def ran(r: subprocess.CompletedProcess[str], data: dict[str, Any], step: str) -> None:
+    """The step ran to its verdict: exit 0 or 1 and no failure file."""
+    if r.returncode not in (0, 1) or data.get("failed") or "error" in data:
+        raise NotCaught(f"{step} could not run (exit {r.returncode}): {data.get('error')!r}\n{r.stderr[-2000:]}")
+
+
+# ------------------------------------------------------------------ the checks, as the flow runs them
+def lvs(copy: Path) -> tuple[subprocess.CompletedProcess[str], dict[str, Any], V.GateVerdict]:
+    b = copy / "build" / "branch"
     r = run(copy, "cuquad.signoff", "lvs", "--gds", "build/branch/branch.gds", "--cell", "branch",
-            "--netlist", "build/branch/branch.spice", "--out", "build/branch/signoff")
-    verdict = json.loads((copy / "build/branch/signoff/lvs.json").read_text())
-    assert r.returncode != 0 and verdict["ok"] is False, f"LVS passed the fault: {verdict}"
-    return str(verdict.get("final_result", ""))
+            "--netlist", "build/branch/branch.spice", "--interface", "build/branch/cell.json",
+            "--out", "build/branch/signoff")
+    path = b / "signoff" / "lvs.json"
+    data: dict[str, Any] = json.loads(path.read_text()) if path.is_file() else {"error": "no lvs.json"}
+    ran(r, data, "lvs")
+    gate = V.judge_lvs(path, provenance.expected("lvs", b, "branch"))
+    return r, data, gate
 
 
-def drc_fails(copy: Path, rule: tuple[str, str]) -> None:
+def drc(copy: Path) -> tuple[subprocess.CompletedProcess[str], dict[str, Any], V.GateVerdict]:
+    b = copy / "build" / "branch"
     r = run(copy, "cuquad.signoff", "drc", "--gds", "build/branch/branch.gds", "--cell", "branch",
             "--out", "build/branch/signoff")
-    verdict = json.loads((copy / "build/branch/signoff/drc.json").read_text())
-    assert r.returncode != 0 and verdict["ok"] is False, f"DRC passed the fault: {verdict}"
-    kl = " ".join(verdict["klayout_categories"])
-    mg = " ".join(verdict["magic_rules"])
-    assert rule[0] in kl, f"KLayout did not report {rule[0]}: {kl}"
-    assert rule[1] in mg, f"Magic did not report {rule[1]}: {mg}"
+    path = b / "signoff" / "drc.json"
+    data: dict[str, Any] = json.loads(path.read_text()) if path.is_file() else {"error": "no drc.json"}
+    ran(r, data, "drc")
+    gate = V.judge_drc(path, 0, provenance.expected("drc", b, "branch"))
+    return r, data, gate
 
 
-def test_fault_list_is_the_specification_s() -> None:
-    """Every fault the specification plants on every design is built for the branch."""
-    ids = {str(f["id"]) for f in built_faults()}
-    assert ids == {"device_missized", "net_short", "net_open", "spacing_cut",
-                   "lvs_size_past_tolerance", "lvs_ports_swapped"}
-    for f in built_faults():
-        assert (ROOT / str(f["patch"])).is_file(), f["patch"]
+def spec(copy: Path, row_id: str) -> V.RowVerdict:
+    b = copy / "build" / "branch"
+    res = b / "results" / "schematic.json"
+    r = run(copy, "cuquad.benches", "--netlist", "build/branch/branch.spice", "--variant", "build/branch/cell.json",
+            "--view", "schematic", "--out", "build/branch/sim/schematic", "--results", str(res),
+            "--rows", row_id, "--jobs", str(max(1, min(4, os.cpu_count() or 1))))
+    if r.returncode != 0:
+        raise NotCaught(f"the spec bench of {row_id} could not run (exit {r.returncode}):\n{r.stderr[-2000:]}")
+    t = load_table(copy / "spec" / "cuquad.toml")
+    return V.judge_row(t.row(row_id), "schematic", ResultsFile.read(res), sections=t.corners.mismatch_sections,
+                       extended=t.corners.extended, acceptance=t.corners.process)
+
+
+def catches(copy: Path, catch: dict[str, Any]) -> str:
+    """Run one check on the copy; raise NotCaught unless it fails on the named term."""
+    check = catch["check"]
+    if check == "lvs":
+        r, data, gate = lvs(copy)
+        failing = gate.failing_terms()
+        if r.returncode != 1 or gate.status != V.FAIL:
+            raise NotCaught(f"LVS passed (exit {r.returncode}): {data.get('final_result')}")
+        missing = [t for t in catch["terms"] if t not in failing]
+        if missing:
+            raise NotCaught(f"LVS failed on {failing}, not on {missing}")
+        devs = " ".join(str(d) for d in data.get("property_error_devices", []))
+        for d in catch.get("devices", []):
+            if not any(str(x).rstrip(":").split(":")[-1] == d for x in data.get("property_error_devices", [])):
+                raise NotCaught(f"netgen's property errors {devs!r} do not name device {d}")
+        prop = catch.get("property")
+        if prop is not None and f" {prop} circuit1:" not in Path(data["report"]).read_text():
+            raise NotCaught(f"netgen's report names no {prop!r} property error")
+        return f"LVS failed on {failing}"
+    if check == "drc":
+        r, data, gate = drc(copy)
+        if r.returncode != 1 or gate.status != V.FAIL:
+            raise NotCaught(f"DRC passed (exit {r.returncode})")
+        kl = data["klayout_categories"]
+        mg = data["magic_rules"]
+        if "klayout" in catch and not kl.get(catch["klayout"], 0) >= 1:
+            raise NotCaught(f"KLayout reported {kl}, not {catch['klayout']}")
+        if "magic" in catch and not any(catch["magic"] in k and n >= 1 for k, n in mg.items()):
+            raise NotCaught(f"Magic reported {mg}, not {catch['magic']!r}")
+        return f"DRC failed: KLayout {kl}, Magic {mg}"
+    if check == "spec":
+        rv = spec(copy, catch["row"])
+        p, t, v = catch["at"]
+        at = V.at(p, float(t), float(v))
+        failing = [x.at for x in rv.points if x.ok is False]
+        if rv.status != V.FAIL or at not in failing:
+            raise NotCaught(f"{catch['row']} is {rv.status} (failing at {failing}), not failing at {at}")
+        fig = {x.at: x.value for x in rv.points}[at]
+        return f"{catch['row']} fails at {at}: {fig}"
+    raise AssertionError(f"unknown check {check!r}")
+
+
+# ------------------------------------------------------------------ the list
+def test_fault_list_is_the_specification_s_and_the_project_s() -> None:
+    spec_ids = [str(f["id"]) for f in spec_faults()]
+    assert set(spec_ids) == {"device_missized", "net_short", "net_open", "spacing_cut",
+                             "lvs_size_past_tolerance", "lvs_ports_swapped"}
+    listed = {str(f["id"]): f for f in CATALOG}
+    assert set(spec_ids) <= set(listed), "every fault of the spec table needs its terms"
+    for f in spec_faults():
+        assert listed[f["id"]]["patch"] == f["patch"] and not listed[f["id"]].get("own")
+        named = set(f["caught_by"])
+        checks = {c["check"] for c in listed[f["id"]]["catch"]}
+        want = {"lvs" if n in ("lvs", "lvs only") else n for n in named}
+        assert checks == want, (f["id"], checks, named)
+    for fid, f in listed.items():
+        if fid not in spec_ids:
+            assert f.get("own") is True and f.get("why"), f"{fid}: a project fault says why"
+        assert (ROOT / f["patch"]).is_file(), f["patch"]
+
+
+# ------------------------------------------------------------------ control and faults
+@pytest.fixture(scope="module")
+def control(tmp_path_factory: pytest.TempPathFactory) -> dict[str, str]:
+    """The checks of every fault on an unpatched copy: each must pass."""
+    copy = prepared_copy(tmp_path_factory.mktemp("control") / "tree", None)
+    out: dict[str, str] = {}
+    r, data, gate = lvs(copy)
+    assert r.returncode == 0 and gate.status == V.PASS, (data.get("problems"), gate.reasons)
+    out["lvs"] = data["final_result"]
+    r, data, gate = drc(copy)
+    assert r.returncode == 0 and gate.status == V.PASS, gate.reasons
+    out["drc"] = "0 / 0"
+    rows = sorted({c["row"] for f in CATALOG for c in f["catch"] if c["check"] == "spec"})
+    for row in rows:
+        rv = spec(copy, row)
+        assert rv.status == V.PASS, (row, rv.reasons)
+        out[row] = f"{rv.figure}"
+    return out
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("fault", built_faults(), ids=lambda f: str(f["id"]))
-def test_fault_is_caught(fault: dict[str, object], tmp_path: Path) -> None:
-    copy = prepared_copy(tmp_path, ROOT / str(fault["patch"]))
-    caught_by = [str(c) for c in fault["caught_by"]]  # type: ignore[attr-defined]
-    if "drc" in caught_by:
-        drc_fails(copy, DRC_RULE[str(fault["id"])])
-    if any(c.startswith("lvs") for c in caught_by):
-        lvs_fails(copy)
-    assert any(c in ("drc", "lvs", "lvs only") or c == "spec" for c in caught_by)
+def test_control_unpatched_copy_passes_every_check(control: dict[str, str]) -> None:
+    assert set(control) >= {"lvs", "drc"}
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("fault", CATALOG, ids=lambda f: str(f["id"]))
+def test_fault_is_caught(fault: dict[str, Any], control: dict[str, str], tmp_path: Path) -> None:
+    copy = prepared_copy(tmp_path / "tree", ROOT / str(fault["patch"]))
+    said = []
+    for catch in fault["catch"]:
+        said.append(catches(copy, catch))
+    assert said
+
+
+def test_not_caught_when_the_step_could_not_run() -> None:
+    """A step that could not run (exit 2, or a failure file) caught nothing."""
+    cp = subprocess.CompletedProcess[str](["x"], 2, "", "boom")
+    with pytest.raises(NotCaught, match="could not run"):
+        ran(cp, {"ok": False}, "lvs")
+    cp1 = subprocess.CompletedProcess[str](["x"], 1, "", "")
+    with pytest.raises(NotCaught, match="could not run"):
+        ran(cp1, {"ok": False, "failed": True, "error": "netgen crashed"}, "lvs")
+    ran(cp1, {"ok": False}, "lvs")

@@ -58,3 +58,15 @@ Fault spacing_cut: a 1 x 1 um capm square on a met3 plate grown from the bottom-
  '    rect(cell, pdk.MET3, (pdk.snap(ux[0] - 2.2), uy[0], ux[0], pdk.snap(uy[0] + 1.28)))\n'
  '    rect(cell, pdk.CAPM, (pdk.snap(ux[0] - 1.835), pdk.snap(uy[0] + 0.14), pdk.snap(ux[0] - 0.835), pdk.snap(uy[0] + 1.14)))\n'
  '    # dummy straps (met3) joining neighbouring dummies across the channels\n')
+NF='cuquad/devices/nfet.py'
+make('branch_taps_deleted', """
+This is a deliberate test bug, applied by tests/test_faults.py to a copy of the tree only.
+Fault taps_deleted: the nfet drawing loses its substrate tap (tap diffusion, p+ implant and
+contacts); only the met1 strip above where it was stays, so the switches keep their VSS
+wiring and the substrate label. Magic's drc(full) latch-up rule (LU.2) must catch it.""", NF,
+ '''    tap = p.rect(g.TAP, (0, ty0, w, ty1))
+    p.rect(g.PSDM, (-g.SDM_ENC_DIFF, ty0 - g.SDM_ENC_DIFF, w + g.SDM_ENC_DIFF, ty1 + g.SDM_ENC_DIFF))
+    tap_m1 = cut_strip(pdk.snap(ty0 + (TAP_H - g.LICON_W) / 2), 0, w, False)''',
+ '''    tap = (0.0, ty0, w, ty1)
+    cy0 = pdk.snap(ty0 + (TAP_H - g.LICON_W) / 2)
+    tap_m1 = p.rect(g.MET1, (pdk.snap(END_IN), pdk.snap(cy0 - 0.03), pdk.snap(w - END_IN), pdk.snap(cy0 - 0.03 + M1_SD_H)))''')
