@@ -40,10 +40,11 @@ drc: gen
 	$(PY) -m cuquad.signoff drc --gds $(B)/$(CELL).gds --cell $(CELL) --out $(B)/signoff
 
 lvs: gen
-	$(PY) -m cuquad.signoff lvs --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/signoff
+	$(PY) -m cuquad.signoff lvs --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice \
+	  --interface $(B)/cell.json --out $(B)/signoff
 
 pex: gen
-	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/pex
+	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --interface $(B)/cell.json --out $(B)/pex
 
 sim-schematic: gen
 	$(PY) -m cuquad.benches --netlist $(B)/$(CELL).spice --view schematic --out $(B)/sim/schematic \

@@ -1,9 +1,12 @@
-"""`python -m cuquad.cells [--out DIR] [--set name=value ...]`: write a branch variant's views."""
+"""`python -m cuquad.cells [--out DIR] [--set name=value ...]`: write a branch variant's views,
+and `DIR/cell.json`, {"cell": name, "ports": [...]}: the cell's ports in its declared order
+(the interface the LVS step ties the schematic's `.subckt` line to, by position)."""
 
 from __future__ import annotations
 
 import argparse
 import dataclasses
+import json
 import sys
 from pathlib import Path
 
@@ -39,6 +42,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     paths = view.write(a.out)
+    paths["interface"] = a.out / "cell.json"
+    paths["interface"].write_text(json.dumps({"cell": view.name, "ports": list(view.ports)},
+                                             indent=1) + "\n")
     for k, p in paths.items():
         print(f"wrote {k}: {p}")
     print(f"{v.name}: {view.size[0]:.3f} x {view.size[1]:.3f} um, {v.units_per_side} units a side, "

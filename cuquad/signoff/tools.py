@@ -70,6 +70,9 @@ class Tools:
             raise ToolError(f"{name}: not looked up for this step")
         return self.paths[name]
 
+    def netgen_command(self, run_script: Path) -> list[str]:
+        return [str(self.tool("netgen")), "-batch", "source", str(run_script)]
+
     def magic_command(self, run_script: Path) -> list[str]:
         return [str(self.tool("magic")), "-dnull", "-noconsole", "-rcfile", str(self.kit.magicrc),
                 str(run_script)]
@@ -85,7 +88,7 @@ def tcl_word(value: str | Path) -> str:
 
 
 def write_run_tcl(path: Path, variables: dict[str, str | Path], body_script: Path) -> Path:
-    """Write a Magic run script that sets `variables` and sources `body_script`."""
+    """Write a Magic or netgen run script that sets `variables` and sources `body_script`."""
     lines = ["# written by cuquad.signoff: sets the inputs, then runs the project's script"]
     for name, value in variables.items():
         lines.append(f"set {name} {tcl_word(value)}")
@@ -94,8 +97,13 @@ def write_run_tcl(path: Path, variables: dict[str, str | Path], body_script: Pat
     return path
 
 
-def run(cmd: Sequence[str], cwd: Path, log: Path, timeout: float) -> subprocess.CompletedProcess[str]:
+def run(cmd: Sequence[str], cwd: Path, log: Path, timeout: float,
+        merge_stderr: bool = False) -> subprocess.CompletedProcess[str]:
     """Run a tool in `cwd` with stdin closed, one thread, output to `log`.
+
+    With `merge_stderr` the tool's standard error goes into the same pipe as its standard
+    output (`proc.stdout` holds both, in the order the tool wrote them when it flushes its
+    output line by line; `proc.stderr` is empty).
 
     Raises SignoffError when the tool cannot start or runs past `timeout` seconds. The exit
     code is left to the caller: several tools exit 0 whatever they found.
@@ -105,7 +113,9 @@ def run(cmd: Sequence[str], cwd: Path, log: Path, timeout: float) -> subprocess.
     cwd.mkdir(parents=True, exist_ok=True)
     try:
         proc = subprocess.run(list(cmd), cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=timeout)
+                              stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT if merge_stderr else subprocess.PIPE,
+                              text=True, errors="replace", timeout=timeout)
     except subprocess.TimeoutExpired as e:
         out = e.stdout if isinstance(e.stdout, str) else (e.stdout or b"").decode(errors="replace")
         log.write_text(f"$ {' '.join(cmd)}\n(timed out after {timeout:g} s)\n{out}")
@@ -113,7 +123,7 @@ def run(cmd: Sequence[str], cwd: Path, log: Path, timeout: float) -> subprocess.
     except OSError as e:
         raise SignoffError(f"{cmd[0]}: could not start ({e})") from e
     log.write_text(f"$ {' '.join(cmd)}\n(exit {proc.returncode})\n--- stdout\n{proc.stdout}"
-                   f"--- stderr\n{proc.stderr}")
+                   f"--- stderr\n{proc.stderr or ''}")
     return proc
 
 

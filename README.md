@@ -26,9 +26,9 @@ and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup
 
 | step | what it does |
 |---|---|
-| `make gen` | writes `build/branch/branch.{spice,gds,lef}` from the default `BranchVariant` |
+| `make gen` | writes `build/branch/branch.{spice,gds,lef}` from the default `BranchVariant`, and `build/branch/cell.json`: the cell's ports in declared order |
 | `make drc` | KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) and Magic `drc(full)`: zero errors counted from the reports |
-| `make lvs` | Magic extraction, netgen with the kit's `sky130A_setup.tcl`: unique match, no property errors, pins and port order equal |
+| `make lvs` | Magic extraction, netgen with the kit's `sky130A_setup.tcl` on the cell inside a wrapper whose ports are `cell.json`'s (schematic tied by position, layout by name): unique match, no property errors, pins, netgen's pin matching of the wrapper (port order), a whole report; each a field of `build/branch/signoff/lvs.json` |
 | `make pex` | Magic extraction with parasitic capacitance, `build/branch/pex/branch.pex.spice` |
 | `make sim` | the ngspice benches on the schematic and on the extracted netlist (`JOBS=n` runs in parallel) |
 | `make signoff` | all of the above, then the verdicts (`python -m cuquad.spec.verdict`) |
@@ -38,6 +38,36 @@ and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup
 | `make test` | signoff, unmet, mypy, pytest |
 
 A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DIR --set sw_w=12 --set vcm=0.4`.
+
+### The LVS step and its verdict file
+
+`python -m cuquad.signoff lvs --gds G --cell C --netlist REF.spice --interface C.json --out DIR`
+(`C.json` holds at least `{"ports": [...]}`, the cell's ports in declared order). netgen first
+reads each netlist alone and lists the ports of `.subckt C` (a netlist it cannot read stops the
+step with the lines netgen printed about it); each netlist is then included by a wrapper
+`C_lvswrap` whose ports are the interface: the schematic's C instanced by position (its i-th
+`.subckt` port on the i-th interface net), the extracted C by port name. netgen compares C, then
+the wrappers: two ports swapped in the schematic's `.subckt` line fail netgen's own pin matching
+of the wrapper. Nothing reads the order of the extracted ports (the order of the labels in the
+GDS). Without `--interface` the schematic's own order is the interface and such a swap cannot be
+seen (`"interface_source": "reference"`). Fields of `lvs.json`:
+
+| field | meaning |
+|---|---|
+| `ok` | the AND of all the terms below |
+| `unique` | netgen matched the cell (and any subcell it compared) uniquely, and no subcell failed to match |
+| `property_errors`, `property_error_devices` | any property error in the report; the device pairs (instance names) and properties netgen names |
+| `pins_ok`, `pin_problems` | the cell's pin table: every pin paired with its namesake, table closed, no port errors, no disconnected pin; the pins netgen names |
+| `port_order_ok`, `port_order_problems` | netgen's pin matching of the wrapper (whose ports are the interface), and no "Top level cell failed pin matching." |
+| `interface_ok` | the schematic's `.subckt` line names the interface's ports, as many |
+| `complete` | one comparison of the cell and one of the wrapper (last), each with its result and pin table, and a final result |
+| `final_ok` | netgen's final result is "Circuits match uniquely." alone |
+| `black_boxes`, `own_black_boxes` | cells netgen treated as black boxes; those not of the kit (`sky130_fd_pr__*`) must be none |
+| `layout_based` | the netlist compared was extracted from the GDS by this step (false with `--extracted`, which therefore never passes) |
+| `final_result`, `problems` | netgen's final result; every failing term's reasons |
+
+The report reader refuses (the step exits 2) a report line it does not know, a table it cannot
+read and a report without a final result.
 
 ## Layout of the tree
 
