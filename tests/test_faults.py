@@ -3,8 +3,9 @@ specification names for it must catch it. The list is the project's spec table: 
 fault built for the branch is run, on every run, in a fixed order.
 
 - "lvs" and "lvs only": the copy's layout is extracted by Magic and compared by netgen with
-  the copy's schematic netlist (the project's LVS step, which also holds the port order);
-  the step must fail. For "lvs only" nothing else is run on the copy.
+  the copy's schematic netlist inside the wrapper whose ports are the copy's declared
+  interface (`build/branch/cell.json`, written by `python -m cuquad.cells`), so the port
+  order is netgen's to judge; the step must fail. For "lvs only" nothing else is run.
 - "drc": the copy's layout goes through both DRC decks; the step must fail and the rule
   named in the fault's `rule` entry of this file must be among the errors.
 - "spec": for device_missized the specification lists spec and LVS; this test asks LVS to
@@ -64,12 +65,15 @@ def prepared_copy(tmp_path: Path, patch: Path) -> Path:
     return copy
 
 
-def lvs_fails(copy: Path) -> str:
+def lvs_fails(copy: Path) -> dict[str, object]:
     r = run(copy, "cuquad.signoff", "lvs", "--gds", "build/branch/branch.gds", "--cell", "branch",
-            "--netlist", "build/branch/branch.spice", "--out", "build/branch/signoff")
+            "--netlist", "build/branch/branch.spice", "--interface", "build/branch/cell.json",
+            "--out", "build/branch/signoff")
     verdict = json.loads((copy / "build/branch/signoff/lvs.json").read_text())
-    assert r.returncode != 0 and verdict["ok"] is False, f"LVS passed the fault: {verdict}"
-    return str(verdict.get("final_result", ""))
+    # exit 1: the step ran and found the fault (2 would be a step that could not run)
+    assert r.returncode == 1 and "error" not in verdict, f"LVS did not run: {verdict}"
+    assert verdict["ok"] is False, f"LVS passed the fault: {verdict}"
+    return verdict
 
 
 def drc_fails(copy: Path, rule: tuple[str, str]) -> None:

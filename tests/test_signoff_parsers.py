@@ -1,5 +1,6 @@
-"""Sign-off parsers (KLayout lyrdb, Magic DRC report, netgen LVS report, extracted netlists)
-and, marked `flow`, the sign-off steps run with the real tools on small layouts drawn here.
+"""Sign-off parsers (KLayout lyrdb, Magic DRC report, extracted netlists) and, marked `flow`,
+the sign-off steps run with the real tools on small layouts drawn here. The LVS step's own
+tests (netgen's report and reading, the interface wrapper) are in tests/test_signoff_lvs.py.
 
 Fixtures (tests/fixtures/signoff/) are reports captured from runs of the sign-off steps on
 this machine; cases (tests/cases/signoff/) are copies the project cut, garbled or edited from
@@ -17,7 +18,7 @@ import pytest
 from cuquad.signoff import __main__ as cli
 from cuquad.signoff.drc import (KlayoutReport, MagicReport, parse_lyrdb, parse_magic_drc,
                                 verdict)
-from cuquad.signoff.lvs import parse_netgen_report, subckt_ports
+from cuquad.signoff.lvs import subckt_ports
 from cuquad.signoff.pex import parse_pex
 from cuquad.signoff.tools import SignoffError, ToolError, Tools, find_tool, tcl_word
 
@@ -155,96 +156,6 @@ def _magic(rules: dict[str, int]) -> MagicReport:
 ])
 def test_drc_verdict_needs_both_tools_at_zero(kl: int, mg: int, ok: bool) -> None:
     assert verdict(_klayout(kl), _magic({"r": mg} if mg else {})) is ok
-
-
-# ================================================================== netgen report
-def test_netgen_unique_match_passes() -> None:
-    rep = parse_netgen_report(fix("netgen_unique.report"), "nf")
-    assert rep.ok and rep.unique and rep.pins_ok and rep.complete
-    assert not rep.property_errors and rep.final_result == "Circuits match uniquely."
-    assert rep.black_boxes == ["sky130_fd_pr__nfet_01v8_lvt"]
-
-
-def test_netgen_branch_unique_match_passes() -> None:
-    rep = parse_netgen_report(fix("netgen_branch_unique.report"), "branch")
-    assert rep.ok
-    assert rep.black_boxes == ["sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__nfet_01v8_lvt"]
-
-
-def test_netgen_property_errors_fail() -> None:
-    rep = parse_netgen_report(fix("netgen_property.report"), "nf")
-    assert rep.unique and rep.property_errors and not rep.ok
-    assert any("delta=1.98%" in p for p in rep.problems)
-
-
-def test_netgen_pin_mismatch_fails() -> None:
-    rep = parse_netgen_report(fix("netgen_pins.report"), "nf")
-    assert not rep.pins_ok and not rep.unique and not rep.ok
-    assert rep.final_result == "Top level cell failed pin matching."
-
-
-def test_netgen_port_error_fails() -> None:
-    rep = parse_netgen_report(fix("netgen_port_error.report"), "nf")
-    assert not rep.pins_ok and not rep.ok
-
-
-def test_netgen_no_match_fails() -> None:
-    rep = parse_netgen_report(fix("netgen_nomatch.report"), "nf")
-    assert rep.netlists_differ and not rep.ok
-
-
-def test_netgen_branch_short_no_match_fails() -> None:
-    rep = parse_netgen_report(fix("netgen_branch_short.report"), "branch")
-    assert not rep.unique and rep.netlists_differ and not rep.ok
-    assert rep.final_result.startswith("Netlists do not match.")
-
-
-def test_netgen_branch_open_no_match_fails() -> None:
-    # the pin table of this report ends without a dashed line
-    rep = parse_netgen_report(fix("netgen_branch_open.report"), "branch")
-    assert not rep.unique and rep.netlists_differ and not rep.pins_ok and not rep.ok
-
-
-def test_netgen_pass_text_only_after_pin_failure_fails() -> None:
-    # "Netlists match uniquely." is in the pin-failure report too; it is not a pass
-    text = fix("netgen_pins.report")
-    assert "Netlists match uniquely." in text
-    assert not parse_netgen_report(text, "nf").ok
-
-
-@pytest.mark.parametrize("name,message", [
-    ("netgen_truncated_before_final.report", "Final result"),
-    ("empty.txt", "Final result"),
-])
-def test_netgen_truncated_report_cannot_be_read(name: str, message: str) -> None:
-    with pytest.raises(SignoffError, match=message):
-        parse_netgen_report(case(name), "nf")
-
-
-@pytest.mark.parametrize("name,flag", [
-    ("netgen_property_cut_after_final.report", "property_errors"),
-    ("netgen_own_blackbox.report", "own_black_boxes"),
-    ("netgen_wrong_cell.report", "complete"),
-    ("netgen_final_only.report", "complete"),
-])
-def test_netgen_damaged_report_fails(name: str, flag: str) -> None:
-    rep = parse_netgen_report(case(name), "nf")
-    assert not rep.ok
-    if flag == "complete":
-        assert not rep.complete
-    elif flag == "property_errors":
-        assert rep.property_errors
-    else:
-        assert rep.own_black_boxes == ["nf_unit"]
-
-
-def test_netgen_garbled_pin_table_cannot_be_read() -> None:
-    with pytest.raises(SignoffError, match="pin table"):
-        parse_netgen_report(case("netgen_garbled_pin_table.report"), "nf")
-
-
-def test_netgen_report_of_another_cell_is_incomplete() -> None:
-    assert not parse_netgen_report(fix("netgen_unique.report"), "branch").ok
 
 
 # ================================================================== netlists
@@ -408,7 +319,6 @@ def _draw_nfet(path: Path, w: float = 1.0) -> Path:
 
 NF_REF = ".subckt nf S D G B\nXM1 D G S B sky130_fd_pr__nfet_01v8_lvt W={w} L=0.5 nf=1\n.ends nf\n"
 
-
 @pytest.mark.flow
 @pytest.mark.parametrize("gap,ok", [(0.14, True), (0.13, False)])
 def test_flow_drc_met1_spacing(tmp_path: Path, gap: float, ok: bool) -> None:
@@ -455,28 +365,3 @@ def test_flow_drawn_nfet_drc_lvs_pex(tmp_path: Path) -> None:
                      "--out", str(tmp_path / "p")]) == 0
     pex = json.loads((tmp_path / "p" / "pex.json").read_text())
     assert pex["ports"] == ["S", "D", "G", "B"] and pex["devices"] == 1 and pex["caps"] > 0
-
-
-@pytest.mark.flow
-@pytest.mark.parametrize("w,ok", [(1.01, True), (1.011, False)])
-def test_flow_lvs_width_tolerance(tmp_path: Path, w: float, ok: bool) -> None:
-    # netgen's kit setup: FET W within 1 % (delta = |a - b| / mean) passes
-    gds = _draw_nfet(tmp_path / "nf.gds")
-    ref = tmp_path / "nf_ref.spice"
-    ref.write_text(NF_REF.format(w=w))
-    rc = cli.main(["lvs", "--gds", str(gds), "--cell", "nf", "--netlist", str(ref),
-                   "--out", str(tmp_path / "l")])
-    data = json.loads((tmp_path / "l" / "lvs.json").read_text())
-    assert rc == (0 if ok else 1) and data["property_errors"] is (not ok)
-
-
-@pytest.mark.flow
-def test_flow_lvs_ports_swapped_in_subckt_line_fails(tmp_path: Path) -> None:
-    gds = _draw_nfet(tmp_path / "nf.gds")
-    ref = tmp_path / "nf_ref.spice"
-    ref.write_text(NF_REF.format(w=1).replace(".subckt nf S D G B", ".subckt nf D S G B"))
-    rc = cli.main(["lvs", "--gds", str(gds), "--cell", "nf", "--netlist", str(ref),
-                   "--out", str(tmp_path / "l")])
-    data = json.loads((tmp_path / "l" / "lvs.json").read_text())
-    assert rc == 1 and data["port_order_ok"] is False
-    assert data["final_result"] == "Circuits match uniquely."  # netgen alone passes it

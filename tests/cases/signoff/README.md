@@ -13,10 +13,26 @@ Written by the project (most cut, garbled or edited from the captured reports in
   `magic_drc_wrong_style` (`drc(fast)`), `magic_drc_rule_without_box`, `magic_drc_stray_line`
   (Magic's own summary line), `magic_drc_box_before_rule`, `magic_drc_no_header`,
   `magic_drc_bad_header`.
-- `netgen_truncated_before_final.report`, `netgen_property_cut_after_final.report` (the property
-  error report cut just after its final-result line), `netgen_own_blackbox.report` (a project
-  cell `nf_unit` as a black box), `netgen_wrong_cell.report` (circuit 1 named `nx`),
-  `netgen_final_only.report` (a final-result line alone), `netgen_garbled_pin_table.report`.
+- `lvs_case_*.report`: written by `.venv/bin/python tests/cases/signoff/make_lvs_cases.py`,
+  each one edit of a captured report (`lvs_nf_pass.report` unless said otherwise):
+  - netgen's failure wordings added to the passing report: `property_cells` ("The following
+    cells had property errors:" and ` nf` after the final result), `port_and_property` (the
+    cell's result line "Netlists match uniquely with port and property errors."),
+    `no_pin_node` (the cell's pin row D as "(no pin, node is D)"), `failed_subcells` ("The
+    following subcells failed to match:" with ` nf\"(0)\"`, ` nf\"(1)\"`),
+    `failed_pin_matching` ("Top level cell failed pin matching." under the final result),
+    `unclosed_pin_table` (the dashed line under the cell's pin table deleted),
+    `unknown_line` ("Netlists match after a second look." after the cell's result line);
+  - one term each, the final result left at "Circuits match uniquely.": `symmetries` (the
+    cell's result "Netlists match with 2 symmetries."), `one_property` (one device's W 1 vs
+    1.0101, delta 1.01 %), `one_pin` (the cell's pin row D marked **Mismatch**),
+    `parent_pins_swapped` (the wrapper's rows S and D paired with D and S), `cell_twice`
+    (the cell's comparison written twice), `final_differs` (final result "Netlists do not
+    match."), `own_black_box` (a black-box pair `nf_unit` like the kit device's);
+  - damaged: `truncated_before_final` (cut before "Final result:"),
+    `property_cut_after_final` (`lvs_nf_property.report` cut after its final-result line),
+    `garbled_pin_table` (the colons of the cell's pin-table header deleted), `wrong_cell`
+    (circuit 1 of the cell's comparison named `nx`).
 - `nf_ref.spice`: reference netlist of the drawn nfet; `nf_ports_swapped.spice`: the same with
   S and D swapped in the `.subckt` line.
 - `pex_ok.spice`: a netlist in the form ext2spice writes; `pex_floating_substrate.spice`
