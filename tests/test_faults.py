@@ -69,7 +69,7 @@ def lvs_fails(copy: Path) -> dict[str, object]:
     r = run(copy, "cuquad.signoff", "lvs", "--gds", "build/branch/branch.gds", "--cell", "branch",
             "--netlist", "build/branch/branch.spice", "--interface", "build/branch/cell.json",
             "--out", "build/branch/signoff")
-    verdict = json.loads((copy / "build/branch/signoff/lvs.json").read_text())
+    verdict: dict[str, object] = json.loads((copy / "build/branch/signoff/lvs.json").read_text())
     # exit 1: the step ran and found the fault (2 would be a step that could not run)
     assert r.returncode == 1 and "error" not in verdict, f"LVS did not run: {verdict}"
     assert verdict["ok"] is False, f"LVS passed the fault: {verdict}"

@@ -396,7 +396,8 @@ def test_flow_kit_standard_cell_passes(tmp_path: Path, name: str) -> None:
     assert data["interface"] == ports and data["interface_source"] == "interface"
     assert data["final_result"] == "Circuits match uniquely."
     # the extracted ports follow the labels of the kit's GDS, not the netlist's order
-    assert sorted(data["ports_layout"]) == sorted(ports)  # type: ignore[type-var]
+    layout_ports = data["ports_layout"]
+    assert isinstance(layout_ports, list) and sorted(layout_ports) == sorted(ports)
 
 
 @pytest.mark.flow
@@ -416,7 +417,9 @@ def test_flow_branch_ports_swapped_fail_on_port_order(tmp_path: Path) -> None:
     rc, data = run_lvs(tmp_path / "swapped", *common, "--netlist", str(swapped))
     assert rc == 1 and failing_json(data) == {"port_order_ok", "final_ok"}
     assert data["final_result"] == "Top level cell failed pin matching."
-    probs = " ".join(str(p) for p in data["port_order_problems"])  # type: ignore[attr-defined]
+    order = data["port_order_problems"]
+    assert isinstance(order, list)
+    probs = " ".join(str(p) for p in order)
     assert "pin PHI (layout) paired with pin VCM (reference)" in probs
     assert "pin VCM (layout) paired with pin PHI (reference)" in probs
 
@@ -441,6 +444,7 @@ def test_flow_nfet_swap_needs_the_interface(tmp_path: Path) -> None:
 def test_flow_label_removed_fails_with_property_errors(tmp_path: Path) -> None:
     lib = gdstk.read_gds(str(_draw_nfet(tmp_path / "nf.gds")))
     top = lib.cells[0]
+    assert isinstance(top, gdstk.Cell)
     for label in [x for x in top.labels if x.text == "D" and x.layer == 68]:
         top.remove(label)
     lib.write_gds(str(tmp_path / "nf_nolabel.gds"))
@@ -450,7 +454,8 @@ def test_flow_label_removed_fails_with_property_errors(tmp_path: Path) -> None:
                        "--netlist", str(ref), "--interface",
                        str(interface_file(tmp_path / "nf.json", ["S", "D", "G", "B"])))
     assert rc == 1 and data["property_errors"] is True and data["pins_ok"] is False
-    assert any("pin D" in str(p) for p in data["pin_problems"])  # type: ignore[attr-defined]
+    pins = data["pin_problems"]
+    assert isinstance(pins, list) and any("pin D" in str(p) for p in pins)
 
 
 @pytest.mark.flow
