@@ -44,7 +44,7 @@ lvs: gen
 	  --interface $(B)/cell.json --out $(B)/signoff
 
 pex: gen
-	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/pex
+	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --interface $(B)/cell.json --out $(B)/pex
 
 sim-schematic: gen
 	$(PY) -m cuquad.benches --netlist $(B)/$(CELL).spice --variant $(B)/cell.json --view schematic --out $(B)/sim/schematic \

@@ -56,7 +56,7 @@ STEP_KIT: Final[Mapping[str, tuple[str, ...]]] = {
 STEP_DESIGN: Final[Mapping[str, tuple[str, ...]]] = {
     "drc": ("gds",),
     "lvs": ("gds", "netlist", "interface"),
-    "pex": ("gds", "netlist"),
+    "pex": ("gds", "interface"),
     "abut": ("gds", "lef"),
     "sim-schematic": ("netlist", "variant", "table"),
     "sim-extracted": ("netlist", "variant", "table"),
@@ -172,7 +172,7 @@ def build_design(step: str, build: Path, cell: str, repo: Path = REPO_ROOT) -> d
         "variant": build / "cell.json",
         "table": repo / "spec" / "cuquad.toml",
     }
-    if step in ("lvs", "pex", "sim-schematic"):
+    if step in ("lvs", "sim-schematic"):
         files["netlist"] = build / f"{cell}.spice"
     elif step == "sim-extracted":
         files["netlist"] = build / "pex" / f"{cell}.pex.spice"

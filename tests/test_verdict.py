@@ -621,8 +621,8 @@ def test_missing_or_garbled_signoff_file_fails(tmp_path: Path, gate: str, case: 
 
 @pytest.mark.parametrize("changed, stale_gates, stale_views", [
     ("branch.gds", {"drc", "lvs", "pex"}, {"extracted"}),
-    ("branch.spice", {"lvs", "pex"}, {"schematic", "extracted"}),
-    ("cell.json", {"lvs"}, {"schematic", "extracted"}),
+    ("branch.spice", {"lvs"}, {"schematic"}),
+    ("cell.json", {"lvs", "pex"}, {"schematic", "extracted"}),
     ("pex/branch.pex.spice", set(), {"extracted"}),
     ("branch.lef", set(), set()),  # read by no step the verdict judges yet
 ])

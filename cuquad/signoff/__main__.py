@@ -1,10 +1,18 @@
 """Command line of the sign-off steps.
 
     python -m cuquad.signoff drc --gds G --cell C --out DIR
-    python -m cuquad.signoff lvs --gds G --cell C --netlist REF.spice --interface CELL.json --out DIR
+    python -m cuquad.signoff lvs --gds G --cell C --netlist REF.spice [--interface C.json] --out DIR
     python -m cuquad.signoff lvs --extracted EXT.spice --cell C --netlist REF.spice --out DIR
     python -m cuquad.signoff pex --gds G --cell C --netlist REF.spice --out DIR
     python -m cuquad.signoff pex --gds G --cell C --ports P1,P2,... --out DIR
+    python -m cuquad.signoff pex --gds G --cell C --interface C.json --out DIR
+
+--interface FILE: a JSON file holding at least {"ports": ["SWP", ...]}, the cell's ports in
+its declared order (`python -m cuquad.cells` writes one, `cell.json`, beside the views). LVS
+ties the reference's `.subckt` ports to it by position, so two ports swapped in that line
+fail; without it the reference's own order is the interface (lvs.json: "interface_source":
+"reference") and such a swap cannot be seen. For pex it names the ports that must appear.
+LVS with --extracted never passes (lvs.json: "layout_based": false).
 
 Before a step runs it removes its earlier outputs (DIR/<step>.json, its reports, run folders
 and netlists), so nothing of an earlier run can be read as this run's. It records the hashes
@@ -45,14 +53,16 @@ def _parser() -> argparse.ArgumentParser:
     lv.add_argument("--extracted", type=Path, help="compare this netlist; skip extraction")
     lv.add_argument("--cell", required=True)
     lv.add_argument("--netlist", type=Path, required=True, help="reference (schematic) netlist")
-    lv.add_argument("--interface", type=Path,
-                    help="JSON file holding the cell's declared port order as \"ports\" (cell.json)")
+    lv.add_argument("--interface", type=Path, metavar="FILE",
+                    help='JSON file with {"ports": [...]}: the cell\'s ports in declared order')
     lv.add_argument("--out", type=Path, required=True)
     px = sub.add_parser("pex", help="Magic extraction with parasitic capacitance")
     px.add_argument("--gds", type=Path, required=True)
     px.add_argument("--cell", required=True)
     px.add_argument("--netlist", type=Path, help="reference netlist whose .subckt ports must appear")
     px.add_argument("--ports", help="comma-separated ports that must appear (instead of --netlist)")
+    px.add_argument("--interface", type=Path, metavar="FILE",
+                    help='JSON file with {"ports": [...]} naming the ports that must appear')
     px.add_argument("--out", type=Path, required=True)
     return p
 
@@ -74,7 +84,7 @@ def inputs_of(args: argparse.Namespace) -> Inputs:
     if args.step == "lvs":
         layout = args.gds if args.gds is not None else args.extracted
         return step_inputs("lvs", {"gds": layout, "netlist": args.netlist, "interface": args.interface})
-    return step_inputs("pex", {"gds": args.gds, "netlist": args.netlist})
+    return step_inputs("pex", {"gds": args.gds, "interface": args.interface})
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -91,10 +101,15 @@ def main(argv: list[str] | None = None) -> int:
         elif args.step == "lvs":
             if (args.gds is None) == (args.extracted is None):
                 raise SignoffError("lvs: give exactly one of --gds and --extracted")
-            data = lvs_mod.lvs(args.gds, args.cell, args.netlist, out, args.extracted)
+            interface = None if args.interface is None else lvs_mod.read_interface(args.interface)
+            data = lvs_mod.lvs(args.gds, args.cell, args.netlist, out, args.extracted, interface)
             text = lvs_mod.summary(data)
         else:
             ports = [s.strip() for s in args.ports.split(",") if s.strip()] if args.ports else None
+            if args.interface is not None:
+                if ports is not None or args.netlist is not None:
+                    raise SignoffError("pex: give one of --netlist, --ports and --interface")
+                ports = lvs_mod.read_interface(args.interface)
             data = pex_mod.pex(args.gds, args.cell, out, args.netlist, ports)
             text = pex_mod.summary(data)
         data["inputs"] = inputs.to_json()

@@ -107,3 +107,22 @@ make("verdict_keeps_old_file", "the verdict leaves the old verdict.json in place
 make("magic_scale_not_checked", "the Magic DRC report reader no longer checks the scale line",
      ["tests/test_signoff_parsers.py::test_magic_garbled_or_truncated_fails"], "cuquad/signoff/drc.py",
      "    if not (scale > 0 and math.isfinite(scale)):", "    if False:")
+LVS = "cuquad/signoff/lvs.py"
+LVS_CASES = "tests/test_signoff_lvs.py::test_case_fails_on_its_term"
+make("netgen_failed_pin_matching_ignored", "the netgen report reader ignores 'Top level cell failed pin matching.'",
+     [LVS_CASES], LVS,
+     '    if "Top level cell failed pin matching." in final.lines:\n        order_problems.append',
+     '    if False:\n        order_problems.append')
+make("netgen_unclosed_pin_table_accepted", "the netgen report reader accepts a pin table with no closing line",
+     [LVS_CASES, "tests/test_signoff_lvs.py::test_unclosed_pin_table_of_a_failing_run_is_a_pin_failure"], LVS,
+     '        if not s.pins.closed:\n            out.append(f"{name}: pin table not closed by a dashed line")\n',
+     "")
+make("netgen_unknown_line_accepted", "the netgen report reader lets a line it does not know through",
+     ["tests/test_signoff_lvs.py::test_any_unknown_line_raises",
+      "tests/test_signoff_lvs.py::test_report_that_cannot_be_read_raises"], LVS,
+     '        else:\n            raise src.fail("line not understood")\n        src.i += 1',
+     '        else:\n            pass\n        src.i += 1')
+make("netgen_property_cells_ignored", "the netgen report reader ignores 'The following cells had property errors:'",
+     [LVS_CASES], LVS,
+     "        elif s == _PROPERTY_CELLS:\n            mode = \"prop\"",
+     "        elif s == _PROPERTY_CELLS:\n            mode = \"after\"")
