@@ -15,7 +15,6 @@ only measures):
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
 from typing import Final, Mapping, Sequence
 
 from cuquad.benches import decks, parse
@@ -148,20 +147,6 @@ def cap_mc_values(output: str, seeds: Sequence[int]) -> dict[int, tuple[float, f
             for s in seeds}
 
 
-@dataclass(frozen=True)
-class SwitchOp:
-    ron: float  # 1 mV / drain current
-    gds: float  # output conductance of the BSIM4 instance
-    cdd: float  # drain capacitance of the BSIM4 instance
-
-
-def switch_op_values(output: str) -> SwitchOp:
-    r = parse.records(output, "switch", (), [()], ("ron", "gds", "cdd"))[()]
-    if not (r["ron"] > 0 and r["gds"] > 0 and r["cdd"] > 0):
-        raise BenchError(f"switch operating point: ron, gds, cdd must be positive, got {r}")
-    return SwitchOp(ron=r["ron"], gds=r["gds"], cdd=r["cdd"])
-
-
 # ------------------------------------------------------------------ jobs
 Measure = Job[list[Measurement]]
 
@@ -234,11 +219,6 @@ def cap_job(dut: Dut, variant: BranchVariant) -> Measure:
         return [Measurement(CAP_EXTRACTED, CAP_SECTION, CAP_TEMP, CAP_VDD, cap_error(vals[s], variant.c_nominal),
                             note=s) for s in ("P", "N")]
     return Job(f"cap_{CAP_SECTION}", deck, read)
-
-
-def switch_op_job(section: str, temp: float, vdd: float, variant: BranchVariant) -> Job[SwitchOp]:
-    deck = decks.switch_op_deck(section, temp, vdd, variant.vcm, variant.sw_w, variant.sw_l)
-    return Job(f"switch_op_{section}_{num(temp)}_{num(vdd)}", deck, switch_op_values)
 
 
 def rows_for(view: str, asked: Sequence[str] | None = None) -> tuple[str, ...]:

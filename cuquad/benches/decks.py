@@ -214,11 +214,3 @@ def cap_mc_deck(dut: Dut, section: str, temp: float, vcm: float, freq: float,
                                            "SEEDS": " ".join(str(s) for s in seeds)}
     return fill(template("branch_cap_mc.sp"), values)
 
-
-def switch_op_deck(section: str, temp: float, vdd: float, vcm: float, w: float, l: float,
-                   vds: float = 1e-3) -> str:
-    """Operating point of one switch: drain `vds` above the source at VCM, gate at VDD."""
-    values = {"LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section, "MODEL": pdk.NFET_LVT,
-              "W": num(w), "L": num(l), "VD": num(vcm + vds), "VCM": num(vcm), "VDD": num(vdd),
-              "TEMP": num(temp)}
-    return fill(template("switch_op.sp"), values)
