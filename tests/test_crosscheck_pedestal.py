@@ -46,6 +46,7 @@ from cuquad.benches.decks import Dut
 from cuquad.benches.runner import Job, run_jobs
 from cuquad.benches.seeds import MC_SEEDS
 from cuquad.results import Measurement, ResultsFile
+from cuquad.spec.table import load_table
 from cuquad.variant import BranchVariant
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -391,8 +392,8 @@ def test_single_ended_step_sense_and_symmetry(tmp_path: Path, view: str) -> None
                               lambda s: xped_records(s, "single", ("va", "vb", "step")))
     step_own = own["step"]
 
-    job = branch.reset_job(Dut.of(netlist, v.name), section, [branch.PEDESTAL], v,
-                           temps=[temp], vdds=[vdd])
+    plan = branch.plan_for(load_table(), view, [branch.PEDESTAL])
+    job = branch.reset_job(Dut.of(netlist, v.name), section, plan, v, temps=[temp], vdds=[vdd])
     deck, t_vd1, t_vd2 = with_step_prints(job.deck)
 
     def read(s: str) -> tuple[float, list[Measurement]]:
@@ -418,8 +419,9 @@ def test_mc_pedestal_spread(tmp_path: Path, nominal: str, mismatch: str) -> None
     avt = kit_avt()
     assert avt == pytest.approx(A_VT, rel=1e-6), f"kit A_vt {avt} differs from {A_VT}"
     netlist = need(NETLISTS["schematic"])
-    seeds = MC_SEEDS[:branch.MC_SAMPLES]
-    assert len(seeds) == 40
+    samples = load_table().row(branch.PEDESTAL_MC).samples
+    assert samples == 40
+    seeds = MC_SEEDS[:samples]
     rep = reported("schematic", branch.PEDESTAL_MC, mismatch, MC_TEMP, MC_VDD)
     rep_by = {m.sample: m.value for m in rep}
     if sorted(k for k in rep_by if k is not None) != list(range(len(seeds))) or len(rep) != len(seeds):
@@ -439,7 +441,7 @@ def test_mc_pedestal_spread(tmp_path: Path, nominal: str, mismatch: str) -> None
     sigma_pred = predicted_sigma(s, v.sw_w, v.sw_l)
 
     # the project's Monte Carlo deck, re-run with the drawn thresholds printed
-    job = branch.pedestal_mc_job(Dut.of(netlist, v.name), mismatch, v, seeds)
+    job = branch.pedestal_mc_job(Dut.of(netlist, v.name), mismatch, MC_TEMP, MC_VDD, samples, v)
     deck = with_delvto_prints(job.deck, switch_names(netlist, v.name))
 
     def read(out: str) -> tuple[dict[int, dict[str, float]], list[dict[str, float]]]:
