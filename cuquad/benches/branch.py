@@ -22,6 +22,7 @@ name them.
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 from typing import Final, Mapping, Sequence
 
 from cuquad.benches import decks, parse
