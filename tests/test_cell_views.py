@@ -22,7 +22,9 @@ LABEL_OF = {pdk.MET1_PIN: pdk.MET1_LABEL, pdk.MET2_PIN: pdk.MET2_LABEL, pdk.MET3
 
 def gds_pins(gds: Path, name: str) -> tuple[dict[str, tuple[str, tuple[float, ...]]], tuple[float, float]]:
     lib = gdstk.read_gds(str(gds))
-    cell = {c.name: c for c in lib.cells}[name]
+    found = {c.name: c for c in lib.cells}[name]
+    assert isinstance(found, gdstk.Cell)
+    cell: gdstk.Cell = found
     out: dict[str, tuple[str, tuple[float, ...]]] = {}
     for layer, lname in PIN_LAYERS.items():
         texts = [lb for lb in cell.labels if (lb.layer, lb.texttype) == LABEL_OF[layer]]

@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -134,13 +135,15 @@ def catches(copy: Path, catch: dict[str, Any]) -> str:
         missing = [t for t in catch["terms"] if t not in failing]
         if missing:
             raise NotCaught(f"LVS failed on {failing}, not on {missing}")
-        devs = " ".join(str(d) for d in data.get("property_error_devices", []))
-        for d in catch.get("devices", []):
-            if not any(str(x).rstrip(":").split(":")[-1] == d for x in data.get("property_error_devices", [])):
-                raise NotCaught(f"netgen's property errors {devs!r} do not name device {d}")
+        errs = [str(x) for x in data.get("property_error_devices", [])]
         prop = catch.get("property")
-        if prop is not None and f" {prop} circuit1:" not in Path(data["report"]).read_text():
-            raise NotCaught(f"netgen's report names no {prop!r} property error")
+        for d in catch.get("devices", []):
+            # "<model>:<layout name> (layout) vs <model>:<reference name> (reference): w layout ..."
+            named = [x for x in errs if re.search(rf":{re.escape(d)} \(reference\)", x)]
+            if not named:
+                raise NotCaught(f"netgen's property errors {errs!r} do not name device {d}")
+            if prop is not None and not any(f": {prop} layout " in x for x in named):
+                raise NotCaught(f"netgen's property errors of {d} {named!r} name no {prop!r} property")
         return f"LVS failed on {failing}"
     if check == "drc":
         r, data, gate = drc(copy)

@@ -14,6 +14,7 @@ import pytest
 from cuquad import provenance
 from cuquad.results import ResultsError, read_json
 from cuquad.signoff import __main__ as S
+from cuquad.signoff import drc as drc_mod
 from cuquad.spec import verdict as V
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,7 +42,7 @@ def test_any_exception_in_a_step_leaves_a_failure_file(tmp_path: Path, monkeypat
 
     def boom(gds: Path, cell: str, out: Path) -> dict[str, object]:
         raise exc
-    monkeypatch.setattr(S.drc_mod, "drc", boom)
+    monkeypatch.setattr(drc_mod, "drc", boom)
     assert S.main(_drc_args(b)) == 2
     data = json.loads((b / "signoff" / "drc.json").read_text())
     assert data["ok"] is False and data["failed"] is True and data["step"] == "drc"
@@ -66,8 +67,8 @@ def test_old_outputs_are_gone_before_the_step_runs(tmp_path: Path, monkeypatch: 
         seen.append(any(p.exists() for p in olds))
         return {"ok": True, "cell": cell, "gds": str(gds), "klayout_errors": 0, "magic_errors": 0,
                 "klayout_categories": {}, "klayout_categories_checked": 0, "magic_rules": {}}
-    monkeypatch.setattr(S.drc_mod, "drc", check)
-    monkeypatch.setattr(S.drc_mod, "summary", lambda data: "stand-in")
+    monkeypatch.setattr(drc_mod, "drc", check)
+    monkeypatch.setattr(drc_mod, "summary", lambda data: "stand-in")
     assert S.main(_drc_args(b)) == 0
     assert seen == [False]
 
@@ -77,8 +78,8 @@ def test_a_step_records_its_inputs(tmp_path: Path, monkeypatch: pytest.MonkeyPat
 
     def fake(gds: Path, cell: str, out: Path) -> dict[str, Any]:
         return {"ok": True}
-    monkeypatch.setattr(S.drc_mod, "drc", fake)
-    monkeypatch.setattr(S.drc_mod, "summary", lambda data: "stand-in")
+    monkeypatch.setattr(drc_mod, "drc", fake)
+    monkeypatch.setattr(drc_mod, "summary", lambda data: "stand-in")
     assert S.main(_drc_args(b)) == 0
     data = json.loads((b / "signoff" / "drc.json").read_text())
     rec = provenance.Inputs.from_json(data["inputs"], "drc.json")

@@ -109,6 +109,14 @@ def put_case(build: Path, step: str, case: str, cell: str = "branch") -> None:
     dest.write_text(json.dumps(with_inputs(data, step, build, cell)))
 
 
+def make_gate_build(tmp: Path, t: Table, gate: str, case: str | None) -> Path:
+    """A passing build whose sign-off file of `gate` is `case` (None: left out)."""
+    cases: dict[str, str | None] = {"drc": "drc_pass.json", "lvs": "lvs_pass.json", "pex": "pex_pass.json"}
+    assert gate in cases
+    cases[gate] = case
+    return make_build(tmp, t, drc=cases["drc"], lvs=cases["lvs"], pex=cases["pex"])
+
+
 def make_build(tmp: Path, t: Table, cell: str = "branch", over: Overrides | None = None,
                drc: str | None = "drc_pass.json", lvs: str | None = "lvs_pass.json",
                pex: str | None = "pex_pass.json", views: tuple[str, ...] = VIEWS2) -> Path:
@@ -585,7 +593,7 @@ def test_every_term_has_its_case() -> None:
 @pytest.mark.parametrize("gate,case,term", ONE_TERM, ids=[c for _, c, _ in ONE_TERM])
 def test_one_term_fails_its_gate(tmp_path: Path, gate: str, case: str, term: str) -> None:
     t = table()
-    v = judge(t, make_build(tmp_path, t, **{gate: case}))
+    v = judge(t, make_gate_build(tmp_path, t, gate, case))
     g = v.gates[gate]
     assert g.status == V.FAIL and g.failing_terms() == [term], (g.terms, g.reasons)
     assert v.exit_status == 1 and any(f.startswith(gate.upper()) for f in v.failures)
@@ -610,7 +618,7 @@ def test_all_gates_pass_on_their_pass_cases(tmp_path: Path) -> None:
 ])
 def test_missing_or_garbled_signoff_file_fails(tmp_path: Path, gate: str, case: str | None) -> None:
     t = table()
-    v = judge(t, make_build(tmp_path, t, **{gate: case}))
+    v = judge(t, make_gate_build(tmp_path, t, gate, case))
     g = v.gates[gate]
     assert g.status == V.FAIL and all(x is None for x in g.terms.values())
     assert v.exit_status == 1

@@ -1,5 +1,5 @@
 """Remake the step-break patches of tests/breaks/ from the current sources (run from the repo
-root: `python tests/breaks/remake.py`). Each patch is its header (a deliberate test bug) and a
+root: `python tests/breaks/remake_breaks.py`). Each patch is its header (a deliberate test bug) and a
 unified diff of one replacement in one file; a replacement whose old text is gone stops the
 script. tests/test_flow_breaks.py applies each to a copy of the tree and runs the flow there."""
 

@@ -1,5 +1,5 @@
 """Remake the mutation patches of tests/mutations/ from the current sources (run from the repo
-root: `python tests/mutations/remake.py`). A mutation weakens one gate of the product code the
+root: `python tests/mutations/remake_mutations.py`). A mutation weakens one gate of the product code the
 way an audit found gates could be weakened unseen; each patch is its header (a deliberate test
 bug, what it does, the tests that must catch it) and a unified diff of one replacement in one
 file. tests/test_mutations.py applies each to a copy of the tree and runs the tests it names

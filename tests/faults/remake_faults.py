@@ -1,16 +1,30 @@
 """Remake the fault patches of tests/faults/ from the current sources (run from the repo root:
-`python tests/faults/remake.py`). Each patch is its header (a deliberate test bug) and a unified
+`python tests/faults/remake_faults.py`). Each patch is its header (a deliberate test bug) and a unified
 diff of one replacement in one file; a replacement whose old text is gone stops the script."""
-import subprocess, sys, pathlib, tempfile, shutil
-def make(name, header, path, old, new):
+
+from __future__ import annotations
+
+import pathlib
+import shutil
+import subprocess
+import tempfile
+
+
+def make(name: str, header: str, path: str, old: str, new: str) -> None:
     src = pathlib.Path(path).read_text()
     assert src.count(old) == 1, (name, old)
     d = pathlib.Path(tempfile.mkdtemp())
-    (d/'a'/path).parent.mkdir(parents=True); (d/'b'/path).parent.mkdir(parents=True)
-    (d/'a'/path).write_text(src); (d/'b'/path).write_text(src.replace(old, new))
-    diff = subprocess.run(['diff','-u','--label',f'a/{path}','--label',f'b/{path}',f'a/{path}',f'b/{path}'],cwd=d,capture_output=True,text=True).stdout
-    pathlib.Path(f'tests/faults/{name}.patch').write_text(header.strip()+'\n\n'+diff)
-    shutil.rmtree(d)
+    try:
+        for side, text in (("a", src), ("b", src.replace(old, new))):
+            (d / side / path).parent.mkdir(parents=True)
+            (d / side / path).write_text(text)
+        diff = subprocess.run(["diff", "-u", "--label", f"a/{path}", "--label", f"b/{path}", f"a/{path}",
+                               f"b/{path}"], cwd=d, capture_output=True, text=True).stdout
+        pathlib.Path(f"tests/faults/{name}.patch").write_text(header.strip() + "\n\n" + diff)
+    finally:
+        shutil.rmtree(d)
+
+
 B='cuquad/cells/branch.py'; N='cuquad/cells/branch_netlist.py'
 make('branch_device_missized', """
 This is a deliberate test bug, applied by tests/test_faults.py to a copy of the tree only.
