@@ -10,7 +10,7 @@ CELL ?= branch
 B := build/$(CELL)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup tools gen drc lvs pex sim sim-schematic sim-extracted verdict signoff unmet \
+.PHONY: all setup tools gen drc lvs abut pex sim sim-schematic sim-extracted verdict signoff unmet \
         ledger mc-long test pytest typecheck clean
 
 all: signoff unmet
@@ -42,6 +42,10 @@ drc: gen
 lvs: gen
 	$(PY) -m cuquad.signoff lvs --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/signoff
 
+# two copies abutted at the LEF outline in every orientation pair its SYMMETRY allows
+abut: gen
+	$(PY) -m cuquad.signoff abut --gds $(B)/$(CELL).gds --cell $(CELL) --lef $(B)/$(CELL).lef --out $(B)/abut
+
 pex: gen
 	$(PY) -m cuquad.signoff pex --gds $(B)/$(CELL).gds --cell $(CELL) --netlist $(B)/$(CELL).spice --out $(B)/pex
 
@@ -62,7 +66,7 @@ verdict:
 # the target fails if any step or any gate failed.
 signoff: gen
 	@rc=0; \
-	 for t in drc lvs sim-schematic sim-extracted; do $(MAKE) --no-print-directory $$t || rc=1; done; \
+	 for t in drc lvs abut sim-schematic sim-extracted; do $(MAKE) --no-print-directory $$t || rc=1; done; \
 	 $(MAKE) --no-print-directory verdict || rc=1; \
 	 exit $$rc
 

@@ -1,5 +1,6 @@
-"""LEF of a cell: its size, pins (shapes on the pin layers) and an obstruction per routing
-layer over the whole outline. A reader for the tests that compare LEF and GDS."""
+"""LEF of a cell: its size, symmetry, pins (shapes on the pin layers) and an obstruction per
+routing layer over the whole outline. A reader for the tests that compare LEF and GDS and for
+the abutment check, which places copies in the orientations SYMMETRY allows."""
 
 from __future__ import annotations
 
@@ -14,6 +15,9 @@ LEF_LAYER: dict[pdk.Layer, str] = {
     pdk.MET3_PIN: "met3", pdk.MET4_PIN: "met4",
 }
 OBS_LAYERS = ("li1", "met1", "met2", "met3", "met4")
+# SYMMETRY words the project writes and reads: X (the macro may be mirrored about the x axis)
+# and Y (about the y axis). R90 (quarter turns) is not written and is refused when read.
+SYMMETRY_WORDS = ("X", "Y")
 
 
 @dataclass(frozen=True)
@@ -25,11 +29,17 @@ class LefPin:
     rect: tuple[float, float, float, float]
 
 
-def write(name: str, size: tuple[float, float], pins: list[LefPin]) -> str:
+def write(name: str, size: tuple[float, float], pins: list[LefPin],
+          symmetry: tuple[str, ...] = ("X", "Y")) -> str:
     w, h = size
+    bad = [s for s in symmetry if s not in SYMMETRY_WORDS]
+    if bad or len(set(symmetry)) != len(symmetry):
+        raise LefError(f"SYMMETRY {' '.join(symmetry)}: only X and Y, each at most once")
     out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {name}",
            "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
-           f"  SIZE {w:.3f} BY {h:.3f} ;", "  SYMMETRY X Y ;"]
+           f"  SIZE {w:.3f} BY {h:.3f} ;"]
+    if symmetry:
+        out.append(f"  SYMMETRY {' '.join(symmetry)} ;")
     for p in pins:
         x0, y0, x1, y1 = p.rect
         out += [f"  PIN {p.name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;",
@@ -68,3 +78,24 @@ def read(text: str) -> tuple[str, tuple[float, float], list[LefPin]]:
     if not pins:
         raise LefError("LEF has no pins")
     return m.group(1), (float(s.group(1)), float(s.group(2))), pins
+
+
+def read_symmetry(text: str) -> tuple[str, ...]:
+    """The SYMMETRY words of the LEF's macro, in order; () when it has no SYMMETRY line (the
+    macro is then placed only as drawn). R90, an unknown word, a repeated word or more than
+    one SYMMETRY line is an error."""
+    lines = re.findall(r"^\s*SYMMETRY\b(.*)$", text, re.M)
+    if not lines:
+        return ()
+    if len(lines) > 1:
+        raise LefError(f"LEF has {len(lines)} SYMMETRY lines")
+    m = re.fullmatch(r"\s+((?:\S+\s+)*?\S+)\s*;\s*", lines[0])
+    if m is None:
+        raise LefError(f"SYMMETRY line {lines[0].strip()!r} cannot be read")
+    words = tuple(m.group(1).split())
+    if "R90" in words:
+        raise LefError("SYMMETRY R90: quarter turns are not supported by the project")
+    bad = [w for w in words if w not in SYMMETRY_WORDS]
+    if bad or len(set(words)) != len(words):
+        raise LefError(f"SYMMETRY {' '.join(words)}: only X and Y, each at most once")
+    return words

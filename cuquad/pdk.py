@@ -9,6 +9,7 @@ in micrometres on the 5 nm manufacturing grid.
 
 from __future__ import annotations
 
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -146,6 +147,8 @@ LICON_GATE_S: Final = 0.055  # licon.11 (Magic drc(full))
 LICON_POLY_ENC: Final = 0.05  # licon.8
 LICON_POLY_ENC2: Final = 0.08  # licon.8a, on two opposite sides
 NPC_ENC_LICON: Final = 0.1  # licon.15
+NPC_S: Final = 0.27  # npc.2
+LICON_NPC_S: Final = 0.09  # licon.4, licon on diffusion to npc
 LICON_TAP_ENC: Final = 0.12  # licon.7, tap enclosure of licon along a strip end
 # local interconnect
 LI_W: Final = 0.17  # li.1
@@ -160,6 +163,7 @@ MET1_S: Final = 0.14  # m1.2
 MET1_ENC_MCON: Final = 0.03  # m1.4
 MET1_ENC_MCON2: Final = 0.06  # m1.5, on two opposite sides
 MET1_AREA: Final = 0.083  # m1.6
+MET1_S_WIDE: Final = 0.28  # m1.3ab, next to met1 3 um wide or more
 VIA1_W: Final = 0.15  # via.1a
 VIA1_S: Final = 0.17  # via.2
 MET1_ENC_VIA1: Final = 0.055  # via.4a
@@ -169,6 +173,7 @@ MET2_S: Final = 0.14  # m2.2
 MET2_ENC_VIA1: Final = 0.055  # m2.4
 MET2_ENC_VIA1_2: Final = 0.085  # m2.5, on two opposite sides
 MET2_AREA: Final = 0.0676  # m2.6
+MET2_S_WIDE: Final = 0.28  # m2.3ab, next to met2 3 um wide or more
 VIA2_W: Final = 0.2  # via2.1a
 VIA2_S: Final = 0.2  # via2.2
 MET2_ENC_VIA2: Final = 0.04  # via2.4
@@ -186,6 +191,7 @@ MET4_W: Final = 0.3  # m4.1
 MET4_S: Final = 0.3  # m4.2
 MET4_ENC_VIA3: Final = 0.065  # m4.3
 MET4_AREA: Final = 0.24  # m4.4a
+MET4_S_WIDE: Final = 0.4  # m4.5ab, next to met4 3 um wide or more
 # MIM capacitor (capm between met3 and met4)
 CAPM_W: Final = 1.0  # capm.1
 CAPM_S: Final = 0.84  # capm.2a
@@ -194,6 +200,7 @@ MET3_ENC_CAPM: Final = 0.14  # capm.3
 CAPM_ENC_VIA3: Final = 0.14  # capm.4
 CAPM_VIA3_S: Final = 0.14  # capm.5
 CAPM_MET3_S: Final = 0.5  # capm.11, capm to met3 that does not overlap it
+BOT_PLATE_MET3_S: Final = 1.2  # capm.2b_a, a bottom plate to met3 that does not touch it
 # implants and threshold adjust
 SDM_ENC_DIFF: Final = 0.125  # nsd.5a / psd.5a
 SDM_W: Final = 0.38  # nsd.1
@@ -201,12 +208,51 @@ SDM_S: Final = 0.38  # nsd.2
 LVTN_ENC_GATE: Final = 0.18  # lvtn.4b
 LVTN_W: Final = 0.38  # lvtn.1a
 LVTN_S: Final = 0.38  # lvtn.2
-LVTN_DIFF_S: Final = 0.235  # lvtn.3b, lvtn to diffusion outside it (not used: no other diffusion)
+LVTN_DIFF_S: Final = 0.235  # lvtn.3b, lvtn to diffusion outside it (Magic drc(full))
+
+
+# ------------------------------------------------------------------ spacing across a cell's outline
+# For each layer the project draws, the spacing rules that hold a shape of it apart from shapes
+# of a neighbouring cell, on the same layer or another; named as the kit's KLayout deck names its
+# categories, or as Magic's drc(full) style names the rules the deck lacks (poly.4, lvtn.3b).
+# Two cells whose shapes all stay back from their outlines by half the largest of these, over
+# the layers they draw, keep every one of them when abutted in any orientation
+# (cuquad.cells.view.abut_halo). Layers that only mark shapes drawn on another layer (pins,
+# labels, the substrate pin) or the outline itself have no spacing rule of their own.
+SPACING_ACROSS: Final[dict[Layer, dict[str, float]]] = {
+    DIFF: {"difftap.3": DIFF_S, "poly.4": POLY_DIFF_S, "lvtn.3b": LVTN_DIFF_S},
+    TAP: {"difftap.3": DIFF_TAP_S, "lvtn.3b": LVTN_DIFF_S},
+    POLY: {"poly.2": POLY_S, "poly.4": POLY_DIFF_S},
+    LICON: {"licon.2": LICON_S, "licon.4": LICON_NPC_S},
+    NPC: {"npc.2": NPC_S, "licon.4": LICON_NPC_S},
+    LI: {"li.3": LI_S},
+    MCON: {"ct.2": MCON_S},
+    MET1: {"m1.2": MET1_S, "m1.3ab": MET1_S_WIDE},
+    VIA1: {"via.2": VIA1_S},
+    MET2: {"m2.2": MET2_S, "m2.3ab": MET2_S_WIDE},
+    VIA2: {"via2.2": VIA2_S},
+    MET3: {"m3.2": MET3_S, "m3.3cd": MET3_S_WIDE, "capm.2b": CAPM_BOT_S,
+           "capm.2b_a": BOT_PLATE_MET3_S, "capm.11": CAPM_MET3_S},
+    VIA3: {"via3.2": VIA3_S, "capm.5": CAPM_VIA3_S},
+    MET4: {"m4.2": MET4_S, "m4.5ab": MET4_S_WIDE},
+    CAPM: {"capm.2a": CAPM_S, "capm.11": CAPM_MET3_S, "capm.5": CAPM_VIA3_S},
+    NSDM: {"nsdm.1": SDM_S},
+    PSDM: {"psdm.1": SDM_S},
+    LVTN: {"lvtn.2": LVTN_S, "lvtn.3b": LVTN_DIFF_S},
+}
+MARKER_LAYERS: Final[frozenset[Layer]] = frozenset({
+    LI_PIN, LI_LABEL, MET1_PIN, MET1_LABEL, MET2_PIN, MET2_LABEL, MET3_PIN, MET3_LABEL,
+    MET4_PIN, MET4_LABEL, SUB_PIN, SUB_LABEL, BOUNDARY})
 
 
 def snap(x: float) -> float:
     """Round a length to the manufacturing grid."""
     return round(round(x / GRID) * GRID, 6)
+
+
+def snap_up(x: float) -> float:
+    """Round a length up to the manufacturing grid."""
+    return round(math.ceil(round(x / GRID, 6)) * GRID, 6)
 
 
 def on_grid(x: float) -> bool:

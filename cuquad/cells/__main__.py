@@ -41,7 +41,8 @@ def main(argv: list[str] | None = None) -> int:
     paths = view.write(a.out)
     for k, p in paths.items():
         print(f"wrote {k}: {p}")
-    print(f"{v.name}: {view.size[0]:.3f} x {view.size[1]:.3f} um, {v.units_per_side} units a side, "
+    print(f"{v.name}: {view.size[0]:.3f} x {view.size[1]:.3f} um (halo {view.halo.width:g} um, set by "
+          f"{view.halo.rule} {view.halo.spacing:g} um), {v.units_per_side} units a side, "
           f"C nominal {v.c_nominal * 1e15:.2f} fF")
     return 0
 

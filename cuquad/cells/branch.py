@@ -14,6 +14,11 @@ Floor plan (all drawn here, no kit cell):
   straps join the ring; a met3 drop at the centre takes the ring to the switches' taps (VSS).
 - Switches under the array, mirror images about the centre line, gate pads facing each
   other: PHI (met1) joins the gates, VCM (met2) the sources, VSS (met1) the taps.
+- Outline: the drawn shapes grown on every side by a halo (cuquad.cells.view.abut_halo, half
+  the largest spacing rule across cells among the layers drawn: capm.2b, 1.2 um, so 0.6 um),
+  drawn on prBoundary and given as the LEF SIZE. Two copies abutted at their outlines in any
+  orientation the LEF's SYMMETRY allows keep every spacing rule and share no net but the
+  substrate (checked by `python -m cuquad.signoff abut`).
 """
 
 from __future__ import annotations
@@ -22,7 +27,7 @@ import gdstk
 
 from cuquad import lef, pdk
 from cuquad.cells.branch_netlist import PORTS, netlist
-from cuquad.cells.view import CellView, Pin
+from cuquad.cells.view import CellView, Halo, Pin, abut_halo
 from cuquad.devices import mim, nfet
 from cuquad.devices.geom import Placer, Rect, rect, pin as draw_pin, label
 from cuquad.variant import BranchVariant
@@ -46,7 +51,7 @@ def _unit_side(v: BranchVariant, gi: int, gj: int) -> str:
     return "D"
 
 
-def layout(v: BranchVariant) -> tuple[gdstk.Library, list[Pin], tuple[float, float]]:
+def layout(v: BranchVariant) -> tuple[gdstk.Library, list[Pin], tuple[float, float], Halo]:
     lib = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = lib.new_cell(v.name)
     d = v.dummy_ring
@@ -178,12 +183,13 @@ def layout(v: BranchVariant) -> tuple[gdstk.Library, list[Pin], tuple[float, flo
         Pin("VSS", pdk.MET1_PIN, seg_x(vss, sp.tap_m1[0], sp.tap_m1[0] + 1.0), use="GROUND"),
     ]
     assert tuple(sorted(p.name for p in pins)) == tuple(sorted(PORTS))
-    # shift so the outline starts at (0, 0)
+    # the outline: the drawn shapes grown by the halo on every side, with its corner at (0, 0)
     bb = cell.bounding_box()
     if bb is None:
         raise ValueError(f"{v.name}: the layout is empty")
+    halo = abut_halo((poly.layer, poly.datatype) for poly in cell.polygons)
     (bx0, by0), (bx1, by1) = bb
-    dx, dy = pdk.snap(-bx0), pdk.snap(-by0)
+    dx, dy = pdk.snap(halo.width - bx0), pdk.snap(halo.width - by0)
     for poly in cell.polygons:
         poly.translate(dx, dy)
     shifted = []
@@ -199,14 +205,15 @@ def layout(v: BranchVariant) -> tuple[gdstk.Library, list[Pin], tuple[float, flo
     sub = (pdk.snap(t[0] + dx), pdk.snap(t[1] + dy), pdk.snap(t[2] + dx), pdk.snap(t[3] + dy))
     rect(cell, pdk.SUB_PIN, sub)
     label(cell, pdk.SUB_LABEL, "VSS", (sub[0] + sub[2]) / 2, (sub[1] + sub[3]) / 2)
-    size = (pdk.snap(bx1 - bx0), pdk.snap(by1 - by0))
-    return lib, shifted, size
+    size = (pdk.snap(bx1 - bx0 + 2 * halo.width), pdk.snap(by1 - by0 + 2 * halo.width))
+    rect(cell, pdk.BOUNDARY, (0.0, 0.0, size[0], size[1]))  # prBoundary: the outline in the GDS
+    return lib, shifted, size, halo
 
 
 def branch(v: BranchVariant) -> CellView:
     """Netlist, layout and LEF of the branch, made together from one variant."""
     pdk.kit_dir(v.kit)  # a missing PDK_ROOT or kit fails here, before anything is written
-    lib, pins, size = layout(v)
+    lib, pins, size, halo = layout(v)
     lef_pins = [lef.LefPin(p.name, p.direction, p.use, lef.LEF_LAYER[p.layer], p.rect) for p in pins]
     return CellView(name=v.name, ports=PORTS, netlist=netlist(v), library=lib,
-                    lef=lef.write(v.name, size, lef_pins), pins=tuple(pins), size=size)
+                    lef=lef.write(v.name, size, lef_pins), pins=tuple(pins), size=size, halo=halo)

@@ -5,6 +5,7 @@
     python -m cuquad.signoff lvs --extracted EXT.spice --cell C --netlist REF.spice --out DIR
     python -m cuquad.signoff pex --gds G --cell C --netlist REF.spice --out DIR
     python -m cuquad.signoff pex --gds G --cell C --ports P1,P2,... --out DIR
+    python -m cuquad.signoff abut --gds G --cell C --lef L --out DIR [--every-pair]
 
 Exit status: 0 the step passed; 1 it ran and found errors; 2 it could not run (a missing
 tool, kit file, input or report, a report that cannot be read, a time-out). In both failing
@@ -18,6 +19,7 @@ import sys
 from pathlib import Path
 
 from cuquad.pdk import KitError
+from cuquad.signoff import abut as abut_mod
 from cuquad.signoff import drc as drc_mod
 from cuquad.signoff import lvs as lvs_mod
 from cuquad.signoff import pex as pex_mod
@@ -44,6 +46,14 @@ def _parser() -> argparse.ArgumentParser:
     px.add_argument("--netlist", type=Path, help="reference netlist whose .subckt ports must appear")
     px.add_argument("--ports", help="comma-separated ports that must appear (instead of --netlist)")
     px.add_argument("--out", type=Path, required=True)
+    ab = sub.add_parser("abut", help="two copies abutted in every orientation pair: both DRCs, "
+                                     "no net merged by extraction")
+    ab.add_argument("--gds", type=Path, required=True)
+    ab.add_argument("--cell", required=True)
+    ab.add_argument("--lef", type=Path, required=True, help="the cell's LEF: SIZE, SYMMETRY, pin USE")
+    ab.add_argument("--out", type=Path, required=True)
+    ab.add_argument("--every-pair", action="store_true",
+                    help="build every orientation pair, not one per class of equivalent pairs")
     return p
 
 
@@ -59,6 +69,9 @@ def main(argv: list[str] | None = None) -> int:
                 raise SignoffError("lvs: give exactly one of --gds and --extracted")
             data = lvs_mod.lvs(args.gds, args.cell, args.netlist, out, args.extracted)
             print(lvs_mod.summary(data))
+        elif args.step == "abut":
+            data = abut_mod.abut(args.gds, args.cell, args.lef, out, args.every_pair)
+            print(abut_mod.summary(data))
         else:
             ports = [s.strip() for s in args.ports.split(",") if s.strip()] if args.ports else None
             data = pex_mod.pex(args.gds, args.cell, out, args.netlist, ports)

@@ -38,11 +38,24 @@ SWITCH_CATEGORIES = {
 
 
 # ------------------------------------------------------------------ KLayout report
+@dataclass(frozen=True)
+class KlayoutItem:
+    """One marker of the report: its category, the cell it was found in (the deck runs in deep
+    mode: a marker lies in the lowest cell that holds all of it, in that cell's coordinates),
+    its multiplicity and its location text."""
+
+    category: str
+    cell: str
+    multiplicity: int
+    values: tuple[str, ...]
+
+
 @dataclass
 class KlayoutReport:
     top_cell: str
     categories: dict[str, int]  # every category of the deck, with its marker count
     locations: dict[str, list[str]] = field(default_factory=dict)
+    items: list[KlayoutItem] = field(default_factory=list)  # every marker, none left out
 
     @property
     def errors(self) -> int:
@@ -103,6 +116,7 @@ def parse_lyrdb(text: str, cell: str) -> KlayoutReport:
             raise SignoffError(f"lyrdb: no {absent} categories: the deck ran with {switch} off")
     counts = {n: 0 for n in names}
     locations: dict[str, list[str]] = {}
+    items: list[KlayoutItem] = []
     for i, item in enumerate(items_node):
         if item.tag != "item":
             raise SignoffError(f"lyrdb: unexpected element {item.tag!r} in items")
@@ -125,7 +139,9 @@ def parse_lyrdb(text: str, cell: str) -> KlayoutReport:
         values = [v.text.strip() for v in item.iter("value") if v.text and v.text.strip()]
         if len(locations.setdefault(name, [])) < LOCATIONS_KEPT:
             locations[name].append("; ".join(values) if values else "(no location)")
-    return KlayoutReport(top_cell=top, categories=counts, locations=locations)
+        items.append(KlayoutItem(category=name, cell=(item.findtext("cell") or "").strip(),
+                                 multiplicity=mult, values=tuple(values)))
+    return KlayoutReport(top_cell=top, categories=counts, locations=locations, items=items)
 
 
 # ------------------------------------------------------------------ Magic report
@@ -147,8 +163,9 @@ class MagicReport:
         return sum(self.rules.values())
 
 
-def parse_magic_drc(text: str, cell: str) -> MagicReport:
-    """Read the report written by `signoff/drc_magic.tcl`; every line must be of its form."""
+def parse_magic_drc(text: str, cell: str, keep: int | None = LOCATIONS_KEPT) -> MagicReport:
+    """Read the report written by `signoff/drc_magic.tcl`; every line must be of its form.
+    `keep` error boxes are kept per rule (None: every one); all of them are counted."""
     lines = text.split("\n")
     if lines and lines[-1] == "":
         lines.pop()
@@ -198,7 +215,7 @@ def parse_magic_drc(text: str, cell: str) -> MagicReport:
                 raise SignoffError(f"magic drc report: line {k} box corners are out of order")
             rules[current] += 1
             since_rule += 1
-            if len(boxes[current]) < LOCATIONS_KEPT:
+            if keep is None or len(boxes[current]) < keep:
                 boxes[current].append((x0, y0, x1, y1))
             n_box_lines += 1
         else:
@@ -241,7 +258,8 @@ def run_klayout(tools: Tools, gds: Path, cell: str, out: Path) -> KlayoutReport:
     return parse_lyrdb(report.read_text(), cell)
 
 
-def run_magic_drc(tools: Tools, gds: Path, cell: str, out: Path) -> MagicReport:
+def run_magic_drc(tools: Tools, gds: Path, cell: str, out: Path,
+                  keep: int | None = LOCATIONS_KEPT) -> MagicReport:
     rundir = fresh_dir(out / "magic")
     report = rundir / "magic_drc.txt"
     runtcl = write_run_tcl(rundir / "run.tcl", {"cuquad_gds": gds, "cuquad_cell": cell,
@@ -254,7 +272,7 @@ def run_magic_drc(tools: Tools, gds: Path, cell: str, out: Path) -> MagicReport:
     if not report.is_file():
         raise SignoffError(f"magic: no DRC report written (log {log}; "
                            f"last output: {proc.stdout.strip().splitlines()[-1:]})")
-    return parse_magic_drc(report.read_text(), cell)
+    return parse_magic_drc(report.read_text(), cell, keep)
 
 
 def drc(gds: Path, cell: str, out: Path) -> dict[str, object]:

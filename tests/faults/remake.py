@@ -58,3 +58,10 @@ Fault spacing_cut: a 1 x 1 um capm square on a met3 plate grown from the bottom-
  '    rect(cell, pdk.MET3, (pdk.snap(ux[0] - 2.2), uy[0], ux[0], pdk.snap(uy[0] + 1.28)))\n'
  '    rect(cell, pdk.CAPM, (pdk.snap(ux[0] - 1.835), pdk.snap(uy[0] + 0.14), pdk.snap(ux[0] - 0.835), pdk.snap(uy[0] + 1.14)))\n'
  '    # dummy straps (met3) joining neighbouring dummies across the channels\n')
+make('branch_abut_no_halo', """
+This is a deliberate test bug, applied by tests/test_abut.py to a copy of the tree only.
+The branch drawn without its halo: the outline is the drawn shapes' box, so the met2 buses
+(SWP, SWN) and the met4 FRN bus reach it, as the branch was drawn before the halo. The
+abutment check must fail it on merged nets (in arrangements where both DRCs read zero).""", B,
+ '    halo = abut_halo((poly.layer, poly.datatype) for poly in cell.polygons)\n',
+ '    halo = Halo(width=0.0, rule="(none: deliberate test bug)", spacing=0.0)\n')

@@ -5,14 +5,14 @@ MACRO branch
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN branch 0 0 ;
-  SIZE 60.530 BY 43.635 ;
+  SIZE 61.730 BY 44.835 ;
   SYMMETRY X Y ;
   PIN SWP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 1.775 0.500 2.775 ;
+        RECT 0.600 2.375 1.100 3.375 ;
     END
   END SWP
   PIN SWN
@@ -20,7 +20,7 @@ MACRO branch
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 60.030 1.775 60.530 2.775 ;
+        RECT 60.630 2.375 61.130 3.375 ;
     END
   END SWN
   PIN FRP
@@ -28,7 +28,7 @@ MACRO branch
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 29.265 4.215 31.265 4.715 ;
+        RECT 29.865 4.815 31.865 5.315 ;
     END
   END FRP
   PIN FRN
@@ -36,7 +36,7 @@ MACRO branch
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 29.265 43.135 31.265 43.635 ;
+        RECT 29.865 43.735 31.865 44.235 ;
     END
   END FRN
   PIN VCM
@@ -44,7 +44,7 @@ MACRO branch
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.655 0.985 28.655 1.275 ;
+        RECT 28.255 1.585 29.255 1.875 ;
     END
   END VCM
   PIN PHI
@@ -52,7 +52,7 @@ MACRO branch
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 29.765 1.290 30.765 1.700 ;
+        RECT 30.365 1.890 31.365 2.300 ;
     END
   END PHI
   PIN VSS
@@ -60,20 +60,20 @@ MACRO branch
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 18.775 0.215 19.775 0.505 ;
+        RECT 19.375 0.815 20.375 1.105 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 60.530 43.635 ;
+      RECT 0.000 0.000 61.730 44.835 ;
     LAYER met1 ;
-      RECT 0.000 0.000 60.530 43.635 ;
+      RECT 0.000 0.000 61.730 44.835 ;
     LAYER met2 ;
-      RECT 0.000 0.000 60.530 43.635 ;
+      RECT 0.000 0.000 61.730 44.835 ;
     LAYER met3 ;
-      RECT 0.000 0.000 60.530 43.635 ;
+      RECT 0.000 0.000 61.730 44.835 ;
     LAYER met4 ;
-      RECT 0.000 0.000 60.530 43.635 ;
+      RECT 0.000 0.000 61.730 44.835 ;
   END
 END branch
 END LIBRARY

@@ -29,15 +29,47 @@ and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup
 | `make gen` | writes `build/branch/branch.{spice,gds,lef}` from the default `BranchVariant` |
 | `make drc` | KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) and Magic `drc(full)`: zero errors counted from the reports |
 | `make lvs` | Magic extraction, netgen with the kit's `sky130A_setup.tcl`: unique match, no property errors, pins and port order equal |
+| `make abut` | two copies abutted at the LEF outline, side by side and stacked, in every orientation pair the LEF's SYMMETRY allows: both DRCs at zero and no net of one copy merged with another (see below) |
 | `make pex` | Magic extraction with parasitic capacitance, `build/branch/pex/branch.pex.spice` |
 | `make sim` | the ngspice benches on the schematic and on the extracted netlist (`JOBS=n` runs in parallel) |
-| `make signoff` | all of the above, then the verdicts (`python -m cuquad.spec.verdict`) |
+| `make signoff` | drc, lvs, abut, pex and sim, then the verdicts (`python -m cuquad.spec.verdict`); every step runs even when one fails, and the target fails if any did |
 | `make unmet` | the one unmet list |
 | `make ledger` | adds newly met binding rows to `spec/ledger.toml` (commit it) |
 | `make mc-long` | not built: fails and says so (row `yield.mc_long` is on the unmet list) |
 | `make test` | signoff, unmet, mypy, pytest |
 
 A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DIR --set sw_w=12 --set vcm=0.4`.
+
+## Abutment check
+
+`python -m cuquad.signoff abut --gds G --cell C --lef L --out DIR` (`make abut`) reads the LEF's
+SIZE (origin 0 0), SYMMETRY and pin USE, and writes `DIR/abut_C.gds` with every arrangement of
+two copies A and B whose outlines touch: side by side (B right of A) and stacked (B above A),
+for each pair of orientations SYMMETRY allows (R0; X adds MX, mirrored about the x axis; Y adds
+MY, about the y axis; X and Y also R180). Pairs that one mirror or half turn of the whole
+arrangement maps onto each other face the same edges the same way round, so one of each class
+is built: 12 arrangements stand for the 32 pairs of `SYMMETRY X Y` (`--every-pair` builds all
+32; on the branch without its halo both gave the same findings for every pair). The
+arrangements lie 20 um apart in one top cell per form: `abut_C` (the copies as instances, for
+Magic's hierarchical extraction) and `abut_C_flat` (each arrangement flattened, for the two DRC
+decks, so that each marker is counted in the arrangement where it lies).
+
+It fails when KLayout `sky130A_mr.drc` or Magic `drc(full)` (the DRC step's own run functions
+and switches) report anything, or when the extraction joins two different (instance, port)
+pairs on one net of an arrangement. Ports of LEF USE GROUND are the exception: the substrate is
+one node under every copy, so ground ports of the copies share it in any placement; a net
+holding a ground port and any other port is still a merge. A device formed across the copies,
+a net joining two arrangements, or drawn shapes outside the LEF outline also fail; a missing
+tool, file or report, an unreadable LEF, report or netlist fail with exit status 2.
+`DIR/abut.json` holds the arrangements checked (with the pairs each stands for), per
+arrangement the KLayout and Magic counts and the merges as instance and port names, the totals
+and `ok`.
+
+The branch keeps every drawn shape 0.6 um inside its outline (a halo drawn on prBoundary and
+given as the LEF SIZE): half the largest spacing rule across cells among the layers it draws,
+capm.2b (met3 bottom plates 1.2 um apart) and capm.2b_a (a bottom plate to other met3, 1.2 um).
+Two copies abutted in any orientation are then at least 1.2 um apart on every layer, which
+keeps every spacing rule of the kit's decks, implants (0.38 um) and capm (0.84 um) included.
 
 ## Layout of the tree
 
