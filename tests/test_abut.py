@@ -431,6 +431,17 @@ def test_cli_bad_lef_is_an_error(tmp_path: Path, text: str, message: str) -> Non
     assert rc == 2 and data["ok"] is False and message in data["error"]
 
 
+def test_cli_missing_tool_is_an_error(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    gds = _tiny(tmp_path / "tiny.gds")
+    lef_path = _lef(tmp_path / "tiny.lef", "tiny", SIZE, ("X", "Y"),
+                    [lef.LefPin("P", "INOUT", "SIGNAL", "met1", (0.5, 0.5, 0.8, 1.5))])
+    monkeypatch.setenv("PATH", str(tmp_path / "nokit-bin"))  # no tool is found
+    rc = cli.main(["abut", "--gds", str(gds), "--cell", "tiny", "--lef", str(lef_path),
+                   "--out", str(tmp_path / "o")])
+    data = json.loads((tmp_path / "o" / "abut.json").read_text())
+    assert rc == 2 and data["ok"] is False and "not found on PATH" in data["error"]
+
+
 # ================================================================== flow: real tools
 def _edge_cell(tmp: Path, reach: float) -> tuple[Path, Path]:
     """A made-up cell drawn here: one 3 x 3 um MIM unit (the project's own drawing) whose

@@ -87,13 +87,16 @@ keeps every spacing rule of the kit's decks, implants (0.38 um) and capm (0.84 u
 
 ## Measured figures of the branch
 
-Run: `make signoff JOBS=8` on 2026-12-17 07:25 UTC at commit 516eb41d6515 (default
+Run: `make signoff JOBS=2` on 2026-12-17 09:38 UTC at commit 1204217f242e (default
 `BranchVariant`: 4 units of 7.755 x 7.755 um a side, 499.91 fF nominal; switches
 `nfet_01v8_lvt` W=10 L=0.5; VCM 0.45 V). The benches were
 `python -m cuquad.benches --netlist build/branch/branch.spice --view schematic ...` and
 `python -m cuquad.benches --netlist build/branch/pex/branch.pex.spice --view extracted ...`;
 the verdict `python -m cuquad.spec.verdict --cell branch --build build/branch`. The whole
-`make signoff` took 25 s of wall time on 8 cores. Limits are the specification's
+`make signoff` took 2 min 37 s of wall time with JOBS=2 on the 8 cores shared with other work
+(load average 4 to 7), its abutment step 33 s of that; a rerun of the same sources at 09:56 UTC,
+with the machine otherwise idle, took 1 min 35 s, the abutment step 22 s (KLayout 12.4 s, Magic
+DRC 4.6 s, extraction 4.6 s). Limits are the specification's
 (`../shared/spec/limits.toml`); the ledger `spec/ledger.toml` holds the rows as met by this run.
 
 | row | kind | view | worst figure | at | limit | margin |
@@ -105,7 +108,7 @@ the verdict `python -m cuquad.spec.verdict --cell branch --build build/branch`. 
 | branch.pedestal | binding | schematic | 4e-14 V | tt -20 C 1.2 V | <= 0.5 mV | the sides are identical |
 | branch.pedestal | binding | extracted | 30.2 uV | ff 85 C 1.2 V | <= 0.5 mV | 16x |
 | branch.pedestal_mc | binding | schematic | 40 of 40 (worst sample 0.209 mV, RMS 0.100 mV) | ff_mm 27 C 1.08 V | >= 38 of 40 <= 1.0 mV | 2 samples; worst sample 4.8x inside |
-| branch.pedestal_mc | binding | extracted | 40 of 40 (worst sample 0.204 mV, RMS 0.094 mV) | ff_mm 27 C 1.08 V | >= 38 of 40 <= 1.0 mV | 2 samples; worst sample 4.9x inside |
+| branch.pedestal_mc | binding | extracted | 40 of 40 (worst sample 0.244 mV, RMS 0.092 mV) | ff_mm 27 C 1.08 V | >= 38 of 40 <= 1.0 mV | 2 samples; worst sample 4.1x inside |
 | branch.ratio_mc | binding | schematic | 40 of 40 (worst sample 0.077 %, RMS 0.042 %) | tt_mm 27 C | >= 38 of 40 <= 0.1 % | 2 samples; worst sample 1.3x inside |
 | branch.cap_extracted | binding | extracted | 0.478 % (P), 0.461 % (N) | tt 27 C | <= 2 % | 4.2x |
 
@@ -118,11 +121,18 @@ Notes on the figures:
   of 62.5 um^2 a side: sqrt(2) x 0.47 % / sqrt(4 x 62.5) = 0.042 %. With a 0.1 % bar the row
   passes at 2.4 sigma a sample; the side capacitance (0.5 pF) and the kit's coefficient set it,
   not the drawing.
+- The halo (0.6 um, see Abutment check) moved the drawing without changing it: the extracted
+  netlist holds the same devices and capacitors, and every nominal figure is unchanged (to 1e-9
+  relative). Magic writes them in another order, so ngspice's mismatch draws fall on other
+  devices: the extracted pedestal_mc samples changed (worst 0.204 mV, RMS 0.094 mV at ff_mm
+  before the halo; 0.244 mV, 0.092 mV after), still 40 of 40 within 1.0 mV.
 - The extracted plate-to-plate capacitance includes Magic's met4-over-met3 coupling: a full met4
   plate over each unit gave 22.5 fF a side (4.5 %, over the limit); the drawing now keeps met4 to
   a 2 x 2 via3 pad at the tab edge of each active unit (2.39 fF, 0.48 %).
 
 Sign-off of the same run: KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) 0
 markers; Magic `drc(full)` 0 error tiles; netgen "Circuits match uniquely.", no property errors,
-pins and port order equal; extraction 26 devices and 19 parasitic capacitors. Cell outline
-60.53 x 43.635 um.
+pins and port order equal; extraction 26 devices and 19 parasitic capacitors; abutment: 12
+arrangements standing for the 32 orientation pairs of SYMMETRY X Y, 0 KLayout markers, 0 Magic
+error tiles, no merged net. Cell outline 61.73 x 44.835 um (the drawn shapes, 60.53 x 43.635 um,
+with a 0.6 um halo).
