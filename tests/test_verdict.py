@@ -111,20 +111,22 @@ def put_case(build: Path, step: str, case: str, cell: str = "branch") -> None:
 
 def make_gate_build(tmp: Path, t: Table, gate: str, case: str | None) -> Path:
     """A passing build whose sign-off file of `gate` is `case` (None: left out)."""
-    cases: dict[str, str | None] = {"drc": "drc_pass.json", "lvs": "lvs_pass.json", "pex": "pex_pass.json"}
+    cases: dict[str, str | None] = {"drc": "drc_pass.json", "lvs": "lvs_pass.json", "pex": "pex_pass.json",
+                                    "abut": "abut_pass.json"}
     assert gate in cases
     cases[gate] = case
-    return make_build(tmp, t, drc=cases["drc"], lvs=cases["lvs"], pex=cases["pex"])
+    return make_build(tmp, t, drc=cases["drc"], lvs=cases["lvs"], pex=cases["pex"], abut=cases["abut"])
 
 
 def make_build(tmp: Path, t: Table, cell: str = "branch", over: Overrides | None = None,
                drc: str | None = "drc_pass.json", lvs: str | None = "lvs_pass.json",
-               pex: str | None = "pex_pass.json", views: tuple[str, ...] = VIEWS2) -> Path:
+               pex: str | None = "pex_pass.json", abut: str | None = "abut_pass.json",
+               views: tuple[str, ...] = VIEWS2) -> Path:
     build = tmp / "build" / cell
     write_design(build, cell)
     for view in views:
         results(t, cell, view, (over or {}).get(view), build).write(build / "results" / f"{view}.json")
-    for step, case in (("drc", drc), ("lvs", lvs), ("pex", pex)):
+    for step, case in (("drc", drc), ("lvs", lvs), ("pex", pex), ("abut", abut)):
         if case:
             put_case(build, step, case, cell)
     return build
@@ -580,8 +582,16 @@ ONE_TERM = [
     ("lvs", "lvs_not_layout_based.json", "layout_based"),
     ("lvs", "lvs_not_ok.json", "ok"),
     ("pex", "pex_not_ok.json", "ok"),
+    ("abut", "abut_one_klayout_marker.json", "klayout_markers"),
+    ("abut", "abut_one_magic_tile.json", "magic_tiles"),
+    ("abut", "abut_one_merge.json", "no_merges"),
+    ("abut", "abut_cross_arrangement_merge.json", "no_merges"),
+    ("abut", "abut_device_across.json", "no_device_across"),
+    ("abut", "abut_outside_outline.json", "within_outline"),
+    ("abut", "abut_no_arrangement.json", "arrangements"),
+    ("abut", "abut_not_ok.json", "ok"),
 ]
-TERMS = {"drc": V.DRC_TERMS, "lvs": V.LVS_TERMS, "pex": V.PEX_TERMS}
+TERMS = {"drc": V.DRC_TERMS, "lvs": V.LVS_TERMS, "pex": V.PEX_TERMS, "abut": V.ABUT_TERMS}
 
 
 def test_every_term_has_its_case() -> None:
@@ -611,7 +621,7 @@ def test_all_gates_pass_on_their_pass_cases(tmp_path: Path) -> None:
 
 
 @pytest.mark.parametrize("gate,case", [
-    ("drc", None), ("lvs", None), ("pex", None),
+    ("drc", None), ("lvs", None), ("pex", None), ("abut", None), ("abut", "garbled.json"),
     ("drc", "drc_wrong_type.json"), ("drc", "garbled.json"),
     ("lvs", "lvs_field_missing.json"), ("lvs", "garbled.json"), ("lvs", "lvs_failure_file.json"),
     ("pex", "garbled.json"),
@@ -628,11 +638,11 @@ def test_missing_or_garbled_signoff_file_fails(tmp_path: Path, gate: str, case: 
 
 
 @pytest.mark.parametrize("changed, stale_gates, stale_views", [
-    ("branch.gds", {"drc", "lvs", "pex"}, {"extracted"}),
+    ("branch.gds", {"drc", "lvs", "pex", "abut"}, {"extracted"}),
     ("branch.spice", {"lvs"}, {"schematic"}),
     ("cell.json", {"lvs", "pex"}, {"schematic", "extracted"}),
     ("pex/branch.pex.spice", set(), {"extracted"}),
-    ("branch.lef", set(), set()),  # read by no step the verdict judges yet
+    ("branch.lef", {"abut"}, set()),
 ])
 def test_a_changed_input_makes_its_outputs_stale(tmp_path: Path, changed: str, stale_gates: set[str],
                                                  stale_views: set[str]) -> None:
@@ -694,7 +704,7 @@ def test_main_writes_verdict_json(tmp_path: Path, capsys: pytest.CaptureFixture[
     data = json.loads((build / "verdict.json").read_text())
     assert data["schema"] == V.SCHEMA and data["cell"] == "branch" and data["gate"]["exit"] == 0
     vf = V.read_verdict(build / "verdict.json")
-    assert len(vf.rows) == 10 and vf.signoff == {"drc": "PASS", "lvs": "PASS", "pex": "PASS"}
+    assert len(vf.rows) == 10 and vf.signoff == {"drc": "PASS", "lvs": "PASS", "pex": "PASS", "abut": "PASS"}
     assert vf.stale(build) == []
 
 
@@ -720,7 +730,8 @@ def test_read_verdict_refuses_garbled(tmp_path: Path) -> None:
     p.write_text(json.dumps({"schema": V.SCHEMA, "cell": "branch", "rows": [
         {"row": "branch.settle", "kind": "binding", "view": "schematic", "status": "PASS",
          "figure": None, "figure_at": None, "limit": {"max": 2e-4}, "run": "r", "reasons": []}],
-        "signoff": {"drc": {"status": "PASS"}, "lvs": {"status": "PASS"}, "pex": {"status": "PASS"}},
+        "signoff": {"drc": {"status": "PASS"}, "lvs": {"status": "PASS"}, "pex": {"status": "PASS"},
+                    "abut": {"status": "PASS"}},
         "state": {"file:x": "y"}, "views": {"schematic": {}}}))
     with pytest.raises(V.VerdictError, match="no figure"):
         V.read_verdict(p)

@@ -6,6 +6,7 @@
     python -m cuquad.signoff pex --gds G --cell C --netlist REF.spice --out DIR
     python -m cuquad.signoff pex --gds G --cell C --ports P1,P2,... --out DIR
     python -m cuquad.signoff pex --gds G --cell C --interface C.json --out DIR
+    python -m cuquad.signoff abut --gds G --cell C --lef L --out DIR [--every-pair]
 
 --interface FILE: a JSON file holding at least {"ports": ["SWP", ...]}, the cell's ports in
 its declared order (`python -m cuquad.cells` writes one, `cell.json`, beside the views). LVS
@@ -34,6 +35,7 @@ from pathlib import Path
 
 from cuquad.provenance import Inputs, step_inputs
 from cuquad.results import remove, write_failure
+from cuquad.signoff import abut as abut_mod
 from cuquad.signoff import drc as drc_mod
 from cuquad.signoff import lvs as lvs_mod
 from cuquad.signoff import pex as pex_mod
@@ -64,6 +66,14 @@ def _parser() -> argparse.ArgumentParser:
     px.add_argument("--interface", type=Path, metavar="FILE",
                     help='JSON file with {"ports": [...]} naming the ports that must appear')
     px.add_argument("--out", type=Path, required=True)
+    ab = sub.add_parser("abut", help="two copies abutted in every orientation pair: both DRCs, "
+                                     "no net merged by extraction")
+    ab.add_argument("--gds", type=Path, required=True)
+    ab.add_argument("--cell", required=True)
+    ab.add_argument("--lef", type=Path, required=True, help="the cell's LEF: SIZE, SYMMETRY, pin USE")
+    ab.add_argument("--out", type=Path, required=True)
+    ab.add_argument("--every-pair", action="store_true",
+                    help="build every orientation pair, not one per class of equivalent pairs")
     return p
 
 
@@ -74,6 +84,9 @@ def old_outputs(step: str, out: Path, cell: str) -> list[Path]:
     if step == "lvs":
         return [out / "lvs.json", out / "lvs.report", out / f"{cell}.ext.spice", out / "extract",
                 out / "netgen"]
+    if step == "abut":
+        return [out / "abut.json", out / f"abut_{cell}.gds", out / "drc", out / "extract",
+                out / f"abut_{cell}.ext.spice"]
     return [out / "pex.json", out / f"{cell}.pex.spice", out / "pex"]
 
 
@@ -84,6 +97,8 @@ def inputs_of(args: argparse.Namespace) -> Inputs:
     if args.step == "lvs":
         layout = args.gds if args.gds is not None else args.extracted
         return step_inputs("lvs", {"gds": layout, "netlist": args.netlist, "interface": args.interface})
+    if args.step == "abut":
+        return step_inputs("abut", {"gds": args.gds, "lef": args.lef})
     return step_inputs("pex", {"gds": args.gds, "interface": args.interface})
 
 
@@ -104,6 +119,9 @@ def main(argv: list[str] | None = None) -> int:
             interface = None if args.interface is None else lvs_mod.read_interface(args.interface)
             data = lvs_mod.lvs(args.gds, args.cell, args.netlist, out, args.extracted, interface)
             text = lvs_mod.summary(data)
+        elif args.step == "abut":
+            data = abut_mod.abut(args.gds, args.cell, args.lef, out, args.every_pair)
+            text = abut_mod.summary(data)
         else:
             ports = [s.strip() for s in args.ports.split(",") if s.strip()] if args.ports else None
             if args.interface is not None:

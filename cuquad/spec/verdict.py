@@ -31,6 +31,11 @@ Sign-off gates, each a list of named terms that must all hold:
 - LVS: unique, no_property_errors, pins, port_order, complete, no_own_black_box,
   layout_based, ok, fresh.
 - PEX: ok, fresh.
+- ABUT (two copies abutted in every orientation pair the LEF allows): klayout_markers and
+  magic_tiles (<= drc_errors_max over all arrangements), no_merges (no net joining two
+  different ports of the copies, ground ports on the shared substrate excepted),
+  no_device_across (no device formed across the copies), within_outline, arrangements (at
+  least one checked), ok, fresh.
 
 Exit status: 0, or 1 when a binding row in spec/ledger.toml fails or is undecided in a view the
 ledger lists (or the ledger names a row and view that was not judged), or when a sign-off gate
@@ -63,11 +68,15 @@ DRC_FIELDS = ("klayout_errors", "magic_errors", "klayout_complete", "magic_compl
 LVS_FIELDS = ("final_result", "unique", "property_errors", "pins_ok", "port_order_ok", "complete",
               "black_boxes", "own_black_boxes", "layout_based", "ok", "inputs")
 PEX_FIELDS = ("ok", "missing_ports", "floating_substrate", "inputs")
+ABUT_FIELDS = ("ok", "klayout_errors", "magic_errors", "merges_found", "cross_arrangement_merges",
+               "top_other_elements", "arrangements", "arrangements_checked", "drawn_within_outline", "inputs")
 DRC_TERMS = ("klayout_markers", "magic_tiles", "klayout_complete", "magic_complete", "ok", "fresh")
 LVS_TERMS = ("unique", "no_property_errors", "pins", "port_order", "complete", "no_own_black_box",
              "layout_based", "ok", "fresh")
 PEX_TERMS = ("ok", "fresh")
-GATES = ("drc", "lvs", "pex")
+ABUT_TERMS = ("klayout_markers", "magic_tiles", "no_merges", "no_device_across", "within_outline",
+              "arrangements", "ok", "fresh")
+GATES = ("drc", "lvs", "pex", "abut")
 
 
 class VerdictError(ValueError):
@@ -350,11 +359,17 @@ def _judge_count(row: Row, keys: dict[tuple[str, float, float], tuple[str, float
 # ---------------------------------------------------------------- DRC and LVS
 
 
+class AnyList:
+    """A type tag for _typed: a list of any entries (a plain `list` means a list of strings)."""
+
+
 def _typed(data: dict[str, Any], types: dict[str, type]) -> list[str]:
     bad = []
     for k, t in types.items():
         v = data.get(k)
-        if t is int:
+        if t is AnyList:
+            good = isinstance(v, list)
+        elif t is int:
             good = isinstance(v, int) and not isinstance(v, bool) and v >= 0
         elif t is list:
             good = isinstance(v, list) and all(isinstance(x, str) for x in v)
@@ -454,6 +469,43 @@ def judge_lvs(path: Path, current: Inputs | None = None) -> GateVerdict:
     return GateVerdict("lvs", str(path), FAIL if reasons else PASS, tuple(reasons), data, terms)
 
 
+def judge_abut(path: Path, errors_max: int, current: Inputs | None = None) -> GateVerdict:
+    data, failed, stale = _gate("abut", path, ABUT_FIELDS, ABUT_TERMS, current)
+    if data is None:
+        assert failed is not None
+        return failed
+    bad = _typed(data, {"ok": bool, "klayout_errors": int, "magic_errors": int, "merges_found": int,
+                        "cross_arrangement_merges": AnyList, "top_other_elements": AnyList,
+                        "arrangements": AnyList, "arrangements_checked": int, "drawn_within_outline": bool})
+    arrs = data.get("arrangements")
+    if not bad and not all(isinstance(a, dict) and isinstance(a.get("other_elements"), list) for a in arrs or []):
+        bad.append("arrangements: an entry has no other_elements list")
+    if bad:
+        return GateVerdict("abut", str(path), FAIL, tuple(f"{path}: {b}" for b in bad), data,
+                           {t: None for t in ABUT_TERMS})
+    across = list(data["top_other_elements"]) + [x for a in data["arrangements"] for x in a["other_elements"]]
+    terms: dict[str, bool | None] = {
+        "klayout_markers": data["klayout_errors"] <= errors_max,
+        "magic_tiles": data["magic_errors"] <= errors_max,
+        "no_merges": data["merges_found"] == 0 and data["cross_arrangement_merges"] == [],
+        "no_device_across": not across,
+        "within_outline": data["drawn_within_outline"] is True,
+        "arrangements": data["arrangements_checked"] >= 1 and len(data["arrangements"]) == data["arrangements_checked"],
+        "ok": data["ok"] is True,
+        "fresh": not stale,
+    }
+    words = {"klayout_markers": f"{data['klayout_errors']} KLayout markers in the arrangements",
+             "magic_tiles": f"{data['magic_errors']} Magic error tiles in the arrangements",
+             "no_merges": f"{data['merges_found']} merged nets ({len(data['cross_arrangement_merges'])} across arrangements)",
+             "no_device_across": f"devices formed across the copies: {across[:5]}",
+             "within_outline": "drawn shapes outside the LEF outline",
+             "arrangements": "no arrangement checked, or their list does not match the count",
+             "ok": "the step's own verdict is false"}
+    reasons = [f"{t}: {w}" for t, w in words.items() if not terms[t]]
+    reasons += stale
+    return GateVerdict("abut", str(path), FAIL if reasons else PASS, tuple(reasons), data, terms)
+
+
 def judge_pex(path: Path, current: Inputs | None = None) -> GateVerdict:
     data, failed, stale = _gate("pex", path, PEX_FIELDS, PEX_TERMS, current)
     if data is None:
@@ -476,7 +528,7 @@ def judge_pex(path: Path, current: Inputs | None = None) -> GateVerdict:
 def gate_paths(build: Path) -> dict[str, Path]:
     """Where the flow writes each sign-off file of a cell's build."""
     return {"drc": build / "signoff" / "drc.json", "lvs": build / "signoff" / "lvs.json",
-            "pex": build / "pex" / "pex.json"}
+            "pex": build / "pex" / "pex.json", "abut": build / "abut" / "abut.json"}
 
 
 def current_inputs(step: str, build: Path, cell: str) -> Inputs | None:
@@ -551,6 +603,7 @@ def judge_cell(table: Table, ledger: set[tuple[str, str]], cell: str, build: Pat
         "drc": judge_drc(paths["drc"], table.signoff.drc_errors_max, current_inputs("drc", build, cell)),
         "lvs": judge_lvs(paths["lvs"], current_inputs("lvs", build, cell)),
         "pex": judge_pex(paths["pex"], current_inputs("pex", build, cell)),
+        "abut": judge_abut(paths["abut"], table.signoff.drc_errors_max, current_inputs("abut", build, cell)),
     }
     results: dict[str, ResultsFile | None] = {}
     errors: dict[str, str] = {}

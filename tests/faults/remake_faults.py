@@ -84,3 +84,10 @@ wiring and the substrate label. Magic's drc(full) latch-up rule (LU.2) must catc
  '''    tap = (0.0, ty0, w, ty1)
     cy0 = pdk.snap(ty0 + (TAP_H - g.LICON_W) / 2)
     tap_m1 = p.rect(g.MET1, (pdk.snap(END_IN), pdk.snap(cy0 - 0.03), pdk.snap(w - END_IN), pdk.snap(cy0 - 0.03 + M1_SD_H)))''')
+make('branch_abut_no_halo', """
+This is a deliberate test bug, applied by tests/test_abut.py to a copy of the tree only.
+The branch drawn without its halo: the outline is the drawn shapes' box, so the met2 buses
+(SWP, SWN) and the met4 FRN bus reach it, as the branch was drawn before the halo. The
+abutment check must fail it on merged nets (in arrangements where both DRCs read zero).""", B,
+ '    halo = abut_halo((poly.layer, poly.datatype) for poly in cell.polygons)\n',
+ '    halo = Halo(width=0.0, rule="(none: deliberate test bug)", spacing=0.0)\n')

@@ -126,3 +126,5 @@ make("netgen_property_cells_ignored", "the netgen report reader ignores 'The fol
      [LVS_CASES], LVS,
      "        elif s == _PROPERTY_CELLS:\n            mode = \"prop\"",
      "        elif s == _PROPERTY_CELLS:\n            mode = \"after\"")
+make("abut_merges_ignored", "the abutment gate no longer asks for no merged nets", [ONE_TERM], VERDICT,
+     '"no_merges": data["merges_found"] == 0 and data["cross_arrangement_merges"] == [],', '"no_merges": True,')
