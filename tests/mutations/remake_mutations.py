@@ -52,7 +52,8 @@ make("drc_ok_dropped", "the DRC gate no longer reads the step's own verdict (`ok
      VERDICT, '"magic_complete": data["magic_complete"] is True,\n        "ok": data["ok"] is True,',
      '"magic_complete": data["magic_complete"] is True,\n        "ok": True,')
 make("drc_one_magic_tile_passes", "the DRC gate lets one Magic error tile pass", [ONE_TERM], VERDICT,
-     '"magic_tiles": data["magic_errors"] <= errors_max,', '"magic_tiles": data["magic_errors"] <= errors_max + 1,')
+     '"magic_tiles": data["magic_errors"] <= errors_max,\n        "klayout_complete"',
+     '"magic_tiles": data["magic_errors"] <= errors_max + 1,\n        "klayout_complete"')
 make("drc_fresh_dropped", "the DRC gate judges a drc.json made from other inputs",
      ["tests/test_verdict.py::test_a_changed_input_makes_its_outputs_stale",
       "tests/test_verdict.py::test_changed_step_code_makes_its_output_stale"], VERDICT,
