@@ -28,20 +28,19 @@ MISSING: Final = "missing"
 STEPS: Final = ("drc", "lvs", "pex", "abut", "sim-schematic", "sim-extracted")
 
 # Project files each step runs (repository-relative; a glob takes every match, sorted).
+_SIGNOFF = ("cuquad/signoff/tools.py", "cuquad/signoff/__main__.py", "cuquad/provenance.py",
+            "cuquad/results.py", "cuquad/pdk.py", "signoff/read_gds.tcl")
+_BENCHES = ("cuquad/benches/*.py", "benches/*.sp", "cuquad/results.py", "cuquad/spec/table.py",
+            "cuquad/provenance.py", "cuquad/variant.py", "cuquad/pdk.py", "cuquad/cells/__main__.py")
 STEP_CODE: Final[Mapping[str, tuple[str, ...]]] = {
-    "drc": ("cuquad/signoff/drc.py", "cuquad/signoff/tools.py", "cuquad/signoff/__main__.py",
-            "cuquad/provenance.py", "signoff/drc_magic.tcl", "signoff/read_gds.tcl"),
-    "lvs": ("cuquad/signoff/lvs.py", "cuquad/signoff/tools.py", "cuquad/signoff/__main__.py",
-            "cuquad/provenance.py", "signoff/extract_lvs.tcl", "signoff/read_gds.tcl"),
-    "pex": ("cuquad/signoff/pex.py", "cuquad/signoff/lvs.py", "cuquad/signoff/tools.py",
-            "cuquad/signoff/__main__.py", "cuquad/provenance.py", "signoff/extract_pex.tcl",
-            "signoff/read_gds.tcl"),
-    "abut": ("cuquad/signoff/abut.py", "cuquad/signoff/drc.py", "cuquad/signoff/tools.py",
-             "cuquad/signoff/__main__.py", "cuquad/provenance.py", "signoff/*.tcl"),
-    "sim-schematic": ("cuquad/benches/*.py", "benches/*.sp", "cuquad/results.py",
-                      "cuquad/spec/table.py", "cuquad/provenance.py"),
-    "sim-extracted": ("cuquad/benches/*.py", "benches/*.sp", "cuquad/results.py",
-                      "cuquad/spec/table.py", "cuquad/provenance.py"),
+    "drc": _SIGNOFF + ("cuquad/signoff/drc.py", "signoff/drc_magic.tcl"),
+    "lvs": _SIGNOFF + ("cuquad/signoff/lvs.py", "signoff/extract_lvs.tcl", "signoff/netgen_read.tcl",
+                       "signoff/netgen_lvs.tcl"),
+    "pex": _SIGNOFF + ("cuquad/signoff/pex.py", "cuquad/signoff/lvs.py", "signoff/extract_pex.tcl"),
+    "abut": _SIGNOFF + ("cuquad/signoff/abut.py", "cuquad/signoff/drc.py", "cuquad/signoff/lvs.py",
+                        "cuquad/lef.py", "signoff/drc_magic.tcl", "signoff/extract_lvs.tcl"),
+    "sim-schematic": _BENCHES,
+    "sim-extracted": _BENCHES,
 }
 # Kit files each step's tools read (attribute names of pdk.KitFiles).
 STEP_KIT: Final[Mapping[str, tuple[str, ...]]] = {

@@ -87,7 +87,7 @@ def test_broken_extraction_script(tmp_path: Path) -> None:
     r = make(copy, "signoff")
     assert r.returncode != 0
     pex = json.loads((copy / "build" / "branch" / "pex" / "pex.json").read_text())
-    assert pex["ok"] is False and pex.get("failed") is True and "stopped on purpose" in r.stdout + r.stderr + pex["error"]
+    assert pex["ok"] is False and pex.get("failed") is True and "stopped on purpose" in pex["error"], pex
     data = verdict(copy)
     assert data["gate"]["exit"] == 1
     assert data["signoff"]["pex"]["status"] == "FAIL"

@@ -1,4 +1,4 @@
-"""spec/cuquad.toml against the specification of record (shared/spec/limits.toml).
+"""spec/cuquad.toml against the cuquad specification (its data file, found as cuquad.spec.table says).
 
 The table must hold every value of the spec unchanged; garbled copies of either file (limits
 eased or tightened just past, corners, rc pairs, rows, cells and faults removed or changed, a

@@ -845,8 +845,11 @@ def extract(tools: Tools, gds: Path, cell: str, out: Path, body: str, suffix: st
         raise SignoffError(f"magic: exit {proc.returncode} (log {log})")
     end = f"end cuquad-extract {cell}"
     if not status.is_file() or status.read_text().splitlines()[-1:] != [end]:
-        tail = proc.stdout.strip().splitlines()[-3:]
-        raise SignoffError(f"magic: extraction did not finish (log {log}; last output {tail})")
+        # Magic writes a Tcl error of the run script to its standard error ("Error parsing
+        # <run.tcl>: <the script's message>"): that is the reason; else the last output lines
+        said = [ln.strip() for ln in proc.stderr.splitlines() if ln.strip()]
+        tail = said[-3:] if said else proc.stdout.strip().splitlines()[-3:]
+        raise SignoffError(f"magic: extraction did not finish: {' | '.join(tail)} (log {log})")
     return require_file(spice, "extracted netlist")
 
 

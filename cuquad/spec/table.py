@@ -29,7 +29,7 @@ KINDS = ("binding", "stretch", "report", "capability")
 STATES = ("built", "not built")
 VIEWS = ("schematic", "extracted", "layout")
 
-# Keys the project adds beside the entries of limits.toml; no other key may differ.
+# Keys the project adds beside the entries of the specification's data file; no other key may differ.
 ADDED_ROW_KEYS = frozenset({"state", "items"})
 GRID_KEYS = frozenset({"process", "temp_c", "vdd", "mismatch", "samples", "sample_max"})
 ADDED_CELL_KEYS = frozenset({"state"})

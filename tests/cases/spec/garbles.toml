@@ -1,4 +1,4 @@
-# Garbled copies of spec/cuquad.toml ("table") or shared/spec/limits.toml ("limits").
+# Garbled copies of spec/cuquad.toml ("table") or of the cuquad specification's data file ("limits").
 # tests/test_spec_table.py copies both files into a temporary folder, replaces `old` (which must
 # occur exactly once in the named file) by `new`, and requires the comparison to fail with a
 # message holding `expect` (a difference, or the error of a table that no longer loads).

@@ -3,8 +3,10 @@
 A generator of auto-zeroed-integrator (AZI) switched-capacitor filters on SKY130 (`sky130A`
 under `$PDK_ROOT`) at 1.2 V, with no clock bootstrapping: every clock high level is VDD.
 Circuit ideas come from the Improved AZI paper (sections Improved AZI circuit, Band-pass filter
-design, Low-pass filter design). The specification of record is `../shared/spec/` (prose and
-`limits.toml`); the project's own table is `spec/cuquad.toml`, and a test compares the two.
+design, Low-pass filter design). The specification of record is the cuquad specification (its
+prose and its data file live beside this repository, in the shared folder); the project's own
+table `spec/cuquad.toml` copies every value of it, the condition grids of its rows included,
+and a test compares the two key by key.
 
 This release holds the first cell, `branch`: a differential pair of `cap_mim_m3_1` unit arrays
 (0.5 pF a side, the band-pass set's C1) in common centroid with a ring of dummies, whose switched
@@ -15,7 +17,7 @@ This release holds the first cell, `branch`: a differential pair of `cap_mim_m3_
 ```
 make          # installs what it needs, generates the default branch, runs sign-off, prints
               # the verdict table per row, view and corner, and the unmet list
-make test     # the same flow, then mypy --strict and the tests (faults, gates, cross-checks)
+make test     # the same flow, then mypy --strict (package and tests) and the tests
 ```
 
 `make` needs `python3.11`, `ngspice`, `magic`, `netgen`, `klayout` on `PATH` and `PDK_ROOT`; it
@@ -26,12 +28,12 @@ and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup
 
 | step | what it does |
 |---|---|
-| `make gen` | writes `build/branch/branch.{spice,gds,lef}` from the default `BranchVariant`, and `build/branch/cell.json`: the cell's ports in declared order |
+| `make gen` | writes `build/branch/branch.{spice,gds,lef}` from the default `BranchVariant`, and `build/branch/cell.json`: the cell's ports in declared order and the variant's fields (the benches read the variant from it); the GDS carries a fixed time stamp, so one design gives one file |
 | `make drc` | KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) and Magic `drc(full)`: zero errors counted from the reports |
 | `make lvs` | Magic extraction, netgen with the kit's `sky130A_setup.tcl` on the cell inside a wrapper whose ports are `cell.json`'s (schematic tied by position, layout by name): unique match, no property errors, pins, netgen's pin matching of the wrapper (port order), a whole report; each a field of `build/branch/signoff/lvs.json` |
 | `make abut` | two copies abutted at the LEF outline, side by side and stacked, in every orientation pair the LEF's SYMMETRY allows: both DRCs at zero and no net of one copy merged with another (see below) |
 | `make pex` | Magic extraction with parasitic capacitance, `build/branch/pex/branch.pex.spice` |
-| `make sim` | the ngspice benches on the schematic and on the extracted netlist (`JOBS=n` runs in parallel) |
+| `make sim` | the ngspice benches on the schematic and on the extracted netlist (`JOBS=n` runs in parallel); the rows, their views and condition grids come from `spec/cuquad.toml` |
 | `make signoff` | drc, lvs, abut, pex and sim, then the verdicts (`python -m cuquad.spec.verdict`); every step runs even when one fails, and the target fails if any did |
 | `make unmet` | the one unmet list |
 | `make ledger` | adds newly met binding rows to `spec/ledger.toml` (commit it) |
@@ -39,6 +41,34 @@ and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup
 | `make test` | signoff, unmet, mypy, pytest |
 
 A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DIR --set sw_w=12 --set vcm=0.4`.
+
+## What a verdict stands on
+
+- Freshness. Every step removes its earlier outputs before it runs, and every file it writes for
+  the verdict (`results/<view>.json`, `signoff/drc.json`, `signoff/lvs.json`, `pex/pex.json`,
+  `abut/abut.json`) records the SHA-256 of each input it was made from, by role: the design
+  files (GDS, netlist, LEF, `cell.json`, the spec table), the project's scripts, decks and step
+  code, and the kit files the tools read (`cuquad/provenance.py`). The verdict computes the
+  same roles from the present build and tree and judges a file only when all are equal;
+  otherwise its rows are UNDECIDED and its gate fails. The extracted view also needs a fresh,
+  passing extraction. A step that fails in any way (any exception) leaves a failure file that
+  reads as a failure, and exits non-zero. `verdict.json` records the hashes it stood on; the
+  unmet list and the ledger refuse a verdict whose inputs have changed since.
+- Rows. A row is judged at every point of its grid (process x temperature x supply from the
+  table; mismatch rows in each corner's mismatch section; count rows sample by sample). A
+  missing point, a repeated point, a figure the grid does not hold, a count-row figure with no
+  sample index, an index outside 0..samples-1 or a repeated index leaves the row UNDECIDED,
+  which fails. A nominal row run over the acceptance corners (tt, ss, ff) is also run at the
+  specification's extended corners (sf, fs, ll, hh, hl, lh); those figures are printed beside
+  the row and gate nothing, since no row names them.
+- Sign-off gates, each a list of named terms that must all hold (printed with the verdict):
+  - DRC: `klayout_markers`, `magic_tiles` (at most the specification's zero), `klayout_complete`,
+    `magic_complete` (each report read whole), `ok`, `fresh`;
+  - LVS: `unique`, `no_property_errors`, `pins`, `port_order`, `complete`, `no_own_black_box`,
+    `layout_based`, `ok`, `fresh`;
+  - PEX: `ok` (the interface's ports present, substrate tied), `fresh`;
+  - ABUT: `klayout_markers`, `magic_tiles`, `no_merges`, `no_device_across`, `within_outline`,
+    `arrangements`, `ok`, `fresh`.
 
 ### The LVS step and its verdict file
 
@@ -101,6 +131,36 @@ capm.2b (met3 bottom plates 1.2 um apart) and capm.2b_a (a bottom plate to other
 Two copies abutted in any orientation are then at least 1.2 um apart on every layer, which
 keeps every spacing rule of the kit's decks, implants (0.38 um) and capm (0.84 um) included.
 
+## Tests
+
+`make test` runs the flow, the unmet list, `mypy --strict` over `cuquad` and `tests`, and pytest.
+The tests marked `flow` need the tools and the build tree; none is skipped.
+
+- Faults (`tests/test_faults.py`): every fault the specification plants on the branch
+  (device_missized, net_short, net_open, spacing_cut, lvs_size_past_tolerance,
+  lvs_ports_swapped) and the project's own taps_deleted (the switches' substrate taps removed:
+  LVS and the KLayout deck pass it, Magic's latch-up rule LU.2 must catch it), each a patch
+  applied to a copy. A fault counts as caught only when the check ran (exit 1, no failure file)
+  and failed on the term `tests/faults/terms.toml` names: the property error naming device SP
+  and its W, the port-order term, `unique`, the KLayout category and Magic rule; device_missized
+  also runs the `branch.settle` bench, which must fail at ss -20 C 1.08 V. The same checks on an
+  unpatched copy are the control and must pass.
+- Breaks (`tests/test_flow_breaks.py`): the extraction script, the DRC report parser and the
+  reset deck broken on copies that hold the earlier passing build, and the flow run: no row or
+  gate of the broken step may read PASS, and `make unmet` must list them; a design change with
+  no step run afterwards leaves every gate and row stale.
+- Mutations (`tests/test_mutations.py`): each patch of `tests/mutations/` weakens one gate (a
+  verdict term dropped, one Magic tile let through, the finite-value guard, the count-row index
+  checks, staleness ignored, netgen lines ignored, a step that keeps old outputs, ...); applied
+  to a copy, the tests its header names must fail there, and pass on an unpatched copy.
+- Cross-checks: settle residual against an integration of the switch's DC-swept current along
+  the trajectory (`tests/test_crosschecks.py`, band 0.75 to 1.33, the side must agree);
+  capacitance against the MIM formula; ratio and pedestal Monte Carlo spreads against the kit's
+  mismatch coefficients; pedestal single-ended step against a one-switch deck.
+- Gates on made-up inputs: one case per term of each sign-off gate, failing only that term; every
+  key of every section, row, cell and fault of the specification removed or changed in a copy of
+  the table must make the comparison fail; worst-value picks in both orders.
+
 ## Layout of the tree
 
 | folder | concern |
@@ -113,7 +173,8 @@ keeps every spacing rule of the kit's decks, implants (0.38 um) and capm (0.84 u
 | `signoff/`, `cuquad/signoff/` | Magic Tcl and the DRC, LVS and extraction steps |
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
 | `views/` | hand-over views committed with the sources: `branch/branch.lef` (a test keeps it equal to the generated one) |
-| `tests/` | tests; `cases/` (inputs the project wrote), `fixtures/` (taken from tool runs), `faults/` (patches) |
+| `cuquad/provenance.py` | the inputs of each step and their hashes |
+| `tests/` | tests; `cases/` (inputs the project wrote), `fixtures/` (taken from tool runs), `faults/` (fault patches and `terms.toml`, the term of each check that must catch each fault), `breaks/` (patches that break one step: no PASS may remain), `mutations/` (patches that weaken one gate: the tests each names must fail) |
 
 ## Measured figures of the branch
 
