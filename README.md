@@ -178,17 +178,14 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
 
 ## Measured figures of the branch
 
-Run: `make signoff JOBS=2` on 2026-12-17 09:38 UTC at commit 1204217f242e (default
-`BranchVariant`: 4 units of 7.755 x 7.755 um a side, 499.91 fF nominal; switches
-`nfet_01v8_lvt` W=10 L=0.5; VCM 0.45 V). The benches were
-`python -m cuquad.benches --netlist build/branch/branch.spice --view schematic ...` and
-`python -m cuquad.benches --netlist build/branch/pex/branch.pex.spice --view extracted ...`;
-the verdict `python -m cuquad.spec.verdict --cell branch --build build/branch`. The whole
-`make signoff` took 2 min 37 s of wall time with JOBS=2 on the 8 cores shared with other work
-(load average 4 to 7), its abutment step 33 s of that; a rerun of the same sources at 09:56 UTC,
-with the machine otherwise idle, took 1 min 35 s, the abutment step 22 s (KLayout 12.4 s, Magic
-DRC 4.6 s, extraction 4.6 s). Limits are the specification's
-(`../shared/spec/limits.toml`); the ledger `spec/ledger.toml` holds the rows as met by this run.
+Run: `make signoff JOBS=8` on RUNDATE at commit RUNCOMMIT (default `BranchVariant`: 4 units
+of 7.755 x 7.755 um a side, 499.91 fF nominal; switches `nfet_01v8_lvt` W=10 L=0.5; VCM 0.45 V),
+RUNWALL s of wall time on the 8 cores of this machine. The benches were
+`python -m cuquad.benches --netlist build/branch/branch.spice --variant build/branch/cell.json --view schematic ...`
+and the same on `build/branch/pex/branch.pex.spice --view extracted`; the verdict
+`python -m cuquad.spec.verdict --cell branch --build build/branch`. Limits are the cuquad
+specification's (section Rows and the rows of its data file); the ledger `spec/ledger.toml`
+holds the binding rows as first met (commit 516eb41) and each is met again by this run.
 
 | row | kind | view | worst figure | at | limit | margin |
 |---|---|---|---|---|---|---|
@@ -203,9 +200,18 @@ DRC 4.6 s, extraction 4.6 s). Limits are the specification's
 | branch.ratio_mc | binding | schematic | 40 of 40 (worst sample 0.077 %, RMS 0.042 %) | tt_mm 27 C | >= 38 of 40 <= 0.1 % | 2 samples; worst sample 1.3x inside |
 | branch.cap_extracted | binding | extracted | 0.478 % (P), 0.461 % (N) | tt 27 C | <= 2 % | 4.2x |
 
+Extended corners of the same run (sf, fs, ll, hh, hl, lh at the rows' temperatures and
+supplies; printed by the verdict, gating nothing since no row names them): settle worst
+4.53 uV schematic and 13.1 uV extracted at fs -20 C 1.08 V; settle at 1.0 V worst 151 mV
+(schematic) and 158 mV (extracted) at fs -20 C; pedestal worst 37.5 uV extracted at ll 85 C.
+
 Notes on the figures:
-- The settle residuals at every corner but ss -20 C are 0.4 to 2.5 nV, the simulator's floor
-  (its minimum junction conductance times the switch's on-resistance), not settling.
+- The settle residuals at every acceptance corner but ss -20 C are 0.4 to 2.5 nV, the
+  simulator's floor (its minimum junction conductance times the switch's on-resistance), not
+  settling. The cross-check integrates the switch's DC-swept current along the plate's
+  trajectory (gate ramp included) and predicts 88.4 nV (P) against the bench's 98.5 nV at ss
+  -20 C 1.08 V, 0.898 (`pytest tests/test_crosschecks.py -k settle`, 2026-12-17 09:41 UTC on the
+  build of commit a9a9381; band 0.75 to 1.33).
 - At VDD 1.0 V (stretch row) the switch, with VGS(on) = 1.0 - 0.45 V, is too weak at -20 C and
   at ss 27 C; the binding supplies 1.08 and 1.2 V settle everywhere.
 - The ratio spread (RMS 0.042 %) is what the kit's MIM mismatch coefficient predicts for 4 units
@@ -213,17 +219,25 @@ Notes on the figures:
   passes at 2.4 sigma a sample; the side capacitance (0.5 pF) and the kit's coefficient set it,
   not the drawing.
 - The halo (0.6 um, see Abutment check) moved the drawing without changing it: the extracted
-  netlist holds the same devices and capacitors, and every nominal figure is unchanged (to 1e-9
-  relative). Magic writes them in another order, so ngspice's mismatch draws fall on other
-  devices: the extracted pedestal_mc samples changed (worst 0.204 mV, RMS 0.094 mV at ff_mm
-  before the halo; 0.244 mV, 0.092 mV after), still 40 of 40 within 1.0 mV.
+  netlist holds the same devices and capacitors, and every nominal figure is unchanged. Magic
+  writes them in another order, so ngspice's mismatch draws fall on other devices: the
+  extracted pedestal_mc samples changed (worst 0.204 mV, RMS 0.094 mV at ff_mm before the halo;
+  0.244 mV, 0.092 mV after), still 40 of 40 within 1.0 mV.
 - The extracted plate-to-plate capacitance includes Magic's met4-over-met3 coupling: a full met4
-  plate over each unit gave 22.5 fF a side (4.5 %, over the limit); the drawing now keeps met4 to
-  a 2 x 2 via3 pad at the tab edge of each active unit (2.39 fF, 0.48 %).
+  plate over each unit gave 22.5 fF a side (4.5 %, over the limit); the drawing keeps met4 to a
+  2 x 2 via3 pad at the tab edge of each active unit (2.39 fF, 0.48 %). The attempts are in
+  `docs/design-log-branch.md`.
 
 Sign-off of the same run: KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) 0
-markers; Magic `drc(full)` 0 error tiles; netgen "Circuits match uniquely.", no property errors,
-pins and port order equal; extraction 26 devices and 19 parasitic capacitors; abutment: 12
-arrangements standing for the 32 orientation pairs of SYMMETRY X Y, 0 KLayout markers, 0 Magic
-error tiles, no merged net. Cell outline 61.73 x 44.835 um (the drawn shapes, 60.53 x 43.635 um,
-with a 0.6 um halo).
+markers; Magic `drc(full)` 0 error tiles; netgen "Circuits match uniquely." with the wrapper's
+pins (port order) matched and no property errors; extraction 26 devices and 19 parasitic
+capacitors; abutment: 12 arrangements standing for the 32 orientation pairs of SYMMETRY X Y, 0
+KLayout markers, 0 Magic error tiles, no merged net. Cell outline 61.73 x 44.835 um (the drawn
+shapes, 60.53 x 43.635 um, with a 0.6 um halo).
+
+## Not built yet
+
+`make unmet` prints the list; at this commit it holds the OTA rows (`ota.*`), the band-pass,
+low-pass, yield, views and decimator rows, the cells ota, bandpass, op0, lowpass4, clockgen5 and
+decimator, and the four band-pass faults (ci2_large, c3_open, steer_half_width,
+switch_source_short), all as not built. No built binding row is unmet.
