@@ -178,9 +178,9 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
 
 ## Measured figures of the branch
 
-Run: `make signoff JOBS=8` on RUNDATE at commit RUNCOMMIT (default `BranchVariant`: 4 units
+Run: `make signoff JOBS=8` on 2026-12-17 10:36 UTC at commit e54859f4dde7 (default `BranchVariant`: 4 units
 of 7.755 x 7.755 um a side, 499.91 fF nominal; switches `nfet_01v8_lvt` W=10 L=0.5; VCM 0.45 V),
-RUNWALL s of wall time on the 8 cores of this machine. The benches were
+86 s of wall time on the 8 cores of this machine. The benches were
 `python -m cuquad.benches --netlist build/branch/branch.spice --variant build/branch/cell.json --view schematic ...`
 and the same on `build/branch/pex/branch.pex.spice --view extracted`; the verdict
 `python -m cuquad.spec.verdict --cell branch --build build/branch`. Limits are the cuquad
