@@ -5,26 +5,15 @@ script. tests/test_flow_breaks.py applies each to a copy of the tree and runs th
 
 from __future__ import annotations
 
-import shutil
-import subprocess
-import tempfile
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))  # tests/, for patches.py
+from patches import write_patch  # noqa: E402
 
 
 def make(name: str, header: str, path: str, old: str, new: str) -> None:
-    src = Path(path).read_text()
-    assert src.count(old) == 1, (name, old)
-    d = Path(tempfile.mkdtemp())
-    try:
-        for side, text in (("a", src), ("b", src.replace(old, new))):
-            (d / side / path).parent.mkdir(parents=True)
-            (d / side / path).write_text(text)
-        diff = subprocess.run(["diff", "-u", "--label", f"a/{path}", "--label", f"b/{path}",
-                               f"a/{path}", f"b/{path}"], cwd=d, capture_output=True, text=True).stdout
-        Path(f"tests/breaks/{name}.patch").write_text(header.strip() + "\n\n" + diff)
-    finally:
-        shutil.rmtree(d)
-
+    write_patch(Path(f"tests/breaks/{name}.patch"), header, path, old, new)
 
 HEAD = "This is a deliberate test bug, applied by tests/test_flow_breaks.py to a copy of the tree only."
 

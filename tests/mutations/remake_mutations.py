@@ -7,29 +7,18 @@ there: they must fail. A replacement whose old text is gone stops this script.""
 
 from __future__ import annotations
 
-import shutil
-import subprocess
-import tempfile
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))  # tests/, for patches.py
+from patches import write_patch  # noqa: E402
 
 HEAD = "This is a deliberate test bug, applied by tests/test_mutations.py to a copy of the tree only."
 
 
 def make(name: str, what: str, tests: list[str], path: str, old: str, new: str) -> None:
-    src = Path(path).read_text()
-    assert src.count(old) == 1, (name, old)
-    d = Path(tempfile.mkdtemp())
-    try:
-        for side, text in (("a", src), ("b", src.replace(old, new))):
-            (d / side / path).parent.mkdir(parents=True)
-            (d / side / path).write_text(text)
-        diff = subprocess.run(["diff", "-u", "--label", f"a/{path}", "--label", f"b/{path}",
-                               f"a/{path}", f"b/{path}"], cwd=d, capture_output=True, text=True).stdout
-        header = f"{HEAD}\nMutation: {what}\nCaught by: {' '.join(tests)}\n"
-        Path(f"tests/mutations/{name}.patch").write_text(header + "\n" + diff)
-    finally:
-        shutil.rmtree(d)
-
+    header = f"{HEAD}\nMutation: {what}\nCaught by: {' '.join(tests)}\n"
+    write_patch(Path(f"tests/mutations/{name}.patch"), header, path, old, new)
 
 VERDICT = "cuquad/spec/verdict.py"
 ONE_TERM = "tests/test_verdict.py::test_one_term_fails_its_gate"
