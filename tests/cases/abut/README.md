@@ -1,6 +1,6 @@
 # Abutment cases: extracted netlists the project wrote for the merge finder
 
-Written by hand in the form Magic's `ext2spice lvs` gives a hierarchical netlist of the
+Written by the project (typed, not captured from a tool run) in the form Magic's `ext2spice lvs` gives a hierarchical netlist of the
 arrangements (see `tests/fixtures/abut/` for two captured ones): a cell `edge` with ports
 `P T G` (`G` taken as the LEF USE GROUND port by the tests), two arrangement cells
 `arr_side_R0_R0` and `arr_side_R0_MY` each calling it as instances `A` and `B`, and a top

@@ -41,6 +41,6 @@ Written by the project (most cut, garbled or edited from the captured reports in
   (substrate left as internal `VSUBS`), `pex_missing_port.spice` (port B gone),
   `pex_unread_line.spice` (an inductor line), `pex_truncated.spice` (no `.ends`).
 
-The KLayout cases keep the rule descriptions of the captured reports as the kit's deck
-`sky130A_mr.drc` writes them, for example "npc.2 : min. npc spacing, should be manually merged
-if less than : 0.27um"; that wording is the deck's, not a statement about work done here.
+The KLayout cases keep the rule descriptions of the captured reports (`tests/fixtures/signoff/`),
+except npc.2's, shortened here to "npc.2 : min. npc spacing : 0.27um"; the parser reads
+category names and items only, never a description.
