@@ -97,16 +97,7 @@ class ResultsFile:
 
     @staticmethod
     def read(path: Path) -> "ResultsFile":
-        try:
-            data = json.loads(path.read_text())
-        except FileNotFoundError as e:
-            raise ResultsError(f"{path}: results file is missing") from e
-        except (json.JSONDecodeError, UnicodeDecodeError) as e:
-            raise ResultsError(f"{path}: not JSON ({e})") from e
-        if not isinstance(data, dict):
-            raise ResultsError(f"{path}: not a JSON object")
-        if data.get("failed") is not None:
-            raise ResultsError(f"{path}: the step that writes it failed: {data.get('error')!r}")
+        data = load_step_file(path, "results file")
         try:
             run = Run(**data["run"])
             inputs = Inputs.from_json(data["inputs"], str(path))
@@ -157,19 +148,25 @@ def remove(*paths: Path) -> None:
             p.unlink()
 
 
-def read_json(path: Path, required: tuple[str, ...]) -> dict[str, Any]:
-    """Read a sign-off file and check its required fields are there. A failure file (the step
-    failed or could not run) raises with the step's error."""
+def load_step_file(path: Path, what: str) -> dict[str, Any]:
+    """The JSON object a step wrote; a missing file, other JSON or a failure file (the step
+    failed or could not run) raises ResultsError."""
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError as e:
-        raise ResultsError(f"{path}: sign-off file is missing") from e
+        raise ResultsError(f"{path}: {what} is missing") from e
     except (json.JSONDecodeError, UnicodeDecodeError) as e:
         raise ResultsError(f"{path}: not JSON ({e})") from e
     if not isinstance(data, dict):
         raise ResultsError(f"{path}: not a JSON object")
     if data.get("failed") is not None or "error" in data:
         raise ResultsError(f"{path}: the step failed or could not run: {data.get('error')!r}")
+    return data
+
+
+def read_json(path: Path, required: tuple[str, ...]) -> dict[str, Any]:
+    """Read a sign-off file and check its required fields are there."""
+    data = load_step_file(path, "sign-off file")
     missing = [k for k in required if k not in data]
     if missing:
         raise ResultsError(f"{path}: missing fields {missing}")

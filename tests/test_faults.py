@@ -20,7 +20,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -29,12 +28,12 @@ from typing import Any
 
 import pytest
 
+from conftest import ROOT, apply_patch, copy_tree
 from cuquad import provenance
 from cuquad.results import ResultsFile
 from cuquad.spec import verdict as V
 from cuquad.spec.table import load_table
 
-ROOT = Path(__file__).resolve().parents[1]
 SPEC_TABLE = ROOT / "spec" / "cuquad.toml"
 TERMS = ROOT / "tests" / "faults" / "terms.toml"
 CATALOG: list[dict[str, Any]] = tomllib.loads(TERMS.read_text())["fault"]
@@ -46,18 +45,6 @@ def spec_faults() -> list[dict[str, Any]]:
     return sorted(out, key=lambda f: str(f["id"]))
 
 
-def copy_tree(dst: Path) -> Path:
-    files = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                           cwd=ROOT, capture_output=True, check=True).stdout
-    for name in files.decode().split("\0"):
-        if not name or name.startswith("build/"):
-            continue
-        src = ROOT / name
-        if src.is_file():
-            (dst / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(src, dst / name)
-    return dst
-
 
 def run(copy: Path, *args: str) -> subprocess.CompletedProcess[str]:
     env = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
@@ -68,10 +55,7 @@ def run(copy: Path, *args: str) -> subprocess.CompletedProcess[str]:
 def prepared_copy(dst: Path, patch: Path | None) -> Path:
     copy = copy_tree(dst)
     if patch is not None:
-        first = patch.read_text().splitlines()[0]
-        assert "deliberate test bug" in first, f"{patch.name}: first line must say it is a deliberate test bug"
-        r = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=copy, capture_output=True, text=True)
-        assert r.returncode == 0, f"{patch.name} does not apply: {r.stderr}"
+        apply_patch(copy, patch)
     g = run(copy, "cuquad.cells", "--out", "build/branch")
     assert g.returncode == 0, g.stderr
     return copy

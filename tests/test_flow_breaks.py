@@ -20,35 +20,21 @@ from typing import Any
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build" / "branch"
+from conftest import BUILD, ROOT, apply_patch
+from conftest import copy_tree as tree_copy
+
 BREAKS = ROOT / "tests" / "breaks"
 
 pytestmark = pytest.mark.flow
 
 
-def tree_files(root: Path) -> list[str]:
-    out = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                         cwd=root, capture_output=True, check=True).stdout.decode()
-    return [n for n in out.split("\0") if n and (root / n).is_file()]
-
-
 def copy_tree(dst: Path, with_build: bool = True) -> Path:
-    for name in tree_files(ROOT):
-        (dst / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, dst / name)
+    tree_copy(dst)
     if with_build:
         if not (BUILD / "verdict.json").is_file():
             pytest.fail(f"{BUILD} holds no verdict.json: run the flow (make signoff) first")
         shutil.copytree(BUILD, dst / "build" / "branch", symlinks=True)
     return dst
-
-
-def apply(copy: Path, patch: Path) -> None:
-    first = patch.read_text().splitlines()[0]
-    assert "deliberate test bug" in first, f"{patch.name}: the first line must say it is a deliberate test bug"
-    r = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert r.returncode == 0, f"{patch.name} does not apply: {r.stderr}"
 
 
 def make(copy: Path, *targets: str) -> subprocess.CompletedProcess[str]:
@@ -83,7 +69,7 @@ def test_control_unpatched_copy_passes(tmp_path: Path) -> None:
 
 def test_broken_extraction_script(tmp_path: Path) -> None:
     copy = copy_tree(tmp_path / "tree")
-    apply(copy, BREAKS / "extraction_script.patch")
+    apply_patch(copy, BREAKS / "extraction_script.patch")
     r = make(copy, "signoff")
     assert r.returncode != 0
     pex = json.loads((copy / "build" / "branch" / "pex" / "pex.json").read_text())
@@ -103,7 +89,7 @@ def test_broken_extraction_script(tmp_path: Path) -> None:
 
 def test_broken_drc_parser(tmp_path: Path) -> None:
     copy = copy_tree(tmp_path / "tree")
-    apply(copy, BREAKS / "drc_parser.patch")
+    apply_patch(copy, BREAKS / "drc_parser.patch")
     r = make(copy, "signoff")
     assert r.returncode != 0
     drc = json.loads((copy / "build" / "branch" / "signoff" / "drc.json").read_text())
@@ -117,7 +103,7 @@ def test_broken_drc_parser(tmp_path: Path) -> None:
 
 def test_broken_bench_deck(tmp_path: Path) -> None:
     copy = copy_tree(tmp_path / "tree")
-    apply(copy, BREAKS / "bench_deck.patch")
+    apply_patch(copy, BREAKS / "bench_deck.patch")
     r = make(copy, "signoff")
     assert r.returncode != 0
     for view in ("schematic", "extracted"):

@@ -6,14 +6,14 @@ named tests are of the kind that run without the tools (pytest marker `not flow`
 from __future__ import annotations
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, apply_patch, copy_tree
+
 MUTATIONS = ROOT / "tests" / "mutations"
 PATCHES = sorted(MUTATIONS.glob("*.patch"))
 HEAD = "This is a deliberate test bug"
@@ -33,15 +33,6 @@ def header(patch: Path) -> tuple[str, list[str]]:
         raise AssertionError(f"{patch.name}: 'Caught by:' must name tests as tests/<file>::<test>")
     return what[0][len("Mutation: "):], tests
 
-
-def copy_tree(dst: Path) -> Path:
-    out = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                         cwd=ROOT, capture_output=True, check=True).stdout.decode()
-    for name in out.split("\0"):
-        if name and (ROOT / name).is_file() and not name.startswith("build/"):
-            (dst / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / name, dst / name)
-    return dst
 
 
 def run_tests(copy: Path, tests: list[str]) -> subprocess.CompletedProcess[str]:
@@ -67,8 +58,7 @@ def test_control_named_tests_pass_unpatched(tmp_path: Path) -> None:
 def test_mutation_is_caught(tmp_path: Path, patch: Path) -> None:
     what, tests = header(patch)
     copy = copy_tree(tmp_path / "tree")
-    a = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert a.returncode == 0, f"{patch.name} does not apply: {a.stderr}"
+    apply_patch(copy, patch)
     r = run_tests(copy, tests)
     # 1: tests ran and failed. 2 (interrupted or a collection error), 4 (usage) and 5 (no test
     # collected) mean the named tests did not run: that catches nothing.

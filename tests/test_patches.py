@@ -4,14 +4,14 @@ apply by offset, or stop applying, without saying so)."""
 
 from __future__ import annotations
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, copy_tree
+
 SCRIPTS = ["tests/faults/remake_faults.py", "tests/breaks/remake_breaks.py",
            "tests/mutations/remake_mutations.py"]
 
@@ -19,12 +19,7 @@ SCRIPTS = ["tests/faults/remake_faults.py", "tests/breaks/remake_breaks.py",
 @pytest.mark.parametrize("script", SCRIPTS)
 def test_patches_are_their_remake_script_s(tmp_path: Path, script: str) -> None:
     folder = Path(script).parent
-    names = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                           cwd=ROOT, capture_output=True, check=True).stdout.decode().split("\0")
-    for name in names:
-        if name and (ROOT / name).is_file() and not name.startswith("build/"):
-            (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / name, tmp_path / name)
+    copy_tree(tmp_path)
     for old in (tmp_path / folder).glob("*.patch"):
         old.unlink()
     r = subprocess.run([sys.executable, script], cwd=tmp_path, capture_output=True, text=True)
