@@ -148,7 +148,7 @@ OTA_PFET_GROUPS: Final = frozenset({"bias_p", "vcp", "in", "out_p", "steer_p", "
 @dataclass(frozen=True)
 class OtaVariant:
     """The fully differential OTA of the AZI integrators (see the README and the reference case
-    tests/cases/cells/ota_ref_v7.spice): its bench conditions and the sizes of every device group.
+    tests/cases/cells/ota_ref_v10.spice): its bench conditions and the sizes of every device group.
 
     Each group is a unit (`<group>_w`, `<group>_l`, in um) and a count of units in parallel: `<group>_m`
     where the group's devices all have the same count, otherwise one count per device
@@ -166,17 +166,22 @@ class OtaVariant:
     bias_p_l: float = 1.0
     mb1_m: int = 10
     mb2_m: int = 2
-    m0_m: int = 16
+    m0_m: int = 22
     m11_m: int = 8
+    mb7_m: int = 2  # MB7: the nMOS cascode bias current into MB6
     # cascode bias nMOS: MB3 (diode), MB4 (sinks MB5's current)
     bias_n_w: float = 1.0
     bias_n_l: float = 0.35
     mb3_m: int = 2
     mb4_m: int = 2
     # cascode bias pMOS diode MB5 (node vcp)
-    vcp_w: float = 2.0
-    vcp_l: float = 1.0
+    vcp_w: float = 1.0
+    vcp_l: float = 2.0
     vcp_m: int = 1
+    # cascode bias nMOS diode MB6 (node vcn)
+    vcn_w: float = 1.0
+    vcn_l: float = 2.0
+    vcn_m: int = 1
     # input pair M1/M2
     in_w: float = 4.0
     in_l: float = 0.35
@@ -197,6 +202,10 @@ class OtaVariant:
     sw_n_w: float = 100.0
     sw_n_l: float = 0.35
     sw_n_m: int = 1
+    # nMOS cascodes M7K/M8K (gate vcn) over M7/M7B and M8/M8B
+    casc_n_w: float = 1.0
+    casc_n_l: float = 0.35
+    casc_n_m: int = 88
     # pMOS output sources M5/M6
     out_p_w: float = 2.0
     out_p_l: float = 0.5
@@ -211,8 +220,8 @@ class OtaVariant:
     sw_p_m: int = 1
     # pMOS cascodes M5K/M6K (gate vcp)
     casc_w: float = 8.0
-    casc_l: float = 0.35
-    casc_m: int = 11
+    casc_l: float = 0.5
+    casc_m: int = 16
     # output reset switches M17/M18 (gate AZ, source VCM)
     reset_w: float = 10.0
     reset_l: float = 0.35
@@ -231,7 +240,7 @@ class OtaVariant:
     cm_mirror_l: float = 2.0
     m12_m: int = 2
     m15_m: int = 6
-    m13_m: int = 8
+    m13_m: int = 9
     # pMOS reference MP (diode through MPK, node pc) and its cascode MPK
     ref_w: float = 2.0
     ref_l: float = 0.5

@@ -19,9 +19,10 @@ from cuquad.cells.view import SchematicView
 from cuquad.variant import OTA_PFET_GROUPS, OtaVariant, VariantError
 
 ROOT = Path(__file__).resolve().parents[1]
-REFERENCE = ROOT / "tests" / "cases" / "cells" / "ota_ref_v7.spice"
-REF_NAMES = ["XMB1", "XMB2", "XMB3", "XMB4", "XMB5", "XM0", "XM1", "XM2", "XM3", "XM4", "XM7", "XM8",
-             "XM7B", "XM8B", "XM7C", "XM8C", "XM5", "XM6", "XM5B", "XM6B", "XM5C", "XM6C", "XM5K", "XM6K",
+REFERENCE = ROOT / "tests" / "cases" / "cells" / "ota_ref_v10.spice"
+REF_NAMES = ["XMB1", "XMB2", "XMB3", "XMB4", "XMB5", "XMB7", "XMB6", "XM0", "XM1", "XM2", "XM3", "XM4",
+             "XM7", "XM8", "XM7B", "XM8B", "XM7C", "XM8C", "XM7K", "XM8K", "XM5", "XM6", "XM5B", "XM6B",
+             "XM5C", "XM6C", "XM5K", "XM6K",
              "XM17", "XM18", "XC3", "XC4", "XC5", "XC6", "XM19", "XM20", "XM11", "XM9", "XM10", "XM12",
              "XM15", "XM13", "XMP", "XMPK"]
 

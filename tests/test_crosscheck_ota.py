@@ -479,9 +479,9 @@ def test_branches_of_the_reference_netlist() -> None:
         "D1/D2/TAIL": {"XM0", "XM1", "XM2", "XM3", "XM4"},
         "D10/D9/TC": {"XM11", "XM9", "XM10", "XM12", "XM15"},
         "KP/PC": {"XM13", "XMP", "XMPK"}, "CMD": {"XM19"}, "CMR": {"XM20"},
-        "K5/OUTP/S5/S7": {"XM7", "XM7B", "XM7C", "XM5", "XM5B", "XM5C", "XM5K", "XM17"},
-        "K6/OUTN/S6/S8": {"XM8", "XM8B", "XM8C", "XM6", "XM6B", "XM6C", "XM6K", "XM18"},
-        "IBIAS": {"XMB1"}, "NB": {"XMB2", "XMB3"}, "VCP": {"XMB4", "XMB5"}}
+        "K5/K7/OUTP/S5/S7": {"XM7", "XM7B", "XM7C", "XM7K", "XM5", "XM5B", "XM5C", "XM5K", "XM17"},
+        "K6/K8/OUTN/S6/S8": {"XM8", "XM8B", "XM8C", "XM8K", "XM6", "XM6B", "XM6C", "XM6K", "XM18"},
+        "IBIAS": {"XMB1"}, "NB": {"XMB2", "XMB3"}, "VCP": {"XMB4", "XMB5"}, "VCN": {"XMB7", "XMB6"}}
 
 
 def test_decks_fill_every_field() -> None:
@@ -505,9 +505,9 @@ def test_decks_fill_every_field() -> None:
 
 # ------------------------------------------------------------------ readers (made-up outputs)
 FETS = [d.name.lower() for d in ref().fets()]
-# Device currents shaped like the reference at tt 27 C (uA): VDD branches MB1 10, MB2 2, MB5 2,
+# Device currents shaped like the reference at tt 27 C (uA): VDD branches MB1 10, MB2 2, MB5 2, MB7 2,
 # M0 15.5, M5/M6 4.5, M5C/M6C 0.06, M11 7.8, MP 7.9.
-VDD_DEVS = {"xmb1": 10.0, "xmb2": 2.0, "xmb5": 2.0, "xm0": 15.5, "xm5": 4.5, "xm6": 4.5,
+VDD_DEVS = {"xmb1": 10.0, "xmb2": 2.0, "xmb5": 2.0, "xmb7": 2.0, "xm0": 15.5, "xm5": 4.5, "xm6": 4.5,
             "xm5c": 0.06, "xm6c": 0.06, "xm11": 7.8, "xmp": 7.9}
 
 

@@ -107,7 +107,7 @@ def test_field_classes_cover_every_size() -> None:
     classes = set(v.width_fields()) | set(v.length_fields()) | set(v.count_fields())
     rest = {f.name for f in dataclasses.fields(v)} - classes
     assert rest == {"name", "kit", "vdd", "vcm", "ibias", "cap_side"}
-    assert len(v.width_fields()) == len(v.length_fields()) == 18
+    assert len(v.width_fields()) == len(v.length_fields()) == 20
 
 
 @pytest.mark.parametrize("field", OtaVariant.length_fields())

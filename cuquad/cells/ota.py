@@ -5,7 +5,8 @@ it); `ota_netlist` writes them in that order, so a device is added in one place.
 capitals are ports (PORTS, in the subcircuit's order); the others are internal nodes:
   tail (input pair's tail), d1/d2 (input pair drains, nMOS diodes), s7/s8 and s5/s6 (sources
   of the steering devices, switched by M7C/M8C and M5C/M6C), k5/k6 (M5/M6 drains under the
-  cascodes M5K/M6K), nb and vcp (cascode bias), cmd and cmr (CM detector and its reference),
+  pMOS cascodes M5K/M6K), k7/k8 (M7/M8 drains under the nMOS cascodes M7K/M8K), nb and vcp
+  (pMOS cascode bias), vcn (nMOS cascode bias), cmd and cmr (CM detector and its reference),
   tc (comparator tail), d9/d10 (comparator drains), pc (pMOS reference gate: drives
   M5/M5B/M6/M6B), kp (MP's drain under MPK).
 
@@ -63,19 +64,25 @@ DEVICES: Final[tuple[Row, ...]] = (
     *_fets(NFET, "bias_n_w", "bias_n_l", ("XMB3", "nb", "nb", "VSS", "VSS", "mb3_m"),
            ("XMB4", "vcp", "nb", "VSS", "VSS", "mb4_m")),
     *_fets(PFET, "vcp_w", "vcp_l", ("XMB5", "vcp", "vcp", "VDD", "VDD", "vcp_m")),
+    # nMOS cascode bias: MB7 (a bias_p unit group) feeds the long nMOS diode MB6 (node vcn)
+    *_fets(PFET, "bias_p_w", "bias_p_l", ("XMB7", "vcn", "IBIAS", "VDD", "VDD", "mb7_m")),
+    *_fets(NFET, "vcn_w", "vcn_l", ("XMB6", "vcn", "vcn", "VSS", "VSS", "vcn_m")),
     # input stage: tail M0, pMOS pair M1/M2 (body VDD), nMOS diode loads M3/M4
     *_fets(PFET, "bias_p_w", "bias_p_l", ("XM0", "tail", "IBIAS", "VDD", "VDD", "m0_m")),
     *_fets(PFET, "in_w", "in_l", ("XM1", "d1", "INP", "tail", "VDD", "in_m"),
            ("XM2", "d2", "INN", "tail", "VDD", "in_m")),
     *_fets(NFET, "diode_n_w", "diode_n_l", ("XM3", "d1", "d1", "VSS", "VSS", "diode_n_m"),
            ("XM4", "d2", "d2", "VSS", "VSS", "diode_n_m")),
-    # nMOS output mirrors M7/M8, steering M7B/M8B switched at their sources by M7C/M8C (INT)
-    *_fets(NFET, "out_n_w", "out_n_l", ("XM7", "OUTP", "d1", "VSS", "VSS", "out_n_m"),
-           ("XM8", "OUTN", "d2", "VSS", "VSS", "out_n_m")),
-    *_fets(NFET, "steer_n_w", "steer_n_l", ("XM7B", "OUTP", "d1", "s7", "VSS", "steer_n_m"),
-           ("XM8B", "OUTN", "d2", "s8", "VSS", "steer_n_m")),
+    # nMOS output mirrors M7/M8, steering M7B/M8B switched at their sources by M7C/M8C (INT),
+    # both under the nMOS cascodes M7K/M8K (gate vcn)
+    *_fets(NFET, "out_n_w", "out_n_l", ("XM7", "k7", "d1", "VSS", "VSS", "out_n_m"),
+           ("XM8", "k8", "d2", "VSS", "VSS", "out_n_m")),
+    *_fets(NFET, "steer_n_w", "steer_n_l", ("XM7B", "k7", "d1", "s7", "VSS", "steer_n_m"),
+           ("XM8B", "k8", "d2", "s8", "VSS", "steer_n_m")),
     *_fets(NFET, "sw_n_w", "sw_n_l", ("XM7C", "s7", "INT", "VSS", "VSS", "sw_n_m"),
            ("XM8C", "s8", "INT", "VSS", "VSS", "sw_n_m")),
+    *_fets(NFET, "casc_n_w", "casc_n_l", ("XM7K", "OUTP", "vcn", "k7", "VSS", "casc_n_m"),
+           ("XM8K", "OUTN", "vcn", "k8", "VSS", "casc_n_m")),
     # pMOS output sources M5/M6 (gate pc), steering M5B/M6B switched by M5C/M6C (INTB),
     # through the cascodes M5K/M6K (gate vcp)
     *_fets(PFET, "out_p_w", "out_p_l", ("XM5", "k5", "pc", "VDD", "VDD", "out_p_m"),

@@ -17,7 +17,7 @@ at VDD. The test integrates the plate's C dV/dt = -I(V, VG(t)) from these and se
 result against the project's reset bench.
 
 `ota_ref_ac.spice` and `ota_int_tran.sp` are inputs of `tests/test_crosscheck_ota.py`: the OTA's
-reference netlist (the design of record of 2026-12-17, written by the project, kept fixed here)
+reference netlist (the design of record of attempt 10, 2026-12-17, written by the project, kept fixed here)
 and the AZI integrator bench as a transient deck written apart from the project's bench
 templates (clocks, inputs and measurements filled in by the test).
 
