@@ -3,10 +3,10 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 from typing import Final
 
-from cuquad import pdk
+from cuquad import clock, pdk
 
 # The project's one common-mode voltage (V): the sources of the branch's reset switches and the
 # level the OTA's outputs and its CM detector are reset to in the az phase. It was chosen with
@@ -347,3 +347,111 @@ class OtaVariant:
     def c6(self) -> float:
         """C6 (cmr to VCM), F."""
         return self.nc6 * self.c_unit
+
+
+# The capacitors of the band-pass biquad, in the order the variant holds them (field names).
+BANDPASS_CAPS: Final = ("c1", "c2", "ci1", "ci2", "cc", "cf")
+
+
+@dataclass(frozen=True)
+class BandpassVariant:
+    """The band-pass AZI biquad: two AZI stages around two OTAs (see the README's band-pass
+    section). The capacitor set is the Improved AZI paper's (section Band-pass filter design);
+    each capacitor is a whole number of square cap_mim_m3_1 units of side `unit_side`, within
+    `cap_tolerance` of its value, or the variant is refused. The clock is the project's two-phase
+    clock (cuquad.clock) at `f_clock` with `window`-long phase windows and `edge`-long edges; the
+    non-overlap is the gap T/2 - window between the windows (`gap`). Every switch is an
+    nfet_01v8_lvt of `sw_w` x `sw_l` whose channel sits at VCM when it is on. `ota` is the
+    OTA variant both stages use; its supply and VCM must be the biquad's.
+
+    Capacitance in F, sizes in um, voltages in V, frequency in Hz, times in s.
+    """
+
+    name: str = "bandpass"
+    kit: str = pdk.KIT
+    vdd: float = 1.2  # nominal supply, the clocks' high level
+    vcm: float = VCM  # the switches' and the OTAs' common mode
+    f_clock: float = 6.0e6  # the clock of the specification's band-pass rows
+    window: float = clock.WINDOW  # each phase's window
+    edge: float = clock.EDGE  # each clock edge
+    # the capacitor set (Improved AZI paper, section Band-pass filter design)
+    c1: float = 0.5e-12  # stage 1's input capacitor (filter input to x1)
+    c2: float = 2.31e-12  # stage 2's input capacitor (stage 1's output to x2)
+    ci1: float = 1.95e-12  # stage 1's integrating capacitor (y1 to stage 1's output)
+    ci2: float = 2.15e-12  # stage 2's integrating capacitor (y2 to stage 2's output)
+    cc: float = 0.3e-12  # across x2 and stage 2's output, unswitched (the damping)
+    cf: float = 1.92e-12  # stage 2's output back to x1, the sides crossed (the feedback)
+    unit_side: float = 3.385  # drawn side of one square MIM unit (25.0 fF nominal)
+    cap_tolerance: float = 0.01  # |n x C_unit / C - 1| allowed for every capacitor
+    sw_w: float = 10.0  # every switch's width
+    sw_l: float = 0.35  # and length
+    ota: OtaVariant = field(default_factory=OtaVariant)
+
+    def __post_init__(self) -> None:
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise VariantError(f"name: {self.name!r} must be a plain identifier (a SPICE and GDS cell name)")
+        if self.kit != pdk.KIT:
+            raise VariantError(f"kit: {self.kit!r} is not supported; the only kit is {pdk.KIT!r}")
+        if not isinstance(self.ota, OtaVariant):
+            raise VariantError(f"ota: {self.ota!r} is not an OTA variant")
+        for f in fields(self):
+            if f.name in ("name", "kit", "ota"):
+                continue
+            value = getattr(self, f.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise VariantError(f"{f.name}: {value!r} must be a finite number")
+            _positive(f.name, float(value))
+        for name in ("unit_side", "sw_w", "sw_l"):
+            _grid(name, float(getattr(self, name)))
+        if self.sw_l < pdk.NFET_L_MIN:
+            raise VariantError(f"sw_l: {self.sw_l} um is below the minimum L of {pdk.NFET_LVT}, {pdk.NFET_L_MIN} um")
+        if self.sw_w < pdk.NFET_W_MIN:
+            raise VariantError(f"sw_w: {self.sw_w} um is below the minimum W of {pdk.NFET_LVT}, {pdk.NFET_W_MIN} um")
+        if self.unit_side < pdk.MIM_SIDE_MIN:
+            raise VariantError(f"unit_side: {self.unit_side} um is below the capm width rule (capm.1), "
+                               f"{pdk.MIM_SIDE_MIN} um")
+        if self.vcm >= self.vdd:
+            raise VariantError(f"vcm: {self.vcm} V must be below vdd, {self.vdd} V")
+        if self.ota.vdd != self.vdd or self.ota.vcm != self.vcm:
+            raise VariantError(f"ota: its vdd {self.ota.vdd} V and vcm {self.ota.vcm} V must be the biquad's "
+                               f"({self.vdd} V, {self.vcm} V)")
+        if self.ota.name == self.name:
+            raise VariantError(f"ota.name: {self.ota.name!r} is the biquad's own name; the two subcircuits "
+                               "need two names")
+        try:
+            self.clock()
+        except clock.ClockError as e:
+            raise VariantError(f"f_clock, window, edge: {e}") from e
+        for name in BANDPASS_CAPS:
+            c = float(getattr(self, name))
+            exact = c / self.c_unit
+            n = round(exact)
+            if n < 1 or abs(n * self.c_unit / c - 1) > self.cap_tolerance:
+                raise VariantError(
+                    f"{name}: {c:.4g} F is {exact:.3f} units of {self.c_unit:.4g} F (unit side "
+                    f"{self.unit_side} um), not a whole number within cap_tolerance {self.cap_tolerance}")
+
+    # ------------------------------------------------------------------ derived figures
+    def clock(self) -> clock.Clock:
+        """The two-phase clock of the variant."""
+        return clock.Clock(float(self.f_clock), float(self.window), float(self.edge))
+
+    @property
+    def gap(self) -> float:
+        """The non-overlap: the part of each half period outside its phase window (s)."""
+        return self.clock().gap
+
+    @property
+    def c_unit(self) -> float:
+        """One unit (F) by the kit's nominal MIM model."""
+        return pdk.mim_cap(self.unit_side, self.unit_side)
+
+    def units(self, name: str) -> int:
+        """The number of units of capacitor `name` (one of BANDPASS_CAPS)."""
+        if name not in BANDPASS_CAPS:
+            raise VariantError(f"{name!r} is not one of the biquad's capacitors {BANDPASS_CAPS}")
+        return round(float(getattr(self, name)) / self.c_unit)
+
+    def drawn(self, name: str) -> float:
+        """Capacitor `name` as drawn: its units times the nominal unit (F)."""
+        return self.units(name) * self.c_unit

@@ -15,7 +15,9 @@ kit's library) so the verdict judges it only against the build it was made from.
 
 The cell file's "cell" picks the benches: "ota" runs the OTA's (cuquad.benches.ota: the AZI
 integrator bench, its reference run, the start-ups and the Monte Carlo samples); any other
-cell runs the branch's. `--form short` (the OTA only) runs CI's short form: the nominal rows at
+cell runs the branch's. "bandpass" runs the band-pass biquad's (cuquad.benches.bandpass: the tones runs at every
+nominal condition and Monte Carlo sample, then a THD run at each condition's fitted f0).
+`--form short` (the OTA and the biquad) runs CI's short form: the nominal rows at
 the table's CI corners (corners.ci) at every supply of the row, the count row on the first
 samples of the seed list, no extended corner; the results file records the form.
 """
@@ -32,7 +34,7 @@ import traceback
 from pathlib import Path
 from typing import Sequence
 
-from cuquad.benches import branch, ota
+from cuquad.benches import bandpass, branch, ota
 from cuquad.benches.decks import Dut
 from cuquad.benches.runner import DEFAULT_TIMEOUT, run_jobs
 from cuquad.cells.__main__ import read_variant
@@ -56,7 +58,7 @@ def main(argv: Sequence[str] | None = None) -> int:
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT,
                     help="seconds per run: a guard that turns a hung run into a failure")
     ap.add_argument("--form", choices=FORMS, default=FULL,
-                    help="full (default): the whole cross; short: CI's short form (OTA only)")
+                    help="full (default): the whole cross; short: CI's short form (OTA and band-pass)")
     args = ap.parse_args(args_list)
     command = shlex.join(["python", "-m", "cuquad.benches", *args_list])
     step = f"sim-{args.view}"
@@ -65,8 +67,9 @@ def main(argv: Sequence[str] | None = None) -> int:
         remove(args.results, args.out)  # never leave figures of an earlier run behind this one
         inputs = step_inputs(step, {"netlist": args.netlist, "variant": args.variant, "table": args.table})
         table = load_table(args.table)
-        if cell_of(args.variant) == ota.CELL:
-            oms, form = run_ota(args, table)
+        cell = cell_of(args.variant)
+        if cell in (ota.CELL, bandpass.CELL):
+            oms, form = run_ota(args, table) if cell == ota.CELL else run_bandpass(args, table)
             ResultsFile(view=args.view, netlist=str(args.netlist), run=Run.now(command), inputs=inputs,
                         measurements=oms, form=form).write(args.results)
             print(f"wrote {args.results} ({len(oms)} measurements, {form.name} form)")
@@ -159,6 +162,60 @@ def run_ota(args: argparse.Namespace, table: Table) -> tuple[list[Measurement], 
     recs = ota.merge([o.value for o in outcomes if o.value is not None])
     ms = ota.measurements(plan, recs, note=lambda line: print(line, flush=True))
     for line in ota.summary(ms, plan.ids()):
+        print(line)
+    return ms, plan.form()
+
+
+def _run(jobs: Sequence[bandpass.Measure], what: dict[str, str], args: argparse.Namespace,
+         label: str) -> list[bandpass.Found]:
+    """Run one pass of the biquad's jobs with progress lines; any failed run raises."""
+    start = time.monotonic()
+    cpu0 = os.times()
+    done = 0
+
+    def progress(line: str) -> None:
+        nonlocal done
+        done += 1
+        name = line.split()[0] if line.split() else ""
+        print(f"[{label} {done}/{len(jobs)}] {time.monotonic() - start:7.1f} s  {line}  ({what.get(name, '?')})",
+              flush=True)
+    outcomes = run_jobs(jobs, args.out, args.jobs, args.timeout, log=progress)
+    cpu1 = os.times()
+    cpu = (cpu1.children_user - cpu0.children_user) + (cpu1.children_system - cpu0.children_system)
+    failed = [o for o in outcomes if not o.ok]
+    print(f"{label}: {len(outcomes) - len(failed)} of {len(outcomes)} runs ok in {time.monotonic() - start:.1f} s "
+          f"wall, {cpu:.1f} s ngspice CPU (summed over the runs)")
+    if failed:
+        for o in failed:
+            print(f"FAILED {o.name}: {o.error}", file=sys.stderr)
+        raise bandpass.BenchError(f"{len(failed)} of {len(outcomes)} runs failed: "
+                                  f"{', '.join(o.name for o in failed)}")
+    return [o.value for o in outcomes if o.value is not None]
+
+
+def run_bandpass(args: argparse.Namespace, table: Table) -> tuple[list[Measurement], Form]:
+    """Run the biquad's benches: the tones runs (nominal and Monte Carlo), then the THD runs at
+    each condition's fitted f0; then the figures. Any failed run raises."""
+    short = args.form == SHORT
+    plan = bandpass.plan_for(table, args.view, short, args.rows)
+    v = bandpass.read_cell(args.variant)
+    if v.f_clock != plan.f_clock:
+        raise bandpass.BenchError(f"the variant's f_clock {v.f_clock:g} Hz is not the table's clock "
+                                  f"{plan.f_clock:g} Hz")
+    d, copy = bandpass.dut(args.netlist, v)
+    first = bandpass.first_pass(d, copy, v, plan)
+    print(f"band-pass benches: view {args.view}, {'short' if short else 'full'} form, netlist {d.netlist}, "
+          f"rows {' '.join(plan.ids())}, {len(first)} tones runs on {args.jobs} workers, then the THD runs",
+          flush=True)
+    found = _run([s.job for s in first], {s.job.name: s.what for s in first}, args, "tones")
+    recs = bandpass.merge(found)
+    resp = bandpass.responses(recs)
+    second = bandpass.second_pass(d, copy, v, plan, resp)
+    if second:
+        found2 = _run([s.job for s in second], {s.job.name: s.what for s in second}, args, "thd")
+        recs = bandpass.merge(found + found2)
+    ms = bandpass.measurements(plan, recs, resp)
+    for line in bandpass.summary(ms, plan.ids()):
         print(line)
     return ms, plan.form()
 

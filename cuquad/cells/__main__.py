@@ -1,8 +1,9 @@
 """`python -m cuquad.cells [--cell {branch,ota}] [--out DIR] [--set name=value ...]`: write a
 cell variant's views.
 
-The branch (the default): writes DIR/<name>.spice, .gds and .lef. The OTA: writes DIR/<name>.spice
-only; its layout and LEF are not built yet. Both write DIR/cell.json: the cell's name, its
+The branch (the default): writes DIR/<name>.spice, .gds and .lef. The OTA and the band-pass
+biquad: write DIR/<name>.spice only (the biquad's holds the OTA's subcircuit too); their layout
+and LEF are not built yet. The biquad's OTA fields are set as `ota.<field>=value`. Both write DIR/cell.json: the cell's name, its
 declared port order (the order a parent connects it by position; LVS checks the schematic
 against it) and every field of the variant (the benches read the variant from it). DIR defaults
 to build/<cell>. A bad variant exits with status 2 and the rule it breaks, before any file is
@@ -17,12 +18,13 @@ import sys
 from pathlib import Path
 from typing import TypeVar
 
+from cuquad.cells.bandpass import bandpass
 from cuquad.cells.branch import branch
 from cuquad.cells.ota import ota
 from cuquad.pdk import KitError
-from cuquad.variant import BranchVariant, OtaVariant, VariantError
+from cuquad.variant import BandpassVariant, BranchVariant, OtaVariant, VariantError
 
-CELLS = ("branch", "ota")
+CELLS = ("branch", "ota", "bandpass")
 V = TypeVar("V", BranchVariant, OtaVariant)
 _WHAT = {BranchVariant: "the branch variant", OtaVariant: "the OTA variant"}
 
@@ -51,7 +53,26 @@ def ota_variant_from(sets: list[str]) -> OtaVariant:
     return variant_of(OtaVariant, sets)
 
 
-def variant_fields(v: BranchVariant | OtaVariant) -> dict[str, object]:
+def bandpass_variant_from(sets: list[str]) -> BandpassVariant:
+    """A band-pass variant with the defaults changed by `name=value` strings; `ota.<name>=value`
+    sets a field of its OTA variant."""
+    own = [s for s in sets if not s.startswith("ota.")]
+    of_ota = [s[len("ota."):] for s in sets if s.startswith("ota.")]
+    fields = {f.name for f in dataclasses.fields(BandpassVariant)} - {"ota"}
+    kw: dict[str, object] = {}
+    for s in own:
+        name, _, value = s.partition("=")
+        if name not in fields:
+            raise VariantError(f"{name}: not a parameter of the band-pass variant")
+        default = getattr(BandpassVariant(), name)
+        try:
+            kw[name] = type(default)(value)
+        except ValueError as e:
+            raise VariantError(f"{name}: {value!r} is not a {type(default).__name__}") from e
+    return BandpassVariant(ota=ota_variant_from(of_ota), **kw)  # type: ignore[arg-type]
+
+
+def variant_fields(v: BranchVariant | OtaVariant | BandpassVariant) -> dict[str, object]:
     return dataclasses.asdict(v)
 
 
@@ -86,7 +107,32 @@ def read_ota_variant(path: Path) -> OtaVariant:
     return read_variant_of(OtaVariant, path)
 
 
-def _write_cell(out: Path, v: BranchVariant | OtaVariant, ports: tuple[str, ...]) -> Path:
+def read_bandpass_variant(path: Path) -> BandpassVariant:
+    """The band-pass variant recorded in a cell.json (its `ota` field an OTA variant's table); a
+    missing or garbled file, or a variant of other fields, raises VariantError."""
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError as e:
+        raise VariantError(f"{path}: cell file is missing (run the generator first)") from e
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise VariantError(f"{path}: not JSON ({e})") from e
+    if not isinstance(data, dict) or not isinstance(data.get("variant"), dict):
+        raise VariantError(f"{path}: no `variant` table")
+    given = dict(data["variant"])
+    fields = {f.name for f in dataclasses.fields(BandpassVariant)}
+    if set(given) != fields:
+        raise VariantError(f"{path}: variant fields {sorted(given)} are not {sorted(fields)}")
+    sub = given.pop("ota")
+    ota_fields = {f.name for f in dataclasses.fields(OtaVariant)}
+    if not isinstance(sub, dict) or set(sub) != ota_fields:
+        raise VariantError(f"{path}: the variant's `ota` is not an OTA variant's table")
+    try:
+        return BandpassVariant(ota=OtaVariant(**sub), **given)
+    except TypeError as e:
+        raise VariantError(f"{path}: {e}") from e
+
+
+def _write_cell(out: Path, v: BranchVariant | OtaVariant | BandpassVariant, ports: tuple[str, ...]) -> Path:
     path = out / "cell.json"
     path.write_text(json.dumps({"cell": v.name, "ports": list(ports), "variant": variant_fields(v)},
                                indent=1) + "\n")
@@ -127,6 +173,23 @@ def _main_ota(out: Path, sets: list[str]) -> int:
     return 0
 
 
+def _main_bandpass(out: Path, sets: list[str]) -> int:
+    try:
+        v = bandpass_variant_from(sets)
+        view = bandpass(v)
+    except (VariantError, KitError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    paths = view.write(out)
+    paths["cell"] = _write_cell(out, v, view.ports)
+    for k, p in paths.items():
+        print(f"wrote {k}: {p}")
+    caps = ", ".join(f"{n} {v.units(n)} ({v.drawn(n) * 1e12:.4g} pF)" for n in ("c1", "c2", "ci1", "ci2", "cc", "cf"))
+    print(f"{v.name}: netlist only; layout and LEF: {view.not_built}. Units {v.c_unit * 1e15:.2f} fF: {caps}; "
+          f"clock {v.f_clock / 1e6:g} MHz, non-overlap {v.gap * 1e9:.3g} ns")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m cuquad.cells", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -137,6 +200,8 @@ def main(argv: list[str] | None = None) -> int:
     out: Path = a.out if a.out is not None else Path("build") / a.cell
     if a.cell == "ota":
         return _main_ota(out, a.set)
+    if a.cell == "bandpass":
+        return _main_bandpass(out, a.set)
     return _main_branch(out, a.set)
 
 
