@@ -29,7 +29,7 @@ CArray = npt.NDArray[np.complex128]
 
 FS = load_table().clock.f_clock
 A1, A2 = 0.9492, 0.8776
-B_IDEAL = (0.0, -0.241, 0.241)  # 0.241 (z^-1 - z^-1/2), in the basis {1, z^-1/2, z^-1}
+B_IDEAL = (0.0, -0.241, 0.241, 0.0)  # 0.241 (z^-1 - z^-1/2), in the basis {1, z^-1/2, z^-1, z^-3/2}
 N_RUN = 1200  # the f0/Q run's record: 1200 periods, 5 kHz bins
 T0 = 37.0 / FS  # the record starts 37 periods into the run
 
@@ -246,24 +246,30 @@ def test_half_period_error_told_apart() -> None:
 
     base = chain(t)
     assert base.b == pytest.approx(B_IDEAL, abs=1e-9)
-    with pytest.raises(FitError, match="poor resonance fit"):
-        chain(t + 0.5 / FS)
+    late = chain(t + 0.5 / FS)
+    assert (late.f0, late.q) == pytest.approx((base.f0, base.q), rel=1e-9)
+    assert late.b == pytest.approx((0.0, 0.0, -0.241, 0.241), abs=1e-9)
+    turn = cmath.phase(complex(late.response(base.f0)) / complex(base.response(base.f0)))
+    assert turn == pytest.approx(-math.pi * base.f0 / FS, abs=1e-9)
     early = chain(t - 0.5 / FS)
     assert (early.f0, early.q) == pytest.approx((base.f0, base.q), rel=1e-9)
-    assert early.b == pytest.approx((-0.241, 0.241, 0.0), abs=1e-9)
+    assert early.b == pytest.approx((-0.241, 0.241, 0.0, 0.0), abs=1e-9)
     turn = cmath.phase(complex(early.response(base.f0)) / complex(base.response(base.f0)))
     assert turn == pytest.approx(math.pi * base.f0 / FS, abs=1e-9)
 
 
 def test_half_period_misfit_figure() -> None:
-    """The figure FIT_MAX's note quotes: a numerator half a period late misfits by 4.3 % over
-    nine tones 0.8..1.2 MHz (read with the limit lifted)."""
-    late = model(SPAN, A1, A2, (0.0,) + B_IDEAL)
+    """The figures FIT_MAX's note quotes, over nine tones 0.8..1.2 MHz (read with the limit
+    lifted): a numerator a period late fits inside it (0.49 %), one a period and a half late
+    (outside the basis) misfits by 1.64 %, past it."""
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(tones, "FIT_MAX", 1.0)
-        r = fit_h(late)
-    assert r.residual == pytest.approx(0.0434, abs=5e-4)
-    assert r.residual > tones.FIT_MAX
+        one = fit_h(model(SPAN, A1, A2, (0.0, 0.0) + B_IDEAL[:3]))
+        three_halves = fit_h(model(SPAN, A1, A2, (0.0, 0.0, 0.0) + B_IDEAL[:3]))
+    assert one.residual == pytest.approx(0.00493, abs=5e-5)
+    assert one.residual < tones.FIT_MAX
+    assert three_halves.residual == pytest.approx(0.01645, abs=5e-5)
+    assert three_halves.residual > tones.FIT_MAX
 
 
 # ------------------------------------------------------------------ fit against FFT
@@ -587,10 +593,10 @@ def test_too_few_samples() -> None:
 def test_fit_resonance_refusals() -> None:
     freqs = list(run_tones())
     h = ideal_h(freqs)
-    with pytest.raises(FitError, match="at least 3"):
-        tones.fit_resonance(freqs[:2], h[:2], FS)
-    three = [0, 3, 6]
-    tones.fit_resonance([freqs[i] for i in three], [h[i] for i in three], FS)
+    with pytest.raises(FitError, match="at least 4"):
+        tones.fit_resonance(freqs[:3], h[:3], FS)
+    four = [0, 2, 4, 6]
+    tones.fit_resonance([freqs[i] for i in four], [h[i] for i in four], FS)
     bad = list(h)
     bad[2] = complex(np.nan, 0.0)
     with pytest.raises(FitError, match="gain at .* is"):

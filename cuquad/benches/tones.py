@@ -54,6 +54,13 @@ Array = npt.NDArray[np.float64]
 CArray = npt.NDArray[np.complex128]
 
 # ------------------------------------------------------------------ constants (not limits)
+# The resonance model's numerator: NUM_TERMS coefficients in powers of z^-1/2 (1, z^-1/2, z^-1,
+# z^-3/2). The ideal biquad needs three (its input is sampled at two instants half a period apart
+# and the output is read half a period after stage 1's); the transistor-level biquad's finite OTA
+# gain adds a z^-3/2 term: with three terms its tones fitted to 1.2-1.4 % rms and Q came out 1.9 %
+# high, with four to 0.02-0.03 % (scratch fits of the first runs, tt 27 C and ss 85 C, 2026-12-17).
+NUM_TERMS: Final = 4
+MIN_TONES: Final = 4  # 8 equations for the NUM_TERMS + 2 = 6 unknowns
 RESIDUAL_MAX: Final = 0.01
 """Largest rms of a record's residual (what the fit leaves) relative to the rms of the fitted
 tones. The residual holds what the fit does not describe: distortion and intermodulation products
@@ -70,15 +77,16 @@ is not in the record. The f0/Q run's tones bracket the peak within a few bandwid
 tones over 0.8..1.2 MHz have gains within 12 dB of the peak's); a tone 60 dB down is absent or
 mislabelled."""
 
-FIT_MAX: Final = 0.02
+FIT_MAX: Final = 0.01
 """Largest misfit of a resonance fit, rms over the tones of |H - H_model| relative to the rms of
 |H|. Relative to the response's rms, not to each tone's own |H|: a per-tone gain's error is set
 by the record's residual divided by that tone's input amplitude (about the same for every tone
 of a run of equal amplitudes), so a tone far down a skirt carries a large error relative to its
-own small |H| in an honest fit. The per-tone gains of a record within RESIDUAL_MAX (1 %) carry
-errors well below 1 % of the response; 2 % leaves a margin for them, while a response of
-another form misfits by more (a numerator half a period late, outside the basis: 4.3 % over
-nine tones 0.8..1.2 MHz at the ideal filter's poles, tests/test_tones.py)."""
+own small |H| in an honest fit. The transistor-level biquad's tones fitted to 0.02-0.03 % (the
+first runs, 2026-12-17); 1 % leaves a margin for records within RESIDUAL_MAX, while a response of
+another form misfits by more (a numerator a period and a half late, outside the basis: 1.64 %
+over nine tones 0.8..1.2 MHz at the ideal filter's poles; a period late still fits, 0.49 %:
+tests/test_tones.py)."""
 
 UNIFORM_TOL: Final = 1e-6
 """Largest deviation of a sample interval from the record's mean interval (or from 1/fs),
@@ -514,7 +522,7 @@ def coherent_tones(centre: float, span: float, count: int, fs: float, n: int,
 # ------------------------------------------------------------------ resonance
 @dataclass(frozen=True)
 class Resonance:
-    """The fitted biquad H(z) = (b0 + b1 z^-1/2 + b2 z^-1) / (1 - a1 z^-1 + a2 z^-2),
+    """The fitted biquad H(z) = (b0 + b1 z^-1/2 + b2 z^-1 + b3 z^-3/2) / (1 - a1 z^-1 + a2 z^-2),
     z = exp(j 2 pi f / fs): its pole (upper half plane), f0, Q, and the misfit (residual:
     rms over the tones of |H - H_model| over the rms of |H|)."""
 
@@ -522,7 +530,7 @@ class Resonance:
     q: float
     a1: float
     a2: float
-    b: tuple[float, float, float]
+    b: tuple[float, ...]  # NUM_TERMS numerator coefficients, in powers of z^-1/2
     residual: float
     fs: float
     pole: complex
@@ -530,7 +538,7 @@ class Resonance:
     def response(self, f: npt.ArrayLike) -> CArray:
         """The fitted model's complex response at frequencies f (Hz)."""
         w = np.exp(-1j * np.pi * np.asarray(f, dtype=np.float64) / self.fs)
-        num = self.b[0] + self.b[1] * w + self.b[2] * w**2
+        num = sum(c * w**k for k, c in enumerate(self.b))
         den = 1 - self.a1 * w**2 + self.a2 * w**4
         out: CArray = (num / den).astype(np.complex128)
         return out
@@ -542,9 +550,9 @@ class Resonance:
 
 
 def _levy(w: CArray, h: CArray, weight: Array) -> Array:
-    """One linear least-squares step: (b0, b1, b2, a1, a2) minimising
-    sum |weight (H (1 - a1 w^2 + a2 w^4) - (b0 + b1 w + b2 w^2))|^2, w = z^-1/2."""
-    cols = np.stack([np.ones_like(w), w, w**2, h * w**2, -h * w**4], axis=1) * weight[:, None]
+    """One linear least-squares step: (b0 .. b3, a1, a2) minimising
+    sum |weight (H (1 - a1 w^2 + a2 w^4) - (b0 + b1 w + b2 w^2 + b3 w^3))|^2, w = z^-1/2."""
+    cols = np.stack([w**k for k in range(NUM_TERMS)] + [h * w**2, -h * w**4], axis=1) * weight[:, None]
     rhs = h * weight
     m = np.concatenate([cols.real, cols.imag])
     r = np.concatenate([rhs.real, rhs.imag])
@@ -574,9 +582,9 @@ def _pole(a1: float, a2: float) -> complex:
 
 def fit_resonance(freqs: npt.ArrayLike, h: npt.ArrayLike, fs: float,
                   sk_steps: int = 0) -> Resonance:
-    """Fit H(f) at the tones to (b0 + b1 z^-1/2 + b2 z^-1) / (1 - a1 z^-1 + a2 z^-2) (Levy's
-    linear fit, then sk_steps Sanathanan-Koerner steps, none by default) and return the
-    pole pair's f0 and Q. Refuses: fewer than 3 tones; a non-finite or zero gain; tones not
+    """Fit H(f) at the tones to (b0 + b1 z^-1/2 + b2 z^-1 + b3 z^-3/2) / (1 - a1 z^-1 + a2 z^-2)
+    (Levy's linear fit, then sk_steps Sanathanan-Koerner steps, none by default) and return the
+    pole pair's f0 and Q. Refuses: fewer than MIN_TONES tones; a non-finite or zero gain; tones not
     distinct inside (0, fs/2); no complex pole pair inside the unit circle (real poles, unstable
     poles, a degenerate fit of a response with fewer poles); a misfit above FIT_MAX; f0
     outside the tones' span (the peak not bracketed)."""
@@ -589,9 +597,9 @@ def fit_resonance(freqs: npt.ArrayLike, h: npt.ArrayLike, fs: float,
         raise FitError(f"tones and gains must be one-dimensional (shapes {fv.shape}, {hv.shape})")
     if fv.size != hv.size:
         raise FitError(f"{fv.size} tones for {hv.size} gains")
-    if fv.size < 3:
-        raise FitError(f"{fv.size} tones: the resonance fit (5 unknowns, 2 equations a tone) "
-                       f"needs at least 3")
+    if fv.size < MIN_TONES:
+        raise FitError(f"{fv.size} tones: the resonance fit ({NUM_TERMS + 2} unknowns, 2 equations a "
+                       f"tone) needs at least {MIN_TONES}")
     for f, x in zip(fv, hv):
         if not (np.isfinite(x.real) and np.isfinite(x.imag)):
             raise FitError(f"gain at {_mhz(float(f))} is {x}")
@@ -602,20 +610,21 @@ def fit_resonance(freqs: npt.ArrayLike, h: npt.ArrayLike, fs: float,
         raise FitError(f"tones named twice: {sorted(tones)}")
     w = np.exp(-1j * np.pi * fv / fs).astype(np.complex128)
     theta = _levy(w, hv, np.ones(fv.size))
-    _pole(float(theta[3]), float(theta[4]))
+    _pole(float(theta[NUM_TERMS]), float(theta[NUM_TERMS + 1]))
     for _ in range(sk_steps):
-        den = np.abs(1 - theta[3] * w**2 + theta[4] * w**4)
+        den = np.abs(1 - theta[NUM_TERMS] * w**2 + theta[NUM_TERMS + 1] * w**4)
         theta = _levy(w, hv, (1.0 / den).astype(np.float64))
-        _pole(float(theta[3]), float(theta[4]))
-    b0, b1, b2, a1, a2 = (float(v) for v in theta)
+        _pole(float(theta[NUM_TERMS]), float(theta[NUM_TERMS + 1]))
+    b = tuple(float(v) for v in theta[:NUM_TERMS])
+    a1, a2 = float(theta[NUM_TERMS]), float(theta[NUM_TERMS + 1])
     p = _pole(a1, a2)
     s = fs * complex(np.log(p))
     f0 = abs(s) / (2 * math.pi)
     q = abs(s) / (2 * abs(s.real))
-    res = Resonance(f0=f0, q=q, a1=a1, a2=a2, b=(b0, b1, b2), residual=0.0, fs=fs, pole=p)
+    res = Resonance(f0=f0, q=q, a1=a1, a2=a2, b=b, residual=0.0, fs=fs, pole=p)
     misfit = float(np.sqrt(np.mean(np.abs(hv - res.response(fv)) ** 2)
                            / np.mean(np.abs(hv) ** 2)))
-    res = Resonance(f0=f0, q=q, a1=a1, a2=a2, b=(b0, b1, b2), residual=misfit, fs=fs, pole=p)
+    res = Resonance(f0=f0, q=q, a1=a1, a2=a2, b=b, residual=misfit, fs=fs, pole=p)
     if not misfit <= FIT_MAX:
         raise FitError(f"poor resonance fit: rms |H - H_model| / rms |H| = {misfit:.3g} "
                        f"(FIT_MAX = {FIT_MAX}); f0 {_mhz(f0)}, Q {q:.4g} not taken")
