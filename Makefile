@@ -9,10 +9,10 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 CELL ?= branch
 B := build/$(CELL)
-# Cells whose layout is not built yet (the OTA: its netlist only). For them the layout steps
+# Cells whose layout is not built yet (the OTA and the band-pass biquad: their netlists only). For them the layout steps
 # (drc lvs abut pex sim-extracted) fail with a message, and `make signoff` runs gen,
 # sim-schematic and the verdict.
-NO_LAYOUT_CELLS := ota
+NO_LAYOUT_CELLS := ota bandpass
 ifneq ($(filter $(CELL),$(NO_LAYOUT_CELLS)),)
 LAYOUT :=
 SIM_STEPS := sim-schematic
@@ -101,7 +101,7 @@ signoff: gen
 	 exit $$rc
 
 # the unmet list over every built cell's build folder
-UNMET_BUILDS ?= build/branch build/ota
+UNMET_BUILDS ?= build/branch build/ota build/bandpass
 unmet: setup
 	$(PY) -m cuquad.spec.unmet $(foreach b,$(UNMET_BUILDS),--build $(b))
 
@@ -117,12 +117,14 @@ typecheck: setup
 pytest: setup
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-# The README's test command: the branch's flow and the OTA's short form (CI's corners and the
-# first samples of the seed list) with their verdict tables, the unmet list, then the tests.
+# The README's test command: the branch's flow, the OTA's and the band-pass biquad's short forms
+# (CI's corners and the first samples of the seed list) with their verdict tables, the
+# band-pass coefficient report, the unmet list, then the tests.
 test: setup
 	@rc=0; \
 	 $(MAKE) --no-print-directory signoff CELL=branch FORM=full || rc=1; \
 	 $(MAKE) --no-print-directory signoff CELL=ota FORM=short || rc=1; \
+	 $(MAKE) --no-print-directory signoff CELL=bandpass FORM=short || rc=1; \
 	 $(MAKE) --no-print-directory unmet || rc=1; \
 	 $(MAKE) --no-print-directory typecheck || rc=1; \
 	 $(MAKE) --no-print-directory pytest || rc=1; \

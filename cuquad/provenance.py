@@ -32,9 +32,12 @@ _SIGNOFF = ("cuquad/signoff/tools.py", "cuquad/signoff/__main__.py", "cuquad/pro
             "cuquad/results.py", "cuquad/pdk.py", "signoff/read_gds.tcl")
 _BENCHES = ("cuquad/benches/*.py", "benches/*.sp", "cuquad/results.py", "cuquad/spec/table.py",
             "cuquad/provenance.py", "cuquad/variant.py", "cuquad/pdk.py", "cuquad/cells/__main__.py")
-# The OTA's benches (cuquad/benches/ota.py and benches/ota_*.sp, also under the globs above)
-# and the clock they draw; the OTA's design inputs come with its cell.
-_OTA_BENCHES = ("cuquad/benches/ota.py", "benches/ota_*.sp", "cuquad/clock.py")
+# The OTA's and the band-pass biquad's benches (cuquad/benches/ota.py, bandpass.py, tones.py and
+# benches/ota_*.sp, bandpass_*.sp, also under the globs above), the clock they draw and the cell
+# modules the biquad's bench reads its connections from; the design inputs come with the cell.
+_OTA_BENCHES = ("cuquad/benches/ota.py", "benches/ota_*.sp", "cuquad/clock.py", "cuquad/benches/bandpass.py",
+                "cuquad/benches/tones.py", "benches/bandpass_*.sp", "cuquad/cells/bandpass.py",
+                "cuquad/cells/ota.py")
 STEP_CODE: Final[Mapping[str, tuple[str, ...]]] = {
     "drc": _SIGNOFF + ("cuquad/signoff/drc.py", "signoff/drc_magic.tcl"),
     "lvs": _SIGNOFF + ("cuquad/signoff/lvs.py", "signoff/extract_lvs.tcl", "signoff/netgen_read.tcl",
@@ -71,6 +74,7 @@ STEP_DESIGN: Final[Mapping[str, tuple[str, ...]]] = {
 # named here runs every step of STEPS.
 CELL_STEPS: Final[Mapping[str, tuple[str, ...]]] = {
     "ota": ("sim-schematic",),
+    "bandpass": ("sim-schematic",),
 }
 
 

@@ -96,8 +96,13 @@ TONE_BINS: Final = tuple(range(16, 25))  # the tones' bins: 0.80 .. 1.20 MHz at 
 TONE_AMPLITUDE: Final = 0.02  # V, each tone's differential input amplitude (small signal)
 THD_RECORD: Final = 240  # periods of the THD run's record (25 kHz bins at 6 MHz)
 THD_OUTPUT_PP: Final = 0.8  # V, the differential output of row bandpass.thd (its `what`)
-THD_AIM: Final = 1.01  # the THD run aims its output this much above 0.8 Vpp
-THD_LEVEL: Final = 0.03  # the output it reaches must lie within 0.8 Vpp x (1, 1 + THD_LEVEL)
+# The THD run aims its output THD_AIM times 0.8 Vpp by the small-signal fit; at 0.8 Vpp the
+# biquad's gain is 2-3 % below it (first runs: 0.785-0.797 Vpp reached aiming at 0.808, CI
+# corners, 2026-12-17). The output reached must lie within 0.8 Vpp x (1, 1 + THD_LEVEL): never
+# below the row's level, and THD only grows with the level, so a figure measured a few percent
+# above it is not a better one.
+THD_AIM: Final = 1.05
+THD_LEVEL: Final = 0.08
 TSTEP: Final = 0.5e-9  # s
 TMAX: Final = 2e-9  # s, the transient's largest step
 STEP_BUDGET: Final = 4.0  # a transient may take at most this many times stop/TMAX time points

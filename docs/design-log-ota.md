@@ -75,3 +75,38 @@ unmet list for the figures of the project's full run.
    2.2e-3). Stretch rows: az/int current ratio 0.375-0.395, 0.46 at ff 85 C; DC gain 27.4-29.8 dB.
    Extended corner fs 85 C 1.08 V (printed only): CM +67 mV, settle 1.54e-3, start-up never
    settles in 40 periods.
+
+## Attempt 10: DC gain for the band-pass biquad (issue 7)
+
+The band-pass biquad needs more DC gain than the design of attempt 8 had (27.4-29.8 dB by the
+bench's method 1). Scratch runs of 2026-12-17 (a driver in /work/scratch, not kept), all at
+tt 27 C 1.2 V unless named:
+
+- The transistor-level biquad (ideal capacitors, nfet_01v8_lvt switches W=10 L=0.35) with the
+  OTA of attempt 8: f0 0.941 MHz, Q 5.02 (tones 0.8-1.2 MHz). With ideal opamps (gain 1e5) and
+  the same network: f0 0.995 MHz, Q 7.96. A charge-leak model of the AZI stage (each integrate
+  phase loses (C_in + C_f + C_p) V_out / A of charge to the x node, which the next auto-zero
+  resets) gives Q 4.9 at A = 30, 6.7 at A = 100, 7.5 at A = 300 (docs/design-log-bandpass.md):
+  Q >= 6.5 with margin needs A of 150 or more.
+- Where the gain went (operating point in the int phase, outputs held at VCM): g_out of the nMOS
+  mirrors M7/M7B (V_A 1.6-2.3 V at L = 0.35; a DC sweep of nfet_01v8_lvt at 0.57 uA/um gave V_A
+  2.3 V at L = 0.35 and only 4.3 V at L = 2: length is no lever) and of the pMOS side through a
+  cascode of intrinsic gain 12.
+- 10a, a cross-coupled nMOS pair in the diode loads (8 + 6 units): DC gain 40-44 dB but the UGF
+  doubled to 60 MHz with PM 30 deg (the mirror pole fell with the diodes' differential
+  conductance). Rejected: at a fixed UGF and output current the gain is set by g_out alone.
+- 10b, nMOS cascodes M7K/M8K (W=1 L=0.35 m=88) over M7/M7B, biased by a long diode MB6 (W=1
+  L=2) fed 2 uA by MB7: DC gain 39-40 dB; the pMOS side then dominated g_out (5.5 uS of 6.75).
+- 10c, pMOS cascodes at L = 1 um (m=31), M5/M5B/MP at L = 1 um, MB5 W=1 L=2 (M5's Vsd from
+  0.23 to 0.27 V), tail M0 22 units (UGF back to 23-27 MHz): DC gain 48-51 dB, biquad f0
+  0.983 MHz Q 7.50, THD -58.7 dB (tt 27), -49.4 dB (ff 85), -65.6 dB (ss -20) at 0.8 Vpp. The
+  project's OTA short form then: settle 1.2e-3 to 1.8e-3 at ss 1.08 V (missed): the pMOS
+  cascodes' source nodes k5/k6 (1.6 pF of gate under 23-35 kOhm of M5/M5B) made a 40-60 ns
+  tail; with M13 at 8 units the CM sat at -22 to -56 mV (M13 11 units: -8..+17 mV).
+- 10d (x1c), the design of record: 10b plus the pMOS cascodes at L = 0.5 um (m=16, W=8), M5/M5B
+  and MP back at L = 0.5 um, MB5 W=1 L=2, tail M0 22 units, M13 9 units. Project OTA bench,
+  short form (`python -m cuquad.benches ... --form short --rows ota.settle ota.cm ota.startup`
+  on the scratch netlist): settle <= 5.6e-4, cm -13.5 .. -0.3 mV, start-up <= 6 periods. AC
+  (`corner_table`): DC gain 43.2-44.0 dB, UGF 23.5-27.3 MHz, PM 78-79 deg, loop f_T 17.6-20.4
+  MHz. Biquad (scratch, ideal capacitors): f0 0.978-0.981 MHz, Q 7.22-7.28 at tt 27, ss -20,
+  ff 85 C.
