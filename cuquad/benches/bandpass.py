@@ -183,7 +183,10 @@ def dut(netlist: Path, v: BandpassVariant) -> tuple[Dut, str]:
     """The device under test (the measurement copy's instance line) and the copy's text."""
     d = Dut.of(netlist, v.name, BENCH_NETS)
     copy = meas_copy(d.netlist, v.name, v.ota.name)
-    return Dut(d.netlist, f"{v.name}_meas", d.line.replace(f" {v.name}", f" {v.name}_meas")), copy
+    # the instance line's last word is the subcircuit: only it is renamed (a name such as `out`
+    # or `vdd` also begins bench nets: `outp`, `vdd`)
+    words = d.line.split()
+    return Dut(d.netlist, f"{v.name}_meas", " ".join(words[:-1] + [f"{v.name}_meas"])), copy
 
 
 # ------------------------------------------------------------------ the plan
