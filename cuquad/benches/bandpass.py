@@ -392,6 +392,8 @@ def _split(output: str, tags: Sequence[str]) -> dict[str, str]:
 
 
 def check_transient(steps: float, tend: float, tstop: float, where: str) -> None:
+    if not (steps >= 1 and float(steps).is_integer()):
+        raise BenchError(f"{where}: {steps:g} time points is not a count of 1 or more (a garbled record)")
     if not abs(tend - tstop) <= END_TOLERANCE * tstop:
         raise BenchError(f"{where}: the transient stopped at {tend:.6g} s, not at {tstop:.6g} s")
     if not steps <= STEP_BUDGET * tstop / TMAX:
