@@ -34,3 +34,15 @@ the OTA as the benches read it; `ota_ref.spice` is the project's reference OTA n
 `ota`); `ota_port_missing.spice` lacks OUTN and `ota_ports_reordered.spice` lists the ports in
 reverse. `fake_ngspice_ota.py` stands in for ngspice on the OTA's decks (its docstring says
 what it prints).
+
+The band-pass biquad's case (tests/test_benches_bandpass.py), `bandpass_tones_tt_27C_good.out`, is
+not written for the tests: it is the `ngspice.log` of one tones run of the project's band-pass bench
+(cuquad.benches.bandpass, run `tones_tt_27C_1p2V`: library section tt, 27 C, 1.2 V, nominal
+devices, the default BandpassVariant), ngspice 45, 2026-12-17 17:01-17:02 UTC, copied unchanged
+from a scratch run folder outside the repository. The deck kept beside it there was compared with
+the deck `tones_job` writes for that condition from the code of commit a5df7a8 with the two bench
+fixes committed beside this case (neither changes a deck): identical but for the netlist's path.
+The netlist it included was build/bandpass/bandpass.spice of that time, not kept (the file there
+at 17:09 that day is the default variant's netlist). The tests derive every broken output from it
+(cut inside the records, NaN, missing, extra or repeated records, a missing sum line, currents of
+the wrong sign, a transient short of its stop time or over its step budget, relabelled seeds).
