@@ -188,7 +188,10 @@ def dut(netlist: Path, v: BandpassVariant) -> tuple[Dut, str]:
     """The device under test (the measurement copy's instance line) and the copy's text."""
     d = Dut.of(netlist, v.name, BENCH_NETS)
     copy = meas_copy(d.netlist, v.name, v.ota.name)
-    return Dut(d.netlist, f"{v.name}_meas", d.line.replace(f" {v.name}", f" {v.name}_meas")), copy
+    # the instance line's last word is the subcircuit: only it is renamed (a name such as `out`
+    # or `vdd` also begins bench nets: `outp`, `vdd`)
+    words = d.line.split()
+    return Dut(d.netlist, f"{v.name}_meas", " ".join(words[:-1] + [f"{v.name}_meas"])), copy
 
 
 # ------------------------------------------------------------------ the plan
@@ -394,6 +397,8 @@ def _split(output: str, tags: Sequence[str]) -> dict[str, str]:
 
 
 def check_transient(steps: float, tend: float, tstop: float, where: str) -> None:
+    if not (steps >= 1 and float(steps).is_integer()):
+        raise BenchError(f"{where}: {steps:g} time points is not a count of 1 or more (a garbled record)")
     if not abs(tend - tstop) <= END_TOLERANCE * tstop:
         raise BenchError(f"{where}: the transient stopped at {tend:.6g} s, not at {tstop:.6g} s")
     if not steps <= STEP_BUDGET * tstop / TMAX:
