@@ -587,7 +587,7 @@ def test_thd_tone_of_the_fitted_f0() -> None:
                      B.TONE_AMPLITUDE).resonance
     f, amp = B.thd_tone(res, FS)
     assert f == THD_F
-    assert amp == pytest.approx(1.01 * 0.4 / float(res.magnitude(np.array([f]))[0]), rel=1e-12)
+    assert amp == pytest.approx(1.05 * 0.4 / float(res.magnitude(np.array([f]))[0]), rel=1e-12)
 
 
 def test_thd_figure_at_0p8_vpp() -> None:
@@ -599,8 +599,8 @@ def test_thd_figure_at_0p8_vpp() -> None:
 
 @pytest.mark.parametrize("pp, ok", [
     (0.8 * (1 - 1e-6), False), (0.79, False), (0.0008, False),
-    (0.8 * (1 + 1e-9), True), (0.8 * 1.03 * (1 - 1e-9), True),
-    (0.8 * 1.03 * (1 + 1e-6), False), (0.9, False),
+    (0.8 * (1 + 1e-9), True), (0.8 * 1.08 * (1 - 1e-9), True),
+    (0.8 * 1.08 * (1 + 1e-6), False), (0.9, False),
 ])
 def test_thd_figure_level_each_side(pp: float, ok: bool) -> None:
     if ok:
@@ -622,10 +622,10 @@ def stub_fit(monkeypatch: pytest.MonkeyPatch, pp: float) -> None:
 
 @pytest.mark.parametrize("pp, ok", [
     (0.8, True), (math.nextafter(0.8, 0.0), False),
-    (0.8 * (1 + 0.03), True), (math.nextafter(0.8 * (1 + 0.03), 1.0), False),
+    (0.8 * (1 + 0.08), True), (math.nextafter(0.8 * (1 + 0.08), 1.0), False),
 ])
 def test_thd_figure_level_exactly_at_each_end(monkeypatch: pytest.MonkeyPatch, pp: float, ok: bool) -> None:
-    """0.8 Vpp and 0.8 x 1.03 Vpp are inside; one floating-point step beyond either is not."""
+    """0.8 Vpp and 0.8 x 1.08 Vpp are inside; one floating-point step beyond either is not."""
     stub_fit(monkeypatch, pp)
     rec = thd_record(0.808)
     if ok:
