@@ -2,7 +2,7 @@
 (cuquad.cells.bandpass_hz), and the report row bandpass.coefficients against the Improved AZI
 paper's equation 5.
 
-The closed forms below are the hand derivation of the lead's brief, kept here as an independent
+The closed forms below are those of the lead's brief, written without sympy, kept as an independent
 check of the sympy solution: g = C1 C2 / (Ci1 (Ci2 + Cc)), a1 = (2 Ci2 + Cc)/(Ci2 + Cc) -
 Cf C2 / (Ci1 (Ci2 + Cc)), a2 = Ci2 / (Ci2 + Cc)."""
 
