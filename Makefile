@@ -28,7 +28,7 @@ FORM ?= full
 export OMP_NUM_THREADS := 1
 
 .PHONY: all setup tools gen drc lvs abut pex sim sim-schematic sim-extracted verdict signoff unmet \
-        ledger mc-long test pytest typecheck clean
+        ledger mc-long test pytest typecheck clean coefficients
 
 all: signoff unmet
 
@@ -105,6 +105,12 @@ UNMET_BUILDS ?= build/branch build/ota build/bandpass
 unmet: setup
 	$(PY) -m cuquad.spec.unmet $(foreach b,$(UNMET_BUILDS),--build $(b))
 
+# report row bandpass.coefficients: the band-pass H(z) derived with sympy from the charge
+# equations against the Improved AZI paper's equation 5 (every disagreement printed, neither side
+# edited)
+coefficients: setup
+	$(PY) -m cuquad.cells.bandpass_hz
+
 ledger:
 	$(PY) -m cuquad.spec.ledger --update --build $(B)
 
@@ -125,6 +131,7 @@ test: setup
 	 $(MAKE) --no-print-directory signoff CELL=branch FORM=full || rc=1; \
 	 $(MAKE) --no-print-directory signoff CELL=ota FORM=short || rc=1; \
 	 $(MAKE) --no-print-directory signoff CELL=bandpass FORM=short || rc=1; \
+	 $(MAKE) --no-print-directory coefficients || rc=1; \
 	 $(MAKE) --no-print-directory unmet || rc=1; \
 	 $(MAKE) --no-print-directory typecheck || rc=1; \
 	 $(MAKE) --no-print-directory pytest || rc=1; \

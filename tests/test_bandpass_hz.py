@@ -18,7 +18,7 @@ from pathlib import Path
 from typing import Any, Mapping
 
 import pytest
-import sympy as sp  # type: ignore[import-untyped]
+import sympy as sp
 
 from cuquad.cells import bandpass_hz as B
 from cuquad.clock import AZ, INT, PHASES

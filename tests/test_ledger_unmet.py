@@ -178,20 +178,27 @@ def unmet_main(*args: str) -> tuple[int, str]:
 
 
 OTA_BINDING = ("ota.settle", "ota.cm", "ota.idd", "ota.startup", "ota.mc")
+BANDPASS_BINDING = ("bandpass.f0", "bandpass.q", "bandpass.thd", "bandpass.idd", "bandpass.mc")
 
 
 def test_unmet_lists_everything_not_built_and_missing_verdicts(tmp_path: Path) -> None:
-    """With no verdict of either built cell: every built binding row of the branch and of the
-    OTA is listed without a verdict (the OTA's in its built view, the schematic, only); the
-    OTA's extracted views and its layout's gates are listed NOT BUILT; its built stretch rows,
-    judged in the schematic, are never listed; the other cells, rows and faults not built are."""
+    """With no verdict of any built cell: every built binding row of the branch, of the OTA and
+    of the band-pass biquad is listed without a verdict (the OTA's and the biquad's in their
+    built view, the schematic, only); their extracted views and their layouts' gates are listed
+    NOT BUILT; their built stretch rows, judged in the schematic, are never listed; the other
+    cells, rows and faults not built are."""
     rc, out = unmet_main("--build", str(tmp_path / "build" / "branch"))
     assert rc == 0
     for item in ("branch.settle ['schematic', 'extracted']: no verdict.json for cell branch",
-                 "bandpass.f0 (binding)", "yield.mc_long (capability)", "views.lef (capability)",
-                 "decimator.alias (capability)", "  decimator\n", "ci2_large (on bandpass)",
-                 "switch_source_short (on bandpass)", "bandpass.az_current_ratio (stretch)"):
+                 "bandpass.area (binding)", "bandpass.snr (stretch)", "yield.mc_long (capability)",
+                 "views.lef (capability)", "decimator.alias (capability)", "  decimator\n",
+                 "switch_source_short (on bandpass)"):
         assert item in out, item
+    for rid in BANDPASS_BINDING:
+        assert f"  {rid} ['schematic']: no verdict.json for cell bandpass\n" in out, rid
+        assert f"  {rid} [extracted] (binding): view not built\n" in out, rid
+    assert "  bandpass: layout not built (DRC, LVS, PEX, ABUT)\n" in out
+    assert "bandpass.az_current_ratio" not in out
     for rid in OTA_BINDING:
         assert f"  {rid} ['schematic']: no verdict.json for cell ota\n" in out, rid
         assert f"  {rid} [extracted] (binding): view not built\n" in out, rid

@@ -288,16 +288,25 @@ EXPECTED_BUILT = {
     "ota.mc": (("ss", "ff"), (27.0,), (1.08,), True, 40, ("schematic",)),
     "ota.az_current_ratio": (*ALL_CORNERS, (1.08, 1.2), False, None, ("schematic",)),
     "ota.dc_gain": (*ALL_CORNERS, (1.08, 1.2), False, None, ("schematic",)),
+    "bandpass.f0": (*ALL_CORNERS, (1.2,), False, None, ("schematic",)),
+    "bandpass.q": (*ALL_CORNERS, (1.2,), False, None, ("schematic",)),
+    "bandpass.thd": (*ALL_CORNERS, (1.2,), False, None, ("schematic",)),
+    "bandpass.idd": (*ALL_CORNERS, (1.2,), False, None, ("schematic",)),
+    "bandpass.mc": (("ss", "ff"), (27.0,), (1.08,), True, 40, ("schematic",)),
+    "bandpass.az_current_ratio": (*ALL_CORNERS, (1.2,), False, None, ("schematic",)),
+    "bandpass.coefficients": ((), (), (), None, None, ()),
 }
+# the band-pass rows not built: its area (the layout) and its SNR (a later issue)
+BANDPASS_NOT_BUILT = {"bandpass.area", "bandpass.snr"}
 
 
 def test_built_rows_and_their_conditions() -> None:
-    """Exactly the branch's rows and the OTA's rows are built, each with its conditions and the
-    views it is measured in."""
+    """Exactly the branch's and the OTA's rows and the band-pass rows but its area and SNR are
+    built, each with its conditions and the views it is measured in."""
     t = load_table(TABLE)
     built = {r.id for r in t.rows if r.built}
     assert built == set(EXPECTED_BUILT)
-    assert {r.id for r in t.rows if r.cell in ("branch", "ota")} == set(EXPECTED_BUILT)
+    assert {r.id for r in t.rows if r.cell in ("branch", "ota", "bandpass")} == set(EXPECTED_BUILT) | BANDPASS_NOT_BUILT
     for rid, (process, temps, vdd, mm, samples, views) in EXPECTED_BUILT.items():
         r = t.row(rid)
         assert (r.process, r.temp_c, r.vdd, r.mismatch, r.samples) == (process, temps, vdd, mm, samples), rid
@@ -350,9 +359,10 @@ def test_sample_max_from_what_refuses(text: str) -> None:
 def test_cell_states() -> None:
     t = load_table(TABLE)
     assert {c.id: c.state for c in t.cells} == {
-        "branch": "built", "ota": "built", "bandpass": "not built", "op0": "not built",
+        "branch": "built", "ota": "built", "bandpass": "built", "op0": "not built",
         "lowpass4": "not built", "clockgen5": "not built", "decimator": "not built"}
-    assert {c.id: c.views_built for c in t.cells if c.built} == {"branch": None, "ota": ("schematic",)}
+    assert {c.id: c.views_built for c in t.cells if c.built} == {"branch": None, "ota": ("schematic",),
+                                                                  "bandpass": ("schematic",)}
 
 
 def test_fault_states_designs_and_patches() -> None:
@@ -369,10 +379,11 @@ def test_fault_states_designs_and_patches() -> None:
 
 
 def test_capability_and_other_rows_not_built() -> None:
-    """No capability row is built, nor any row of a cell other than the branch and the OTA."""
+    """No capability row is built, nor any row of a cell other than the branch, the OTA and the
+    band-pass biquad, nor the biquad's area and SNR."""
     t = load_table(TABLE)
     for r in t.rows:
-        if r.kind == "capability" or r.cell not in ("branch", "ota"):
+        if r.kind == "capability" or r.cell not in ("branch", "ota", "bandpass") or r.id in BANDPASS_NOT_BUILT:
             assert r.state == "not built", r.id
     assert {r.id for r in t.rows if r.kind == "capability"} >= {
         "yield.mc_long", "views.symbol", "views.lef", "views.datasheet", "decimator.response",

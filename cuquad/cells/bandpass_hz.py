@@ -55,8 +55,8 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Any, Mapping, Sequence
 
-import sympy as sp  # type: ignore[import-untyped]
-from sympy.polys.matrices import DomainMatrix  # type: ignore[import-untyped]
+import sympy as sp
+from sympy.polys.matrices import DomainMatrix
 
 from cuquad.clock import AZ, INT, PHASES
 from cuquad.spec.table import DEFAULT_TABLE, SpecError, Table, load_table

@@ -45,8 +45,8 @@ expect = "row ota.settle.views_built: only a built row lists its built views"
 
 [[case]]
 id = "row_not_built_never_was"
-edits = [{ entry = "row", id = "bandpass.f0", set = { views_built = ["schematic"] } }]
-expect = "row bandpass.f0.views_built: only a built row lists its built views"
+edits = [{ entry = "row", id = "bandpass.area", set = { views_built = ["layout"] } }]
+expect = "row bandpass.area.views_built: only a built row lists its built views"
 
 [[case]]
 id = "row_empty"
@@ -95,8 +95,8 @@ expect = "cell ota.views_built: only a built cell lists its built views"
 
 [[case]]
 id = "cell_not_built_never_was"
-edits = [{ entry = "cell", id = "bandpass", set = { views_built = ["schematic"] } }]
-expect = "cell bandpass.views_built: only a built cell lists its built views"
+edits = [{ entry = "cell", id = "op0", set = { views_built = ["schematic"] } }]
+expect = "cell op0.views_built: only a built cell lists its built views"
 
 [[case]]
 id = "cell_extracted_without_layout"
