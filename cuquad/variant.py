@@ -223,7 +223,7 @@ class OtaVariant:
     casc_l: float = 0.5
     casc_m: int = 16
     # output reset switches M17/M18 (gate AZ, source VCM)
-    reset_w: float = 10.0
+    reset_w: float = 40.0
     reset_l: float = 0.35
     reset_m: int = 1
     # CM detector reset switches M19/M20 (gate AZ, source VCM)
@@ -383,7 +383,7 @@ class BandpassVariant:
     cf: float = 1.92e-12  # stage 2's output back to x1, the sides crossed (the feedback)
     unit_side: float = 3.385  # drawn side of one square MIM unit (25.0 fF nominal)
     cap_tolerance: float = 0.01  # |n x C_unit / C - 1| allowed for every capacitor
-    sw_w: float = 10.0  # every switch's width
+    sw_w: float = 40.0  # every switch's width
     sw_l: float = 0.35  # and length
     ota: OtaVariant = field(default_factory=OtaVariant)
 

@@ -275,8 +275,8 @@ CHANGES = [
     ("XS1AP x1p AZ o1p VSS", "XS1AP x1p AZ o1p VCM", "XS1AP"),  # body not on VSS
     ("XS1AP x1p AZ o1p VSS sky130_fd_pr__nfet_01v8_lvt", "XS1AP x1p AZ o1p VSS sky130_fd_pr__pfet_01v8_lvt",
      "XS1AP"),
-    ("XS2IN x2n AZ y2n VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=1",
-     "XS2IN x2n AZ y2n VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=2", "XS2IN"),
+    ("XS2IN x2n AZ y2n VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=1",
+     "XS2IN x2n AZ y2n VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=2", "XS2IN"),
     ("L=3.385 m=12\nXCCN", "L=3.385 m=13\nXCCN", "XCCP: m=13"),  # one unit too many
     ("XCI1N y1n o1n sky130_fd_pr__cap_mim_m3_1 W=3.385", "XCI1N y1n o1n sky130_fd_pr__cap_mim_m3_1 W=3.39",
      "XCI1N"),

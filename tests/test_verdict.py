@@ -40,12 +40,17 @@ def table() -> Table:
 
 
 def window_table(tmp: Path) -> Table:
-    """A synthetic copy of the table in which bandpass.f0 (a window row) is built."""
+    """A synthetic copy of the table in which bandpass.f0 (a window row) is the one built row of
+    the biquad, in the view the biquad builds, the schematic (the table's own band-pass rows are
+    judged together in tests/test_verdict_bandpass.py)."""
     data = tomllib.loads(TABLE_PATH.read_text())
     for r in data["row"]:
+        if r["id"].startswith("bandpass.") and r["id"] != "bandpass.f0":
+            r.update(state="not built")
+            r.pop("views_built", None)
         if r["id"] == "bandpass.f0":
             r.update(state="built", process=["tt", "ss", "ff"], temp_c=[-20, 27, 85], vdd=[1.2],
-                     mismatch=False)
+                     mismatch=False, views_built=["schematic"])
     p = tmp / "window_table.toml"
     p.write_text(dump_toml(data))
     return load_table(p)
@@ -209,21 +214,21 @@ def test_max_row_has_no_lower_limit(tmp_path: Path) -> None:
 # ---------------------------------------------------------------- window row: bandpass.f0
 
 
-@pytest.mark.parametrize("view", VIEWS2)
 @pytest.mark.parametrize("value,status", [
     (0.9599e6, V.FAIL), (0.96e6, V.PASS), (0.9601e6, V.PASS),  # min side
     (1.0401e6, V.FAIL), (1.04e6, V.PASS), (1.0399e6, V.PASS),  # max side
 ])
-def test_window_row_each_side(tmp_path: Path, view: str, value: float, status: str) -> None:
+def test_window_row_each_side(tmp_path: Path, value: float, status: str) -> None:
     t = window_table(tmp_path)
     point = ("ff", -20.0, 1.2)
-    build = make_build(tmp_path, t, cell="bandpass", over={view: {("bandpass.f0", *point, None): value}})
+    view = "schematic"
+    build = make_build(tmp_path, t, cell="bandpass", over={view: {("bandpass.f0", *point, None): value}},
+                       drc=None, lvs=None, pex=None, abut=None, views=(view,))
     v = judge(t, build, cell="bandpass")
     r = row_of(v, "bandpass.f0", view)
     assert r.status == status
     assert r.figure == value and r.figure_at == V.at(*point)
-    other = "extracted" if view == "schematic" else "schematic"
-    assert row_of(v, "bandpass.f0", other).status == V.PASS
+    assert row_of(v, "bandpass.f0", "extracted").status == V.NOT_BUILT
 
 
 # ---------------------------------------------------------------- count rows

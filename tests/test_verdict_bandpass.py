@@ -58,7 +58,8 @@ def bp_table(tmp: Path) -> Table:
 
 def test_the_case_holds_every_built_row_of_the_biquad() -> None:
     t = load_table(TABLE_PATH)
-    built = {r.id: r for r in t.rows if r.cell == CELL and r.built}
+    built = {r.id: r for r in t.rows if r.cell == CELL and r.built and r.kind != "report"}
+    assert t.row("bandpass.coefficients").built  # the report row: printed, never judged
     assert set(ROWS) == set(built)
     assert {rid for rid, r in built.items() if r.kind == "binding"} == set(BINDING)
     assert all(r.built_views == ("schematic",) for r in built.values())

@@ -32,8 +32,8 @@ XM5C s5 INTB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=0.35 m=1
 XM6C s6 INTB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=0.35 m=1
 XM5K OUTP vcp k5 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=16
 XM6K OUTN vcp k6 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=16
-XM17 OUTP AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=1
-XM18 OUTN AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=1
+XM17 OUTP AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=1
+XM18 OUTN AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=1
 XC3 OUTP cmd sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=3
 XC4 OUTN cmd sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=3
 XC5 cmd VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=1

@@ -1,6 +1,6 @@
 * The OTA of attempt 10 (docs/design-log-ota.md): the scratch netlist measured there (nMOS output
 * cascodes M7K/M8K on vcn from MB7/MB6; pMOS cascodes M5K/M6K at L = 0.5 um; MB5 W=1 L=2; tail M0
-* 22 units; M13 9 units), with this header added.
+* 22 units; M13 9 units; the output reset switches M17/M18 W=40, attempt 11), with this header added.
 .subckt ota IBIAS VDD VSS VCM AZ INT INTB INP INN OUTP OUTN
 XMB1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=10
 XMB2 nb IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=2
@@ -30,8 +30,8 @@ XM5C s5 INTB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=0.35 m=1
 XM6C s6 INTB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=0.35 m=1
 XM5K OUTP vcp k5 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=16
 XM6K OUTN vcp k6 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=16
-XM17 OUTP AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=1
-XM18 OUTN AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=1
+XM17 OUTP AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=1
+XM18 OUTN AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=1
 XC3 OUTP cmd sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=3
 XC4 OUTN cmd sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=3
 XC5 cmd VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 m=1

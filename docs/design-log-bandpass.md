@@ -52,3 +52,17 @@ period; THD at 0.8 Vpp differential output from harmonics 2-5 at their aliased f
    fit missed by 1.1-1.4 % rms and Q read 7.24-7.31; with four terms (z^-3/2 added) the misfit
    fell to 0.02-0.03 % and f0 0.978-0.983 MHz, Q 7.10-7.19, idd 187-246 uA, az/int current ratio
    0.39-0.46.
+4. The full form's Monte Carlo samples, first pass (switches W=10, the OTA's output resets
+   M17/M18 W=10; `make signoff CELL=bandpass FORM=full`, stopped after 43 ss_mm and 15 ff_mm
+   samples, 2026-12-17 17:30 UTC): ff_mm f0 0.968-0.981 MHz, Q 6.90-7.36, all met; ss_mm f0
+   0.953-0.980 MHz, 4 of 34 samples below 0.96 MHz, Q 6.66-7.65. The low-f0 samples had the
+   higher Q and a numerator spread over the half periods (seed 1009: a1 1.017, a2 0.874, against
+   0.966, 0.866 nominal): part of the x nodes' and outputs' charge survived the auto-zero window.
+   At ss 1.08 V the switches see VGS = 0.68 V; the output reset M17 (W=10) drives stage 1's
+   output with C2, Ci1 and the x-out switch's C1 + Cf (about 5 pF). Seed 1009 again (scratch,
+   same deck and seed): M17/M18 W=40: f0 0.972 MHz, Q 6.56; switches W=40: 0.974, 7.41; both:
+   0.973, 6.93.
+5. Both at W=40 (the biquad's switches `sw_w` and the OTA's `reset_w`, attempt 11 of the OTA),
+   the short form's 8 + 8 Monte Carlo samples (`python -m cuquad.benches ... --rows bandpass.mc
+   --form short` on a scratch build, 17:40 UTC): ss_mm f0 0.970-0.979 MHz, Q 6.75-7.09; ff_mm f0
+   0.974-0.981 MHz, Q 6.83-7.08: all 16 met. This is the design of record.

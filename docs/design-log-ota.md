@@ -110,3 +110,10 @@ tt 27 C 1.2 V unless named:
   (`corner_table`): DC gain 43.2-44.0 dB, UGF 23.5-27.3 MHz, PM 78-79 deg, loop f_T 17.6-20.4
   MHz. Biquad (scratch, ideal capacitors): f0 0.978-0.981 MHz, Q 7.22-7.28 at tt 27, ss -20,
   ff 85 C.
+
+## Attempt 11: the output resets M17/M18 at W=40 (issue 7)
+
+In the band-pass biquad the OTA's outputs carry about 5 pF while they are reset; at ss_mm 1.08 V
+M17/M18 (W=10) left part of the charge from one period to the next and moved f0 below 0.96 MHz in
+4 of 34 samples (docs/design-log-bandpass.md, attempts 4 and 5). M17/M18 are W=40 from here on;
+the OTA's own rows are re-measured by the project's benches with this design.
