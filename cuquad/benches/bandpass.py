@@ -64,7 +64,7 @@ from cuquad.benches.runner import Job
 from cuquad.benches.seeds import mc_seeds
 from cuquad.cells.__main__ import read_bandpass_variant
 from cuquad.cells.bandpass import CAPS, PORTS, SWITCHES
-from cuquad.clock import Clock
+from cuquad.clock import AZ, Clock
 from cuquad.results import FULL, Form, Measurement
 from cuquad.results import SHORT as SHORT_FORM
 from cuquad.spec.table import Row, Table
@@ -179,11 +179,14 @@ def meas_copy(netlist: Path, name: str, ota: str) -> str:
     return "\n".join(out)
 
 
-def dut(netlist: Path, v: BandpassVariant) -> tuple[Dut, str]:
-    """The device under test (the measurement copy's instance line) and the copy's text."""
-    d = Dut.of(netlist, v.name, BENCH_NETS)
-    copy = meas_copy(d.netlist, v.name, v.ota.name)
-    return Dut(d.netlist, f"{v.name}_meas", d.line.replace(f" {v.name}", f" {v.name}_meas")), copy
+def dut(netlist: Path, v: BandpassVariant, name: str | None = None, ota: str | None = None) -> tuple[Dut, str]:
+    """The device under test (the measurement copy's instance line) and the copy's text. The
+    subcircuit is the variant's biquad and its OTA, or `name` holding instances of `ota` (the
+    ideal-element model of cuquad.benches.bandpass_ideal)."""
+    name = v.name if name is None else name
+    d = Dut.of(netlist, name, BENCH_NETS)
+    copy = meas_copy(d.netlist, name, v.ota.name if ota is None else ota)
+    return Dut(d.netlist, f"{name}_meas", d.line.replace(f" {name}", f" {name}_meas")), copy
 
 
 # ------------------------------------------------------------------ the plan
@@ -301,6 +304,7 @@ class Timing:
 
     clock: Clock
     record: int
+    out_phase: str = AZ  # the window whose end each output sample is taken at (stage 2's integrate)
 
     @property
     def periods(self) -> int:
@@ -311,15 +315,16 @@ class Timing:
         return self.clock.schedule(self.periods).stop
 
     def out_time(self, k: int) -> float:
-        """Sample k's time: the end of the az window (stage 2 integrating) of period SETTLE + k."""
-        return self.clock.schedule(self.periods)[SETTLE_PERIODS + k].az.end
+        """Sample k's time: the end of the az window (stage 2 integrating) of period SETTLE + k
+        (of the out_phase window)."""
+        return self.clock.schedule(self.periods)[SETTLE_PERIODS + k].window(self.out_phase).end
 
     def stage1_time(self, k: int) -> float:
         return self.clock.schedule(self.periods)[SETTLE_PERIODS + k].int.end
 
     def times(self) -> np.ndarray:
         s = self.clock.schedule(self.periods)
-        return np.array([s[SETTLE_PERIODS + k].az.end for k in range(self.record)])
+        return np.array([s[SETTLE_PERIODS + k].window(self.out_phase).end for k in range(self.record)])
 
 
 def _s(t: float) -> str:
@@ -336,8 +341,11 @@ def bench_text(d: Dut, copy: str, v: BandpassVariant, vdd: float, sig: str) -> s
 
 
 def tones_deck(d: Dut, copy: str, v: BandpassVariant, section: str, temp: float, vdd: float,
-               sig: str, record: int, seeds: Sequence[int] | None, tag: str) -> tuple[str, Timing]:
-    t = Timing(v.clock(), record)
+               sig: str, record: int, seeds: Sequence[int] | None, tag: str, out_phase: str = AZ
+               ) -> tuple[str, Timing]:
+    """The deck of a tones or THD run; the output sampled at the end of each out_phase window
+    (az: stage 2's integrate window; the other only for a model whose stage 2 integrates in int)."""
+    t = Timing(v.clock(), record, out_phase)
     last = t.clock.schedule(t.periods)[t.periods - 1]
     deck = fill(template("bandpass_tones.sp"), {
         "LIB": str(pdk.KitFiles.of(v.kit).spice_lib), "SECTION": section, "NETLIST": str(d.netlist),
