@@ -34,7 +34,7 @@ import traceback
 from pathlib import Path
 from typing import Sequence
 
-from cuquad.benches import bandpass, branch, ota
+from cuquad.benches import bandpass, bandpass_ideal, branch, ota
 from cuquad.benches.decks import Dut
 from cuquad.benches.runner import DEFAULT_TIMEOUT, run_jobs
 from cuquad.cells.__main__ import read_variant
@@ -69,7 +69,7 @@ def main(argv: Sequence[str] | None = None) -> int:
         table = load_table(args.table)
         cell = cell_of(args.variant)
         if cell in (ota.CELL, bandpass.CELL):
-            oms, form = run_ota(args, table) if cell == ota.CELL else run_bandpass(args, table)
+            oms, form = run_ota(args, table) if cell == ota.CELL else run_bandpass(args, table, command)
             ResultsFile(view=args.view, netlist=str(args.netlist), run=Run.now(command), inputs=inputs,
                         measurements=oms, form=form).write(args.results)
             print(f"wrote {args.results} ({len(oms)} measurements, {form.name} form)")
@@ -193,9 +193,12 @@ def _run(jobs: Sequence[bandpass.Measure], what: dict[str, str], args: argparse.
     return [o.value for o in outcomes if o.value is not None]
 
 
-def run_bandpass(args: argparse.Namespace, table: Table) -> tuple[list[Measurement], Form]:
+def run_bandpass(args: argparse.Namespace, table: Table, command: str = "") -> tuple[list[Measurement], Form]:
     """Run the biquad's benches: the tones runs (nominal and Monte Carlo), then the THD runs at
-    each condition's fitted f0; then the figures. Any failed run raises."""
+    each condition's fitted f0; then the figures. Any failed run raises. Last, the README's
+    figure: the ideal-element model's tones run at the drawn condition (tt 27 C 1.2 V if
+    measured, else the first nominal one) and <out>/response.png with its caption
+    (cuquad.benches.bandpass_ideal.flow_figure)."""
     short = args.form == SHORT
     plan = bandpass.plan_for(table, args.view, short, args.rows)
     v = bandpass.read_cell(args.variant)
@@ -217,6 +220,10 @@ def run_bandpass(args: argparse.Namespace, table: Table) -> tuple[list[Measureme
     ms = bandpass.measurements(plan, recs, resp)
     for line in bandpass.summary(ms, plan.ids()):
         print(line)
+    if any(k.run == bandpass.TONES_RUN and k.seed is None for k in resp):
+        fig = bandpass_ideal.flow_figure(args.out, v, resp, Run.now(command).label(), args.view,
+                                         timeout=args.timeout)
+        print(f"wrote {fig} and its caption {fig.with_name(bandpass_ideal.CAPTION)}", flush=True)
     return ms, plan.form()
 
 

@@ -144,13 +144,25 @@ def scaled(v: BandpassVariant, caps: Mapping[str, float]) -> BandpassVariant:
     return dataclasses.replace(v, **fields)
 
 
+# The plants' tones: bins 10..28 of the 120-period record (0.50 .. 1.40 MHz at 6 MHz), so that
+# a plant whose f0 moved out of the bench's 0.8 .. 1.2 MHz is still bracketed and fitted.
+WIDE_BINS: Final = tuple(range(10, 29))
+
+
 @dataclass(frozen=True)
 class Case:
-    """One ideal-model run: a name (its folder), the variant and whether stage 2 is swapped."""
+    """One ideal-model run: a name (its folder), the variant, whether stage 2 is swapped, and
+    the tones' bins of the TONE_RECORD-period record (None: the bench's, TONE_BINS)."""
 
     name: str
     variant: BandpassVariant
     stage2_swapped: bool = False
+    bins: tuple[int, ...] | None = None
+
+    def freqs(self) -> tuple[float, ...]:
+        if self.bins is None:
+            return bp.tone_freqs(self.variant.f_clock)
+        return tuple(k * self.variant.f_clock / bp.TONE_RECORD for k in self.bins)
 
     @property
     def out_phase(self) -> str:
@@ -166,7 +178,7 @@ def tones_job(case: Case, folder: Path, vdd: float | None = None, section: str =
     path = folder / f"{case.name}.spice"
     path.write_text(ideal_netlist(v, case.stage2_swapped))
     d, copy = bp.dut(path, v, name=NAME, ota=OTA_NAME)
-    freqs = bp.tone_freqs(v.f_clock)
+    freqs = case.freqs()
     sig = bp.signal([(f, bp.TONE_AMPLITUDE) for f in freqs])
     deck, timing = bp.tones_deck(d, copy, v, section, temp, v.vdd if vdd is None else vdd, sig, bp.TONE_RECORD,
                                  None, "tones", out_phase=case.out_phase)
@@ -181,7 +193,7 @@ def run(cases: Sequence[Case], out: Path, workers: int = 2, vdd: float | None = 
         timeout: float = DEFAULT_TIMEOUT) -> dict[str, bp.Response | str]:
     """Run every case's tones run (at most `workers` ngspice at a time; each in out/<name>/):
     the fitted response by name, or the error of a run that gave none."""
-    jobs = [tones_job(c, out / "netlists", vdd) for c in cases]
+    jobs = [tones_job(c, out / "ideal_netlists", vdd) for c in cases]
     outcomes = run_jobs(jobs, out, workers, timeout, log=lambda line: None)
     return {o.name: o.value if o.ok and o.value is not None else (o.error or "no value") for o in outcomes}
 
@@ -214,7 +226,7 @@ def plot_key(keys: Sequence[bp.Key]) -> bp.Key:
     return want if want in nominal else nominal[0]
 
 
-def figure(measured: bp.Response, ideal: bp.Response, condition: str) -> Pixels:
+def figure(measured: bp.Response, ideal: bp.Response, condition: str, view: str = "schematic") -> Pixels:
     """Both fitted magnitudes over FIGURE_SPAN and the measured per-tone gains as marks."""
     f = np.linspace(FIGURE_SPAN[0], FIGURE_SPAN[1], 241)
     fit = measured.resonance.magnitude(f)
@@ -227,7 +239,7 @@ def figure(measured: bp.Response, ideal: bp.Response, condition: str) -> Pixels:
     m, i = measured.resonance, ideal.resonance
     chart = plot.Chart(*FIGURE_SIZE, x=(FIGURE_SPAN[0] / 1e6, FIGURE_SPAN[1] / 1e6),
                        y=(0.0, step * math.ceil(top * 1.08 / step)),
-                       title=f"band-pass biquad, schematic, {condition}",
+                       title=f"band-pass biquad, {view} view, {condition}",
                        xlabel="frequency (MHz)", ylabel="|H|")
     mhz = [float(x) / 1e6 for x in f]
     chart.line(mhz, [float(x) for x in ref], plot.ORANGE, dash=6,
@@ -238,10 +250,11 @@ def figure(measured: bp.Response, ideal: bp.Response, condition: str) -> Pixels:
     return chart.finish()
 
 
-def caption(measured: bp.Response, ideal: bp.Response, condition: str, command: str, when: str) -> str:
+def caption(measured: bp.Response, ideal: bp.Response, condition: str, run: str, view: str = "schematic") -> str:
+    """The figure's caption: what it shows, the figures it was drawn from and the run that made it."""
     m, i = measured.resonance, ideal.resonance
     return "\n".join([
-        f"{FIGURE}: |H| of the band-pass biquad (schematic view) at {condition}, "
+        f"{FIGURE}: |H| of the band-pass biquad ({view} view) at {condition}, "
         f"{FIGURE_SPAN[0] / 1e6:g}-{FIGURE_SPAN[1] / 1e6:g} MHz.",
         f"  solid: the resonance fitted to the transistor-level tones run (f0 {m.f0 / 1e6:.4f} MHz, Q {m.q:.3f}, "
         f"misfit {m.residual:.2g});",
@@ -249,25 +262,25 @@ def caption(measured: bp.Response, ideal: bp.Response, condition: str, command: 
         f"(f0 {i.f0 / 1e6:.4f} MHz, Q {i.q:.3f});",
         "  squares: the transistor-level per-tone gains |H| ("
         + ", ".join(f"{f / 1e6:.2f} MHz {abs(h):.3f}" for f, h in zip(measured.freqs, measured.gains)) + ").",
-        f"Made by: {command} ({when}), cuquad.benches.bandpass_ideal.figure.",
+        f"Made by the run {run} (cuquad.benches.bandpass_ideal.flow_figure).",
         "",
     ])
 
 
-def flow_figure(out: Path, v: BandpassVariant, responses: Mapping[bp.Key, bp.Response], command: str,
-                when: str, workers: int = 1, timeout: float = DEFAULT_TIMEOUT) -> Path:
+def flow_figure(out: Path, v: BandpassVariant, responses: Mapping[bp.Key, bp.Response], run_label: str,
+                view: str = "schematic", timeout: float = DEFAULT_TIMEOUT) -> Path:
     """The flow's figure: run the ideal-element model at the drawn condition's supply (its run
     folder out/ideal_<condition>), write out/response.png and its caption out/response.txt."""
     k = plot_key(list(responses))
     cond = f"{k.section} {num(k.temp)} C {num(k.vdd)} V"
     name = f"ideal_{k.section}_{num(k.temp)}C_{num(k.vdd)}V".replace("-", "m").replace(".", "p")
-    got = run([Case(name, v)], out, workers, k.vdd, timeout)[name]
+    got = run([Case(name, v)], out, 1, k.vdd, timeout)[name]
     if isinstance(got, str):
         raise IdealError(f"ideal model at {cond}: {got}")
     path = out / FIGURE
-    size = plot.write_png(path, figure(responses[k], got, cond))
+    size = plot.write_png(path, figure(responses[k], got, cond, view))
     if size > FIGURE_MAX_BYTES:
         raise IdealError(f"{path}: {size} bytes, more than {FIGURE_MAX_BYTES}")
-    (out / CAPTION).write_text(caption(responses[k], got, cond, command, when))
+    (out / CAPTION).write_text(caption(responses[k], got, cond, run_label, view))
     return path
 
