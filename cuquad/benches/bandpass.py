@@ -191,7 +191,10 @@ def dut(netlist: Path, v: BandpassVariant, name: str | None = None, ota: str | N
     name = v.name if name is None else name
     d = Dut.of(netlist, name, BENCH_NETS)
     copy = meas_copy(d.netlist, name, v.ota.name if ota is None else ota)
-    return Dut(d.netlist, f"{name}_meas", d.line.replace(f" {name}", f" {name}_meas")), copy
+    # the instance line's last word is the subcircuit: only it is renamed (a name such as `out`
+    # or `vdd` also begins bench nets: `outp`, `vdd`)
+    words = d.line.split()
+    return Dut(d.netlist, f"{name}_meas", " ".join(words[:-1] + [f"{name}_meas"])), copy
 
 
 # ------------------------------------------------------------------ the plan
@@ -402,6 +405,8 @@ def _split(output: str, tags: Sequence[str]) -> dict[str, str]:
 
 
 def check_transient(steps: float, tend: float, tstop: float, where: str) -> None:
+    if not (steps >= 1 and float(steps).is_integer()):
+        raise BenchError(f"{where}: {steps:g} time points is not a count of 1 or more (a garbled record)")
     if not abs(tend - tstop) <= END_TOLERANCE * tstop:
         raise BenchError(f"{where}: the transient stopped at {tend:.6g} s, not at {tstop:.6g} s")
     if not steps <= STEP_BUDGET * tstop / TMAX:
