@@ -548,3 +548,40 @@ def test_flow_figure() -> None:
     f0 = x.results_figure(need(RESULTS), bp.F0)
     assert f"f0 {f0 / 1e6:.4f} MHz" in cap and "tt 27 C 1.2 V" in cap and "Made by the run" in cap
     print(f"\n{png}: {len(data)} bytes\n{cap}")
+
+
+def test_flow_checks_fail_without_the_build(tmp_path: Path) -> None:
+    """The flow checks that read the build, run on a copy of the tree with no build folder and
+    with a build whose results file lacks the rows: each fails, none is skipped or passes."""
+    import subprocess
+    import sys
+
+    from conftest import copy_tree
+
+    tree = copy_tree(tmp_path / "tree")
+    names = ["test_f0_q_against_the_ideal_hz", "test_f0_q_against_the_finite_gain_hz", "test_tone_fit_against_the_fft",
+             "test_idd_against_two_otas", "test_thd_fit_against_the_fft", "test_flow_figure"]
+
+    def run() -> str:
+        r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-rA",
+                            "tests/test_crosscheck_bandpass.py", "-k", " or ".join(names)],
+                           cwd=tree, capture_output=True, text=True, timeout=300)
+        assert r.returncode == 1, r.stdout[-2000:]
+        return r.stdout
+
+    out = run()
+    assert f"{len(names)} failed" in out and "skipped" not in out and " passed" not in out, out[-2000:]
+    # a build whose cell file is the generator's and whose results files lack the rows (a row of
+    # another cell only), with the run folders there but no logs in them
+    b = tree / "build" / "bandpass"
+    gen = subprocess.run([sys.executable, "-m", "cuquad.cells", "--cell", "bandpass", "--out", str(b)],
+                         cwd=tree, capture_output=True, text=True, timeout=120)
+    assert gen.returncode == 0 and (b / "cell.json").is_file(), gen.stderr
+    for p in (b / "results" / "schematic.json", tree / "build" / "ota" / "results" / "schematic.json"):
+        p.parent.mkdir(parents=True, exist_ok=True)
+        results_file(p, [row("branch.pedestal", 1e-3)])
+    for run_name in (bp.TONES_RUN, bp.THD_RUN):
+        (b / "sim" / "schematic" / x.run_tag(run_name, x.CONDITION)).mkdir(parents=True)
+    out = run()
+    assert f"{len(names)} failed" in out and "skipped" not in out and " passed" not in out, out[-2000:]
+    assert out.count("CrossCheckError") >= len(names) - 1, out[-3000:]
