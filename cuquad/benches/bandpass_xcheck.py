@@ -19,23 +19,34 @@ THE BANDS (all at tt 27 C 1.2 V, the condition both short forms run):
   switches, OTAs of gain 1e5) and against the ideal H(z) (cuquad.cells.bandpass_hz, OTAs of
   infinite gain): the transistor-level OTA's finite DC gain A leaves a part V(out)/A of the
   output on each x node while it integrates, which lowers Q by about 10 % and f0 by about
-  1.5 % (the finite-gain H(z): A = 230, 47 dB, gives f0 0.7 % and Q 7.4 % lower; the
-  transistor-level biquad, with the OTA's finite settling and the x nodes' parasitics besides,
-  measured f0 1.3 % and Q 10.3 % lower at the commit of this module). So the bands are
-  F0_BAND_IDEAL = 0.975..0.995 (1.5 % lower, +-1 %) and Q_BAND_IDEAL = 0.85..0.95 (10 % lower,
-  +-5 %): a transistor-level figure at or above the ideal one (a finite-gain effect of the wrong
-  sense) fails, and so does a factor of 2 either way.
+  1.5 % (the finite-gain H(z): A = 147, 43.4 dB, gives f0 1.1 % and Q 11 % lower; A = 230,
+  47 dB, f0 0.7 % and Q 7.4 % lower). So the bands are F0_BAND_IDEAL = 0.975..0.995 (1.5 %
+  lower, +-1 %) and Q_BAND_IDEAL = 0.85..0.95 (10 % lower, +-5 %): a transistor-level figure
+  at or above the ideal one (a finite-gain effect of the wrong sense) fails, and so does a
+  factor of 2 either way, and so do the planted models (Ci2 doubled: f0 0.70 MHz, Q 10.8;
+  C2 halved: f0 0.69 MHz, Q 5.5; stage 2 on the other clock: f0 0.83 MHz, Q 1.1).
   Against the finite-gain H(z) at the OTA's own DC gain (ota.dc_gain of the OTA's results at
-  the same condition): what is left is the OTA's finite settling in the 78 ns window, the
-  switches' on-resistance and charge and the x nodes' parasitic capacitance, none of them in
-  the charge equations: F0_BAND_FINITE = 0.985..1.01, Q_BAND_FINITE = 0.92..1.02.
+  the same condition): ota.dc_gain is the integrator bench's static gain between states
+  0.8 V apart differentially (method 1 of the OTA's bench), where the biquad's outputs stay
+  within 0.1 V differential in the tones run; Q moves by about 1 % and f0 by 0.1 % per 1 dB of A
+  near 45 dB (the finite-gain H(z) between 43.4 and 47.2 dB), so +-3 dB of the gain's reading is +-3 %
+  on Q and +-0.3 % on f0. The OTA's finite settling in the 78 ns window, the switches'
+  on-resistance and charge and the x nodes' parasitics, none of them in the charge equations,
+  take a few tenths of a % on f0 and about 2 % on Q more: F0_BAND_FINITE = 0.99..1.01,
+  Q_BAND_FINITE = 0.95..1.05.
   The ideal-element model against the ideal H(z) (the same network, both ideal; the model's
   OTA gain 1e5 moves f0 by 2e-5 and Q by 2e-4, the fit of 9 tones of a 120-period record by
   less than its misfit): IDEAL_F0_REL = 0.003, IDEAL_Q_REL = 0.01.
+  Measured (make signoff CELL=bandpass FORM=short and CELL=ota FORM=short, tt 27 C 1.2 V,
+  2026-12-17, branch xcheck at e70a9e4): transistor level f0 0.98113 MHz, Q 7.1448; the
+  ideal-element model f0 0.99366 MHz, Q 7.9649 (over it: f0 0.9874, Q 0.8970); the ideal H(z)
+  f0 0.99368 MHz, Q 7.9664 (over it 0.9874, 0.8969; the model over it 0.99999, 0.99981);
+  ota.dc_gain 43.36 dB, its H(z) f0 0.98288 MHz, Q 7.0842 (over it 0.9982, 1.0086).
 (b) The per-tone fit (tones.fit_tones, least squares at the sample times) against the FFT of
   the same samples (tones.fft_gains): on a coherent record the two are the same linear map of
   the samples (every tone on a bin, the bins orthogonal), so they agree to rounding:
   GAIN_REL = 1e-6 of each tone's gain, in magnitude and phase together (|G_fit - G_fft|).
+  Measured (the same run): 5.9e-13 at most over the 9 tones.
 (c) bandpass.idd (the period average of VDD's current, both OTAs) over 2 x ota.idd (one OTA's
   period average in the AZI integrator bench). The same OTA at the same bias current (10 uA
   into each IBIAS), supply and corner, each OTA one az and one int window a period in both
@@ -45,11 +56,13 @@ THE BANDS (all at tt 27 C 1.2 V, the condition both short forms run):
   The gaps take 2 x 5.3 ns of the 166.7 ns period and an OTA draws 0.41 of its int-window
   current in az (ota.az_current_ratio), so the gap states move a period average by at most
   about 4 %; load and signal a few % more. IDD_BAND = 0.90..1.10; a biquad counted as one OTA
-  (0.5) or the OTA's figure doubled (2) fails.
+  (0.5) or the OTA's figure doubled (2) fails. Measured (the same runs): bandpass.idd
+  211.45 uA, ota.idd 102.73 uA, ratio 1.029.
 (d) THD by the fit (tones.thd_fit) against the FFT (tones.thd_fft) of the same coherent record:
   the same amplitudes when the record is coherent and the harmonics on their own bins; what
   differs is only how the rest (noise, the transient's remainder) leaks into the harmonics'
-  bins. THD_DB = 0.5 dB.
+  bins. THD_DB = 0.5 dB. Measured (the same run): -61.078 dB both (0.975 MHz, 0.8285 Vpp); with a
+  3rd harmonic planted at -40 dB of the fundamental, -40.164 dB both.
 """
 
 from __future__ import annotations
@@ -69,8 +82,8 @@ CONDITION: Final[Condition] = ("tt", 27.0, 1.2)
 
 F0_BAND_IDEAL: Final = (0.975, 0.995)
 Q_BAND_IDEAL: Final = (0.85, 0.95)
-F0_BAND_FINITE: Final = (0.985, 1.01)
-Q_BAND_FINITE: Final = (0.92, 1.02)
+F0_BAND_FINITE: Final = (0.99, 1.01)
+Q_BAND_FINITE: Final = (0.95, 1.05)
 IDEAL_F0_REL: Final = 0.003
 IDEAL_Q_REL: Final = 0.01
 GAIN_REL: Final = 1e-6
