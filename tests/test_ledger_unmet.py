@@ -4,6 +4,8 @@ Synthetic builds come from tests/cases/verdict/ through the helpers of test_verd
 
 from __future__ import annotations
 
+import re
+
 import json
 import subprocess
 import sys
@@ -54,7 +56,8 @@ def test_committed_ledger_loads() -> None:
 
 def test_committed_misses_load_and_each_names_a_test() -> None:
     misses = U.load_misses(MISSES)
-    assert {m.id for m in misses} == {"ota-settle-crosscheck-ss-20", "ota-cm-crosscheck-ss-20"}
+    # the ids the file's entries name, read as plain lines (the loader must find every one)
+    assert {m.id for m in misses} == set(re.findall(r'^id = "([^"]+)"', MISSES.read_text(), re.M))
     for m in misses:
         assert m.test.startswith("tests/") and "::" in m.test
 

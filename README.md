@@ -8,14 +8,18 @@ prose and its data file live beside this repository, in the shared folder); the 
 table `spec/cuquad.toml` copies every value of it, the condition grids of its rows included,
 and a test compares the two key by key.
 
-This release holds two cells:
+This release holds three cells:
 - `branch`, signed off (schematic, layout, extraction): a differential pair of `cap_mim_m3_1`
   unit arrays (0.5 pF a side, the band-pass set's C1) in common centroid with a ring of dummies,
   whose switched (bottom, met3) plates are reset to VCM by `nfet_01v8_lvt` switches with their
   sources at VCM;
 - `ota`, from its schematic only (its layout and extraction are a later issue, and stand on the
   unmet list as not built): the fully differential OTA of the Improved AZI paper (section
-  Improved AZI circuit), measured in the specification's AZI integrator bench.
+  Improved AZI circuit), measured in the specification's AZI integrator bench;
+- `bandpass`, from its schematic only (layout, extraction and area are a later issue): the
+  band-pass AZI biquad of the Improved AZI paper (section Band-pass filter design) with two
+  instances of the OTA, `nfet_01v8_lvt` switches and the paper's capacitor set in
+  `cap_mim_m3_1` units, measured at the 6 MHz clock by per-tone fits of its sampled output.
 
 The project's two clock phases are `az` (auto-zero: the OTA's outputs are reset to VCM and its
 common-mode detector is reset) and `int` (integrate: the OTA's steering devices are on); the
@@ -28,8 +32,9 @@ these two names in every file. The project's one common-mode voltage is VCM = 0.
 ```
 make          # installs what it needs, generates the default branch, runs sign-off, prints
               # the verdict table per row, view and corner, and the unmet list
-make test     # the branch's flow and the OTA's short form (CI corners, first 8 Monte Carlo
-              # samples), their verdicts, the unmet list, mypy --strict and the tests
+make test     # the branch's flow, the OTA's and the band-pass biquad's short forms (CI corners,
+              # first 8 Monte Carlo samples), their verdicts, the band-pass coefficient report,
+              # the unmet list, mypy --strict and the tests
 ```
 
 `make` needs `python3.11`, `ngspice`, `magic`, `netgen`, `klayout` on `PATH` and `PDK_ROOT`; it
@@ -50,7 +55,8 @@ and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup
 | `make unmet` | the one unmet list |
 | `make ledger` | adds newly met binding rows to `spec/ledger.toml` (commit it) |
 | `make mc-long` | not built: fails and says so (row `yield.mc_long` is on the unmet list) |
-| `make test` | signoff of the branch, signoff of the OTA in the short form (`CELL=ota FORM=short`), unmet, mypy, pytest |
+| `make coefficients` | the report row `bandpass.coefficients`: the biquad's H(z) derived with sympy from its charge equations against the Improved AZI paper's equation 5, every disagreement with both values and their ratio |
+| `make test` | signoff of the branch, signoff of the OTA and of the band-pass biquad in the short form (`CELL=ota FORM=short`, `CELL=bandpass FORM=short`), the coefficient report, unmet, mypy, pytest |
 
 A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DIR --set sw_w=12 --set vcm=0.4`.
 
@@ -63,6 +69,14 @@ corners (tt 27, ss -20, ss 85, ff -20, ff 85 C) at both supplies and the first 8
 same seed list, the Monte Carlo row failing when more samples fail than the full row allows (2).
 The layout steps (`make drc|lvs|abut|pex|sim-extracted CELL=ota`) say the layout is not built
 and fail. The ledger takes rows only from a full-form verdict.
+
+The band-pass biquad: `make signoff CELL=bandpass` runs its generator (`python -m cuquad.cells
+--cell bandpass`; its netlist holds the OTA's subcircuit and the biquad's), the tones run at
+every condition of the full cross (tt, ss, ff x -20, 27, 85 C, 1.2 V) and at 40 fixed-seed
+mismatch samples at ss and ff (27 C, 1.08 V), then a THD run at each condition's fitted f0, and
+the verdict. `FORM=short` runs the CI corners and the first 8 samples. It also writes
+`build/bandpass/sim/schematic/response.png`: the fitted magnitude at tt 27 C 1.2 V against the
+ideal-element model's.
 
 ## VCM and the input pair
 

@@ -95,10 +95,12 @@ auto-zeroes), same capacitors:
 
 The leak is each integrator's own pole, and a2 is their product:
 stage 1 Ci1 (1 + A) / (Ci1 (1 + A) + C1 + Cf + Cp) (1 when ideal), stage 2
-Ci2 (1 + A) / ((Ci2 + Cc)(1 + A) + C2 + Cp) (Ci2/(Ci2 + Cc) when ideal). The project's OTA
-measures 27.4-29.8 dB of DC gain (A = 23.4-30.9; README, `ota.dc_gain`). At those two gains
-this model gives Q = 4.48 and 5.01 with Cp = 0, and 4.12 and 4.66 with Cp = 0.5 pF. All four are
-below the table's `bandpass.q` band (6.5-9.5). Q reaches 6.5 near A = 100.
+Ci2 (1 + A) / ((Ci2 + Cc)(1 + A) + C2 + Cp) (Ci2/(Ci2 + Cc) when ideal). The OTA as the OTA
+issue left it (its design log, attempt 8) measured 27.4-29.8 dB of DC gain (A = 23.4-30.9). At
+those two gains this model gives Q = 4.48 and 5.01 with Cp = 0, and 4.12 and 4.66 with
+Cp = 0.5 pF, all below the table's `bandpass.q` band (6.5-9.5); Q reaches 6.5 near A = 100. The
+OTA was changed for the biquad (its design log, attempts 10 and 11: nMOS output cascodes, about
+43-44 dB by its AC bench).
 
 ### Why this reading
 
