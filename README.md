@@ -345,84 +345,92 @@ shapes, 60.53 x 43.635 um, with a 0.6 um halo).
 
 ## Measured figures of the OTA (schematic)
 
-Run: `make signoff CELL=ota FORM=full JOBS=7` on 2026-12-17, benches finished 14:10 UTC, at
-commit 6f57a83 with the README and test edits of commit a6a054d not yet committed (the results
-record "+changes"; no product file differed): 118 ngspice runs, 623 s of wall time, 4304 s of
-ngspice CPU summed over the runs. Default `OtaVariant` (IBIAS 10 uA, VCM 0.40 V). The binding
-rows are measured in the specification's AZI integrator bench (C1 0.5 pF, Ci1 1.95 pF, 2.5 pF
-loads, `nfet_01v8_lvt` switches W=40 L=0.35, 6 MHz, 78 ns windows, the output stepping 0.4 V in
-both directions; `benches/ota_stage.sp`), the reference run with the int phase ten times longer.
-The four met rows went into the ledger from this run.
+The OTA was changed for the band-pass biquad (attempts 10 and 11 of `docs/design-log-ota.md`):
+with 27.4-29.8 dB of DC gain the biquad's Q came out near 5 (its charge leak: see the band-pass
+section). The design of record adds nMOS cascodes M7K/M8K over the output mirrors (bias vcn from
+MB7 into the long diode MB6), puts the pMOS cascodes at L = 0.5 um with MB5 W=1 L=2, raises the
+tail M0 to 22 units and M13 to 9, and widens the output resets M17/M18 to W=40.
+
+Run: `make signoff CELL=ota FORM=full JOBS=3` on 2026-12-17, started 17:53 UTC at commit 40b52ac
+(the band-pass full form running beside it on the same 8 cores), benches finished about 18:33
+UTC: 118 ngspice runs, 2389 s of wall time, 5828 s of ngspice CPU summed over the runs. Default
+`OtaVariant` (IBIAS 10 uA, VCM 0.40 V). The binding rows are measured in the specification's AZI
+integrator bench (C1 0.5 pF, Ci1 1.95 pF, 2.5 pF loads, `nfet_01v8_lvt` switches W=40 L=0.35,
+6 MHz, 78 ns windows, the output stepping 0.4 V in both directions; `benches/ota_stage.sp`), the
+reference run with the int phase ten times longer. The four met rows were in the ledger already
+(from the run of attempt 8, 2026-12-17 14:10 UTC: settle 1.85e-4, cm +10.2 mV, idd 106.7 uA,
+start-up 6); entries are never replaced, and every run must still meet them.
 
 | row | kind | worst figure | at | limit | margin |
 |---|---|---|---|---|---|
-| ota.settle | binding | 1.85e-4 | tt 85 C 1.2 V | <= 1e-3 | 5.4x |
-| ota.cm | binding | +10.2 mV (least -3.6 mV at ss 27 C 1.08 V) | ff 85 C 1.08 V | -25 .. +25 mV | 14.8 mV |
-| ota.idd | binding | 106.7 uA | ff 85 C 1.2 V | <= 250 uA | 2.3x |
-| ota.startup | binding | 6 periods (ramp), 2 (outputs at VDD) | ff 85 C 1.08 V, ss -20 C 1.08 V | <= 20 | 14 periods |
-| ota.mc | binding | 20 of 40 (ss_mm), 22 of 40 (ff_mm) | 27 C 1.08 V | >= 38 of 40 | **missed** |
-| ota.az_current_ratio | stretch | 0.465 | ff 85 C 1.08 V | <= 0.40 | missed at ff 85 C (0.375-0.395 elsewhere) |
-| ota.dc_gain | stretch | 27.4 dB (most 29.8 dB) | ff 85 C 1.08 V | >= 55 dB | missed everywhere |
+| ota.settle | binding | 5.65e-4 | ss 85 C 1.08 V | <= 1e-3 | 1.8x |
+| ota.cm | binding | -13.1 mV (greatest -3.8 mV at ff 85 C 1.2 V) | tt 85 C 1.08 V | -25 .. +25 mV | 11.9 mV |
+| ota.idd | binding | 121.2 uA | ff 85 C 1.2 V | <= 250 uA | 2.1x |
+| ota.startup | binding | 5 periods (ramp), 1 (outputs at VDD) | tt -20 C 1.08 V | <= 20 | 15 periods |
+| ota.mc | binding | 12 of 40 (ss_mm), 19 of 40 (ff_mm); best so far 20 and 22 (attempt 8) | 27 C 1.08 V | >= 38 of 40 | **missed** |
+| ota.az_current_ratio | stretch | 0.477 | ff 85 C 1.08 V | <= 0.40 | missed (0.398-0.477) |
+| ota.dc_gain | stretch | 40.3 dB (most 44.2 dB) | ff 85 C 1.08 V | >= 55 dB | missed everywhere |
 
 Per condition of the same run:
 
 | condition | settle | cm (mV) | idd (uA) | az/int current ratio | DC gain (dB) | start-up: ramp / outputs at VDD (periods) |
 |---|---|---|---|---|---|---|
-| tt -20 C 1.08 V | 7.75e-05 | -3.5 | 83.0 | 0.386 | 29.0 | 1 / 1 |
-| tt -20 C 1.2 V | 1.25e-05 | -2.0 | 87.6 | 0.380 | 29.4 | 4 / 1 |
-| tt 27 C 1.08 V | 4.25e-05 | -3.2 | 88.2 | 0.382 | 28.7 | 4 / 1 |
-| tt 27 C 1.2 V | 3.00e-05 | -1.3 | 91.6 | 0.376 | 29.1 | 4 / 1 |
-| tt 85 C 1.08 V | 7.50e-05 | -0.5 | 94.0 | 0.393 | 28.2 | 4 / 1 |
-| tt 85 C 1.2 V | 1.85e-04 | +1.1 | 96.7 | 0.387 | 28.7 | 1 / 1 |
-| ss -20 C 1.08 V | 1.72e-04 | -2.0 | 74.9 | 0.395 | 29.5 | 5 / 2 |
-| ss -20 C 1.2 V | 1.50e-05 | -3.1 | 82.9 | 0.386 | 29.8 | 1 / 1 |
-| ss 27 C 1.08 V | 8.50e-05 | -3.6 | 82.6 | 0.388 | 29.2 | 1 / 1 |
-| ss 27 C 1.2 V | 1.25e-05 | -2.8 | 87.6 | 0.381 | 29.6 | 4 / 1 |
-| ss 85 C 1.08 V | 1.05e-04 | -3.3 | 88.7 | 0.384 | 28.8 | 4 / 1 |
-| ss 85 C 1.2 V | 8.25e-05 | -1.6 | 92.1 | 0.378 | 29.3 | 4 / 1 |
-| ff -20 C 1.08 V | 3.75e-05 | -2.6 | 88.4 | 0.381 | 28.5 | 4 / 1 |
-| ff -20 C 1.2 V | 1.50e-05 | -0.4 | 91.7 | 0.375 | 29.0 | 4 / 1 |
-| ff 27 C 1.08 V | 2.25e-05 | -1.0 | 93.2 | 0.385 | 28.0 | 4 / 1 |
-| ff 27 C 1.2 V | 3.50e-05 | +1.1 | 95.9 | 0.379 | 28.6 | 1 / 1 |
-| ff 85 C 1.08 V | 8.75e-05 | +10.2 | 104.3 | 0.465 | 27.4 | 6 / 1 |
-| ff 85 C 1.2 V | 7.75e-05 | +9.6 | 106.7 | 0.458 | 28.0 | 5 / 1 |
+| tt -20 C 1.08 V | 1.42e-04 | -8.3 | 91.9 | 0.415 | 43.1 | 5 / 1 |
+| tt -20 C 1.2 V | 1.15e-04 | -7.5 | 97.5 | 0.407 | 43.7 | 5 / 1 |
+| tt 27 C 1.08 V | 2.15e-04 | -11.3 | 98.7 | 0.405 | 42.5 | 5 / 1 |
+| tt 27 C 1.2 V | 1.62e-04 | -9.9 | 103.0 | 0.398 | 43.4 | 5 / 1 |
+| tt 85 C 1.08 V | 4.33e-04 | -13.1 | 106.1 | 0.412 | 40.9 | 5 / 1 |
+| tt 85 C 1.2 V | 3.35e-04 | -10.8 | 109.5 | 0.405 | 42.2 | 4 / 1 |
+| ss -20 C 1.08 V | 3.97e-04 | -4.8 | 81.4 | 0.431 | 43.3 | 5 / 4 |
+| ss -20 C 1.2 V | 2.33e-04 | -6.4 | 91.1 | 0.419 | 43.3 | 5 / 1 |
+| ss 27 C 1.08 V | 3.80e-04 | -9.1 | 91.3 | 0.417 | 42.6 | 5 / 1 |
+| ss 27 C 1.2 V | 2.72e-04 | -9.2 | 97.5 | 0.408 | 43.1 | 5 / 1 |
+| ss 85 C 1.08 V | 5.65e-04 | -12.8 | 99.1 | 0.408 | 41.2 | 5 / 1 |
+| ss 85 C 1.2 V | 4.32e-04 | -11.6 | 103.3 | 0.400 | 42.1 | 4 / 1 |
+| ff -20 C 1.08 V | 8.50e-05 | -9.5 | 98.9 | 0.404 | 43.3 | 5 / 1 |
+| ff -20 C 1.2 V | 9.50e-05 | -7.7 | 103.0 | 0.398 | 44.2 | 5 / 1 |
+| ff 27 C 1.08 V | 1.60e-04 | -11.3 | 105.3 | 0.404 | 42.3 | 5 / 1 |
+| ff 27 C 1.2 V | 1.20e-04 | -8.9 | 108.7 | 0.398 | 43.6 | 5 / 1 |
+| ff 85 C 1.08 V | 3.70e-04 | -6.8 | 118.0 | 0.477 | 40.3 | 5 / 1 |
+| ff 85 C 1.2 V | 2.85e-04 | -3.8 | 121.2 | 0.468 | 42.3 | 5 / 1 |
 
 Small-signal figures and phase currents per corner (the int phase for the AC figures):
-`cuquad.benches.ota_ac.corner_table` on `build/ota/ota.spice`, 2026-12-17 14:31 UTC, commit
-4ccfcea with the runner change of the next commit. The operating points hold the outputs at
-VCM; the AC run loads the OTA as the int phase does (2.5 pF, Ci1 through the x-y switch back to
-the input, C1 to AC ground) and breaks the loop at the inputs (Middlebrook's double injection);
-UGF and PM are the OTA's open-loop differential gain's, loop f_T and PM the integrate-phase
-loop gain's.
+`cuquad.benches.ota_ac.corner_table` on `build/ota/ota.spice` of the run above, 2026-12-17 18:34
+UTC, commit b25d942. The operating points hold the outputs at VCM; the AC run loads the OTA as
+the int phase does (2.5 pF, Ci1 through the x-y switch back to the input, C1 to AC ground) and
+breaks the loop at the inputs (Middlebrook's double injection); UGF and PM are the OTA's
+open-loop differential gain's, loop f_T and PM the integrate-phase loop gain's.
 
 | corner | T (C) | VDD (V) | IDD az (uA) | IDD int (uA) | DC gain (dB) | UGF (MHz) | PM (deg) | loop f_T (MHz) | loop PM (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -20 | 1.08 | 49.9 | 118.8 | 29.5 | 27.3 | 81.9 | 20.5 | 83.2 |
-| tt | -20 | 1.2 | 52.4 | 127.1 | 29.8 | 29.2 | 81.4 | 21.8 | 83.9 |
-| tt | 27 | 1.08 | 52.6 | 127.3 | 29.2 | 26.3 | 82.0 | 19.7 | 83.6 |
-| tt | 27 | 1.2 | 54.5 | 133.9 | 29.6 | 27.6 | 81.6 | 20.6 | 84.1 |
-| tt | 85 | 1.08 | 57.5 | 135.8 | 28.7 | 24.6 | 82.2 | 18.4 | 84.0 |
-| tt | 85 | 1.2 | 59.0 | 141.4 | 29.2 | 25.7 | 81.7 | 19.2 | 84.2 |
-| ss | -20 | 1.08 | 45.7 | 106.2 | 30.0 | 24.7 | 81.7 | 18.5 | 82.4 |
-| ss | -20 | 1.2 | 49.8 | 118.6 | 30.3 | 27.8 | 81.2 | 20.8 | 83.6 |
-| ss | 27 | 1.08 | 49.7 | 117.9 | 29.8 | 25.1 | 81.6 | 18.8 | 82.8 |
-| ss | 27 | 1.2 | 52.3 | 126.5 | 30.1 | 26.9 | 81.2 | 20.1 | 83.6 |
-| ss | 85 | 1.08 | 53.1 | 127.6 | 29.4 | 24.4 | 81.5 | 18.3 | 83.1 |
-| ss | 85 | 1.2 | 54.9 | 134.1 | 29.8 | 25.6 | 81.1 | 19.1 | 83.5 |
-| ff | -20 | 1.08 | 52.8 | 128.1 | 29.0 | 28.6 | 82.2 | 21.4 | 83.9 |
-| ff | -20 | 1.2 | 54.6 | 134.9 | 29.3 | 30.0 | 81.8 | 22.4 | 84.3 |
-| ff | 27 | 1.08 | 56.3 | 135.6 | 28.5 | 26.6 | 82.6 | 19.9 | 84.5 |
-| ff | 27 | 1.2 | 57.8 | 141.4 | 28.9 | 27.7 | 82.2 | 20.7 | 84.7 |
-| ff | 85 | 1.08 | 71.7 | 145.4 | 27.6 | 23.8 | 83.5 | 17.7 | 85.4 |
-| ff | 85 | 1.2 | 73.2 | 150.8 | 28.2 | 25.0 | 82.8 | 18.6 | 85.3 |
+| tt | -20 | 1.08 | 57.6 | 129.9 | 44.4 | 26.4 | 78.6 | 19.8 | 79.9 |
+| tt | -20 | 1.2 | 60.7 | 138.8 | 44.9 | 28.3 | 78.3 | 21.1 | 80.7 |
+| tt | 27 | 1.08 | 60.9 | 139.9 | 44.4 | 25.8 | 78.7 | 19.3 | 80.2 |
+| tt | 27 | 1.2 | 63.2 | 146.9 | 45.0 | 27.2 | 78.3 | 20.3 | 80.7 |
+| tt | 85 | 1.08 | 66.4 | 151.0 | 43.8 | 24.4 | 78.9 | 18.2 | 80.5 |
+| tt | 85 | 1.2 | 68.2 | 156.8 | 44.7 | 25.6 | 78.4 | 19.1 | 80.7 |
+| ss | -20 | 1.08 | 52.4 | 116.3 | 44.4 | 23.4 | 78.5 | 17.6 | 79.3 |
+| ss | -20 | 1.2 | 57.6 | 130.1 | 44.4 | 26.2 | 78.2 | 19.6 | 80.6 |
+| ss | 27 | 1.08 | 57.3 | 130.0 | 44.3 | 24.2 | 78.4 | 18.1 | 79.6 |
+| ss | 27 | 1.2 | 60.6 | 139.2 | 44.7 | 25.9 | 78.1 | 19.4 | 80.5 |
+| ss | 85 | 1.08 | 61.3 | 141.4 | 44.0 | 23.8 | 78.3 | 17.8 | 79.8 |
+| ss | 85 | 1.2 | 63.5 | 148.1 | 44.6 | 25.1 | 77.9 | 18.7 | 80.3 |
+| ff | -20 | 1.08 | 61.1 | 139.7 | 44.7 | 28.2 | 78.9 | 21.1 | 80.4 |
+| ff | -20 | 1.2 | 63.3 | 146.7 | 45.4 | 29.7 | 78.5 | 22.2 | 80.9 |
+| ff | 27 | 1.08 | 65.1 | 149.5 | 44.3 | 26.5 | 79.2 | 19.8 | 80.9 |
+| ff | 27 | 1.2 | 66.9 | 155.6 | 45.1 | 27.8 | 78.8 | 20.8 | 81.1 |
+| ff | 85 | 1.08 | 81.7 | 164.4 | 43.0 | 23.8 | 80.1 | 17.8 | 81.7 |
+| ff | 85 | 1.2 | 83.4 | 170.0 | 44.2 | 25.2 | 79.5 | 18.8 | 81.6 |
 
-The DC gain of the AC run (method 2) and of the bench's static closed-loop error (method 1,
-the `ota.dc_gain` figures above) agree within 0.2-0.5 dB at tt 27 C, ss -20 C and ff 85 C
-(`tests/test_crosscheck_ota.py::test_dc_gain`, band 3 dB).
+The bench's DC gain (method 1, the `ota.dc_gain` figures, read between the bench's two static
+states at -0.4 V and +0.4 V of differential output) reads 1.1-2.9 dB below the AC run's at the
+operating point with the outputs at VCM;
+`tests/test_crosscheck_ota.py::test_dc_gain` holds them within 3 dB at tt 27 C, ss -20 C and
+ff 85 C.
 
 Extended corners of the same run (printed by the verdict, judged by no row): the worst is fs
-85 C 1.08 V (slow nfet, fast pfet): settle 1.54e-3, output CM +67 mV, and both start-ups never
-stay inside the CM window in 40 periods (figure 41); idd 116.8 uA at fs 85 C 1.2 V.
+85 C (slow nfet, fast pfet): settle 2.7e-3 at 1.2 V, output CM +51 mV at 1.08 V, and the ramp
+start-up at 1.08 V never stays inside the CM window in 40 periods (figure 41).
 
 How each figure is made: `ota.settle` = |vd(end of int) - vd(reference)| / 0.4 V, the larger of
 the two steps; `ota.cm` the output CM minus VCM at the end of the int phase, the larger in
@@ -436,17 +444,162 @@ ramping over 1 us, and with the supply on and both outputs starting at VDD (40 p
 means never). `ota.mc`: 40 fixed seeds (`cuquad/benches/seeds.py`) at ss_mm and ff_mm, each
 sample judged on ota.settle and ota.cm.
 
-Why `ota.mc` is missed: 17 of 40 samples at ss_mm and 18 of 40 at ff_mm leave the CM window
-(CM from -98 to +57 mV), and 4 at ss_mm pass 1e-3 of settle (worst 2.2e-3). The dynamic
-common-mode detector is reset in every az phase, so the CM loop has no memory from one period
-to the next: its proportional gain (0.61-0.82 mS with the detector replaced by its capacitive
-ratio, `tests/test_crosscheck_ota.py`) must absorb, within each int phase, every mismatch
+Why `ota.mc` is missed: at ss_mm 13 samples leave the CM window (CM -61 to +64 mV) and 23 pass
+1e-3 of settle (worst 1.0e-2); at ff_mm 15 and 8 (CM -80 to +67 mV, settle up to 2.7e-3). The
+dynamic common-mode detector is reset in every az phase, so the CM loop has no memory from one
+period to the next: its proportional gain must absorb, within each int phase, every mismatch
 between the CMFB-set pMOS sources and the input-stage-set nMOS outputs, and the comparator's
 offset. A hand budget of the kit's mismatch coefficients at weak-inversion gm/Id (attempt 4 of
 the design log) puts the largest share in the CM reference mirror; no run has isolated the
-terms one by one. Three attempts to reach the row (an integrating CM correction in two forms, and
-larger devices in the CM path) are recorded with their figures in `docs/design-log-ota.md`;
-none met it, and the row stands on the unmet list with its best figure (20 of 40).
+terms one by one. Three attempts to reach the row (an integrating CM correction in two forms,
+and larger devices in the CM path) are recorded with their figures in the design log; none met
+it. The higher-gain design of attempts 10 and 11 settles worse with mismatch than attempt 8 did
+(23 settle failures at ss_mm against 4): not analysed yet. The row stands on the unmet list with
+its best figure, 20 of 40 (ss_mm) and 22 of 40 (ff_mm), from the OTA of attempt 8, which cannot
+serve the biquad. The band-pass biquad's own Monte Carlo row, judged on f0 and Q, is met (40 of
+40 at both corners, below).
+
+## The band-pass biquad (schematic)
+
+### The circuit, as read from the paper
+
+The Improved AZI paper's figures are missing from its text copy, so the project reads the
+biquad's connections from its text and its equations 1 to 5 (sections Improved AZI circuit and
+Band-pass filter design). The reading the issue proposed is the one the sympy derivation
+confirms; it does not disagree anywhere:
+
+- each stage, per side: its input capacitor from the stage's input to node x (the OTA's input);
+  Ci from node y to the stage's output; a switch x-y closed while the stage integrates; a switch
+  x-output and the OTA's own output reset to VCM closed while it auto-zeroes (y floats and Ci keeps
+  its charge);
+- stage 1 (OTA XO1) integrates in `int` and auto-zeroes in `az`: C1 from the filter's input,
+  Ci1, and Cf from stage 2's output back to x1, crossed between the sides (the minus sign of
+  equation 3);
+- stage 2 (OTA XO2) integrates in `az` and auto-zeroes in `int` (equation 3 takes V2 only from
+  the half period before): C2 from stage 1's output, Ci2, and Cc directly across x2 and stage 2's
+  output, so it is emptied at every auto-zero (equation 4: Ci2 + Cc takes the new charge, Ci2
+  alone keeps the old);
+- the output is stage 2's, valid at the end of its integrate window (the clock's az window).
+
+Switches are `nfet_01v8_lvt` W=40 L=0.35 whose channel sits at VCM when on; capacitors are
+25.0 fF `cap_mim_m3_1` units (side 3.385 um): C1 20, C2 92, Ci1 78, Ci2 86, Cc 12, Cf 77 units
+(within 0.5 % of the set; the variant refuses a unit that leaves any capacitor more than 1 % off a
+whole count). The derivation, its equations and the finite-gain table are in
+`docs/bandpass-hz.md`; `make coefficients` prints the comparison.
+
+### H(z) against the paper's equation 5 (report row `bandpass.coefficients`)
+
+`python -m cuquad.cells.bandpass_hz` (sympy, ideal OTAs, the paper's set, 6 MHz):
+
+    derived:   H(z) = 0.241758 (z^-1 - z^-1/2) / (1 - 0.949199 z^-1 + 0.877551 z^-2)
+    published: H(z) = 0.241 (z^-1 - z^-1/2) / (1 - 0.0949 z^-1 + 0.877 z^-2)
+
+g and a2 agree (ratios 1.0032 and 1.0006) and the numerator's sign and delay agree; a1 does not:
+0.949199 derived against 0.0949 published, a ratio of 10.002. The derived poles sit at f0 0.9946
+MHz, Q 7.974, where the paper states 1 MHz and Q 8; equation 5's denominator as printed would put
+them at 1.4529 MHz, Q 11.59. The report prints the disagreement and edits neither side.
+
+### The bench and how each figure is made
+
+- The bench (`benches/bandpass_bench.sp`, `benches/bandpass_tones.sp`, `cuquad/benches/bandpass.py`)
+  drives the block with ideal sources: VDD, VCM, 10 uA out of each OTA's bias pin, the project's
+  clock at 6 MHz (78 ns windows, 1 ns edges, 5.33 ns non-overlap; AZB and INTB the complements)
+  and a differential input. The output is sampled once a clock period at the end of stage 2's
+  integrate window, for a record that follows 120 periods of start (the resonance's time constant
+  is about 15 periods).
+- Tones run (one transient a condition or sample): nine tones 0.80-1.20 MHz, 50 kHz apart, 20 mV
+  each, every one on a bin of the 120-period record. Each tone's complex gain is fitted by least
+  squares at the sample times; f0 and Q come from a fit of the nine gains (Levy's linear least
+  squares: a second-order denominator and a numerator in 1, z^-1/2, z^-1, z^-3/2), f0 = |s| / 2 pi
+  and Q = |s| / 2 |Re s| for s = 6 MHz x ln p. A three-term numerator misfit the transistor-level
+  response by 1.2-1.4 % and read Q 1.9 % high; with four terms the misfit is 0.02-0.03 %.
+- THD run: one tone, driven to 1.05 x 0.8 Vpp at the output by the fitted response; the output
+  must reach 0.8-0.864 Vpp or the run is an error. The record is 240 periods (25 kHz bins) and
+  the tone the bin nearest the fitted f0 whose harmonics 2 to 5 all land on bins of their own.
+  Sampled at 6 MHz, a 1 MHz tone would put its 3rd harmonic on half the clock rate, its 4th
+  (4 MHz, aliased to 2 MHz) on its 2nd and its 5th (5 MHz, aliased to 1 MHz) on itself; 0.975 MHz
+  (bin 39) puts them on bins 78, 117, 84 and 45. THD is the least-squares fit of the fundamental
+  and harmonics 2 to 5 at their aliased frequencies (the FFT reading of the same record is the
+  cross-check).
+- `bandpass.idd`: the current from VDD over the record's last clock period (both OTAs and their
+  bias; the switches and capacitors draw nothing from VDD). `bandpass.az_current_ratio`: each
+  OTA's supply current (through 0 V sources in a measurement copy of the block) over its own az
+  window and over its own int window, both OTAs summed, az over int.
+- `bandpass.mc`: the tones run at 40 fixed seeds in ss_mm and in ff_mm, 27 C, 1.08 V, each
+  sample judged on bandpass.f0 and bandpass.q.
+
+### Measured figures
+
+Run: `make signoff CELL=bandpass FORM=full JOBS=5` on 2026-12-17, started 17:53 UTC at commit
+40b52ac, benches finished 18:24 UTC (the results record commit e7eb5da, whose product files are
+40b52ac's): 89 tones runs in 1652 s of wall time and 9 THD runs in 205 s, 7057 s of ngspice CPU
+summed over the runs, with the OTA's full form running beside it on the same 8 cores (3 workers).
+Default `BandpassVariant`. The five binding rows went into the ledger from this run.
+
+| row | kind | worst figure | at | limit | margin |
+|---|---|---|---|---|---|
+| bandpass.f0 | binding | 0.9781 MHz (greatest 0.9827 MHz, ff -20 C) | ss 85 C 1.2 V | 0.96 .. 1.04 MHz | 18.1 kHz (1.9 %) |
+| bandpass.q | binding | 6.977 (greatest 7.136, ff -20 C) | ff 85 C 1.2 V | 6.5 .. 9.5 | 0.48 |
+| bandpass.thd | binding | -54.6 dB at 0.815 Vpp | tt 85 C 1.2 V | <= -40 dB | 14.6 dB |
+| bandpass.idd | binding | 248.1 uA | ff 85 C 1.2 V | <= 500 uA | 2.0x |
+| bandpass.mc | binding | 40 of 40 (ss_mm), 40 of 40 (ff_mm) | 27 C 1.08 V | >= 38 of 40 | 2 samples each |
+| bandpass.az_current_ratio | stretch | 0.460 | ff 85 C 1.2 V | <= 0.40 | missed at 4 of 9 (0.391-0.414 elsewhere) |
+| bandpass.coefficients | report | a1 derived 0.949199 against 0.0949 published (ratio 10.002); g and a2 agree | | printed | |
+
+Per condition (1.2 V):
+
+| condition | f0 (MHz) | Q | THD (dB) at Vpp | idd (uA) | az/int ratio |
+|---|---|---|---|---|---|
+| tt -20 C | 0.9815 | 7.093 | -65.2 at 0.829 | 202.0 | 0.403 |
+| tt 27 C | 0.9808 | 7.071 | -60.1 at 0.825 | 213.5 | 0.392 |
+| tt 85 C | 0.9791 | 7.008 | -54.6 at 0.815 | 225.9 | 0.396 |
+| ss -20 C | 0.9795 | 7.032 | -64.7 at 0.828 | 189.5 | 0.414 |
+| ss 27 C | 0.9793 | 7.030 | -60.5 at 0.824 | 202.9 | 0.401 |
+| ss 85 C | 0.9781 | 6.989 | -54.9 at 0.815 | 215.0 | 0.391 |
+| ff -20 C | 0.9827 | 7.136 | -65.1 at 0.831 | 212.4 | 0.395 |
+| ff 27 C | 0.9815 | 7.096 | -60.0 at 0.825 | 223.9 | 0.392 |
+| ff 85 C | 0.9787 | 6.977 | -55.7 at 0.816 | 248.1 | 0.460 |
+
+Monte Carlo (40 fixed seeds each, 27 C, 1.08 V): ss_mm f0 0.9609-0.9800 MHz, Q 6.564-7.227;
+ff_mm f0 0.9656-0.9820 MHz, Q 6.827-7.188; every sample met both rows. The thinnest margins are
+in ss_mm: sample 8 (seed 1009) at f0 0.9609 MHz (0.9 kHz above 0.96 MHz) and sample 18 (seed
+1019) at Q 6.564. The design log (`docs/design-log-bandpass.md`) records how the switches and the
+OTA's output resets came to W=40: with W=10 four ss_mm samples of 34 fell below 0.96 MHz.
+
+The THD's harmonics are small next to the limit at every corner: at tt 27 C the 3rd and 5th
+harmonics are 0.25 and 0.6 per mille of the fundamental (the 2nd and 4th about 0.002 per mille,
+the circuit being differential). The per-tone gains' peak is 0.86-0.92 (the ideal network's
+1.17): the finite OTA gain lowers Q from 7.97 to about 7.0 and with it the peak.
+
+![fitted magnitude](docs/bandpass_response.png)
+
+`docs/bandpass_response.png` (written by the flow as `build/bandpass/sim/schematic/response.png`,
+4.6 kB, from the run above): |H| at tt 27 C 1.2 V, 0.7-1.3 MHz. Solid: the resonance fitted to
+the transistor-level tones run (f0 0.9808 MHz, Q 7.071, misfit 0.03 %); dashed: the resonance
+fitted to the ideal-element model's tones run, same bench and fit (f0 0.9937 MHz, Q 7.965);
+squares: the transistor-level per-tone gains.
+
+### Cross-checks (`tests/test_crosscheck_bandpass.py`)
+
+Each is tight enough to catch a factor of 2, a swapped sense and min for max; the bands and their
+reasons are in `cuquad/benches/bandpass_xcheck.py`. Figures of `pytest -s -m flow
+tests/test_crosscheck_bandpass.py` on the two full-form builds above (tt 27 C 1.2 V), 2026-12-17
+18:37 UTC, commit b25d942:
+- f0 and Q against the ideal-element model (ideal opamps of gain 1e5, ideal switches and
+  capacitors, the same connection tables and bench: f0 0.99366 MHz, Q 7.965): ratios 0.9871 and
+  0.8878 (bands 0.975-0.995 and 0.85-0.95: the finite gain lowers both); against the sympy H(z)
+  (0.99368 MHz, 7.966): 0.9871 and 0.8877; the ideal model against the sympy H(z): 0.99999 and
+  0.99981; against the finite-gain H(z) at the OTA's bench DC gain at the same corner (43.36 dB,
+  A = 147: 0.98288 MHz, Q 7.085): 0.9979 and 0.9982 (bands 0.99-1.01 and 0.95-1.05). Planted
+  ideal models fall outside the bands: Ci2 doubled (f0 ratio 1.406, Q 0.654), C2 halved (1.430,
+  1.286), stage 2 on the other clock (1.180, 6.55).
+- The per-tone fit against an FFT of the same samples: within 5.9e-13 relative (band 1e-6).
+- `bandpass.idd` (213.5 uA) against twice the OTA's own `ota.idd` at the same corner (103.0 uA):
+  ratio 1.036 (band 0.90-1.10).
+- THD by the fit and by the FFT of the same record: -60.089 dB both (band 0.5 dB); a 3rd
+  harmonic planted in a record is read alike by both.
+
+### Faults on the schematic (`tests/test_faults_bandpass.py`)
 
 ## Not built yet, and unmet
 
