@@ -688,3 +688,34 @@ def test_summary_names_each_row() -> None:
                      "  bandpass.mc (bandpass.f0): 1 samples, 1e+06 .. 1e+06",
                      "  bandpass.mc (bandpass.q): 1 samples, 8 .. 8",
                      "  bandpass.thd: no figures"]
+
+
+# ------------------------------------------------------------------ THD below 0.8 Vpp
+# h3 = 10^(-40/20) = 0.01 is THD -40 dB, the row's limit; a compressed output that stays below
+# 0.8 Vpp gives a figure only when its THD is already above the limit (it can only grow with the
+# level), else the run decides nothing.
+@pytest.mark.parametrize("h3, ok", [
+    (0.01 * 1.001, True),   # -39.99 dB, above the limit: a lower bound that fails the row
+    (0.01 * 0.999, False),  # -40.01 dB, within it: the figure at 0.8 Vpp is not known
+    (0.02, True), (0.001, False),
+])
+def test_thd_figure_below_the_level(h3: float, ok: bool) -> None:
+    rec = thd_record(0.7, h3=h3)
+    if ok:
+        fig = B.thd_figure(rec, THD_T, THD_F, -40.0)
+        assert fig.below_level and fig.output_pp == pytest.approx(0.7, rel=1e-9)
+        assert fig.db == pytest.approx(20 * math.log10(h3), abs=1e-6) and fig.db > -40.0
+    else:
+        with pytest.raises(B.BenchError, match="the figure at 0.8 Vpp is not known"):
+            B.thd_figure(rec, THD_T, THD_F, -40.0)
+    with pytest.raises(B.BenchError, match="the output reached"):
+        B.thd_figure(rec, THD_T, THD_F)  # no limit given: nothing decided below the level
+
+
+def test_thd_figure_at_the_level_ignores_the_limit() -> None:
+    """At 0.8 Vpp the figure stands whatever it is (the verdict judges it), and is not marked."""
+    for h3 in (0.001, 0.02):
+        fig = B.thd_figure(thd_record(0.808, h3=h3), THD_T, THD_F, -40.0)
+        assert not fig.below_level and fig.db == pytest.approx(20 * math.log10(h3), abs=1e-6)
+    with pytest.raises(B.BenchError, match="the output reached"):
+        B.thd_figure(thd_record(0.9, h3=0.02), THD_T, THD_F, -40.0)  # above the band: an error

@@ -29,7 +29,9 @@ Two runs a nominal condition (library section, temperature, supply), in this ord
           4th on the 2nd and the 5th on the fundamental; the tone moves to 0.975 MHz, harmonics on
           bins 78, 117, 84, 45), its input amplitude set from the fitted response so that the
           output is THD_AIM times 0.8 Vpp differential; the run must reach 0.8 Vpp (within
-          THD_LEVEL of it, above) or it is an error:
+          THD_LEVEL of it, above) or it is an error, but for one case: an output compressed
+          below 0.8 Vpp whose THD is already above the row's limit gives its figure (a lower
+          bound of the THD at 0.8 Vpp, noted so), since THD only grows with the level:
             bandpass.thd  tones.thd_fit: least squares of the fundamental and harmonics 2..5 at
                           their aliased frequencies, in dB (the FFT reading, tones.thd_fft, is the
                           cross-check's)
@@ -133,21 +135,25 @@ def read_cell(path: Path) -> BandpassVariant:
 
 # ------------------------------------------------------------------ the measurement copy
 def meas_copy(netlist: Path, name: str, ota: str) -> str:
-    """The biquad's subcircuit `name` copied as `<name>_meas`: every instance of subcircuit `ota`
-    has its VDD pin on its own net (vdd_<instance>) joined to VDD through a 0 V source
-    (VM<instance without its X>, e.g. VMO1 for XO1), so the bench can read each OTA's supply
-    current; nothing else is changed. The OTA's port order is read from the same file."""
+    """The biquad's subcircuit `name` copied as `<name>_meas`: every instance of subcircuit `ota`,
+    or of another subcircuit of the file with the same ports in the same order (a changed copy
+    of the OTA, as a fault may give one stage), has its VDD pin on its own net (vdd_<instance>)
+    joined to VDD through a 0 V source (VM<instance without its X>, e.g. VMO1 for XO1), so the
+    bench can read each OTA's supply current; nothing else is changed. The OTA's port order is
+    read from the same file; the copy must hold two such instances."""
     try:
         lines = joined_lines(netlist.read_text())
     except FileNotFoundError as e:
         raise BenchError(f"{netlist}: netlist is missing") from e
-    ota_ports: list[str] | None = None
+    ports_of: dict[str, list[str]] = {}
     for line in lines:
         w = line.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == ota.lower():
-            ota_ports = [p.upper() for p in w[2:] if "=" not in p]
+        if len(w) >= 2 and w[0].lower() == ".subckt":
+            ports_of[w[1].lower()] = [p.upper() for p in w[2:] if "=" not in p]
+    ota_ports = ports_of.get(ota.lower())
     if ota_ports is None or "VDD" not in ota_ports:
         raise BenchError(f"{netlist}: no '.subckt {ota}' with a VDD port")
+    like = {n for n, ps in ports_of.items() if ps == ota_ports}
     at = ota_ports.index("VDD")
     out: list[str] = []
     inside = False
@@ -166,7 +172,7 @@ def meas_copy(netlist: Path, name: str, ota: str) -> str:
             out.append(f".ends {name}_meas")
             inside = False
             break
-        if w[0].upper().startswith("X") and w[-1].lower() == ota.lower():
+        if w[0].upper().startswith("X") and w[-1].lower() in like:
             nets = w[1:-1]
             if len(nets) != len(ota_ports) or nets[at].upper() != "VDD":
                 raise BenchError(f"{netlist}: {w[0]} does not tie the OTA's VDD pin to VDD")
@@ -180,7 +186,8 @@ def meas_copy(netlist: Path, name: str, ota: str) -> str:
     if inside or not out:
         raise BenchError(f"{netlist}: no complete '.subckt {name}' ... '.ends'")
     if found != 2:
-        raise BenchError(f"{netlist}: subckt {name} holds {found} instances of {ota}; the bench reads two")
+        raise BenchError(f"{netlist}: subckt {name} holds {found} instances of {ota} (or of a subcircuit "
+                         "with its ports); the bench reads two")
     return "\n".join(out)
 
 
@@ -492,13 +499,22 @@ def thd_tone(res: tones.Resonance, f_clock: float) -> tuple[float, float]:
 
 @dataclass(frozen=True)
 class ThdFigure:
+    """THD by the fit (db) and by the FFT (fft_db) of one record, at the output it reached;
+    below_level: the output stayed below 0.8 Vpp and db is a lower bound of the THD there."""
+
     db: float
     output_pp: float
     fft_db: float
+    below_level: bool = False
 
 
-def thd_figure(rec: Record, timing: Timing, f: float) -> ThdFigure:
-    """THD of the record (fit method), checked to be at 0.8 Vpp differential output."""
+def thd_figure(rec: Record, timing: Timing, f: float, max_db: float | None = None) -> ThdFigure:
+    """THD of the record (fit method) at 0.8 Vpp differential output: the output must reach
+    0.8 Vpp (to THD_LEVEL above). An output that stays below 0.8 Vpp (a compressed stage) gives a
+    figure only when its THD is already above `max_db` (the row's limit, read from the table):
+    THD grows with the level, so the figure at 0.8 Vpp could only be worse and the row fails.
+    Below 0.8 Vpp with a THD within the limit, or with no limit given, decides nothing: an
+    error. An output above the band is an error too (the aim overshot)."""
     y = np.array(rec.vd)
     try:
         fit = tones.thd_fit(y, timing.times(), f, timing.clock.f_clock, n=timing.record, harmonics=HARMONICS)
@@ -506,10 +522,14 @@ def thd_figure(rec: Record, timing: Timing, f: float) -> ThdFigure:
     except tones.FitError as e:
         raise BenchError(f"THD fit: {e}") from e
     pp = 2 * fit.amplitudes[0]
-    if not THD_OUTPUT_PP <= pp <= THD_OUTPUT_PP * (1 + THD_LEVEL):
-        raise BenchError(f"THD run: the output reached {pp:.4g} Vpp, not {THD_OUTPUT_PP:g} Vpp "
-                         f"(to {THD_OUTPUT_PP * (1 + THD_LEVEL):.4g} Vpp)")
-    return ThdFigure(fit.db, pp, fft.db)
+    if THD_OUTPUT_PP <= pp <= THD_OUTPUT_PP * (1 + THD_LEVEL):
+        return ThdFigure(fit.db, pp, fft.db)
+    if pp < THD_OUTPUT_PP and max_db is not None and fit.db > max_db:
+        return ThdFigure(fit.db, pp, fft.db, below_level=True)
+    raise BenchError(f"THD run: the output reached {pp:.4g} Vpp, not {THD_OUTPUT_PP:g} Vpp "
+                     f"(to {THD_OUTPUT_PP * (1 + THD_LEVEL):.4g} Vpp), with THD {fit.db:.2f} dB"
+                     + ("" if max_db is None or pp > THD_OUTPUT_PP else f" within the row's {max_db:g} dB: "
+                        "the figure at 0.8 Vpp is not known"))
 
 
 # ------------------------------------------------------------------ jobs
@@ -655,9 +675,11 @@ def measurements(plan: Plan, recs: Mapping[Key, tuple[Record, Found]], resp: Map
                     out.append(Measurement(rid, c, t, v, az_current_ratio(rec)))
                 else:
                     assert found.tone is not None
-                    fig = thd_figure(rec, found.timing, found.tone[0])
+                    fig = thd_figure(rec, found.timing, found.tone[0], row.max_db)
+                    below = (f" (below {THD_OUTPUT_PP:g} Vpp: a lower bound of the THD there)"
+                             if fig.below_level else "")
                     out.append(Measurement(rid, c, t, v, fig.db,
-                                           note=f"{found.tone[0] / 1e6:.4g} MHz, {fig.output_pp:.4g} Vpp; "
+                                           note=f"{found.tone[0] / 1e6:.4g} MHz, {fig.output_pp:.4g} Vpp{below}; "
                                                 f"FFT {fig.fft_db:.2f} dB"))
     row = plan.row(MC)
     if row is not None:
