@@ -99,3 +99,37 @@ with no DC path, which the benches refuse as ngspice's singular-matrix warning).
 are run on the copy's schematic; tests/faults/ota_terms.toml names the row that must catch it.""", O,
  '    Row("XC3", CAP, ("OUTP", "cmd"), "cap_side", "cap_side", "nc3"),\n',
  '')
+BP='cuquad/cells/bandpass.py'
+make('bandpass_ci2_large', """
+This is a deliberate test bug, applied by tests/test_faults_bandpass.py to a copy of the tree only.
+Fault ci2_large (the schematic form): both sides of Ci2 (XCI2P, XCI2N) written in the biquad's
+netlist with 1.25 times the variant's unit count, rounded (86 units become 108 at the default
+variant: +25.6 %); the variant, and the netlist's comment line that lists the units, keep 86.
+Row bandpass.f0 is run on the copy's schematic; tests/faults/bandpass_terms.toml names the
+condition point where it must fail.""", BP,
+ '''    for c in CAPS:
+        lines.append(f"{c.name} {c.top} {c.bottom} {pdk.CAP_MIM} W={side} L={side} m={v.units(c.value)}")
+''',
+ '''    for c in CAPS:
+        m = round(v.units(c.value) * 1.25) if c.value == "ci2" else v.units(c.value)
+        lines.append(f"{c.name} {c.top} {c.bottom} {pdk.CAP_MIM} W={side} L={side} m={m}")
+''')
+make('bandpass_c3_open', """
+This is a deliberate test bug, applied by tests/test_faults_bandpass.py to a copy of the tree only.
+Fault c3_open (the schematic form): stage 1's OTA XO1 is an instance of `<ota>_c3open`, a copy
+of the OTA's subcircuit without its CMFB capacitor XC3 (OUTP to cmd), written after the intact
+OTA; XO2 keeps the intact OTA. XO1's CM detector then sees its OUTN alone. Row bandpass.thd
+(with the tones run it needs) is run on the copy's schematic; tests/faults/bandpass_terms.toml
+names the condition point where it must fail, or lists the fault as a miss.""", BP,
+ '''        ota_netlist(v.ota).rstrip("\\n"),
+        f".subckt {v.name} {' '.join(PORTS)}",
+        f"XO1 {' '.join(STAGE1_OTA)} {o}",
+''',
+ '''        ota_netlist(v.ota).rstrip("\\n"),
+        f"* {o}_c3open: {o} without XC3 (fault c3_open, a deliberate test bug)",
+        "\\n".join(x.replace(f".subckt {o} ", f".subckt {o}_c3open ").replace(f".ends {o}", f".ends {o}_c3open")
+                  for x in ota_netlist(v.ota).rstrip("\\n").splitlines()
+                  if not x.startswith("*") and not x.startswith("XC3 ")),
+        f".subckt {v.name} {' '.join(PORTS)}",
+        f"XO1 {' '.join(STAGE1_OTA)} {o}_c3open",
+''')
