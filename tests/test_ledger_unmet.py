@@ -192,7 +192,7 @@ def test_unmet_lists_everything_not_built_and_missing_verdicts(tmp_path: Path) -
     for item in ("branch.settle ['schematic', 'extracted']: no verdict.json for cell branch",
                  "bandpass.area (binding)", "bandpass.snr (stretch)", "yield.mc_long (capability)",
                  "views.lef (capability)", "decimator.alias (capability)", "  decimator\n",
-                 "switch_source_short (on bandpass)"):
+                 "steer_half_width (on bandpass)", "switch_source_short (on bandpass)"):
         assert item in out, item
     for rid in BANDPASS_BINDING:
         assert f"  {rid} ['schematic']: no verdict.json for cell bandpass\n" in out, rid
@@ -230,7 +230,7 @@ def _all_built_table(tmp: Path) -> Path:
     data: dict[str, Any] = tomllib.loads(TABLE_PATH.read_text())
     data["cell"] = [c for c in data["cell"] if c["id"] == "branch"]
     data["row"] = [r for r in data["row"] if r["id"].startswith("branch.")]
-    data["fault"] = [f for f in data["fault"] if f["state"] == "built"]
+    data["fault"] = [f for f in data["fault"] if f["state"] == "built" and f["designs"] == ["branch"]]
     p = tmp / "all_built.toml"
     p.write_text(dump_toml(data))
     return p

@@ -369,12 +369,13 @@ def test_fault_states_designs_and_patches() -> None:
     t = load_table(TABLE)
     built = {f.id: f for f in t.faults if f.built}
     assert set(built) == {"device_missized", "net_short", "net_open", "spacing_cut",
-                          "lvs_size_past_tolerance", "lvs_ports_swapped"}
+                          "lvs_size_past_tolerance", "lvs_ports_swapped", "ci2_large", "c3_open"}
     for fid, f in built.items():
-        assert f.designs == ("branch",)
-        assert f.patch == f"tests/faults/branch_{fid}.patch"
+        cell = "bandpass" if fid in ("ci2_large", "c3_open") else "branch"  # the band-pass's schematic forms
+        assert f.designs == (cell,)
+        assert f.patch == f"tests/faults/{cell}_{fid}.patch"
     not_built = {f.id for f in t.faults if not f.built}
-    assert not_built == {"ci2_large", "c3_open", "steer_half_width", "switch_source_short"}
+    assert not_built == {"steer_half_width", "switch_source_short"}
     assert all(f.designs == ("bandpass",) and f.patch is None for f in t.faults if not f.built)
 
 
