@@ -227,10 +227,19 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   mismatch coefficients; pedestal single-ended step against a one-switch deck.
 - OTA faults (`tests/test_faults_ota.py`, `tests/faults/ota_terms.toml`): the specification's
   `steer_half_width` (the steering device XM7B written at half its W in the OTA's netlist) and
-  `c3_open` (CMFB capacitor C3's top plate on a net of its own), each a patch of the OTA's
+  `c3_open` (CMFB capacitor C3 left out of the OTA's netlist), each a patch of the OTA's
   generator applied to a copy, run through the OTA's benches in the short form on the row that
   must catch them (`ota.cm`, failing at ff 85 C 1.08 V and at tt 27 C 1.2 V respectively); the
   unpatched copy must pass. LVS will also catch steer_half_width once the OTA's layout exists.
+- Band-pass faults (`tests/test_faults_bandpass.py`, `tests/faults/bandpass_terms.toml`): the
+  specification's `ci2_large` (both sides of Ci2 written with 108 units instead of 86 in the
+  biquad's netlist, +25.6 %; its layout form comes with the layout) and `c3_open` (stage 1's OTA
+  XO1 on a copy of the OTA without XC3; XO2 intact), each a patch of the biquad's generator run
+  through the benches in the short form on the row the specification names. Each row's control
+  (the unpatched copy) must pass it. `ci2_large` fails `bandpass.f0` at every CI point (0.871 to
+  0.875 MHz against 0.978 to 0.983 MHz unpatched; run of 2026-12-17, commit b5de8f4). `c3_open`
+  is a listed miss: the bench refuses the THD control (runs short of 0.8 Vpp) and cannot run on
+  a netlist whose two OTAs are different subcircuits (figures in the terms file).
 - OTA cross-checks (`tests/test_crosscheck_ota.py`, `cuquad/benches/ota_ac.py`), each against an
   independent simulation or calculation at the same corner: the closed-loop time constant
   1/(2 pi f_T) from an AC run of the OTA loaded as in the int phase (loop gain by Middlebrook's
@@ -441,12 +450,13 @@ none met it, and the row stands on the unmet list with its best figure (20 of 40
 - the OTA's extracted views of its five binding rows, and its layout (DRC, LVS, PEX, ABUT): not
   built (a later issue);
 - the band-pass, low-pass, yield, views and decimator rows; the cells bandpass, op0, lowpass4,
-  clockgen5 and decimator; the four band-pass faults (ci2_large, c3_open, steer_half_width,
-  switch_source_short) as the specification plants them (their OTA schematic forms run in
-  `tests/test_faults_ota.py`);
+  clockgen5 and decimator; the band-pass faults steer_half_width and switch_source_short as the
+  specification plants them (the OTA schematic forms of steer_half_width and c3_open run in
+  `tests/test_faults_ota.py`; ci2_large and c3_open are built in their band-pass schematic forms);
 - the listed misses of `spec/misses.toml`: two OTA cross-check cases at ss -20 C 1.08 V (the
   bench step's settling tail against the AC time constant, and the predicted output CM against
-  the bench's), kept in as strict xfail.
+  the bench's), and two band-pass fault cases (the THD control the bench refuses, and c3_open
+  not caught), kept in as strict xfail.
 
 Stretch rows missed (printed, gating nothing): `branch.settle_1v0` (0.204 mV at ss -20 C 1.0 V,
 schematic), `ota.az_current_ratio` (0.465 at ff 85 C 1.08 V), `ota.dc_gain` (27.4-29.8 dB
