@@ -3,11 +3,9 @@ biquad's generator applied to a copy of the tree; the copy's netlist is generate
 (`python -m cuquad.cells --cell bandpass`) and the biquad's benches run in CI's short form on the
 named row (`python -m cuquad.benches ... --rows ROW --form short`; bandpass.thd runs the tones
 run first, as the bench does for it); the row's verdict must FAIL at the named condition point.
-The same bench on one unpatched copy, run once per named row, is the control and must PASS that
-row, or no fault of the row counts as caught. The rows' controls are run apart, not in one
-bench call: a call measures all its rows or none, so a THD run the bench refuses would leave
-bandpass.f0 without a control. A bench that could not run (non-zero exit, a failure file)
-caught nothing. A case spec/misses.toml lists carries the listed-miss mark
+The same bench on an unpatched copy, run once for every named row together, is the control and
+must PASS those rows, or nothing counts as caught. A bench that could not run (non-zero exit, a
+failure file) caught nothing. A case spec/misses.toml lists carries the listed-miss mark
 (tests/conftest.py's listed_miss); a fault the terms list as a miss (`miss = true`) is one.
 """
 
@@ -94,58 +92,28 @@ def test_a_bench_that_cannot_run_caught_nothing(tmp_path: Path) -> None:
         row_verdicts(copy, ["bandpass.f0"])
 
 
-ROWS = sorted({str(f["row"]) for f in CATALOG})
-CONTROL_TEST = f"{THIS}::test_control_unpatched_copy_passes"
-
-
-class Control:
-    """The unpatched copy (made once) and each row's control verdict, measured once: a row's
-    bench run that could not run is kept and raised again for every case that needs it."""
-
-    def __init__(self, base: Path) -> None:
-        self.base = base
-        self.copy: Path | None = None
-        self.done: dict[str, V.RowVerdict | NotCaught] = {}
-
-    def row(self, row: str) -> V.RowVerdict:
-        if row not in self.done:
-            if self.copy is None:
-                self.copy = prepared_copy(self.base / "tree", None)
-            try:
-                self.done[row] = row_verdicts(self.copy, [row])[row]
-            except NotCaught as e:
-                self.done[row] = e
-        got = self.done[row]
-        if isinstance(got, NotCaught):
-            raise NotCaught(f"control of {row}: {got}")
-        return got
-
-
 @pytest.fixture(scope="module")
-def control(tmp_path_factory: pytest.TempPathFactory) -> Control:
-    return Control(tmp_path_factory.mktemp("bandpass_control"))
-
-
-def passing_control(control: Control, row: str) -> V.RowVerdict:
-    rv = control.row(row)
-    print(f"control {row} {rv.status}: {figures(rv)}")
-    assert rv.status == V.PASS, (row, rv.reasons)
-    return rv
+def control(tmp_path_factory: pytest.TempPathFactory) -> dict[str, V.RowVerdict]:
+    """Every named row on an unpatched copy, in one bench run: each must pass."""
+    copy = prepared_copy(tmp_path_factory.mktemp("bandpass_control") / "tree", None)
+    out = row_verdicts(copy, sorted({str(f["row"]) for f in CATALOG}))
+    for row, rv in out.items():
+        print(f"control {row} {rv.status}: {figures(rv)}")
+        assert rv.status == V.PASS, (row, rv.reasons)
+    return out
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("row", [pytest.param(r, id=r, marks=listed_miss(f"{CONTROL_TEST}[{r}]")) for r in ROWS])
-def test_control_unpatched_copy_passes(control: Control, row: str) -> None:
-    passing_control(control, row)
+def test_control_unpatched_copy_passes(control: dict[str, V.RowVerdict]) -> None:
+    assert set(control) == {str(f["row"]) for f in CATALOG}
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("fault", [pytest.param(f, id=str(f["id"]), marks=listed_miss(f"{CAUGHT_TEST}[{f['id']}]"))
                                    for f in CATALOG])
-def test_bandpass_fault_is_caught(fault: dict[str, Any], control: Control, tmp_path: Path) -> None:
-    row = str(fault["row"])
-    passing_control(control, row)  # nothing counts as caught unless the unpatched copy passes the row
+def test_bandpass_fault_is_caught(fault: dict[str, Any], control: dict[str, V.RowVerdict], tmp_path: Path) -> None:
     copy = prepared_copy(tmp_path / "tree", ROOT / str(fault["patch"]))
+    row = str(fault["row"])
     rv = row_verdicts(copy, [row])[row]
     print(f"{fault['id']} {row} {rv.status}: {figures(rv)}")
     p, t, v = fault["at"]

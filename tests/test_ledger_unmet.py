@@ -55,7 +55,7 @@ def test_committed_ledger_loads() -> None:
 def test_committed_misses_load_and_each_names_a_test() -> None:
     misses = U.load_misses(MISSES)
     assert {m.id for m in misses} == {"ota-settle-crosscheck-ss-20", "ota-cm-crosscheck-ss-20",
-                                      "bandpass-thd-control-not-measured", "bandpass-c3-open-not-measured"}
+                                      "bandpass-c3-open-not-measured"}
     for m in misses:
         assert m.test.startswith("tests/") and "::" in m.test
 
