@@ -235,11 +235,12 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   specification's `ci2_large` (both sides of Ci2 written with 108 units instead of 86 in the
   biquad's netlist, +25.6 %; its layout form comes with the layout) and `c3_open` (stage 1's OTA
   XO1 on a copy of the OTA without XC3; XO2 intact), each a patch of the biquad's generator run
-  through the benches in the short form on the row the specification names. Each row's control
-  (the unpatched copy) must pass it. `ci2_large` fails `bandpass.f0` at every CI point (0.871 to
-  0.875 MHz against 0.978 to 0.983 MHz unpatched; run of 2026-12-17, commit b5de8f4). `c3_open`
-  is a listed miss: the bench refuses the THD control (runs short of 0.8 Vpp) and cannot run on
-  a netlist whose two OTAs are different subcircuits (figures in the terms file).
+  through the benches in the short form on the row the specification names; the unpatched copy
+  must pass both rows (one bench run). `ci2_large` fails `bandpass.f0` at every CI point (0.871
+  to 0.875 MHz against 0.978 to 0.983 MHz unpatched; run of 2026-12-17, commit 6220d18).
+  `c3_open` is a listed miss: the bench cannot run on a netlist whose two OTAs are different
+  subcircuits, and in a scratch run that got past that its THD runs fell short of 0.8 Vpp
+  (figures in the terms file).
 - OTA cross-checks (`tests/test_crosscheck_ota.py`, `cuquad/benches/ota_ac.py`), each against an
   independent simulation or calculation at the same corner: the closed-loop time constant
   1/(2 pi f_T) from an AC run of the OTA loaded as in the int phase (loop gain by Middlebrook's
@@ -455,8 +456,8 @@ none met it, and the row stands on the unmet list with its best figure (20 of 40
   `tests/test_faults_ota.py`; ci2_large and c3_open are built in their band-pass schematic forms);
 - the listed misses of `spec/misses.toml`: two OTA cross-check cases at ss -20 C 1.08 V (the
   bench step's settling tail against the AC time constant, and the predicted output CM against
-  the bench's), and two band-pass fault cases (the THD control the bench refuses, and c3_open
-  not caught), kept in as strict xfail.
+  the bench's), and the band-pass fault c3_open (not caught: the bench cannot run on it), kept
+  in as strict xfail.
 
 Stretch rows missed (printed, gating nothing): `branch.settle_1v0` (0.204 mV at ss -20 C 1.0 V,
 schematic), `ota.az_current_ratio` (0.465 at ff 85 C 1.08 V), `ota.dc_gain` (27.4-29.8 dB
