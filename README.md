@@ -237,7 +237,7 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   XO1 on a copy of the OTA without XC3; XO2 intact), each a patch of the biquad's generator run
   through the benches in the short form on the row the specification names; the unpatched copy
   must pass both rows (one bench run). `ci2_large` fails `bandpass.f0` at every CI point (0.871
-  to 0.875 MHz against 0.978 to 0.983 MHz unpatched; run of 2026-12-17, commit 6220d18).
+  to 0.875 MHz against 0.978 to 0.983 MHz unpatched; run of 2026-12-17, commit 3a94775).
   `c3_open` is a listed miss: the bench cannot run on a netlist whose two OTAs are different
   subcircuits, and in a scratch run that got past that its THD runs fell short of 0.8 Vpp
   (figures in the terms file).
