@@ -252,9 +252,9 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   through the benches in the short form on the row the specification names; the unpatched copy
   must pass both rows (one bench run). `ci2_large` fails `bandpass.f0` at every CI point (0.871
   to 0.875 MHz against 0.978 to 0.983 MHz unpatched; run of 2026-12-17, commit 3a94775).
-  `c3_open` is a listed miss: the bench cannot run on a netlist whose two OTAs are different
-  subcircuits, and in a scratch run that got past that its THD runs fell short of 0.8 Vpp
-  (figures in the terms file).
+  `c3_open` fails `bandpass.thd` at every CI point (-33.2 to -34.6 dB against -54.9 to -65.1 dB
+  unpatched; its outputs stay below 0.8 Vpp, and a THD already past the limit below the level
+  is a figure: run of 2026-12-17 18:38 UTC, commit 875f1f2).
 - OTA cross-checks (`tests/test_crosscheck_ota.py`, `cuquad/benches/ota_ac.py`), each against an
   independent simulation or calculation at the same corner: the closed-loop time constant
   1/(2 pi f_T) from an AC run of the OTA loaded as in the int phase (loop gain by Middlebrook's
