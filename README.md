@@ -611,21 +611,39 @@ tests/test_crosscheck_bandpass.py` on the two full-form builds above (tt 27 C 1.
 
 ### Faults on the schematic (`tests/test_faults_bandpass.py`)
 
+Both of the specification's band-pass faults that live in the schematic are built as patches of
+the biquad's generator, applied to a copy of the tree and run through the short form of the row
+the specification names; the unpatched copy must pass the same rows:
+- `ci2_large`: Ci2 108 units a side instead of 86 (+25.6 %) in the netlist. `bandpass.f0` fails
+  at every CI point: 0.8712-0.8748 MHz against 0.9781-0.9827 MHz unpatched. Its layout form
+  comes with the layout.
+- `c3_open`: stage 1's OTA on a copy of the OTA without its CMFB capacitor C3 (stage 2's intact).
+  `bandpass.thd` fails at every CI point: -33.2 to -34.6 dB with the output compressed to
+  0.69-0.74 Vpp, against -54.9 to -65.1 dB unpatched at 0.815-0.831 Vpp. A THD run that stays
+  below 0.8 Vpp gives its figure only when it is already past the limit (THD grows with the
+  level); below the level and within the limit it decides nothing.
+Run: `pytest -q -m flow tests/test_faults_bandpass.py`, 2026-12-17 18:24-18:38 UTC, commit
+875f1f2 (13 min 41 s for the file on the shared machine). The figures per point are in
+`tests/faults/bandpass_terms.toml`. `steer_half_width` and `switch_source_short`, which the
+specification has LVS and the rows catch, wait for the layout (their OTA schematic forms run in
+`tests/test_faults_ota.py`).
+
 ## Not built yet, and unmet
 
-`make unmet` prints the one list (over `build/branch` and `build/ota`). At this commit it holds:
-- `ota.mc` [schematic]: built and missed (20 of 40 at ss_mm, 22 of 40 at ff_mm; see above);
-- the OTA's extracted views of its five binding rows, and its layout (DRC, LVS, PEX, ABUT): not
-  built (a later issue);
-- the band-pass, low-pass, yield, views and decimator rows; the cells bandpass, op0, lowpass4,
-  clockgen5 and decimator; the band-pass faults steer_half_width and switch_source_short as the
-  specification plants them (the OTA schematic forms of steer_half_width and c3_open run in
-  `tests/test_faults_ota.py`; ci2_large and c3_open are built in their band-pass schematic forms);
-- the listed miss of `spec/misses.toml`: the band-pass fault c3_open (not caught: the bench
-  cannot run on it), kept in as a strict xfail (the two OTA cross-check cases listed earlier
-  pass and were taken out).
+`make unmet` prints the one list (over `build/branch`, `build/ota` and `build/bandpass`). After
+`make test` at this commit it holds:
+- `ota.mc` [schematic]: built and missed. The list prints the short form's figure (CI's 8
+  samples); the full form gave 12 of 40 (ss_mm) and 19 of 40 (ff_mm), the best so far 20 and 22
+  of 40 with the OTA of attempt 8 (see the OTA section);
+- the extracted views of the OTA's five binding rows and of the biquad's five, and both cells'
+  layouts (DRC, LVS, PEX, ABUT): not built (a later issue);
+- `bandpass.area` (the layout) and `bandpass.snr` (stretch); the low-pass, yield, views and
+  decimator rows; the cells op0, lowpass4, clockgen5 and decimator; the band-pass faults
+  steer_half_width and switch_source_short as the specification plants them (with LVS);
+- no listed miss (`spec/misses.toml` is empty: its three earlier entries pass and were taken out).
 
 Stretch rows missed (printed, gating nothing): `branch.settle_1v0` (0.204 mV at ss -20 C 1.0 V,
-schematic), `ota.az_current_ratio` (0.465 at ff 85 C 1.08 V), `ota.dc_gain` (27.4-29.8 dB
-against 55 dB: the output stage has no cascode on its nMOS side, whose outputs swing to
-VCM - 0.2 V).
+schematic), `ota.az_current_ratio` (0.398-0.477, over 0.40 at 14 of 18 conditions),
+`ota.dc_gain` (40.3-44.2 dB by the bench's method against 55 dB), `bandpass.az_current_ratio`
+(0.391-0.460, over 0.40 at 4 of 9 conditions: the az-phase current is the OTAs' bias and CMFB,
+which the steering does not switch).
