@@ -459,7 +459,7 @@ Why `ota.mc` is missed: at ss_mm 13 samples leave the CM window (CM -61 to +64 m
 dynamic common-mode detector is reset in every az phase, so the CM loop has no memory from one
 period to the next: its proportional gain must absorb, within each int phase, every mismatch
 between the CMFB-set pMOS sources and the input-stage-set nMOS outputs, and the comparator's
-offset. A hand budget of the kit's mismatch coefficients at weak-inversion gm/Id (attempt 4 of
+offset. A budget of the kit's mismatch coefficients at weak-inversion gm/Id (attempt 4 of
 the design log) puts the largest share in the CM reference mirror; no run has isolated the
 terms one by one. Three attempts to reach the row (an integrating CM correction in two forms,
 and larger devices in the CM path) are recorded with their figures in the design log; none met

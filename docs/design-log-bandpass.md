@@ -60,9 +60,19 @@ period; THD at 0.8 Vpp differential output from harmonics 2-5 at their aliased f
    0.966, 0.866 nominal): part of the x nodes' and outputs' charge survived the auto-zero window.
    At ss 1.08 V the switches see VGS = 0.68 V; the output reset M17 (W=10) drives stage 1's
    output with C2, Ci1 and the x-out switch's C1 + Cf (about 5 pF). Seed 1009 again (scratch,
-   same deck and seed): M17/M18 W=40: f0 0.972 MHz, Q 6.56; switches W=40: 0.974, 7.41; both:
-   0.973, 6.93.
+   the same deck and seed, but run without the runner's .spiceinit, so not in the kit's
+   compatibility mode the flow uses: these three figures are not the flow's): M17/M18 W=40: f0
+   0.972 MHz, Q 6.56; switches W=40: 0.974, 7.41; both: 0.973, 6.93. The flow's own figure for
+   seed 1009 with both at W=40 is in attempt 6.
 5. Both at W=40 (the biquad's switches `sw_w` and the OTA's `reset_w`, attempt 11 of the OTA),
    the short form's 8 + 8 Monte Carlo samples (`python -m cuquad.benches ... --rows bandpass.mc
    --form short` on a scratch build, 17:40 UTC): ss_mm f0 0.970-0.979 MHz, Q 6.75-7.09; ff_mm f0
    0.974-0.981 MHz, Q 6.83-7.08: all 16 met. This is the design of record.
+6. The design of record through the project's flow, full form: `make signoff CELL=bandpass
+   FORM=full JOBS=5`, 2026-12-17, started 17:53 UTC at commit 40b52ac, benches finished 18:24
+   UTC. f0 0.9781-0.9827 MHz, Q 6.977-7.136, THD -54.6 to -65.2 dB at 0.815-0.831 Vpp, idd
+   189.5-248.1 uA over the nine conditions at 1.2 V; Monte Carlo 40 of 40 at ss_mm (f0
+   0.9609-0.9800 MHz, Q 6.564-7.227) and at ff_mm (f0 0.9656-0.9820 MHz, Q 6.827-7.188); the
+   five binding rows entered the ledger. The thinnest margins: seed 1009 at ss_mm, f0 0.9609 MHz,
+   and seed 1019 at ss_mm, Q 6.564. Stretch: az/int current ratio 0.391-0.460 (over 0.40 at 4 of
+   9 conditions).
