@@ -2,7 +2,9 @@
 
 Each attempt on the `bandpass` cell: what changed, what it measured, and the run. Scratch runs
 (a driver in /work/scratch/bp, not kept in the repository) came first; from attempt 3 on, figures
-come from the project's benches (`make signoff CELL=bandpass`, or the command named).
+come from the project's benches (`make signoff CELL=bandpass`, or the command named). The scratch
+decks ran ngspice without the runner's .spiceinit (the kit's compatibility mode, `ngbehavior=hsa`,
+which the project's benches always set), so their figures are not the flow's.
 
 Conventions: f0 and Q are those of the fitted pole pair p (s = f_clock ln p, f0 = |s| / 2 pi,
 Q = |s| / 2 |Re s|), fitted to the per-tone gains of nine tones 0.80-1.20 MHz (50 kHz apart, each

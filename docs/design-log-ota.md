@@ -80,7 +80,10 @@ unmet list for the figures of the project's full run.
 
 The band-pass biquad needs more DC gain than the design of attempt 8 had (27.4-29.8 dB by the
 bench's method 1). Scratch runs of 2026-12-17 (a driver in /work/scratch, not kept), all at
-tt 27 C 1.2 V unless named:
+tt 27 C 1.2 V unless named. The scratch biquad decks and the operating-point and gds sweeps ran
+ngspice without the runner's .spiceinit (the kit's compatibility mode the project's benches set);
+the OTA bench and AC figures below came through the project's runner (`python -m cuquad.benches`,
+`cuquad.benches.ota_ac.corner_table`):
 
 - The transistor-level biquad (ideal capacitors, nfet_01v8_lvt switches W=10 L=0.35) with the
   OTA of attempt 8: f0 0.941 MHz, Q 5.02 (tones 0.8-1.2 MHz). With ideal opamps (gain 1e5) and
