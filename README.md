@@ -287,12 +287,13 @@ at 7 jobs.
 | folder | concern |
 |---|---|
 | `cuquad/pdk.py` | the kit: files, layer numbers, design rules as named constants |
-| `cuquad/variant.py` | `BranchVariant` and `OtaVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
+| `cuquad/variant.py` | `BranchVariant`, `OtaVariant` and `BandpassVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
 | `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit |
-| `cuquad/cells/` | `branch(variant)` returns netlist, GDS and LEF together; `ota(variant)` its netlist (its layout: not built), from a table of devices |
+| `cuquad/cells/` | `branch(variant)` returns netlist, GDS and LEF together; `ota(variant)` and `bandpass(variant)` their netlists (layouts: not built), from tables of devices and connections; `bandpass_hz.py` the biquad's H(z) with sympy from its charge equations |
 | `cuquad/clock.py` | the two phases `az` and `int`: 78 ns windows, 1 ns edges, gaps, the schedule of periods |
-| `benches/`, `cuquad/benches/` | ngspice decks with control scripts; the runner and parsers; `ota.py` the OTA's integrator, start-up and Monte Carlo benches, `ota_ac.py` its operating-point and AC benches for the cross-checks |
-| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run |
+| `benches/`, `cuquad/benches/` | ngspice decks with control scripts; the runner and parsers; `ota.py` the OTA's integrator, start-up and Monte Carlo benches, `ota_ac.py` its operating-point and AC benches for the cross-checks; `bandpass.py` the biquad's tones, THD and Monte Carlo benches, `tones.py` the per-tone, resonance and THD fits, `bandpass_ideal.py` the ideal-element model (verification only) and the response figure, `bandpass_xcheck.py` the cross-checks' readers and bands |
+| `cuquad/plot.py` | a small PNG writer (numpy, zlib) for the response figure |
+| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure |
 | `signoff/`, `cuquad/signoff/` | Magic Tcl and the DRC, LVS and extraction steps |
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
 | `views/` | hand-over views committed with the sources: `branch/branch.lef` (a test keeps it equal to the generated one) |
@@ -524,7 +525,9 @@ them at 1.4529 MHz, Q 11.59. The report prints the disagreement and edits neithe
   and Q = |s| / 2 |Re s| for s = 6 MHz x ln p. A three-term numerator misfit the transistor-level
   response by 1.2-1.4 % and read Q 1.9 % high; with four terms the misfit is 0.02-0.03 %.
 - THD run: one tone, driven to 1.05 x 0.8 Vpp at the output by the fitted response; the output
-  must reach 0.8-0.864 Vpp or the run is an error. The record is 240 periods (25 kHz bins) and
+  must reach 0.8-0.864 Vpp or the run is an error, except that an output compressed below
+  0.8 Vpp whose THD is already past the row's limit gives that figure (THD only grows with the
+  level, so the row fails either way). The record is 240 periods (25 kHz bins) and
   the tone the bin nearest the fitted f0 whose harmonics 2 to 5 all land on bins of their own.
   Sampled at 6 MHz, a 1 MHz tone would put its 3rd harmonic on half the clock rate, its 4th
   (4 MHz, aliased to 2 MHz) on its 2nd and its 5th (5 MHz, aliased to 1 MHz) on itself; 0.975 MHz
