@@ -27,7 +27,7 @@ from cuquad.spec.table import load_table
 
 TERMS = ROOT / "tests" / "faults" / "bandpass_terms.toml"
 CATALOG: list[dict[str, Any]] = tomllib.loads(TERMS.read_text())["fault"]
-JOBS = str(max(1, min(4, os.cpu_count() or 1)))
+JOBS = str(max(1, os.cpu_count() or 1))  # one ngspice thread a run, every core (the tests run one at a time)
 THIS = "tests/test_faults_bandpass.py"
 CAUGHT_TEST = f"{THIS}::test_bandpass_fault_is_caught"
 

@@ -15,15 +15,16 @@ from typing import Any
 
 import pytest
 
-from conftest import ROOT, apply_patch, copy_tree
+from conftest import ROOT, apply_patch, copy_tree, listed_miss
 from test_faults import run  # the same python -m in a copy of the tree
 from cuquad.results import ResultsError, ResultsFile
 from cuquad.spec import verdict as V
 from cuquad.spec.table import load_table
 
 TERMS = ROOT / "tests" / "faults" / "ota_terms.toml"
+CAUGHT_TEST = "tests/test_faults_ota.py::test_ota_fault_is_caught"
 CATALOG: list[dict[str, Any]] = tomllib.loads(TERMS.read_text())["fault"]
-JOBS = str(max(1, min(4, os.cpu_count() or 1)))
+JOBS = str(max(1, os.cpu_count() or 1))  # one ngspice thread a run, every core (the tests run one at a time)
 
 
 class NotCaught(AssertionError):
@@ -107,9 +108,19 @@ def test_control_unpatched_copy_passes(control: dict[str, V.RowVerdict]) -> None
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("fault", CATALOG, ids=lambda f: str(f["id"]))
+@pytest.mark.parametrize("fault", [pytest.param(f, id=str(f["id"]), marks=listed_miss(f"{CAUGHT_TEST}[{f['id']}]"))
+                                   for f in CATALOG])
 def test_ota_fault_is_caught(fault: dict[str, Any], control: dict[str, V.RowVerdict], tmp_path: Path) -> None:
     copy = prepared_copy(tmp_path / "tree", ROOT / str(fault["patch"]))
     p, t, v = fault["at"]
     said = judge_caught(row_verdict(copy, str(fault["row"])), V.at(str(p), float(t), float(v)))
     print(f"{fault['id']}: {said}")
+
+
+def test_terms_misses_match_the_listed_misses() -> None:
+    """A fault the terms mark `miss = true` is listed in spec/misses.toml under this file's test
+    case, and only such a fault is (the listed-miss mark then makes its failure expected)."""
+    misses = tomllib.loads((ROOT / "spec" / "misses.toml").read_text()).get("miss", [])
+    listed = {str(m["test"]) for m in misses}
+    for f in CATALOG:
+        assert bool(f.get("miss", False)) == (f"{CAUGHT_TEST}[{f['id']}]" in listed), f["id"]

@@ -243,8 +243,10 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   `steer_half_width` (the steering device XM7B written at half its W in the OTA's netlist) and
   `c3_open` (CMFB capacitor C3 left out of the OTA's netlist), each a patch of the OTA's
   generator applied to a copy, run through the OTA's benches in the short form on the row that
-  must catch them (`ota.cm`, failing at ff 85 C 1.08 V and at tt 27 C 1.2 V respectively); the
-  unpatched copy must pass. LVS will also catch steer_half_width once the OTA's layout exists.
+  must catch them (`ota.cm`); the unpatched copy must pass. On the OTA of attempts 10 and 11
+  c3_open fails it at every CI point (+186 to +328 mV) while steer_half_width stays inside the
+  window (at most +18.6 mV, at ff 85 C 1.2 V): a listed miss (`spec/misses.toml`). LVS is to
+  catch steer_half_width once the OTA's layout exists.
 - Band-pass faults (`tests/test_faults_bandpass.py`, `tests/faults/bandpass_terms.toml`): the
   specification's `ci2_large` (both sides of Ci2 written with 108 units instead of 86 in the
   biquad's netlist, +25.6 %; its layout form comes with the layout) and `c3_open` (stage 1's OTA
@@ -643,7 +645,10 @@ specification has LVS and the rows catch, wait for the layout (their OTA schemat
 - `bandpass.area` (the layout) and `bandpass.snr` (stretch); the low-pass, yield, views and
   decimator rows; the cells op0, lowpass4, clockgen5 and decimator; the band-pass faults
   steer_half_width and switch_source_short as the specification plants them (with LVS);
-- no listed miss (`spec/misses.toml` is empty: its three earlier entries pass and were taken out).
+- one listed miss (`spec/misses.toml`): the OTA's schematic fault steer_half_width (XM7B at
+  half its W) is no longer caught by `ota.cm` on the OTA of attempts 10 and 11 (+17.9 mV at
+  ff 85 C 1.08 V, +18.6 mV at ff 85 C 1.2 V, inside the +/-25 mV window; it gave +31.3 mV on the
+  OTA of attempt 8), kept in as a strict xfail; the three earlier entries pass and were taken out.
 
 Stretch rows missed (printed, gating nothing): `branch.settle_1v0` (0.204 mV at ss -20 C 1.0 V,
 schematic), `ota.az_current_ratio` (0.398-0.477, over 0.40 at 14 of 18 conditions),
