@@ -274,15 +274,17 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   key of every section, row, cell and fault of the specification removed or changed in a copy of
   the table must make the comparison fail; worst-value picks in both orders.
 
-CI's time (`bash .ci/run` on a clean clone with HOME an empty folder, commit 399d6e7, started
-2026-12-17 15:02 UTC, 8 cores): 15 min 16 s of wall time, exit 0, 1517 tests passed and the 2
-listed misses xfailed, `mypy --strict` clean over 71 files, unmet list 38 items. The flow's
-benches used 923 s of ngspice CPU summed over their runs (branch schematic 100.8 s, branch
-extracted 97.4 s, the OTA's short form 725.2 s, as each bench prints it); the whole run's
-process tree used 43 min 30 s of CPU (user 42 min 16 s, system 1 min 13 s), the tests' own
-ngspice, Magic, netgen and KLayout runs included there and not summed apart. The OTA's full
-form (`make signoff CELL=ota`) is not part of CI: 623 s of wall time and 4304 s of ngspice CPU
-at 7 jobs.
+CI's time (`bash .ci/run` on a clean clone with HOME an empty folder, commit 6112d2a, started
+2026-12-17 19:23 UTC, 8 cores, nothing else running): 40 min 13 s of wall time, exit 0, 2245
+tests passed and the 1 listed miss xfailed, `mypy --strict` clean over 86 files, unmet list 33
+items; pytest alone took 27 min 19 s. The flow's benches used 3578 s of ngspice CPU summed over
+their runs (branch schematic 157.6 s, branch extracted 156.4 s, the OTA's short form 1231.8 s,
+the band-pass short form's tones runs 1525.9 s and THD runs 506.3 s, as each bench prints it);
+the tests' own ngspice, Magic, netgen and KLayout runs (the fault and cross-check tests among
+them) are not summed apart. The full forms are not part of CI: the OTA's took 2389 s of wall
+time and 5828 s of ngspice CPU at 3 jobs, the band-pass biquad's full cross plus Monte Carlo
+1857 s of wall time (tones 1652 s, THD 205 s) and 7057 s of ngspice CPU at 5 jobs, the two run
+together on this machine's 8 cores (2026-12-17 17:53-18:33 UTC).
 
 ## Layout of the tree
 
