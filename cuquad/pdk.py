@@ -75,6 +75,20 @@ PFET_LVT: Final = "sky130_fd_pr__pfet_01v8_lvt"
 CAP_MIM: Final = "sky130_fd_pr__cap_mim_m3_1"
 RES_XHIGH: Final = "sky130_fd_pr__res_xhigh_po"
 
+
+def multiplied(m: int) -> str:
+    """An instance's count as the kit's models need it: `m=N` makes N parallel copies of the
+    device, and `mult=N`, the parameter of the kit's subcircuits (combined library,
+    continuous/models_fet.spice and models_capacitors.spice: `.subckt ... mult=1`), divides its
+    mismatch term by sqrt(mult): the FETs' delvto is slope*AGAUSS/sqrt(l*w*mult), the MIM's
+    carea term sw_mm_cmim*AGAUSS/sqrt(wc*lc*mult). With `m` alone the N copies share one draw
+    with the sigma of a single unit. tests/test_mismatch_mult.py checks the spread of an
+    instance so written against N separate one-unit instances; netgen's sky130A setup deletes
+    `mult` before comparing (it compares `m`, W and L)."""
+    if m < 1:
+        raise ValueError(f"m: {m} must be 1 or more")
+    return f"m={m} mult={m}"
+
 # Device size limits (um)
 NFET_L_MIN: Final = 0.15
 NFET_W_MIN: Final = 0.42

@@ -153,9 +153,12 @@ def structure(text: str, v: BandpassVariant) -> list[str]:
             continue
         if i.master != MIM or i.nets != (a, b):
             bad.append(f"{name}: {i.nets} {i.master}, expected ({a}, {b}) {MIM}")
-        if i.params.get("W") != side or i.params.get("L") != side or set(i.params) != {"W", "L", "M"}:
-            bad.append(f"{name}: params {i.params}, expected W = L = {side} and m")
+        if i.params.get("W") != side or i.params.get("L") != side or set(i.params) != {"W", "L", "M", "MULT"}:
+            bad.append(f"{name}: params {i.params}, expected W = L = {side}, m and mult")
             continue
+        if i.params["MULT"] != i.params["M"]:
+            bad.append(f"{name}: mult={i.params['MULT']} differs from m={i.params['M']} (the kit's mismatch "
+                       "multiplier)")
         m = int(i.params["M"])
         unit = 2e-15 * (float(i.params["W"]) + 0.15) * (float(i.params["L"]) + 0.15)
         value = float(getattr(v, fieldname))
@@ -168,7 +171,7 @@ def structure(text: str, v: BandpassVariant) -> list[str]:
             continue
         if i.master != NFET or i.nets != (a, g, b, "VSS"):
             bad.append(f"{name}: {i.nets} {i.master}, expected ({a}, {g}, {b}, VSS) {NFET}")
-        if i.params != {"W": f"{v.sw_w:.6g}", "L": f"{v.sw_l:.6g}", "M": "1"}:
+        if i.params != {"W": f"{v.sw_w:.6g}", "L": f"{v.sw_l:.6g}", "M": "1", "MULT": "1"}:
             bad.append(f"{name}: params {i.params}")
     return bad
 
@@ -256,10 +259,10 @@ def test_unit_counts_follow_the_variant() -> None:
     text = bandpass_netlist(v)
     assert structure(text, v) == []
     top = parse(text)["bandpass"]
-    assert top.insts["XC1P"].params == {"W": "3.39", "L": "3.39", "M": "10"}
+    assert top.insts["XC1P"].params == {"W": "3.39", "L": "3.39", "M": "10", "MULT": "10"}
     assert top.insts["XCCN"].params["M"] == "20"
     assert top.insts["XO1"].master == top.insts["XO2"].master == "ota_b"
-    assert top.insts["XS2AN"].params == {"W": "5", "L": "0.5", "M": "1"}
+    assert top.insts["XS2AN"].params == {"W": "5", "L": "0.5", "M": "1", "MULT": "1"}
     assert structure(text, BandpassVariant()) != []  # read against another variant: differs
 
 
@@ -275,9 +278,11 @@ CHANGES = [
     ("XS1AP x1p AZ o1p VSS", "XS1AP x1p AZ o1p VCM", "XS1AP"),  # body not on VSS
     ("XS1AP x1p AZ o1p VSS sky130_fd_pr__nfet_01v8_lvt", "XS1AP x1p AZ o1p VSS sky130_fd_pr__pfet_01v8_lvt",
      "XS1AP"),
-    ("XS2IN x2n AZ y2n VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=1",
-     "XS2IN x2n AZ y2n VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=2", "XS2IN"),
-    ("L=3.385 m=12\nXCCN", "L=3.385 m=13\nXCCN", "XCCP: m=13"),  # one unit too many
+    ("XS2IN x2n AZ y2n VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=1 mult=1",
+     "XS2IN x2n AZ y2n VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 m=2 mult=2", "XS2IN"),
+    ("L=3.385 m=12 mult=12\nXCCN", "L=3.385 m=13 mult=13\nXCCN", "XCCP: m=13"),  # one unit too many
+    ("L=3.385 m=86 mult=86\nXCI2N", "L=3.385 m=86\nXCI2N", "XCI2P"),  # the multiplier dropped
+    ("L=3.385 m=92 mult=92\nXC2N", "L=3.385 m=92 mult=1\nXC2N", "XC2P: mult=1"),  # the multiplier wrong
     ("XCI1N y1n o1n sky130_fd_pr__cap_mim_m3_1 W=3.385", "XCI1N y1n o1n sky130_fd_pr__cap_mim_m3_1 W=3.39",
      "XCI1N"),
 ]

@@ -59,8 +59,10 @@ def parse(text: str) -> tuple[str, tuple[str, ...], dict[str, Dev]]:
                 if not eq or k.upper() in params:
                     raise NetlistError(f"line {n}: bad parameter {t!r}")
                 params[k.upper()] = val
-            if set(params) - {"W", "L", "M"} or not {"W", "L"} <= set(params):
+            if set(params) - {"W", "L", "M", "MULT"} or not {"W", "L"} <= set(params):
                 raise NetlistError(f"line {n}: parameters {sorted(params)}")
+            if "MULT" in params and params["MULT"] != params.get("M", "1"):
+                raise NetlistError(f"line {n}: mult={params['MULT']} differs from m={params.get('M', '1')}")
             if tok[0] in devs:
                 raise NetlistError(f"line {n}: {tok[0]} repeated")
             devs[tok[0]] = (tok[i], tuple(tok[1:i]), float(params["W"]), float(params["L"]),
@@ -81,6 +83,17 @@ def test_ports_and_device_list() -> None:
     assert re.search(r"^\.ends ota$", text, re.M)
     head = text.splitlines()[0]
     assert head.startswith("* ota: fully differential OTA") and "variant 'ota'" in head and "generated" in head
+
+
+def test_every_device_writes_the_kit_mismatch_multiplier() -> None:
+    """Every instance line of the OTA writes `m=N mult=N` (pdk.multiplied): the kit's models
+    scale their mismatch terms by 1/sqrt(mult), not by m."""
+    lines = [ln for ln in ota_netlist(OtaVariant()).splitlines() if ln.startswith("X")]
+    assert len(lines) == len(REF_NAMES)
+    for ln in lines:
+        m = re.search(r" m=(\d+)(?: |$)", ln)
+        mult = re.search(r" mult=(\d+)(?: |$)", ln)
+        assert m is not None and mult is not None and m.group(1) == mult.group(1), ln
 
 
 def test_equivalent_to_the_reference_case() -> None:
@@ -111,6 +124,8 @@ def test_the_comparison_sees_a_change() -> None:
     "XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=4",  # no L
     "XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2",  # unknown parameter
     "XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 L=0.5",  # repeated parameter
+    "XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 m=6 mult=1",  # mult is not m
+    "XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 mult=6",  # mult without m
     "XMB1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35",  # repeated device
     "R1 a b 1k",  # not a subcircuit instance
 ])

@@ -967,7 +967,9 @@ def test_reference_case_is_the_generator_s_default() -> None:
         out: list[tuple[str, ...]] = []
         for r in rows:
             out.append(tuple(x if "=" not in x else f"{x.split('=')[0]}={float(x.split('=')[1]):g}"
-                             for x in r if x.lower() != "m=1"))  # m=1 written or not is one device
+                             for x in r if x.lower() != "m=1"  # m=1 written or not is one device
+                             and not x.lower().startswith("mult=")))  # the mismatch multiplier: tested
+        # in tests/test_cell_ota.py (mult equal to m on every line); the AC case predates it
         return out
 
     assert norm(body(case)) == norm(body(gen))

@@ -107,10 +107,13 @@ def bandpass_netlist(v: BandpassVariant) -> str:
         f"XO2 {' '.join(STAGE2_OTA)} {o}",
     ]
     side = _num(v.unit_side)
+    # m and the kit's mismatch multiplier mult (pdk.multiplied: the MIM model's carea mismatch
+    # term scales by 1/sqrt(mult)); checked by tests/test_mismatch_mult.py
     for c in CAPS:
-        lines.append(f"{c.name} {c.top} {c.bottom} {pdk.CAP_MIM} W={side} L={side} m={v.units(c.value)}")
+        lines.append(f"{c.name} {c.top} {c.bottom} {pdk.CAP_MIM} W={side} L={side} {pdk.multiplied(v.units(c.value))}")
     for s in SWITCHES:
-        lines.append(f"{s.name} {s.a} {s.gate} {s.b} VSS {pdk.NFET_LVT} W={_num(v.sw_w)} L={_num(v.sw_l)} m=1")
+        lines.append(f"{s.name} {s.a} {s.gate} {s.b} VSS {pdk.NFET_LVT} W={_num(v.sw_w)} L={_num(v.sw_l)} "
+                     f"{pdk.multiplied(1)}")
     lines.append(f".ends {v.name}")
     return "\n".join(lines) + "\n"
 

@@ -151,7 +151,9 @@ def ota_netlist(v: OtaVariant) -> str:
         f".subckt {v.name} {' '.join(PORTS)}",
     ]
     for d in devices(v):
-        lines.append(f"{d.name} {' '.join(d.nets)} {d.model} W={_num(d.w)} L={_num(d.l)} m={d.m}")
+        # m and the kit's mismatch multiplier mult (pdk.multiplied: the models' delvto and
+        # carea terms scale by 1/sqrt(mult)); checked by tests/test_mismatch_mult.py
+        lines.append(f"{d.name} {' '.join(d.nets)} {d.model} W={_num(d.w)} L={_num(d.l)} {pdk.multiplied(d.m)}")
     lines.append(f".ends {v.name}")
     return "\n".join(lines) + "\n"
 

@@ -88,9 +88,9 @@ Fault steer_half_width (the OTA's schematic form): the steering device XM7B writ
 its W in the OTA's netlist (the variant keeps the full W, so the variant's ten-times check
 still passes). The OTA's rows are run on the copy's schematic; tests/faults/ota_terms.toml
 names the row that must catch it or lists it as a miss.""", O,
- '        lines.append(f"{d.name} {\' \'.join(d.nets)} {d.model} W={_num(d.w)} L={_num(d.l)} m={d.m}")\n',
+ '        lines.append(f"{d.name} {\' \'.join(d.nets)} {d.model} W={_num(d.w)} L={_num(d.l)} {pdk.multiplied(d.m)}")\n',
  '        w = d.w / 2 if d.name == "XM7B" else d.w\n'
- '        lines.append(f"{d.name} {\' \'.join(d.nets)} {d.model} W={_num(w)} L={_num(d.l)} m={d.m}")\n')
+ '        lines.append(f"{d.name} {\' \'.join(d.nets)} {d.model} W={_num(w)} L={_num(d.l)} {pdk.multiplied(d.m)}")\n')
 make('ota_c3_open', """
 This is a deliberate test bug, applied by tests/test_faults_ota.py to a copy of the tree only.
 Fault c3_open (the OTA's schematic form): CMFB capacitor C3 (OUTP to cmd) left out of the OTA's
@@ -108,11 +108,11 @@ variant: +25.6 %); the variant, and the netlist's comment line that lists the un
 Row bandpass.f0 is run on the copy's schematic; tests/faults/bandpass_terms.toml names the
 condition point where it must fail.""", BP,
  '''    for c in CAPS:
-        lines.append(f"{c.name} {c.top} {c.bottom} {pdk.CAP_MIM} W={side} L={side} m={v.units(c.value)}")
+        lines.append(f"{c.name} {c.top} {c.bottom} {pdk.CAP_MIM} W={side} L={side} {pdk.multiplied(v.units(c.value))}")
 ''',
  '''    for c in CAPS:
         m = round(v.units(c.value) * 1.25) if c.value == "ci2" else v.units(c.value)
-        lines.append(f"{c.name} {c.top} {c.bottom} {pdk.CAP_MIM} W={side} L={side} m={m}")
+        lines.append(f"{c.name} {c.top} {c.bottom} {pdk.CAP_MIM} W={side} L={side} {pdk.multiplied(m)}")
 ''')
 make('bandpass_c3_open', """
 This is a deliberate test bug, applied by tests/test_faults_bandpass.py to a copy of the tree only.
