@@ -10,9 +10,10 @@ before and half after each window, so a period of T = 1/f_clock reads
 
 f_clock is the table's clock.f_clock (spec/cuquad.toml); WINDOW and EDGE are the
 specification's clock of the OTA's bench (section Conditions of the specification, the AZI
-integrator bench), the branch's reset window being the same 78 ns. The reference run of the
-integrator bench stretches every int window REFERENCE_SCALE times (780 ns) and leaves the az
-windows and the gaps as they are. This module is the one place these numbers are held.
+integrator bench), the branch's reset window being the same 78 ns. A reference run of the
+integrator bench stretches the int window of the step it measures REFERENCE_SCALE times (780 ns)
+and leaves every other window and the gaps as they are. This module is the one place these
+numbers are held.
 """
 
 from __future__ import annotations
@@ -26,7 +27,7 @@ PHASES: Final = (AZ, INT)
 
 WINDOW: Final = 78e-9  # s, start of the rising edge to the start of the falling edge
 EDGE: Final = 1e-9  # s, each clock edge
-REFERENCE_SCALE: Final = 10.0  # the reference run's int windows are this many times longer
+REFERENCE_SCALE: Final = 10.0  # a reference run's measured int window is this many times longer
 
 
 class ClockError(ValueError):
@@ -137,13 +138,17 @@ class Clock:
         """The part of a half period outside its window, split half before and half after."""
         return self.period / 2 - self.window
 
-    def schedule(self, n: int, int_scale: float = 1.0) -> Schedule:
-        """`n` periods from t = 0, every int window `int_scale` times WINDOW long (1 for the
-        bench, REFERENCE_SCALE for its reference run)."""
+    def schedule(self, n: int, int_scale: float = 1.0, only: int | None = None) -> Schedule:
+        """`n` periods from t = 0. The int window of period `only` is `int_scale` times WINDOW
+        long and every other window WINDOW (the integrator bench's reference run for the step
+        of period `only`, with int_scale REFERENCE_SCALE); with `only` None every int window
+        is `int_scale` times WINDOW long."""
         if n < 1:
             raise ClockError(f"periods: {n} must be 1 or more")
         if not int_scale >= 1.0:
             raise ClockError(f"int_scale: {int_scale!r} must be 1 or more")
+        if only is not None and not 0 <= only < n:
+            raise ClockError(f"only: period {only} is not one of the {n} periods")
         half = self.gap / 2
         out: list[Period] = []
         t = 0.0
@@ -151,7 +156,7 @@ class Clock:
             a0 = t + half
             a1 = a0 + self.window
             i0 = a1 + self.gap
-            i1 = i0 + self.window * int_scale
+            i1 = i0 + self.window * (int_scale if only is None or k == only else 1.0)
             end = i1 + half
             out.append(Period(k, t, Window(AZ, a0, a1), Window(INT, i0, i1), end))
             t = end

@@ -108,6 +108,11 @@ def test_clock_windows_edges_gaps() -> None:
     assert ref[0].int.length == pytest.approx(780e-9) and ref[0].az.length == pytest.approx(78e-9)
     assert ref[0].az.end == pytest.approx(p0.az.end)  # the same until the first int window
     assert ref.stop == pytest.approx(8 * (c.period + 702e-9))
+    one = c.schedule(4, clock.REFERENCE_SCALE, only=3)  # a reference run: period 3's int window alone
+    assert [p.int.length for p in one.periods] == pytest.approx([78e-9] * 3 + [780e-9])
+    assert [p.az.length for p in one.periods] == pytest.approx([78e-9] * 4)
+    assert one[3].int.start == pytest.approx(s[3].int.start)  # the same history until then
+    assert one.stop == pytest.approx(4 * c.period + 702e-9)
     pwl = s.clock_pwl("az")
     assert pwl[:5] == [(0.0, 0.0), (p0.az.start, 0.0), (p0.az.start + 1e-9, 1.0), (p0.az.end, 1.0),
                        (p0.az.end + 1e-9, 0.0)]
@@ -125,6 +130,10 @@ def test_clock_refuses_what_does_not_fit() -> None:
         clock.Clock.of(6e6).schedule(8, 0.5)
     with pytest.raises(clock.ClockError):
         clock.Clock.of(6e6).schedule(2).az_hold_pwl([1.0])
+    for only in (-1, 4):
+        with pytest.raises(clock.ClockError, match="not one of the 4 periods"):
+            clock.Clock.of(6e6).schedule(4, clock.REFERENCE_SCALE, only=only)
+    assert clock.Clock.of(6e6).schedule(4, clock.REFERENCE_SCALE, only=0)[0].int.length == pytest.approx(780e-9)
 
 
 def test_clock_f_clock_comes_from_the_table(tmp_path: Path) -> None:
@@ -162,30 +171,42 @@ def test_integrator_deck_fields(table: Table, cell: ota.OtaCell) -> None:
     assert "find vx at=80.6667n" in deck
     assert "avg i(vvdd) from=500.0000n to=666.6667n" in deck
     assert "from=502.6667n to=580.6667n" in deck and "from=586.0000n to=664.0000n" in deck
-    assert 'echo "CUQ azi_short temp=$tc vdd=$vdd ' in deck
-    ref, tref = ota.integrator_deck(d, "ss", [27.0], [1.2], cell, p, ota.REF_RUN)
-    # period 3 starts at 3 x (166.667 + 702) ns; its int window at 2692 ns, 780 ns long
-    assert "find vd at=3472.0000n" in ref and "find vx at=80.6667n" in ref
-    assert tref == pytest.approx(8 * (1 / 6e6 + 702e-9)) and 'echo "CUQ azi_ref ' in ref
+    assert 'echo "CUQ azi_short temp=$tc vdd=$vdd vda=$&vda vdb=$&vdb ' in deck
+    ref, tref = ota.integrator_deck(d, "ss", [27.0], [1.2], cell, p, ota.REF_A)
+    # the step of period 3: the same periods 0-2, then period 3 whose int window (from 586 ns)
+    # is 780 ns long, and no period after it
+    assert "meas tran vdr find vd at=1366.0000n" in ref and "meas tran vxr find vx at=1366.0000n" in ref
+    assert "find vx at=80.6667n" in ref and "avg i(vvdd)" not in ref
+    assert "VINTU intu 0 PWL(0.0000n 0 86.0000n 0 87.0000n 1 164.0000n 1 165.0000n 0" in ref.replace("\n+ ", " ")
+    assert "586.0000n 0 587.0000n 1 1366.0000n 1 1367.0000n 0)" in ref.replace("\n+ ", " ")
+    assert tref == pytest.approx(4 / 6e6 + 702e-9) and "tran 0.1000n 1368.6667n 0 0.2000n" in ref
+    assert 'echo "CUQ azi_ref_a temp=$tc vdd=$vdd vdr=$&vdr vxr=$&vxr vos=$&vos steps=$&steps tend=$&tend"' in ref
+    refb, trefb = ota.integrator_deck(d, "ss", [27.0], [1.2], cell, p, ota.REF_B)
+    # the step of period 5: periods 0-4 as in the short run (period 3's step included)
+    assert "meas tran vdr find vd at=1699.3333n" in refb and trefb == pytest.approx(6 / 6e6 + 702e-9)
+    assert "502.6667n 0 503.6667n 0.78 586.0000n 0.78 587.0000n 0" in refb.replace("\n+ ", " ")
+    assert "836.0000n 0 837.0000n -0.78 919.3333n -0.78" in refb.replace("\n+ ", " ")
     with pytest.raises(ota.BenchError):
         ota.integrator_deck(d, "ss", [], [1.2], cell, p, ota.SHORT_RUN)
     with pytest.raises(ota.BenchError):
         ota.integrator_deck(d, "ss", [27.0], [1.2], cell, p, "long")
+    with pytest.raises(ota.BenchError):
+        ota.integrator_deck(d, "ss", [27.0], [1.2], cell, p, "ref")  # the one long-windowed run of before
 
 
 def test_mc_and_startup_decks(table: Table, cell: ota.OtaCell) -> None:
     d = ota.dut(REF_NETLIST)
     p = plan(table)
-    mc, _ = ota.integrator_mc_deck(d, "ff_mm", 27.0, 1.08, [1001, 1002], cell, p, ota.REF_RUN)
+    mc, _ = ota.integrator_mc_deck(d, "ff_mm", 27.0, 1.08, [1001, 1002], cell, p, ota.REF_B)
     assert "sky130.lib.spice ff_mm\n" in mc and "foreach seed 1001 1002\n" in mc
     assert "setseed $seed\n  mc_source\n" in mc and ".option temp=27\n" in mc and "VSET vset 0 1.08" in mc
-    assert 'echo "CUQ azi_mc_ref seed=$seed ' in mc
+    assert 'echo "CUQ azi_mc_ref_b seed=$seed vdr=$&vdr ' in mc
     short_mc, _ = ota.integrator_mc_deck(d, "ff_mm", 27.0, 1.08, [1001, 1002], cell, p, ota.SHORT_RUN)
     # the same circuit in both decks: only the clock's and the inputs' times differ
     circuit = [ln for ln in mc.splitlines() if ln[:1] in ("X", "C", "B")]
     assert circuit == [ln for ln in short_mc.splitlines() if ln[:1] in ("X", "C", "B")]
     with pytest.raises(ota.BenchError):
-        ota.integrator_mc_deck(d, "ff_mm", 27.0, 1.08, [], cell, p, ota.REF_RUN)
+        ota.integrator_mc_deck(d, "ff_mm", 27.0, 1.08, [], cell, p, ota.REF_A)
     ramp, tstop = ota.startup_deck(d, "tt", [27.0, 85.0], 1.2, ota.RAMP, cell, p)
     assert tstop == pytest.approx(40 / 6e6)
     assert "VRAMP ramp 0 PWL(0 0 1000.0000n 1)" in ramp and "tran 0.1000n 6666.6667n 0 0.2000n uic" in ramp
@@ -234,7 +255,9 @@ def test_cell_file(tmp_path: Path) -> None:
 
 # ------------------------------------------------------------------ readers
 T1 = 8 / 6e6
-TREF = 8 * (1 / 6e6 + 702e-9)
+TREF_A = 4 / 6e6 + 702e-9  # the reference run of period 3's step: 4 periods, its int window 780 ns
+TREF_B = 6 / 6e6 + 702e-9  # of period 5's step: 6 periods
+TREF = {ota.REF_A: TREF_A, ota.REF_B: TREF_B}
 
 
 def short_ok(text: str) -> dict[tuple[float, float], dict[str, float]]:
@@ -243,12 +266,20 @@ def short_ok(text: str) -> dict[tuple[float, float], dict[str, float]]:
 
 def test_integrator_outputs_parse() -> None:
     s = short_ok(case("ota_azi_short_good.out"))
-    r = ota.azi_values(case("ota_azi_ref_good.out"), ota.REF_RUN, [27.0], [1.08, 1.2], TREF)
+    ra = ota.azi_values(case("ota_azi_ref_a_good.out"), ota.REF_A, [27.0], [1.08, 1.2], TREF_A)
+    rb = ota.azi_values(case("ota_azi_ref_b_good.out"), ota.REF_B, [27.0], [1.08, 1.2], TREF_B)
     assert s[(27.0, 1.2)]["vda"] == pytest.approx(-0.38208) and s[(27.0, 1.2)]["cmb"] == pytest.approx(0.0015)
-    assert r[(27.0, 1.08)]["vdb"] == pytest.approx(0.38514)
-    # a short run's output is not a reference run's
+    assert ra[(27.0, 1.08)]["vdr"] == pytest.approx(-0.396016) and rb[(27.0, 1.2)]["vxr"] == pytest.approx(0.00269885)
+    # a short run's output is not a reference run's, and one reference run's not the other's
     with pytest.raises(parse.ParseError, match="unexpected tagged line"):
-        ota.azi_values(case("ota_azi_short_good.out"), ota.REF_RUN, [27.0], [1.08, 1.2], T1)
+        ota.azi_values(case("ota_azi_short_good.out"), ota.REF_A, [27.0], [1.08, 1.2], T1)
+    with pytest.raises(parse.ParseError, match="unexpected tagged line"):
+        ota.azi_values(case("ota_azi_ref_a_good.out"), ota.REF_B, [27.0], [1.08, 1.2], TREF_A)
+    with pytest.raises(parse.ParseError, match="unexpected tagged line"):
+        ota.azi_values(case("ota_azi_ref_b_good.out"), ota.SHORT_RUN, [27.0], [1.08, 1.2], TREF_B)
+    with pytest.raises(ota.BenchError, match="ended at"):  # a reference run read with the other's stop
+        ota.azi_values(case("ota_azi_ref_a_good.out").replace("azi_ref_a", "azi_ref_b"), ota.REF_B,
+                       [27.0], [1.08, 1.2], TREF_B)
 
 
 @pytest.mark.parametrize("name, why", [
@@ -285,13 +316,20 @@ def test_transient_budget_and_end() -> None:
 
 def test_mc_outputs_parse() -> None:
     s = ota.azi_mc_values(case("ota_mc_short_good.out"), ota.SHORT_RUN, [1001, 1002], T1)
-    r = ota.azi_mc_values(case("ota_mc_ref_good.out"), ota.REF_RUN, [1001, 1002], TREF)
-    assert s[1001]["cma"] == pytest.approx(-0.0510349) and r[1002]["vos"] == pytest.approx(0.00178765)
+    ra = ota.azi_mc_values(case("ota_mc_ref_a_good.out"), ota.REF_A, [1001, 1002], TREF_A)
+    rb = ota.azi_mc_values(case("ota_mc_ref_b_good.out"), ota.REF_B, [1001, 1002], TREF_B)
+    assert s[1001]["cma"] == pytest.approx(-0.00749068) and ra[1002]["vos"] == pytest.approx(6.55532e-05)
+    assert rb[1001]["vdr"] == pytest.approx(0.404752)
     with pytest.raises(parse.ParseError, match="missing"):
         ota.azi_mc_values(case("ota_mc_short_good.out"), ota.SHORT_RUN, [1001, 1002, 1003], T1)
-    ota.check_same_circuit(s[1001], r[1001], "seed 1001")
-    with pytest.raises(ota.BenchError, match="not the same circuit"):
-        ota.check_same_circuit(s[1001], r[1002], "seeds 1001/1002")
+    for r in (ra, rb):
+        ota.check_same_circuit(s[1001], r[1001], "seed 1001")
+        with pytest.raises(ota.BenchError, match="not the same circuit"):
+            ota.check_same_circuit(s[1001], r[1002], "seeds 1001/1002")
+    # seed 1001's settle from the recorded runs: |-0.389351 - -0.38943| / 0.4 at period 3 and
+    # |0.40464 - 0.404752| / 0.4 at period 5
+    x, at = ota.settle(s[1001], ra[1001], rb[1001])
+    assert x == pytest.approx(0.000112 / 0.4, rel=1e-6) and at == "period 5"
 
 
 def test_startup_outputs_parse_and_figures(table: Table) -> None:
@@ -369,22 +407,49 @@ def test_startup_window_is_read_from_the_table(tmp_path: Path) -> None:
 
 
 def rec(**kw: float) -> dict[str, float]:
+    """A short run's record."""
     base = dict(vda=-0.38, vdb=0.385, cma=-0.001, cmb=0.002, vxa=-0.012, vxb=0.012, vos=1e-5,
                 iper=9.2e-5, iaz=5.5e-5, iint=1.45e-4, steps=7000.0, tend=T1)
     base.update(kw)
     return base
 
 
+def ref_a(**kw: float) -> dict[str, float]:
+    """The record of period 3's reference run (the output settled at the short run's vda)."""
+    base = dict(vdr=-0.38, vxr=-0.012, vos=1e-5, steps=7000.0, tend=TREF_A)
+    base.update(kw)
+    return base
+
+
+def ref_b(**kw: float) -> dict[str, float]:
+    """The record of period 5's reference run (the output settled at the short run's vdb)."""
+    base = dict(vdr=0.385, vxr=0.012, vos=1e-5, steps=8700.0, tend=TREF_B)
+    base.update(kw)
+    return base
+
+
 def test_settle_takes_the_worse_step_in_both_orders() -> None:
-    ref = rec()
     a = rec(vda=-0.38 + 4e-4, vdb=0.385 - 1e-4)  # period 3 worse
     b = rec(vda=-0.38 + 1e-4, vdb=0.385 - 4e-4)  # period 5 worse
     for short, where in ((a, "period 3"), (b, "period 5")):
-        x, at = ota.settle(short, ref)
+        x, at = ota.settle(short, ref_a(), ref_b())
         assert x == pytest.approx(1e-3) and at == where
-    # in both directions of the error
-    assert ota.settle(rec(vda=-0.38 - 4e-4), ref)[0] == pytest.approx(1e-3)
-    assert ota.settle(ref, rec(vda=-0.38 - 4e-4))[0] == pytest.approx(1e-3)
+    # in both directions of the error, at each step
+    assert ota.settle(rec(vda=-0.38 - 4e-4), ref_a(), ref_b())[0] == pytest.approx(1e-3)
+    assert ota.settle(rec(), ref_a(vdr=-0.38 - 4e-4), ref_b())[0] == pytest.approx(1e-3)
+    assert ota.settle(rec(vdb=0.385 + 4e-4), ref_a(), ref_b())[0] == pytest.approx(1e-3)
+    x, at = ota.settle(rec(), ref_a(), ref_b(vdr=0.385 + 4e-4))
+    assert x == pytest.approx(1e-3) and at == "period 5"
+    # each step is judged against its own reference run: the two swapped is a 1.9 V error
+    assert ota.settle(rec(), ref_b(), ref_a())[0] > 1.0
+
+
+def test_settle_reads_each_reference_at_its_own_step() -> None:
+    """A reference run whose output differs only at the other step's time changes nothing: the
+    reference of period 3 holds no period 5 (and the reverse); only vdr counts."""
+    assert ota.settle(rec(), ref_a(vxr=0.5), ref_b(vxr=-0.5))[0] == 0.0
+    with pytest.raises(KeyError):
+        ota.settle(rec(), rec(), ref_b())  # a short run's record is not a reference run's
 
 
 def test_cm_takes_the_larger_magnitude_signed_in_both_orders() -> None:
@@ -403,19 +468,22 @@ def test_idd_ratio_and_gain() -> None:
             ota.supply_current(bad)
     with pytest.raises(ota.BenchError):
         ota.az_current_ratio(rec(iint=-1e-4))
-    assert ota.dc_gain_db(rec()) == pytest.approx(20 * math.log10(0.765 / 0.024))
-    assert ota.dc_gain_db(rec(vxa=0.012, vxb=-0.012)) == pytest.approx(20 * math.log10(0.765 / 0.024))
+    assert ota.dc_gain_db(ref_a(), ref_b()) == pytest.approx(20 * math.log10(0.765 / 0.024))
+    assert ota.dc_gain_db(ref_a(vxr=0.012), ref_b(vxr=-0.012)) == pytest.approx(20 * math.log10(0.765 / 0.024))
+    assert ota.dc_gain_db(ref_a(vxr=-0.002), ref_b(vxr=0.010)) == pytest.approx(20 * math.log10(0.765 / 0.012))
     with pytest.raises(ota.BenchError):
-        ota.dc_gain_db(rec(vxa=0.01, vxb=0.01))
+        ota.dc_gain_db(ref_a(vxr=0.01), ref_b(vxr=0.01))
 
 
 def test_reference_must_integrate() -> None:
-    ota.check_steps(rec(vda=-0.509, vdb=0.19))  # a lopsided sample still integrates
-    ota.check_steps(rec(vda=-0.2, vdb=0.2))
+    ota.check_steps(ref_a(vdr=-0.509), ref_b(vdr=0.19))  # a lopsided sample still integrates
+    ota.check_steps(ref_a(vdr=-0.2), ref_b(vdr=0.2))
     with pytest.raises(ota.BenchError, match="did not integrate"):
-        ota.check_steps(rec(vda=-0.2, vdb=0.1999))
+        ota.check_steps(ref_a(vdr=-0.2), ref_b(vdr=0.1999))
     with pytest.raises(ota.BenchError, match="did not integrate"):
-        ota.check_steps(rec(vda=0.38, vdb=-0.385))  # steps the wrong way
+        ota.check_steps(ref_a(vdr=0.38), ref_b(vdr=-0.385))  # steps the wrong way
+    with pytest.raises(ota.BenchError, match="did not integrate"):
+        ota.check_steps(ref_b(), ref_a())  # the two runs taken for each other
 
 
 # ------------------------------------------------------------------ plan, short form, jobs
@@ -497,7 +565,7 @@ def test_jobs_cover_the_short_and_full_forms(table: Table, cell: ota.OtaCell) ->
             assert sections == {"tt", "ss", "ff", "ss_mm", "ff_mm"} | set(table.corners.extended)
         # every seed of the form's samples, in a short and a reference deck at each corner
         seeds = [s for s in MC_SEEDS[:p.samples(table.row(ota.MC))]]
-        for run in ("short", "ref"):
+        for run in ota.RUNS:
             for sec in ("ss_mm", "ff_mm"):
                 got = [int(x) for s in specs if s.job.name.startswith(f"mc_{run}_{sec}_")
                        for ln in s.job.deck.splitlines() if ln.startswith("foreach seed")
@@ -529,16 +597,20 @@ def test_measurements_from_recorded_cases(table: Table, cell: ota.OtaCell) -> No
     p = plan(table, True, [ota.SETTLE, ota.CM, ota.IDD, ota.RATIO, ota.GAIN])
     d = ota.dut(REF_NETLIST)
     tt = [s for s in ota.run_specs(d, p, cell) if " tt " in s.what]
-    assert len(tt) == 2
-    recs = _records(p, tt, lambda s: case("ota_azi_short_good.out") if "_short_" in s.job.name
-                    else case("ota_azi_ref_good.out"))
+    assert len(tt) == 3
+    out = {"_short_": "ota_azi_short_good.out", "_ref_a_": "ota_azi_ref_a_good.out",
+           "_ref_b_": "ota_azi_ref_b_good.out"}
+    recs = _records(p, tt, lambda s: case(next(f for k, f in out.items() if k in s.job.name)))
     only_tt = dataclasses.replace(p, ci=(("tt", 27.0),))
     ms = {(m.row, m.vdd): m for m in ota.measurements(only_tt, recs)}
-    assert ms[(ota.SETTLE, 1.2)].value == pytest.approx(max(5e-6, 1.2e-5) / 0.4)
+    # the short case (written for the tests) against the recorded reference runs at 1.2 V:
+    # |-0.38208 - -0.396397| at period 3, |0.385823 - 0.397181| at period 5
+    assert ms[(ota.SETTLE, 1.2)].value == pytest.approx(0.014317 / 0.4, rel=1e-6)
+    assert ms[(ota.SETTLE, 1.2)].note == "period 3"
     assert ms[(ota.CM, 1.2)].value == pytest.approx(0.0015) and ms[(ota.CM, 1.2)].note == "period 5"
     assert ms[(ota.IDD, 1.08)].value == pytest.approx(8.8e-5)
     assert ms[(ota.RATIO, 1.2)].value == pytest.approx(5.5e-5 / 1.455e-4)
-    assert ms[(ota.GAIN, 1.2)].value == pytest.approx(20 * math.log10((0.385835 + 0.382075) / (0.0135004 + 0.0133501)))
+    assert ms[(ota.GAIN, 1.2)].value == pytest.approx(20 * math.log10((0.397181 + 0.396397) / (0.00269885 + 0.00268992)))
     with pytest.raises(ota.BenchError, match="no record"):
         ota.measurements(p, recs)  # the other CI points have no records
 
@@ -549,7 +621,8 @@ def _synthetic(p: ota.Plan, at: tuple[str, float, float], short: dict[str, float
     for sec, points in ota.azi_sections(p).items():
         for t, v in points:
             found[ota.Key(ota.SHORT_RUN, sec, t, v)] = short if (sec, t, v) == at else rec()
-            found[ota.Key(ota.REF_RUN, sec, t, v)] = rec(tend=TREF)
+            found[ota.Key(ota.REF_A, sec, t, v)] = ref_a()
+            found[ota.Key(ota.REF_B, sec, t, v)] = ref_b()
     return ota.Records(found, {})
 
 
@@ -631,7 +704,7 @@ def test_cli_short_form(fake_ngspice: Path, tmp_path: Path, table: Table,
     assert s.value == pytest.approx(1e-5 / 0.4)
     assert "code:cuquad/clock.py" in rf.inputs.files and "code:benches/ota_stage.sp" in rf.inputs.files
     out = capsys.readouterr().out
-    assert "[1/" in out and "/30]" in out and "ngspice CPU" in out
+    assert "[1/" in out and "/27]" in out and "ngspice CPU" in out
     status = _judge(table, rf, SHORT)
     assert status[ota.SETTLE] == status[ota.CM] == status[ota.IDD] == status[ota.STARTUP] == "PASS"
     assert status[ota.MC] == "PASS" and status[ota.RATIO] == "PASS" and status[ota.GAIN] == "FAIL"
@@ -712,15 +785,15 @@ def test_real_integrator_tt_27_1v2(tmp_path: Path, table: Table, cell: ota.OtaCe
     reference runs, in parallel, and the figures the bench takes from them."""
     p = plan(table, True, [ota.SETTLE, ota.CM])
     d = ota.dut(REF_NETLIST)
-    jobs = [ota.azi_job(d, "tt", [27.0], [1.2], cell, p, run).job for run in (ota.SHORT_RUN, ota.REF_RUN)]
+    jobs = [ota.azi_job(d, "tt", [27.0], [1.2], cell, p, run).job for run in ota.RUNS]
     outs = run_jobs(jobs, tmp_path / "sim", 2)
     assert all(o.ok for o in outs), [o.error for o in outs]
     recs = ota.merge([o.value for o in outs if o.value is not None])
-    s = recs.azi[ota.Key(ota.SHORT_RUN, "tt", 27.0, 1.2)]
-    r = recs.azi[ota.Key(ota.REF_RUN, "tt", 27.0, 1.2)]
-    ota.check_same_circuit(s, r, "tt 27 C 1.2 V")
-    ota.check_steps(r)
-    settle, _ = ota.settle(s, r)
+    s, ra, rb = (recs.azi[ota.Key(run, "tt", 27.0, 1.2)] for run in ota.RUNS)
+    ota.check_same_circuit(s, ra, "tt 27 C 1.2 V")
+    ota.check_same_circuit(s, rb, "tt 27 C 1.2 V")
+    ota.check_steps(ra, rb)
+    settle, _ = ota.settle(s, ra, rb)
     cm, _ = ota.common_mode(s)
     assert 0 <= settle < 1e-3
     assert abs(cm) < 25e-3
@@ -740,10 +813,11 @@ def test_real_mc_draw_repeats_and_is_the_same_circuit_in_both_runs(tmp_path: Pat
         deck, tstop = ota.integrator_mc_deck(d, "ss_mm", 27.0, 1.08, seeds, cell, p, run)
         return Job(name, deck, lambda out: ota.azi_mc_values(out, run, seeds, tstop))
     outs = run_jobs([job("a", [1001, 1002], ota.SHORT_RUN), job("b", [1001], ota.SHORT_RUN),
-                     job("r", [1001], ota.REF_RUN)], tmp_path / "sim", 3)
+                     job("r", [1001], ota.REF_A), job("q", [1001], ota.REF_B)], tmp_path / "sim", 3)
     assert all(o.ok for o in outs), [o.error for o in outs]
-    a, b, r = (o.value for o in outs)
-    assert a is not None and b is not None and r is not None
+    a, b, r, q = (o.value for o in outs)
+    assert a is not None and b is not None and r is not None and q is not None
     assert a[1001] == b[1001]
     assert abs(a[1001]["vos"] - a[1002]["vos"]) > 100 * ota.SAME_CIRCUIT
     ota.check_same_circuit(a[1001], r[1001], "seed 1001")
+    ota.check_same_circuit(a[1001], q[1001], "seed 1001")

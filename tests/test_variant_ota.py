@@ -269,7 +269,7 @@ def test_cli_sets_ota_fields(tmp_path: Path) -> None:
     assert data["cell"] == "ota_b"
     assert data["variant"] == dataclasses.asdict(OtaVariant(name="ota_b", ibias=5e-6, in_m=8, vcm=0.3))
     assert sorted(p.name for p in out.iterdir()) == ["cell.json", "ota_b.spice"]
-    assert " W=4 L=0.35 m=8\n" in (out / "ota_b.spice").read_text()
+    assert " W=4 L=0.35 m=8 mult=8\n" in (out / "ota_b.spice").read_text()
 
 
 def test_cli_missing_pdk_root_writes_nothing(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:

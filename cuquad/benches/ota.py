@@ -6,19 +6,23 @@ held here. A row the table marks not built is not run. The bench (the specificat
 Conditions, the AZI integrator bench) is one stage of the band-pass's first integrator around
 the OTA (benches/ota_stage.sp), clocked by cuquad.clock at the table's clock.f_clock for the 8
 periods of SEQUENCE. Periods are numbered from 0; the output steps 0.4 V down in period 3 and up
-in period 5 (STEP_PERIODS). Each condition is run twice, in separate decks: the short run (78 ns
-int windows) and the reference run (every int window ten times longer). The figures:
+in period 5 (STEP_PERIODS). Each condition is run three times, in separate decks: the short run
+(8 periods, every int window 78 ns) and one reference run per step (REF_RUNS): the same bench
+with the same history, stopped at the end of the step's period, whose int window alone is ten
+times longer (REFERENCE_SCALE). That is the row's definition (the specification's row
+ota.settle: "against the output the same bench reaches with that phase ten times longer"). The
+figures:
 
-  ota.settle   max over the two steps of |vd(short) - vd(reference)| / 0.4 at the end of the
-               int window, vd = V(OUTP) - V(OUTN)
+  ota.settle   max over the two steps of |vd(short) - vd(the step's reference)| / 0.4 at the
+               end of the step's int window, vd = V(OUTP) - V(OUTN)
   ota.cm       (V(OUTP) + V(OUTN))/2 - VCM at the end of the int windows of periods 3 and 5 of
                the short run: the one of the two with the larger magnitude, signed
   ota.idd      average current drawn from VDD over period 3 of the short run (from the start of
                its az gap to the end of its int gap), the bias current included
   ota.az_current_ratio  average VDD current over period 3's az window / over its int window
-  ota.dc_gain  (stretch; method 1) from the reference run: A = |delta vd| / |delta vd_x| between
+  ota.dc_gain  (stretch; method 1) from the reference runs: A = |delta vd| / |delta vd_x| between
                the two steps, vd_x = V(INP) - V(INN) at the end of the long int windows of
-               periods 3 and 5, written in dB (20 log10 A)
+               periods 3 and 5 (one in each step's reference run), in dB (20 log10 A)
   ota.startup  per item (the row's `items`, "ramp" and "outputs_at_vdd"): the number of clock
                periods from t = 0 until the output CM minus VCM, sampled at the end of each int
                window of a 40-period run, enters ota.cm's window (read from the table's row
@@ -37,10 +41,10 @@ supply of the row, and the count row on the first SHORT_SAMPLES samples of the s
 Every run is checked before its figures are taken: the output is read strictly
 (cuquad.benches.parse), the transient must reach its stop time within STEP_BUDGET times
 stop/max-step time points (a time-out counted in simulated steps), a start-up's outputs must
-start where the start puts them (0 V, or VDD), the short and reference runs
+start where the start puts them (0 V, or VDD), the short run and each reference run
 of a condition or sample must agree on V(INP) - V(INN) at the end of period 0's az window
-(before the two differ: the same circuit, the same sample), the reference run must integrate
-(its output at the second step at least one 0.4 V step above the first, 0.8 V nominally), and
+(before they differ: the same circuit, the same sample), the reference runs must integrate
+(the output at the second step at least one 0.4 V step above the first, 0.8 V nominally), and
 the supply currents must flow from VDD. Any of these failing is an error of the run, never a
 figure: the results file is then a failure file, for a Monte Carlo sample as for a nominal
 point (a sample that does not integrate leaves ota.mc undecided, not counted).
@@ -81,7 +85,8 @@ MC_NAMED: Final = (SETTLE, CM)  # the per-sample figures the Monte Carlo bench w
 VIEWS: Final = ("schematic", "extracted")
 RAMP, OUTPUTS_AT_VDD = "ramp", "outputs_at_vdd"
 STARTS: Final = (RAMP, OUTPUTS_AT_VDD)
-SHORT_RUN, REF_RUN = "short", "ref"  # the two runs of the integrator bench
+SHORT_RUN: Final = "short"  # the integrator bench's run of 8 periods, every window 78 ns
+REF_A, REF_B = "ref_a", "ref_b"  # its reference runs, one per step
 
 # The OTA's ports and the bench net each one is tied to.
 BENCH_NETS: Final[Mapping[str, str]] = {
@@ -99,6 +104,9 @@ STEP: Final = 0.4  # V, the differential output step of one integrate phase
 AMPLITUDE: Final = STEP * CI / C1  # V, the az-phase input amplitude (1.56 V)
 SEQUENCE: Final = (0.0, 0.0, 0.0, 1.0, -1.0, -1.0, 1.0, 0.0)  # az-phase amplitude / AMPLITUDE
 STEP_PERIODS: Final = (3, 5)  # the periods whose int windows end the two steps (down, up)
+# each reference run and the period whose int window it lengthens (and ends with)
+REF_RUNS: Final[Mapping[str, int]] = {REF_A: STEP_PERIODS[0], REF_B: STEP_PERIODS[1]}
+RUNS: Final = (SHORT_RUN, REF_A, REF_B)
 POWER_PERIOD: Final = 3  # the period the supply currents are averaged over
 STARTUP_PERIODS: Final = 40
 RAMP_TIME: Final = 1e-6  # s, the start-up supply ramp
@@ -166,10 +174,12 @@ def dut(netlist: Path, name: str = CELL) -> Dut:
 
 
 # ------------------------------------------------------------------ figures
-def settle(short: Mapping[str, float], ref: Mapping[str, float]) -> tuple[float, str]:
-    """max over the two steps of |vd(short) - vd(reference)| / STEP, and the step it is at."""
-    ea = abs(short["vda"] - ref["vda"]) / STEP
-    eb = abs(short["vdb"] - ref["vdb"]) / STEP
+def settle(short: Mapping[str, float], ref_a: Mapping[str, float], ref_b: Mapping[str, float]
+           ) -> tuple[float, str]:
+    """max over the two steps of |vd(short) - vd(the step's reference run)| / STEP, and the
+    step it is at."""
+    ea = abs(short["vda"] - ref_a["vdr"]) / STEP
+    eb = abs(short["vdb"] - ref_b["vdr"]) / STEP
     return (ea, f"period {STEP_PERIODS[0]}") if ea >= eb else (eb, f"period {STEP_PERIODS[1]}")
 
 
@@ -197,23 +207,23 @@ def az_current_ratio(short: Mapping[str, float]) -> float:
     return iaz / iint
 
 
-def dc_gain_db(ref: Mapping[str, float]) -> float:
-    """20 log10(|vdb - vda| / |vxb - vxa|) of the reference run (method 1)."""
-    dout = abs(ref["vdb"] - ref["vda"])
-    dx = abs(ref["vxb"] - ref["vxa"])
+def dc_gain_db(ref_a: Mapping[str, float], ref_b: Mapping[str, float]) -> float:
+    """20 log10(|vd_b - vd_a| / |vx_b - vx_a|) of the two steps' reference runs (method 1)."""
+    dout = abs(ref_b["vdr"] - ref_a["vdr"])
+    dx = abs(ref_b["vxr"] - ref_a["vxr"])
     if not dx > 0 or not dout > 0:
         raise BenchError(f"DC gain: output change {dout:.6g} V over input change {dx:.6g} V has "
                          "no finite value")
     return 20.0 * math.log10(dout / dx)
 
 
-def check_steps(ref: Mapping[str, float], step: float = STEP) -> None:
-    """The reference run must integrate: its differential output at the second step must lie
+def check_steps(ref_a: Mapping[str, float], ref_b: Mapping[str, float], step: float = STEP) -> None:
+    """The reference runs must integrate: the differential output at the second step must lie
     at least one step above the first (2 steps nominally, down then up). Otherwise the bench
     does not integrate and |short - reference| would mean nothing."""
-    if not ref["vdb"] - ref["vda"] >= step:
-        raise BenchError(f"the reference run did not integrate: vd = {ref['vda']:.6g} V at period "
-                         f"{STEP_PERIODS[0]} and {ref['vdb']:.6g} V at period {STEP_PERIODS[1]}, "
+    if not ref_b["vdr"] - ref_a["vdr"] >= step:
+        raise BenchError(f"the reference runs did not integrate: vd = {ref_a['vdr']:.6g} V at period "
+                         f"{STEP_PERIODS[0]} and {ref_b['vdr']:.6g} V at period {STEP_PERIODS[1]}, "
                          f"less than the {step:g} V step apart (nominally {2 * step:g} V, down then up)")
 
 
@@ -264,7 +274,18 @@ def max_steps(tstop: float) -> int:
 
 # ------------------------------------------------------------------ output readers
 AZI_VALUES: Final = ("vda", "vdb", "cma", "cmb", "vxa", "vxb", "vos", "iper", "iaz", "iint",
-                     "steps", "tend")
+                     "steps", "tend")  # the short run's
+REF_VALUES: Final = ("vdr", "vxr", "vos", "steps", "tend")  # a reference run's (named apart from the
+# vectors vd and vx: a `meas` result takes its name)
+
+
+def values_of(run: str) -> tuple[str, ...]:
+    """The values a run prints: the short run's or a reference run's."""
+    if run == SHORT_RUN:
+        return AZI_VALUES
+    if run in REF_RUNS:
+        return REF_VALUES
+    raise BenchError(f"run {run!r} is not one of {RUNS}")
 
 
 def azi_tag(run: str, mc: bool = False) -> str:
@@ -273,9 +294,9 @@ def azi_tag(run: str, mc: bool = False) -> str:
 
 def azi_values(output: str, run: str, temps: Sequence[float], vdds: Sequence[float], tstop: float
                ) -> dict[tuple[float, float], dict[str, float]]:
-    """Values of an integrator run (short or ref) by (temperature, supply)."""
+    """Values of an integrator run (short or a reference run) by (temperature, supply)."""
     ids = [(num(t), num(v)) for t in temps for v in vdds]
-    recs = parse.records(output, azi_tag(run), ("temp", "vdd"), ids, AZI_VALUES)
+    recs = parse.records(output, azi_tag(run), ("temp", "vdd"), ids, values_of(run))
     out = {}
     for t in temps:
         for v in vdds:
@@ -286,8 +307,8 @@ def azi_values(output: str, run: str, temps: Sequence[float], vdds: Sequence[flo
 
 
 def azi_mc_values(output: str, run: str, seeds: Sequence[int], tstop: float) -> dict[int, dict[str, float]]:
-    """Values of a Monte Carlo integrator run (short or ref) by seed."""
-    recs = parse.records(output, azi_tag(run, mc=True), ("seed",), [(str(s),) for s in seeds], AZI_VALUES)
+    """Values of a Monte Carlo integrator run (short or a reference run) by seed."""
+    recs = parse.records(output, azi_tag(run, mc=True), ("seed",), [(str(s),) for s in seeds], values_of(run))
     out = {}
     for s in seeds:
         r = recs[(str(s),)]
@@ -468,33 +489,56 @@ def stage(d: Dut, cell: OtaCell, switch: str, vdd: float, sched: Schedule, ramp:
 
 
 def integrator_schedule(clock: Clock, run: str) -> Schedule:
-    if run not in (SHORT_RUN, REF_RUN):
-        raise BenchError(f"run {run!r} is neither {SHORT_RUN!r} nor {REF_RUN!r}")
-    return clock.schedule(len(SEQUENCE), REFERENCE_SCALE if run == REF_RUN else 1.0)
+    """The short run: the 8 periods of SEQUENCE, every window 78 ns. A reference run: the same
+    periods up to and including its step's period, whose int window alone is REFERENCE_SCALE
+    times longer (the same history before it), and no period after it."""
+    if run == SHORT_RUN:
+        return clock.schedule(len(SEQUENCE))
+    if run in REF_RUNS:
+        k = REF_RUNS[run]
+        return clock.schedule(k + 1, REFERENCE_SCALE, only=k)
+    raise BenchError(f"run {run!r} is not one of {RUNS}")
+
+
+def _measures(run: str, sched: Schedule) -> tuple[str, str]:
+    """The run's `meas` lines (in the .control loop) and the `name=$&name` text of its echo."""
+    at = {"TOS": sched[0].az.end}
+    if run == SHORT_RUN:
+        pa, pb, pw = sched[STEP_PERIODS[0]], sched[STEP_PERIODS[1]], sched[POWER_PERIOD]
+        lines = [f"meas tran vda find vd at={_t(pa.int.end)}", f"meas tran vdb find vd at={_t(pb.int.end)}",
+                 f"meas tran cma find vc at={_t(pa.int.end)}", f"meas tran cmb find vc at={_t(pb.int.end)}",
+                 f"meas tran vxa find vx at={_t(pa.int.end)}", f"meas tran vxb find vx at={_t(pb.int.end)}",
+                 f"meas tran vos find vx at={_t(at['TOS'])}",
+                 f"meas tran iper avg i(vvdd) from={_t(pw.start)} to={_t(pw.end)}",
+                 f"meas tran iaz avg i(vvdd) from={_t(pw.az.start)} to={_t(pw.az.end)}",
+                 f"meas tran iint avg i(vvdd) from={_t(pw.int.start)} to={_t(pw.int.end)}"]
+    else:
+        pk = sched[REF_RUNS[run]]
+        lines = [f"meas tran vdr find vd at={_t(pk.int.end)}", f"meas tran vxr find vx at={_t(pk.int.end)}",
+                 f"meas tran vos find vx at={_t(at['TOS'])}"]
+    printed = " ".join(f"{k}=$&{k}" for k in values_of(run))
+    return "\n  ".join(lines), printed
 
 
 def _integrator_fields(d: Dut, section: str, cell: OtaCell, switch: str, vdd0: float,
-                       sched: Schedule) -> dict[str, str]:
-    inputs = sched.az_hold_pwl([a * AMPLITUDE / 2 for a in SEQUENCE])
-    pa, pb = sched[STEP_PERIODS[0]], sched[STEP_PERIODS[1]]
-    pw = sched[POWER_PERIOD]
+                       sched: Schedule, run: str) -> dict[str, str]:
+    inputs = sched.az_hold_pwl([a * AMPLITUDE / 2 for a in SEQUENCE[:len(sched)]])
+    measure, printed = _measures(run, sched)
     return {
         "LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section, "NETLIST": str(d.netlist),
         "STAGE": stage(d, cell, switch, vdd0, sched, "DC 1", f"PWL({_pwl(inputs)})"),
         "VCM": num(cell.vcm), "TSTEP": _t(TSTEP), "TSTOP": _t(sched.stop), "TMAX": _t(TMAX),
-        "TA": _t(pa.int.end), "TB": _t(pb.int.end), "TOS": _t(sched[0].az.end),
-        "PER_FROM": _t(pw.start), "PER_TO": _t(pw.end), "AZ_FROM": _t(pw.az.start),
-        "AZ_TO": _t(pw.az.end), "INT_FROM": _t(pw.int.start), "INT_TO": _t(pw.int.end)}
+        "MEASURE": measure, "PRINT": printed}
 
 
 def integrator_deck(d: Dut, section: str, temps: Sequence[float], vdds: Sequence[float],
                     cell: OtaCell, plan: Plan, run: str) -> tuple[str, float]:
-    """The integrator bench (short or ref run) at every temperature x supply of one section;
-    the deck and its transient's stop time."""
+    """The integrator bench (the short run or a reference run) at every temperature x supply of
+    one section; the deck and its transient's stop time."""
     if not temps or not vdds:
         raise BenchError("integrator deck: no temperature or no supply given")
     sched = integrator_schedule(plan.clock, run)
-    values = _integrator_fields(d, section, cell, plan.switch, vdds[0], sched) | {
+    values = _integrator_fields(d, section, cell, plan.switch, vdds[0], sched, run) | {
         "TAG": azi_tag(run), "TEMPS": " ".join(num(t) for t in temps),
         "VDDS": " ".join(num(v) for v in vdds)}
     return fill(template("ota_integrator.sp"), values), sched.stop
@@ -502,12 +546,12 @@ def integrator_deck(d: Dut, section: str, temps: Sequence[float], vdds: Sequence
 
 def integrator_mc_deck(d: Dut, section: str, temp: float, vdd: float, seeds: Sequence[int],
                        cell: OtaCell, plan: Plan, run: str) -> tuple[str, float]:
-    """The integrator bench (short or ref run) per fixed-seed sample at one temperature and
-    supply of a mismatch section; the deck and its transient's stop time."""
+    """The integrator bench (the short run or a reference run) per fixed-seed sample at one
+    temperature and supply of a mismatch section; the deck and its transient's stop time."""
     if not seeds:
         raise BenchError("integrator mc deck: no seeds given")
     sched = integrator_schedule(plan.clock, run)
-    values = _integrator_fields(d, section, cell, plan.switch, vdd, sched) | {
+    values = _integrator_fields(d, section, cell, plan.switch, vdd, sched, run) | {
         "TAG": azi_tag(run, mc=True), "TEMP": num(temp), "SEEDS": " ".join(str(s) for s in seeds)}
     return fill(template("ota_integrator_mc.sp"), values), sched.stop
 
@@ -545,7 +589,7 @@ def startup_deck(d: Dut, section: str, temps: Sequence[float], vdd: float, start
 # ------------------------------------------------------------------ jobs
 @dataclass(frozen=True)
 class Key:
-    """One record of a run: the bench (`short`, `ref`, or a start), the library section, the
+    """One record of a run: the bench (`short`, `ref_a`, `ref_b`, or a start), the library section, the
     temperature and supply, and the seed of a mismatch sample (None for nominal devices)."""
 
     bench: str
@@ -665,7 +709,7 @@ def startup_job(d: Dut, section: str, temps: Sequence[float], vdd: float, start:
 def run_specs(d: Dut, plan: Plan, cell: OtaCell) -> list[RunSpec]:
     """The runs that measure the plan's rows, longest first (so the workers finish together)."""
     out: list[RunSpec] = []
-    for run in (SHORT_RUN, REF_RUN):
+    for run in RUNS:
         per = _per_run(integrator_schedule(plan.clock, run).stop)
         for section, points in azi_sections(plan).items():
             for temps, vdds in _crosses(points):
@@ -684,7 +728,7 @@ def run_specs(d: Dut, plan: Plan, cell: OtaCell) -> list[RunSpec]:
     row = plan.row(MC)
     if row is not None:
         seeds = mc_seeds(plan.samples(row))
-        for run in (SHORT_RUN, REF_RUN):
+        for run in RUNS:
             per = _per_run(integrator_schedule(plan.clock, run).stop)
             for p, t, v in row.grid():
                 for i in range(0, len(seeds), per):
@@ -710,20 +754,23 @@ def merge(records: Sequence[Records]) -> Records:
     return Records(azi, startup)
 
 
-def _pair(found: Found, section: str, t: float, v: float, seed: int | None = None
-          ) -> tuple[dict[str, float], dict[str, float]]:
-    ks, kr = Key(SHORT_RUN, section, t, v, seed), Key(REF_RUN, section, t, v, seed)
-    missing = [k for k in (ks, kr) if k not in found]
+def _runs(found: Found, section: str, t: float, v: float, seed: int | None = None
+          ) -> tuple[dict[str, float], dict[str, float], dict[str, float]]:
+    """The short run's and the two reference runs' records of one condition or sample,
+    checked: the same circuit before they differ, and the reference runs integrate."""
+    keys = [Key(run, section, t, v, seed) for run in RUNS]
+    missing = [k for k in keys if k not in found]
     if missing:
         raise BenchError(f"no record for {missing}")
-    s, r = found[ks], found[kr]
+    s, ra, rb = (found[k] for k in keys)
     where = f"{section} {num(t)} C {num(v)} V" + ("" if seed is None else f" seed {seed}")
-    check_same_circuit(s, r, where)
+    check_same_circuit(s, ra, f"{where} ({REF_A})")
+    check_same_circuit(s, rb, f"{where} ({REF_B})")
     try:
-        check_steps(r)
+        check_steps(ra, rb)
     except BenchError as e:
         raise BenchError(f"{where}: {e}") from e
-    return s, r
+    return s, ra, rb
 
 
 def measurements(plan: Plan, recs: Records,
@@ -737,9 +784,9 @@ def measurements(plan: Plan, recs: Records,
             continue
         for c in plan.corners_of(row):
             for t, v in plan.points(row, c):
-                s, r = _pair(recs.azi, c, t, v)
+                s, ra, rb = _runs(recs.azi, c, t, v)
                 if rid == SETTLE:
-                    x, where = settle(s, r)
+                    x, where = settle(s, ra, rb)
                     out.append(Measurement(rid, c, t, v, x, note=where))
                 elif rid == CM:
                     x, where = common_mode(s)
@@ -749,7 +796,7 @@ def measurements(plan: Plan, recs: Records,
                 elif rid == RATIO:
                     out.append(Measurement(rid, c, t, v, az_current_ratio(s)))
                 else:
-                    out.append(Measurement(rid, c, t, v, dc_gain_db(r)))
+                    out.append(Measurement(rid, c, t, v, dc_gain_db(ra, rb)))
     row = plan.row(STARTUP)
     if row is not None:
         assert plan.cm_window is not None
@@ -773,9 +820,9 @@ def measurements(plan: Plan, recs: Records,
         for p, t, v in row.grid():
             sec = plan.sections[p]
             for i, seed in enumerate(seeds):
-                s, r = _pair(recs.azi, sec, t, v, seed)
+                s, ra, rb = _runs(recs.azi, sec, t, v, seed)
                 for named in row.sample_rows:
-                    x = settle(s, r)[0] if named == SETTLE else common_mode(s)[0]
+                    x = settle(s, ra, rb)[0] if named == SETTLE else common_mode(s)[0]
                     out.append(Measurement(MC, sec, t, v, x, sample=i, note=named))
     for m in out:
         if not math.isfinite(m.value):

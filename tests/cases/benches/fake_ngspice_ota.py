@@ -2,8 +2,9 @@
 tests/test_benches_ota.py (no simulation).
 
 It reads the deck's foreach lists, its `tran` stop time and its tagged echo line, and prints the
-tagged lines a real run would print, with fixed values: the integrator's reference run steps
-the output -0.38 / +0.385 V and the short run 10 uV less (settle 2.5e-5), the output CM is
+tagged lines a real run would print, with fixed values: the integrator's reference runs step
+the output to -0.38 V (ref_a, period 3) and +0.385 V (ref_b, period 5) and the short run 10 uV
+less (settle 2.5e-5), the output CM is
 -1 mV (period 3) and +2 mV (period 5), 92 uA from VDD (55 uA in the az window, 145 uA in the int
 window), 12 mV across the OTA's inputs at each step; a start-up's CM is 0.1 V for the first
 three periods and -3 mV after, its outputs at t = 0 where the start puts them.
@@ -50,10 +51,13 @@ def main() -> int:
     name = tag.group(1)
     nan = "nan" if mode == "nan" else "-0.001"
     if name.startswith("azi"):
-        ref = name.endswith("_ref")
-        vd = "vda=-0.38 vdb=0.385" if ref else "vda=-0.37999 vdb=0.38499"
-        vals = (f"{vd} cma={nan} cmb=0.002 vxa=-0.012 vxb=0.012 vos=1e-05 iper=9.2e-05 "
-                f"iaz=5.5e-05 iint=0.000145 {end}")
+        if name.endswith("_ref_a"):
+            vals = f"vdr=-0.38 vxr=-0.012 vos=1e-05 {end}"
+        elif name.endswith("_ref_b"):
+            vals = f"vdr=0.385 vxr=0.012 vos=1e-05 {end}"
+        else:
+            vals = (f"vda=-0.37999 vdb=0.38499 cma={nan} cmb=0.002 vxa=-0.012 vxb=0.012 vos=1e-05 "
+                    f"iper=9.2e-05 iaz=5.5e-05 iint=0.000145 {end}")
         if name.startswith("azi_mc"):
             for s in loops["seed"]:
                 print(f"CUQ {name} seed={s} {vals}")

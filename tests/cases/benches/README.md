@@ -22,11 +22,10 @@ and the AZI integrator bench as a transient deck written apart from the project'
 templates (clocks, inputs and measurements filled in by the test).
 
 The OTA's cases (tests/test_benches_ota.py), written for the tests in the same layout:
-`ota_azi_short_good.out` and `ota_azi_ref_good.out` (the integrator bench's short and reference
-runs at 27 C, 1.08 and 1.2 V), `ota_azi_short_truncated.out` (the run stops inside the second
+`ota_azi_short_good.out` (the integrator bench's short run at 27 C, 1.08 and 1.2 V), `ota_azi_short_truncated.out` (the run stops inside the second
 condition), `ota_azi_short_nan.out` (a measurement not a number), `ota_azi_short_missing.out`
 (the 1.2 V record absent), `ota_azi_short_extra.out` (a record of a condition the deck did not
-run), `ota_mc_short_good.out` and `ota_mc_ref_good.out` (seeds 1001 and 1002),
+run),
 `ota_startup_good.out` (a ramp start at 27 C entering the CM window at period index 3, and at
 85 C entering, leaving at index 6 and staying from index 7) and `ota_startup_never.out` (at
 85 C the CM falls towards the window but ends 44 mV off it). `ota_cell.json` is a cell file of
@@ -34,6 +33,16 @@ the OTA as the benches read it; `ota_ref.spice` is the project's reference OTA n
 `ota`); `ota_port_missing.spice` lacks OUTN and `ota_ports_reordered.spice` lists the ports in
 reverse. `fake_ngspice_ota.py` stands in for ngspice on the OTA's decks (its docstring says
 what it prints).
+
+Not written for the tests: `ota_azi_ref_a_good.out` and `ota_azi_ref_b_good.out` are the stdout
+of the project's reference runs of the integrator bench (runs `azi_ref_a_tt_27C_1.08V_1.2V` and
+`azi_ref_b_tt_27C_1.08V_1.2V`: tt, 27 C, 1.08 and 1.2 V, the steps of periods 3 and 5), and
+`ota_mc_short_good.out`, `ota_mc_ref_a_good.out` and `ota_mc_ref_b_good.out` the stdout of the
+Monte Carlo short and reference runs at ff_mm 27 C 1.08 V (runs `mc_*_ff_mm_27C_1.08V_seeds1001to1008`)
+cut after the record of seed 1002, with the end line and ngspice's last line added. All were
+made by `make signoff CELL=ota FORM=short JOBS=4` at commit ccb01dc with the bench of
+reference runs per step (2026-12-17 23:06 UTC), on the OTA of attempts 10 and 11 with the mismatch
+multiplier written.
 
 The band-pass biquad's case (tests/test_benches_bandpass.py), `bandpass_tones_tt_27C_good.out`, is
 not written for the tests: it is the `ngspice.log` of one tones run of the project's band-pass bench
