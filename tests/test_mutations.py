@@ -1,7 +1,9 @@
 """Mutations of the gates: each patch of tests/mutations/ (a deliberate test bug) weakens one gate
 of the product code; applied to a copy of the tree, the tests its header names must fail there.
 The same tests on an unpatched copy are the control: they must pass. No flow run is needed: the
-named tests are of the kind that run without the tools (pytest marker `not flow`)."""
+copies hold no build tree. The named tests run whatever their marker: most run without the tools;
+tests/test_mismatch_mult.py (marker `flow`) runs ngspice on the kit's library and needs no build
+tree. A named test that needs the build tree fails the control."""
 
 from __future__ import annotations
 
@@ -37,8 +39,10 @@ def header(patch: Path) -> tuple[str, list[str]]:
 
 def run_tests(copy: Path, tests: list[str]) -> subprocess.CompletedProcess[str]:
     env = dict(os.environ, PYTHONPATH=str(copy))
+    # no marker filter: a test named by a patch runs even when marked `flow` (deselected, it
+    # would catch nothing while the run still exits 1 on another named test)
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-x",
-                           "-m", "not flow", *tests], cwd=copy, env=env, capture_output=True, text=True,
+                           *tests], cwd=copy, env=env, capture_output=True, text=True,
                           timeout=1800)
 
 

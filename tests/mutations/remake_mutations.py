@@ -150,3 +150,9 @@ make("ledger_takes_short_form", "the ledger adds rows from a short-form verdict"
 make("unmet_short_form_taken_as_met", "the unmet list takes a row met only in the short form as met",
      [f"{FORMS_TESTS}::test_unmet_lists_rows_met_only_in_the_short_form"], "cuquad/spec/unmet.py",
      "            elif v.form == SHORT and (row.id, view) not in ledger:", "            elif False:")
+
+# ---------------------------------------------------------------- the kit's mismatch multiplier
+make("mult_dropped", "instance lines write `m=N` without the kit's mismatch multiplier `mult=N` (N copies of one draw)",
+     ["tests/test_mismatch_mult.py::test_generated_instance_spreads_as_n_units",
+      "tests/test_cell_ota.py::test_every_device_writes_the_kit_mismatch_multiplier"], "cuquad/pdk.py",
+     '    return f"m={m} mult={m}"\n', '    return f"m={m}"\n')
