@@ -69,7 +69,7 @@ def with_sum(text: str, **values: str) -> str:
 
 # ------------------------------------------------------------------ reading a run
 def test_read_run_on_the_real_output() -> None:
-    assert TSTOP == pytest.approx(240 / 6e6, rel=1e-12)
+    assert TSTOP == pytest.approx(240 / 6e6, rel=1e-9)  # a sum over the clock's schedule
     recs = read(GOOD)
     assert list(recs) == [0]
     r = recs[0]
@@ -169,9 +169,13 @@ def test_transient_that_stopped_early_or_late_is_refused() -> None:
 
 
 def test_more_time_points_than_the_budget_is_refused() -> None:
+    """The budget is 4 x 40 us / 2 ns = 80000 time points, computed from the clock's stop time
+    (80000.00000000054 when this test was written: which side of 80000 it lands on turns on
+    rounding, so no case sits at exactly 80000). 79999 points are taken and 80001 refused, one
+    point each side of it."""
     budget = B.STEP_BUDGET * TSTOP / B.TMAX
-    assert math.floor(budget) == 80000  # 4 x 40 us / 2 ns
-    read(with_sum(GOOD, steps="80000"))
+    assert budget == pytest.approx(80000, rel=1e-9)
+    read(with_sum(GOOD, steps="79999"))
     with pytest.raises(B.BenchError, match="80001 time points, more than 4 x stop/max-step"):
         read(with_sum(GOOD, steps="80001"))
 
@@ -582,12 +586,47 @@ def thd_record(pp: float, h3: float = 0.004) -> B.Record:
     return B.Record(vd, vd, 2e-4, 6e-5, 1.6e-4, 6e-5, 1.6e-4)
 
 
-def test_thd_tone_of_the_fitted_f0() -> None:
-    res = B.response(record_of(resonator(1.0e6, 8.0), FREQS, TONES_T), TONES_T, FREQS,
-                     B.TONE_AMPLITUDE).resonance
+def fitted(f0: float) -> tones.Resonance:
+    """The resonance the bench fits to a known resonator at f0 (Q 8)."""
+    return B.response(record_of(resonator(f0, 8.0), FREQS, TONES_T), TONES_T, FREQS,
+                      B.TONE_AMPLITUDE).resonance
+
+
+@pytest.mark.parametrize("f0, want", [(0.99e6, 0.975e6), (1.01e6, 1.025e6)])
+def test_thd_tone_of_the_fitted_f0(f0: float, want: float) -> None:
+    """Resonances 10 kHz (0.4 bin) off 1 MHz, the midpoint of the resolved bins 39 and 41: the
+    nearer of the two is taken (0.6 bin from f0 against 1.4: far from a tie). The input
+    amplitude aims at 1.05 x 0.8 Vpp through the resonator's own gain at the tone (the fit
+    recovers it to far better than 1e-6) and is the bench's formula on the fitted gain (to
+    arithmetic rounding)."""
+    res = fitted(f0)
     f, amp = B.thd_tone(res, FS)
-    assert f == THD_F
-    assert amp == pytest.approx(1.05 * 0.4 / float(res.magnitude(np.array([f]))[0]), rel=1e-12)
+    assert f == want
+    true_gain = abs(resonator(f0, 8.0)(f))
+    assert amp == pytest.approx(1.05 * 0.4 / true_gain, rel=1e-6)
+    assert amp == pytest.approx(1.05 * 0.4 / float(res.magnitude(np.array([f]))[0]), rel=1e-9)
+
+
+@pytest.mark.parametrize("scale, want", [
+    (1.0, THD_F),                            # the fitted f0 itself: within a few 1e-16 of 1 MHz
+    (1 - 0.5 * tones.TIE_REL, THD_F),        # inside the tolerance, below: the lower tone
+    (1 + 0.5 * tones.TIE_REL, THD_F),        # inside, above: the lower tone by the rule
+    (1 - 2 * tones.TIE_REL, THD_F),          # outside, below: the nearer, the lower
+    (1 + 2 * tones.TIE_REL, 1.025e6),        # outside, above: the nearer, the upper
+])
+def test_thd_tone_on_the_midpoint_rule(scale: float, want: float) -> None:
+    """A resonance at 1 MHz, midway between the resolved tones 0.975 and 1.025 MHz: the fitted
+    f0 (a few 1e-16 off 1 MHz, on a side that turns on rounding) and f0s within
+    tones.TIE_REL of 1 MHz take the lower tone; f0s twice that far off take the nearer. The
+    scaled f0s replace the fitted one in the same fitted response (the tone's level is set from
+    the response, which f0 does not enter)."""
+    res = fitted(1.0e6)
+    assert abs(res.f0 / 1.0e6 - 1) < 0.01 * tones.TIE_REL  # far inside the band
+    if scale != 1.0:
+        res = dataclasses.replace(res, f0=1.0e6 * scale)
+    f, amp = B.thd_tone(res, FS)
+    assert f == want
+    assert amp == pytest.approx(1.05 * 0.4 / abs(resonator(1.0e6, 8.0)(f)), rel=1e-6)
 
 
 def test_thd_figure_at_0p8_vpp() -> None:
@@ -622,10 +661,13 @@ def stub_fit(monkeypatch: pytest.MonkeyPatch, pp: float) -> None:
 
 @pytest.mark.parametrize("pp, ok", [
     (0.8, True), (math.nextafter(0.8, 0.0), False),
-    (0.8 * (1 + 0.08), True), (math.nextafter(0.8 * (1 + 0.08), 1.0), False),
+    (0.8 * 1.08 * (1 - 1e-12), True), (0.8 * 1.08 * (1 + 1e-12), False),
 ])
 def test_thd_figure_level_exactly_at_each_end(monkeypatch: pytest.MonkeyPatch, pp: float, ok: bool) -> None:
-    """0.8 Vpp and 0.8 x 1.08 Vpp are inside; one floating-point step beyond either is not."""
+    """0.8 Vpp, the literal the bench compares with, is inside and one floating-point step below
+    it is not. The upper end, 0.8 x 1.08 Vpp, is a product: which double it rounds to depends on
+    how it is computed (0.8 x (1 + 0.08) or 0.8 + 0.8 x 0.08 may differ in the last bit), so its
+    cases sit 1e-12 (some thousands of float steps) inside and outside it, not one step."""
     stub_fit(monkeypatch, pp)
     rec = thd_record(0.808)
     if ok:

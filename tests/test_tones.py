@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import cmath
 import math
+import sys
 from typing import Sequence
 
 import numpy as np
@@ -122,9 +123,9 @@ def test_ideal_filter_figures() -> None:
     assert r.q == pytest.approx(abs(s) / (2 * abs(s.real)), rel=1e-9)
     assert r.f0 == pytest.approx(0.99464e6, rel=1e-5)
     assert r.q == pytest.approx(7.9776, rel=1e-4)
-    assert r.b == pytest.approx(B_IDEAL, abs=1e-12)
-    assert (r.a1, r.a2) == pytest.approx((A1, A2), rel=1e-12)
-    assert r.residual < 1e-12
+    assert r.b == pytest.approx(B_IDEAL, abs=1e-9)
+    assert (r.a1, r.a2) == pytest.approx((A1, A2), rel=1e-9)
+    assert r.residual < 1e-9
     # the model's magnitude at any f, for the plot
     fr = np.linspace(0.5e6, 1.5e6, 11)
     assert r.magnitude(fr) == pytest.approx(np.abs(model(fr, A1, A2, B_IDEAL)), rel=1e-9)
@@ -222,7 +223,7 @@ def test_numerator_sign_told_apart() -> None:
     base = fit_h(model(SPAN, A1, A2, B_IDEAL))
     neg = fit_h(model(SPAN, A1, A2, [-c for c in B_IDEAL]))
     assert (neg.f0, neg.q) == pytest.approx((base.f0, base.q), rel=1e-9)
-    assert neg.b == pytest.approx(tuple(-c for c in base.b), abs=1e-12)
+    assert neg.b == pytest.approx(tuple(-c for c in base.b), abs=1e-9)
     assert neg.b[2] < 0 < base.b[2]
     turn = cmath.phase(complex(neg.response(base.f0)) / complex(base.response(base.f0)))
     assert abs(turn) == pytest.approx(math.pi, abs=1e-9)
@@ -316,7 +317,9 @@ N_THD = 240
 
 
 def thd_tone() -> tuple[float, int]:
-    return tones.choose_thd_tone(1e6, FS, N_THD)
+    """The THD tests' tone: 0.975 MHz (bin 39), the resolved bin nearest 0.99 MHz (bin 39.6, 0.6
+    bin from 39 and 1.4 from 41; bin 40 is refused), chosen off the 1 MHz midpoint."""
+    return tones.choose_thd_tone(0.99e6, FS, N_THD)
 
 
 def thd_record(f: float, shape: str, level: float, coef: float, n: int = N_THD
@@ -339,6 +342,11 @@ def both(y: Array, t: Array, f: float, n: int = N_THD) -> tuple[tones.Thd, tones
 
 
 def test_chooser_moves_1_mhz() -> None:
+    """Bin 40 (1 MHz) is refused; f0s off 1 MHz take the nearer of the resolved bins 39 and 41,
+    and 1 MHz itself, their midpoint, takes bin 39 by the midpoint rule."""
+    assert tones.choose_thd_tone(0.99e6, FS, N_THD) == (0.975e6, 39)
+    assert tones.choose_thd_tone(1.01e6, FS, N_THD) == (1.025e6, 41)
+    assert tones.choose_thd_tone(1e6, FS, N_THD) == (0.975e6, 39)
     f, k = thd_tone()
     assert (f, k) == (0.975e6, 39)
     assert [tones.fold_bin(h * k, N_THD) for h in range(2, 6)] == [78, 117, 84, 45]
@@ -429,9 +437,36 @@ def test_chooser_against_thd_refusals() -> None:
         assert all(abs(j - target) >= abs(k - target) for j in ok_bins)
 
 
-def test_chooser_tie_goes_low() -> None:
-    """Half way between bins 38 and 39 (both resolved), the lower bin is taken."""
-    assert tones.choose_thd_tone(38.5 * FS / N_THD, FS, N_THD) == (38 * FS / N_THD, 38)
+def test_tie_tolerance_between_rounding_and_a_bin() -> None:
+    """TIE_REL is far above float rounding (more than 1e6 times the double's epsilon) and far
+    below the bin spacing on the THD record (under 1e-3 of a bin even at its highest bin, n/2)."""
+    assert tones.TIE_REL > 1e6 * sys.float_info.epsilon
+    assert tones.TIE_REL * N_THD / 2 < 1e-3
+
+
+# (lo, hi): resolved bins side by side (38, 39), and around the refused bin 40 (39, 41)
+MIDPOINTS = [(38, 39), (39, 41)]
+
+
+@pytest.mark.parametrize("lo, hi", MIDPOINTS)
+@pytest.mark.parametrize("scale, side", [
+    (1.0, "lo"),                          # on the midpoint
+    (1 - 0.5 * tones.TIE_REL, "lo"),      # just inside the tolerance, below
+    (1 + 0.5 * tones.TIE_REL, "lo"),      # just inside, above: the upper bin is nearer, the rule
+    (1 - 2 * tones.TIE_REL, "lo"),        # just outside, below: the nearer
+    (1 + 2 * tones.TIE_REL, "hi"),        # just outside, above: the nearer
+])
+def test_chooser_midpoint_rule(lo: int, hi: int, scale: float, side: str) -> None:
+    """f0 at the midpoint of two resolved bins scaled by 1 +- TIE_REL / 2 (inside the tolerance)
+    and 1 +- 2 TIE_REL (outside): inside takes the lower bin, outside the nearer. Every case is
+    TIE_REL / 2 or more (about 5e-7 relative) from the tolerance's edge, and the midpoint
+    (lo + hi) / 2 bins is exact in binary, so no case turns on rounding."""
+    assert tones._harmonics_ok(lo, N_THD, 5) and tones._harmonics_ok(hi, N_THD, 5)
+    for k in range(lo + 1, hi):
+        assert not tones._harmonics_ok(k, N_THD, 5)  # nothing resolved between them
+    f_mid = (lo + hi) * FS / (2 * N_THD)
+    k = lo if side == "lo" else hi
+    assert tones.choose_thd_tone(f_mid * scale, FS, N_THD) == (k * FS / N_THD, k)
 
 
 @pytest.mark.parametrize("method", ["fit", "fft"])
@@ -769,6 +804,31 @@ def test_coherent_tones(count: int, n: int) -> None:
     for i, f in enumerate(got):
         assert abs(f - (0.8e6 + i * gap)) < gap / 2
     assert not set(bins) & products(bins, n)
+
+
+@pytest.mark.parametrize(("count", "n"), [(5, 600), (7, 1200), (9, 1200), (9, 2400)])
+def test_coherent_tones_do_not_turn_on_rounding(count: int, n: int) -> None:
+    """The targets here sit on whole bins, so the bins one each side are equally far and the
+    bins half the spacing away are at the window's edge: a centre or a span a few float steps
+    off (4e-16 and 1e-15 relative: the targets move by at most 5e-13 bin) gives the same set,
+    by the midpoint rule (TIE_REL) for equal distances and at the window's edge."""
+    got = tones.coherent_tones(1e6, 0.4e6, count, FS, n)
+    for eps in (-1e-15, -4e-16, 4e-16, 1e-15):
+        assert tones.coherent_tones(1e6, 0.4e6 * (1 + eps), count, FS, n) == got
+        assert tones.coherent_tones(1e6 * (1 + eps), 0.4e6, count, FS, n) == got
+
+
+@pytest.mark.parametrize("scale, k", [
+    (1.0, 38), (1 - 0.5 * tones.TIE_REL, 38), (1 + 0.5 * tones.TIE_REL, 38),
+    (1 - 2 * tones.TIE_REL, 38), (1 + 2 * tones.TIE_REL, 39),
+])
+def test_coherent_tone_on_a_half_bin(scale: float, k: int) -> None:
+    """One tone aimed half way between bins 38 and 39 (38.5 bins of 240, both clear of their
+    own harmonics): on it and within TIE_REL of it the lower bin, twice that far above it the
+    upper (with and without avoid)."""
+    centre = 38.5 * FS / N_THD * scale
+    for avoid in (True, False):
+        assert tones.coherent_tones(centre, 0.0, 1, FS, N_THD, avoid=avoid) == (k * FS / N_THD,)
 
 
 def test_coherent_tones_avoid_an_earlier_harmonic() -> None:

@@ -27,11 +27,13 @@ Two runs a nominal condition (library section, temperature, supply), in this ord
           for which every harmonic up to the fifth lands on its own bin (tones.choose_thd_tone:
           at 6 MHz and 240 periods, 1 MHz would put the 3rd harmonic on half the clock rate, the
           4th on the 2nd and the 5th on the fundamental; the tone moves to 0.975 MHz, harmonics on
-          bins 78, 117, 84, 45), its input amplitude set from the fitted response so that the
-          output is THD_AIM times 0.8 Vpp differential; the run must reach 0.8 Vpp (within
-          THD_LEVEL of it, above) or it is an error, but for one case: an output compressed
-          below 0.8 Vpp whose THD is already above the row's limit gives its figure (a lower
-          bound of the THD at 0.8 Vpp, noted so), since THD only grows with the level:
+          bins 78, 117, 84, 45, or to 1.025 MHz, whichever is nearer the fitted f0, the lower for
+          an f0 within tones.TIE_REL of their midpoint, 1 MHz), its input amplitude set from the
+          fitted response so that the output is THD_AIM times 0.8 Vpp differential; the run
+          must reach 0.8 Vpp (within THD_LEVEL of it, above) or it is an error, but for one
+          case: an output compressed below 0.8 Vpp whose THD is already above the row's limit
+          gives its figure (a lower bound of the THD at 0.8 Vpp, noted so), since THD only
+          grows with the level:
             bandpass.thd  tones.thd_fit: least squares of the fundamental and harmonics 2..5 at
                           their aliased frequencies, in dB (the FFT reading, tones.thd_fft, is the
                           cross-check's)
@@ -486,7 +488,8 @@ def az_current_ratio(rec: Record) -> float:
 
 def thd_tone(res: tones.Resonance, f_clock: float) -> tuple[float, float]:
     """The THD run's tone (Hz) and its differential input amplitude (V): the resolved bin
-    nearest the fitted f0, driven for THD_AIM x 0.8 Vpp at the output by the fitted response."""
+    nearest the fitted f0 (the lower of two for an f0 within tones.TIE_REL of their midpoint:
+    tones.choose_thd_tone), driven for THD_AIM x 0.8 Vpp at the output by the fitted response."""
     try:
         f, _ = tones.choose_thd_tone(res.f0, f_clock, THD_RECORD, HARMONICS)
     except tones.FitError as e:

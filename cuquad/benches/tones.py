@@ -35,7 +35,8 @@ THD. `thd_fit` fits DC, the fundamental and harmonics 2..H at their aliased freq
 squares; `thd_fft` reads the same amplitudes at their aliased bins of the FFT of a coherent
 record. THD = sqrt(sum_{h>=2} A_h^2) / A_1 in dB. Both refuse a tone whose harmonics 1..H are not
 all resolved (one on DC, on fs/2, on another harmonic or on the fundamental); `choose_thd_tone`
-picks the bin nearest the fitted f0 where they are.
+picks the bin nearest the fitted f0 where they are, and the lower of the two bins that straddle
+f0 when f0 is within TIE_REL of their midpoint (the midpoint rule).
 
 Every refusal raises FitError with a message naming what is wrong; nothing here returns NaN.
 No limit of the specification is held here (the verdict module judges the figures).
@@ -400,16 +401,73 @@ def _harmonics_ok(k: int, n: int, harmonics: int) -> bool:
     return len(set(bins)) == len(bins) and all(0 < b and 2 * b != n for b in bins)
 
 
+TIE_REL: Final = 1e-6
+"""The midpoint rule of the tone choices: an f0 (or a target) within TIE_REL (relative) of the
+midpoint between the two candidate bins that straddle it takes the lower of the two
+(`choose_thd_tone`, whose candidates are the resolved bins; `coherent_tones`, which also counts a
+bin within TIE_REL of half the spacing from its target as at half the spacing, and so out). Without
+it an f0 on a midpoint (a resonance placed at exactly 1 MHz, midway between 0.975 and 1.025 MHz)
+picks its tone by the last bit of the fitted f0, which can differ from machine to machine (the
+band-pass bench test's 1 MHz resonance was written expecting 0.975 MHz; where this rule was written
+it fitted to 1.0000000000000002 MHz and picked 1.025 MHz, as on a fresh CI machine), and tones
+aimed at whole bins moved by the last bit of their targets (coherent_tones over 0.8..1.2 MHz, 9
+tones on 1200 samples: a span wider by 4e-16 of itself, a few float steps, put a tone exactly half
+the spacing from its target). 1e-6 (1 Hz at 1 MHz) is chosen far from both ends. It is far above
+float rounding: about 1e-16 relative for one operation, and a few 1e-16 for the least-squares f0 of
+an exact synthetic record (scratch fits of the band-pass bench's resonators at 0.97-1.03 MHz, not
+kept), so the f0s that two machines fit for a resonance on a midpoint both land inside unless they
+differ by more than 1e-6. It is far below the tone spacing, one bin fs/n: the tolerance is TIE_REL
+times the midpoint's bin number, at most TIE_REL n / 2 bins (4e-5 of a 25 kHz bin at 1 MHz on the
+bench's 240-period record, at most 1e-3 of a bin on any record of up to 2000 periods), so an f0
+outside it gets the nearer tone, and one inside it a tone at most that fraction of a bin further
+than the nearer. The rule moves the pick's turn on the last bits from the midpoint, where a
+designed or synthetic f0 sits, to the band's two edges, where none is placed."""
+
+
+def _nearest_first(x: float, bins: Sequence[int]) -> list[int]:
+    """`bins` (ascending) ordered by their distance from x (in bins), nearest first, by the
+    midpoint rule: of the nearest bin not yet taken at or below x (lo) and the nearest above it
+    (hi), lo comes first when |x - (lo + hi) / 2| <= TIE_REL (lo + hi) / 2, else the nearer.
+    The order is the same whichever side of a bin or a midpoint rounding puts x."""
+    below = [k for k in reversed(bins) if k <= x]
+    above = [k for k in bins if k > x]
+    out: list[int] = []
+    i = j = 0
+    while i < len(below) and j < len(above):
+        lo, hi = below[i], above[j]
+        mid = (lo + hi) / 2
+        if abs(x - mid) <= TIE_REL * mid or x < mid:
+            out.append(lo)
+            i += 1
+        else:
+            out.append(hi)
+            j += 1
+    return out + below[i:] + above[j:]
+
+
+def _nearest_bin(x: float) -> int:
+    """The bin nearest x (the lower of two within the midpoint rule's tolerance of x)."""
+    lo = math.floor(x)
+    return _nearest_first(x, [lo, lo + 1])[0]
+
+
 def choose_thd_tone(f0: float, fs: float, n: int, harmonics: int = 5) -> tuple[float, int]:
-    """The THD tone: the bin k nearest f0 n / fs (ties to the lower bin) whose harmonics
-    1..harmonics all land on distinct aliased bins, none on 0 or n/2; returns (k fs / n, k).
+    """The THD tone: the bin k nearest f0 n / fs whose harmonics 1..harmonics all land on
+    distinct aliased bins, none on 0 or n/2 (a resolved bin); returns (k fs / n, k).
+
+    The midpoint rule: with lo and hi the resolved bins that straddle f0 (lo the nearest at or
+    below f0 n / fs, hi the nearest above) and f_mid = (lo + hi) fs / (2 n) their midpoint, an f0
+    with |f0 - f_mid| <= TIE_REL f_mid takes lo, the lower tone; an f0 further from f_mid takes
+    the nearer of lo and hi. With no resolved bin on one side, the nearest on the other is taken.
 
     How: with fs = 6 MHz and n = 240 samples (25 kHz bins), 1.000 MHz is bin 40: its 3rd
     harmonic (3 MHz) lands on bin 120 = fs/2 (the sampled 3rd harmonic loses its sine part),
     its 4th (4 MHz, bin 160) aliases onto bin 80, the 2nd, and its 5th (5 MHz, bin 200) onto
-    bin 40, the fundamental. Bin 39 (0.975 MHz) puts harmonics 2..5 on bins 78, 117, 84, 45:
-    all distinct and clear of 0 and 120, so every harmonic up to the fifth is resolved. The
-    chosen tone is one bin (2.5 %) from f0; the bench sets the input level for 0.8 Vpp at it."""
+    bin 40, the fundamental. Bins 39 (0.975 MHz; harmonics 2..5 on bins 78, 117, 84, 45) and
+    41 (1.025 MHz; on bins 82, 117, 76, 35) are both resolved, so 1.000 MHz sits on their
+    midpoint and the rule takes bin 39; 0.99 MHz takes bin 39 and 1.01 MHz bin 41 (the nearer).
+    The chosen tone is one bin (2.5 %) from f0; the bench sets the input level for 0.8 Vpp at
+    it."""
     _rate(fs)
     if n < 4:
         raise FitError(f"record of {n} samples: too short for a THD tone")
@@ -417,13 +475,11 @@ def choose_thd_tone(f0: float, fs: float, n: int, harmonics: int = 5) -> tuple[f
         raise FitError(f"harmonics = {harmonics}: at least the 2nd is needed")
     if not (math.isfinite(f0) and 0 < f0 < fs / 2):
         raise FitError(f"f0 = {f0} Hz must be inside (0, fs/2 = {_mhz(fs / 2)})")
-    target = f0 * n / fs
-    top = (n - 1) // 2
-    order = sorted(range(1, top + 1), key=lambda k: (abs(k - target), k))
-    for k in order:
-        if _harmonics_ok(k, n, harmonics):
-            return k * fs / n, k
-    raise FitError(f"no bin of the {n}-point record resolves harmonics 1..{harmonics}")
+    ok = [k for k in range(1, (n - 1) // 2 + 1) if _harmonics_ok(k, n, harmonics)]
+    if not ok:
+        raise FitError(f"no bin of the {n}-point record resolves harmonics 1..{harmonics}")
+    k = _nearest_first(f0 * n / fs, ok)[0]
+    return k * fs / n, k
 
 
 def _new_products(chosen: Sequence[int], k: int, n: int, harmonics: int) -> set[int]:
@@ -447,8 +503,10 @@ SEARCH_MAX: Final = 20000
 def coherent_tones(centre: float, span: float, count: int, fs: float, n: int,
                    avoid: bool = True, harmonics: int = 5) -> tuple[float, ...]:
     """`count` bin-exact tones (k fs / n) over centre +- span/2, ascending, for the f0/Q run,
-    each on the bin nearest its even-spread target. With avoid (the default) a tone may move
-    from its target by less than half the spacing, to a set where no harmonic 2..harmonics of
+    each on the bin nearest its even-spread target (the lower of two within the midpoint rule's
+    tolerance, TIE_REL). With avoid (the default) a tone may move from its target by less than
+    half the spacing (a bin within TIE_REL x of half of it, x the target in bins, is out), nearer
+    bins tried first by the same rule, to a set where no harmonic 2..harmonics of
     a tone and no intermodulation product of order 2 or 3 among the tones (folded) lands on a
     tone: with evenly spaced tones every 2 f_a - f_b lands on another tone, and near fs/6 the
     5th harmonic of each tone aliases into the band (fs - 5 f). The set is found by a
@@ -472,7 +530,7 @@ def coherent_tones(centre: float, span: float, count: int, fs: float, n: int,
     if count == 1:
         targets = [centre * n / fs]
         gap = math.inf
-        kmin = kmax = int(round(targets[0]))
+        kmin = kmax = _nearest_bin(targets[0])
         if not 1 <= kmin <= (n - 1) // 2:
             raise FitError(f"tone at {_mhz(centre)} is not inside (0, n/2) on the {n}-point "
                            f"record")
@@ -485,8 +543,13 @@ def coherent_tones(centre: float, span: float, count: int, fs: float, n: int,
     trials = 0
 
     def options(x: float) -> list[int]:
-        near = [k for k in range(kmin, kmax + 1) if abs(k - x) < gap / 2 or k == round(x)]
-        return sorted(near, key=lambda k: (abs(k - x), k)) if avoid else [int(round(x))]
+        nearest = _nearest_bin(x)
+        if not avoid:
+            return [nearest]
+        # less than half the spacing from x: a bin within TIE_REL x of half the spacing is at
+        # it (out), whichever side rounding puts it
+        return [k for k in _nearest_first(x, range(kmin, kmax + 1))
+                if k == nearest or abs(k - x) < gap / 2 - TIE_REL * x]
 
     def search(chosen: list[int], prods: set[int]) -> list[int] | None:
         nonlocal trials
