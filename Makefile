@@ -111,8 +111,12 @@ unmet: setup
 coefficients: setup
 	$(PY) -m cuquad.cells.bandpass_hz
 
+# After a full-form `make signoff` (FORM=full) of CELL: the one command that updates both
+# spec/ledger.toml (binding rows newly met) and spec/best.toml (the best full-form figure of each
+# binding row not met, replaced only by a better one); a short-form or stale verdict is refused
+# and neither file is written. Commit both.
 ledger:
-	$(PY) -m cuquad.spec.ledger --update --build $(B)
+	$(PY) -m cuquad.spec.ledger --update --build $(B) --ledger spec/ledger.toml --best spec/best.toml
 
 mc-long:
 	@echo "mc-long: not built (row yield.mc_long stands in the unmet list)"; exit 1

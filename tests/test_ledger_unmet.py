@@ -149,7 +149,9 @@ def test_update_without_verdict_fails(tmp_path: Path) -> None:
     ledger = fresh_ledger(tmp_path)
     with pytest.raises(L.LedgerError, match="missing"):
         L.update_ledger(ledger, table(), tmp_path / "verdict.json")
-    assert L.main(["--update", "--build", str(tmp_path), "--ledger", str(ledger)]) == 2
+    best = tmp_path / "best.toml"
+    best.write_text((REPO / "spec" / "best.toml").read_text())
+    assert L.main(["--update", "--build", str(tmp_path), "--ledger", str(ledger), "--best", str(best)]) == 2
 
 
 def test_ledger_cli(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
@@ -158,9 +160,12 @@ def test_ledger_cli(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
     build = make_build(tmp_path, t)
     assert run_verdict(build, ledger) == 0
     capsys.readouterr()
-    assert L.main(["--update", "--cell", "branch", "--build", str(build), "--ledger", str(ledger)]) == 0
+    best = tmp_path / "best.toml"
+    best.write_text((REPO / "spec" / "best.toml").read_text())
+    assert L.main(["--update", "--cell", "branch", "--build", str(build), "--ledger", str(ledger),
+                   "--best", str(best)]) == 0
     assert "8 entries added" in capsys.readouterr().out
-    assert L.main(["--ledger", str(ledger)]) == 0
+    assert L.main(["--ledger", str(ledger), "--best", str(best)]) == 0
     assert "8 met row(s)" in capsys.readouterr().out
     # the ledger row missed: garble one point of a ledger row in a new build -> non-zero
     over: Overrides = {"schematic": {("branch.ratio_mc", "tt", 27.0, 1.2, s): 2e-3 for s in range(3)}}
@@ -222,8 +227,11 @@ def test_unmet_lists_failed_and_undecided_rows_with_figure(tmp_path: Path) -> No
     assert run_verdict(build, ledger) == 1  # LVS
     rc, out = unmet_main("--build", str(build))
     assert rc == 0
-    assert "branch.settle [schematic]: FAIL, figure 0.00025 at ss -20C 1.08V, limit max 0.0002" in out
-    assert "branch.pedestal [extracted]: UNDECIDED, no figure" in out
+    # the committed best file records nothing: the present (full-form) verdict's figure is printed
+    # under its form's label beside "no full-form figure recorded" (tests/test_best.py)
+    assert ("branch.settle [schematic]: FAIL, no full-form figure recorded; full form figure 0.00025 at "
+            "ss -20C 1.08V, limit max 0.0002") in out
+    assert "branch.pedestal [extracted]: UNDECIDED, no full-form figure recorded; full form: no figure" in out
     assert "branch: LVS FAIL" in out
     assert "branch.settle [extracted]" not in out
 

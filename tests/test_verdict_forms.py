@@ -791,7 +791,10 @@ def test_short_form_verdict_is_refused_by_the_ledger(tmp_path: Path, capsys: pyt
     before = ledger.read_text()
     with pytest.raises(L.LedgerError, match="short-form verdict"):
         L.update_ledger(ledger, t, build / "verdict.json")
-    assert L.main(["--update", "--build", str(build), "--ledger", str(ledger), "--table", str(t.path)]) == 2
+    best = tmp_path / "best.toml"
+    best.write_text((REPO / "spec" / "best.toml").read_text())
+    assert L.main(["--update", "--build", str(build), "--ledger", str(ledger), "--table", str(t.path),
+                   "--best", str(best)]) == 2
     assert ledger.read_text() == before
     out = capsys.readouterr().out
     assert "met in the short form only" in out and "form: short" in out

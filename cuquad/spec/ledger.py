@@ -10,6 +10,11 @@ row and view that is PASS in `<build>/verdict.json` and not yet in the ledger. O
 verdict (the whole cross, `make signoff`) is taken: a short-form verdict (CI's) is refused, and
 a view that is not built (NOT BUILT, or not among the row's built views in the table) is never
 added. It never removes or edits an entry. Without --update it prints the ledger.
+
+The same update also records, in the best file (--best, default spec/best.toml; see
+cuquad.spec.best), the figure of every binding row in a built view that the verdict has not met,
+where it is better than the one recorded. The verdict's checks (full form, the present build,
+the table's limits) and the best file's are made before either file is written.
 """
 
 from __future__ import annotations
@@ -22,6 +27,7 @@ from pathlib import Path
 from typing import Any, Mapping, Sequence
 
 from cuquad.results import FULL
+from cuquad.spec.best import DEFAULT_BEST, BestError, load_best, plan_best, write_best
 from cuquad.spec.table import DEFAULT_TABLE, SpecError, Table, load_table, read_toml, toml_value
 from cuquad.spec.verdict import DEFAULT_LEDGER, PASS, VerdictError, read_verdict
 
@@ -159,30 +165,48 @@ def update_ledger(ledger_path: Path, table: Table, verdict_path: Path) -> list[M
 
 def main(argv: Sequence[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m cuquad.spec.ledger",
-                                 description="Print the ledger of met rows, or add newly met rows to it.")
+                                 description="Print the ledger of met rows and the best file, or update both "
+                                             "from a full-form verdict.")
     ap.add_argument("--update", action="store_true",
-                    help="add every binding row+view PASS in <build>/verdict.json not yet in the ledger")
+                    help="add every binding row+view PASS in <build>/verdict.json not yet in the ledger, and "
+                         "record in the best file each binding row+view not met whose figure is better")
     ap.add_argument("--cell", default="branch")
     ap.add_argument("--build", type=Path, default=None, help="build folder of the cell (default build/<cell>)")
     ap.add_argument("--table", type=Path, default=DEFAULT_TABLE)
     ap.add_argument("--ledger", type=Path, default=DEFAULT_LEDGER)
+    ap.add_argument("--best", type=Path, default=DEFAULT_BEST,
+                    help="the best full-form figures of binding rows not met (default spec/best.toml)")
     args = ap.parse_args(argv)
     build: Path = args.build if args.build is not None else Path("build") / args.cell
     try:
         table = load_table(args.table)
+        best = load_best(args.best, table)
         if args.update:
-            added = update_ledger(args.ledger, table, build / "verdict.json")
+            verdict = build / "verdict.json"
+            load_ledger(args.ledger, table)
+            entries, changes = plan_best(best, table, verdict)  # refuses before anything is written
+            added = update_ledger(args.ledger, table, verdict)
+            if any(c.what != "kept" for c in changes):
+                write_best(args.best, table, entries)
             for m in added:
                 print(f"added {m.row} [{m.view}]: {m.figure:.6g} at {m.at} (run {m.run})")
             print(f"{len(added)} entr{'y' if len(added) == 1 else 'ies'} added to {args.ledger}")
+            for c in changes:
+                print(c.text())
+            n = sum(c.what != "kept" for c in changes)
+            print(f"{n} entr{'y' if n == 1 else 'ies'} added or replaced in {args.best}")
+            best = load_best(args.best, table)
         ledger = load_ledger(args.ledger, table)
-    except (SpecError, LedgerError) as e:
+    except (SpecError, LedgerError, BestError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     if not args.update:
         for m in ledger.entries:
             print(f"{m.row} [{m.view}]: {m.figure:.6g} at {m.at}; limit {dict(m.limit)}; run {m.run}")
         print(f"{len(ledger.entries)} met row(s) in {args.ledger}")
+        for b in best.entries:
+            print(f"{b.row} [{b.view}]: {b.text()}; limit {dict(b.limit)}")
+        print(f"{len(best.entries)} best full-form figure(s) recorded in {args.best}")
     return 0
 
 

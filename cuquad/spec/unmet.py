@@ -2,17 +2,20 @@
 
     python -m cuquad.spec.unmet --build build/branch [--build build/<other cell> ...]
 
-Lists every built binding row not met in its cell's verdict (with the figure and view), every
-built binding row whose verdict is missing or stale (a file it judged, or a step's inputs,
-changed since it was written: it judged other inputs), every binding row met in a short-form
-verdict (CI's) and not in the ledger (the full cross has not met it), every sign-off gate of a
-judged cell that did not pass (a gate NOT BUILT because the table says the cell's layout is not
-built is listed once, under the cells not built), every row, cell and fault whose state is "not
-built", every view of a built row that is not built (views_built), every built cell whose layout
-is not built, every built fault whose patch file is missing, and every listed miss of
-spec/misses.toml. Prints "unmet list: empty" only when all of these are empty. It always prints
-and exits 0 (it is a list, not a gate), except when its own inputs (the table, the ledger, the
-misses file, a verdict.json that exists) are missing or garbled: then it exits 2.
+Lists every built binding row not met in its cell's verdict (in each view: its best full-form
+figure from spec/best.toml with the run that gave it, or "no full-form figure recorded", then
+the present verdict's figure labelled with its form, "CI short form figure" or "full form
+figure", the limit and the present verdict's run), every built binding row whose verdict is
+missing or stale (a file it judged, or a step's inputs, changed since it was written: it judged
+other inputs), every binding row met in a short-form verdict (CI's) and not in the ledger (the
+full cross has not met it), every sign-off gate of a judged cell that did not pass (a gate NOT
+BUILT because the table says the cell's layout is not built is listed once, under the cells not
+built), every row, cell and fault whose state is "not built", every view of a built row that is
+not built (views_built), every built cell whose layout is not built, every built fault whose
+patch file is missing, and every listed miss of spec/misses.toml. Prints "unmet list: empty"
+only when all of these are empty. It always prints and exits 0 (it is a list, not a gate),
+except when its own inputs (the table, the ledger, the misses file, the best file, a
+verdict.json that exists) are missing or garbled: then it exits 2.
 """
 
 from __future__ import annotations
@@ -23,7 +26,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import AbstractSet, Mapping, Sequence
 
-from cuquad.results import SHORT
+from cuquad.results import FULL, SHORT
+from cuquad.spec.best import DEFAULT_BEST, BestEntry, BestError, load_best
 from cuquad.spec.ledger import LedgerError, load_ledger
 from cuquad.spec.table import DEFAULT_TABLE, REPO_ROOT, SpecError, Table, load_table, read_toml
 from cuquad.spec.verdict import DEFAULT_LEDGER, NOT_BUILT, PASS, VerdictError, VerdictFile, read_verdict
@@ -90,12 +94,32 @@ def _limit_text(limit: Mapping[str, float]) -> str:
     return ", ".join(f"{k} {v:.6g}" for k, v in limit.items())
 
 
+def form_label(form: str) -> str:
+    """How the unmet list names the form of the present verdict's figure."""
+    if form == SHORT:
+        return "CI short form"
+    if form == FULL:
+        return "full form"
+    raise ValueError(f"form {form!r} is not one of {(FULL, SHORT)}")
+
+
+def figures_text(best: BestEntry | None, form: str, figure: float | None, figure_at: str | None) -> str:
+    """A row not met: its best full-form figure (or that none is recorded), then the present
+    verdict's figure labelled with its form; the present verdict's run follows in the line."""
+    recorded = "no full-form figure recorded" if best is None else best.text()
+    present = (f"{form_label(form)}: no figure" if figure is None
+               else f"{form_label(form)} figure {figure:.6g} at {figure_at}")
+    return f"{recorded}; {present}"
+
+
 def unmet_list(table: Table, verdicts: Mapping[str, VerdictFile | None], misses: Sequence[Miss],
                repo: Path = REPO_ROOT, stale: Mapping[str, Sequence[str]] | None = None,
-               ledger: AbstractSet[tuple[str, str]] = frozenset()) -> UnmetList:
+               ledger: AbstractSet[tuple[str, str]] = frozenset(),
+               *, best: Mapping[tuple[str, str], BestEntry]) -> UnmetList:
     """`verdicts` maps a cell to its verdict (None: the verdict file is missing); `stale` maps a
     cell to the reasons its verdict does not judge the present build (VerdictFile.stale);
-    `ledger` holds the (row, view) pairs of spec/ledger.toml."""
+    `ledger` holds the (row, view) pairs of spec/ledger.toml; `best` the entries of
+    spec/best.toml by (row, view) (load_best; an empty mapping when the file holds no entry)."""
     not_met: list[str] = []
     no_verdict: list[str] = []
     short_only: list[str] = []
@@ -124,7 +148,7 @@ def unmet_list(table: Table, verdicts: Mapping[str, VerdictFile | None], misses:
                 no_verdict.append(f"{row.id} [{view}]: {v.path} has the view not built, the table "
                                   f"builds it")
             elif r.status != PASS:
-                fig = "no figure" if r.figure is None else f"figure {r.figure:.6g} at {r.figure_at}"
+                fig = figures_text(best.get((row.id, view)), v.form, r.figure, r.figure_at)
                 why = f" -- {r.reasons[0]}" if r.reasons else ""
                 not_met.append(f"{row.id} [{view}]: {r.status}, {fig}, limit {_limit_text(r.limit)}"
                                f", run {r.run or '(none)'}{why}")
@@ -180,6 +204,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     ap.add_argument("--table", type=Path, default=DEFAULT_TABLE)
     ap.add_argument("--misses", type=Path, default=DEFAULT_MISSES)
     ap.add_argument("--ledger", type=Path, default=DEFAULT_LEDGER)
+    ap.add_argument("--best", type=Path, default=DEFAULT_BEST,
+                    help="the best full-form figures of binding rows not met (default spec/best.toml)")
     ap.add_argument("--repo", type=Path, default=REPO_ROOT, help="where fault patch paths are resolved")
     args = ap.parse_args(argv)
     builds: list[Path] = args.build or [Path("build") / "branch"]
@@ -187,6 +213,7 @@ def main(argv: Sequence[str] | None = None) -> int:
         table = load_table(args.table)
         misses = load_misses(args.misses)
         ledger = load_ledger(args.ledger, table).pairs()
+        best = load_best(args.best, table).by_pair()
         verdicts: dict[str, VerdictFile | None] = {}
         stale: dict[str, list[str]] = {}
         for b in builds:
@@ -201,10 +228,10 @@ def main(argv: Sequence[str] | None = None) -> int:
             if cell in verdicts and verdicts[cell] is not None:
                 raise UnmetError(f"two verdicts for cell {cell}")
             verdicts[cell] = v
-    except (SpecError, UnmetError, VerdictError, LedgerError) as e:
+    except (SpecError, UnmetError, VerdictError, LedgerError, BestError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    print(unmet_list(table, verdicts, misses, args.repo, stale, ledger).format())
+    print(unmet_list(table, verdicts, misses, args.repo, stale, ledger, best=best).format())
     return 0
 
 
