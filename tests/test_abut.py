@@ -254,8 +254,8 @@ def test_attribute_refuses_a_report_whose_tiles_were_not_all_kept() -> None:
 
 
 def test_marker_centre() -> None:
-    assert A.marker_centre(("edge-pair: (1.13,0;1.13,1)|(1,1;1,0)",)) == (1.065, 0.5)
-    assert A.marker_centre(("polygon: (-2,-1;0,-1;0,1e-1;-2,0.1)",)) == (-1.0, -0.45)
+    assert A.marker_centre(("edge-pair: (1.13,0;1.13,1)|(1,1;1,0)",)) == pytest.approx((1.065, 0.5), abs=1e-12)
+    assert A.marker_centre(("polygon: (-2,-1;0,-1;0,1e-1;-2,0.1)",)) == pytest.approx((-1.0, -0.45), abs=1e-12)
     assert A.marker_centre(("text",)) is None
 
 

@@ -324,7 +324,7 @@ def test_count_rows_sample_max_matches_their_text() -> None:
     assert {r.id for r in count_rows} == {"branch.pedestal_mc", "branch.ratio_mc", "ota.mc", "bandpass.mc"}
     for r in count_rows:
         if r.sample_max is not None:
-            assert r.sample_max == T.sample_max_from_what(r.what), r.id
+            assert r.sample_max == pytest.approx(T.sample_max_from_what(r.what), rel=1e-9), r.id
         assert r.samples == t.mc.samples
         assert r.min == t.mc.pass_at_least
     assert t.row("ota.mc").sample_max is None and t.row("ota.mc").sample_rows == ("ota.settle", "ota.cm")

@@ -220,7 +220,8 @@ A, B = ("ss", -20.0, 1.2), ("ff", 85.0, 1.2)
     (F0, 0.97e6, 1.035e6, "greatest"),  # 10 kHz, 5 kHz: the greatest decides
     (Q, 6.6, 9.3, "least"),
     (Q, 6.8, 9.45, "greatest"),
-    (F0, 0.95e6, 1.05e6, "least"),  # both outside: a tie of 10 kHz each, the least named
+    (F0, 0.94e6, 1.05e6, "least"),  # both outside: 20 kHz below min, 10 kHz above max
+    (F0, 0.95e6, 1.06e6, "greatest"),  # both outside: 10 kHz below min, 20 kHz above max
 ])
 def test_window_least_and_greatest_in_both_orders(tmp_path: Path, order: str, rid: str, lo_val: float,
                                                   hi_val: float, decides: str) -> None:

@@ -156,3 +156,20 @@ make("mult_dropped", "instance lines write `m=N` without the kit's mismatch mult
      ["tests/test_mismatch_mult.py::test_generated_instance_spreads_as_n_units",
       "tests/test_cell_ota.py::test_every_device_writes_the_kit_mismatch_multiplier"], "cuquad/pdk.py",
      '    return f"m={m} mult={m}"\n', '    return f"m={m}"\n')
+
+# ---------------------------------------------------------------- best full-form figures
+BEST_TESTS = "tests/test_best.py"
+make("best_replaced_on_any_figure", "the best file replaces an entry by any new figure, not only a better one",
+     [f"{BEST_TESTS}::test_update_replaces_only_on_a_better_figure"], "cuquad/spec/best.py",
+     "        elif better(row.limit(), new.figure, entries[i].figure):",
+     "        elif True:")
+make("best_takes_short_form", "the best file takes figures from a short-form verdict",
+     [f"{BEST_TESTS}::test_update_refuses_a_short_form_verdict"], "cuquad/spec/best.py",
+     "    if verdict.form != FULL:\n", "    if False:\n")
+make("best_takes_stale_verdict", "the best file takes figures from a stale verdict",
+     [f"{BEST_TESTS}::test_update_refuses_a_stale_verdict"], "cuquad/spec/best.py",
+     "    if stale:\n", "    if False:\n")
+make("unmet_present_form_mislabelled", "the unmet list labels the present verdict's figure as a full-form one",
+     [f"{BEST_TESTS}::test_unmet_prints_best_and_short_form_figures_each_under_its_label"], "cuquad/spec/unmet.py",
+     "figures_text(best.get((row.id, view)), v.form, r.figure, r.figure_at)",
+     'figures_text(best.get((row.id, view)), "full", r.figure, r.figure_at)')
