@@ -148,7 +148,7 @@ OTA_PFET_GROUPS: Final = frozenset({"bias_p", "vcp", "in", "out_p", "steer_p", "
 @dataclass(frozen=True)
 class OtaVariant:
     """The fully differential OTA of the AZI integrators (see the README and the reference case
-    tests/cases/cells/ota_ref_v10.spice): its bench conditions and the sizes of every device group.
+    tests/cases/cells/ota_ref.spice): its bench conditions and the sizes of every device group.
 
     Each group is a unit (`<group>_w`, `<group>_l`, in um) and a count of units in parallel: `<group>_m`
     where the group's devices all have the same count, otherwise one count per device
@@ -168,7 +168,7 @@ class OtaVariant:
     mb2_m: int = 2
     m0_m: int = 22
     m11_m: int = 8
-    mb7_m: int = 2  # MB7: the nMOS cascode bias current into MB6
+    mb7_m: int = 8  # MB7: the nMOS cascode bias current into MB6 (8 uA at IBIAS 10 uA; attempt 12)
     # cascode bias nMOS: MB3 (diode), MB4 (sinks MB5's current)
     bias_n_w: float = 1.0
     bias_n_l: float = 0.35
@@ -181,7 +181,8 @@ class OtaVariant:
     # cascode bias nMOS diode MB6 (node vcn)
     vcn_w: float = 1.0
     vcn_l: float = 2.0
-    vcn_m: int = 1
+    vcn_m: int = 4  # 2 uA a unit, as attempt 10's single unit had (attempt 12: four times the current
+    # and area, so vcn recovers from the output steps 4x faster and its mismatch halves)
     # input pair M1/M2
     in_w: float = 4.0
     in_l: float = 0.35

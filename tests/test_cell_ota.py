@@ -19,7 +19,7 @@ from cuquad.cells.view import SchematicView
 from cuquad.variant import OTA_PFET_GROUPS, OtaVariant, VariantError
 
 ROOT = Path(__file__).resolve().parents[1]
-REFERENCE = ROOT / "tests" / "cases" / "cells" / "ota_ref_v10.spice"
+REFERENCE = ROOT / "tests" / "cases" / "cells" / "ota_ref.spice"
 REF_NAMES = ["XMB1", "XMB2", "XMB3", "XMB4", "XMB5", "XMB7", "XMB6", "XM0", "XM1", "XM2", "XM3", "XM4",
              "XM7", "XM8", "XM7B", "XM8B", "XM7C", "XM8C", "XM7K", "XM8K", "XM5", "XM6", "XM5B", "XM6B",
              "XM5C", "XM6C", "XM5K", "XM6K",

@@ -1,6 +1,7 @@
 * Project-written case of tests/test_crosscheck_ota.py: the OTA's reference netlist (subckt ota,
 * ports IBIAS VDD VSS VCM AZ INT INTB INP INN OUTP OUTN), a copy of the design of record of
-* attempt 10 (2026-12-17, docs/design-log-ota.md) kept fixed here so the cross-checks run on a known input.
+* attempt 10 (2026-12-17, docs/design-log-ota.md) with attempt 12's cascode bias (MB7 8 units, MB6 4
+* units), kept fixed here so the cross-checks run on a known input.
 * pMOS input pair, nMOS mirror outputs with 10x steering under nMOS cascodes (M7K/M8K, bias vcn from MB7/MB6),
 * pMOS sources set by the dynamic CMFB through a wide-swing cascode mirror; M19/M20 W=4
 .subckt ota IBIAS VDD VSS VCM AZ INT INTB INP INN OUTP OUTN
@@ -9,8 +10,8 @@ XMB2 nb IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=2
 XMB3 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 m=2
 XMB4 vcp nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 m=2
 XMB5 vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 m=1
-XMB7 vcn IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=2
-XMB6 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 m=1
+XMB7 vcn IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=8
+XMB6 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 m=4
 XM0 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=22
 XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 m=6
 XM2 d2 INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 m=6

@@ -1,14 +1,15 @@
 * The OTA of attempt 10 (docs/design-log-ota.md): the scratch netlist measured there (nMOS output
 * cascodes M7K/M8K on vcn from MB7/MB6; pMOS cascodes M5K/M6K at L = 0.5 um; MB5 W=1 L=2; tail M0
-* 22 units; M13 9 units; the output reset switches M17/M18 W=40, attempt 11), with this header added.
+* 22 units; M13 9 units; the output reset switches M17/M18 W=40, attempt 11), with this header added;
+* attempt 12 (2026-12-17): MB7 8 units and MB6 4 units (the nMOS cascode bias vcn at 8 uA).
 .subckt ota IBIAS VDD VSS VCM AZ INT INTB INP INN OUTP OUTN
 XMB1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=10
 XMB2 nb IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=2
 XMB3 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 m=2
 XMB4 vcp nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 m=2
 XMB5 vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 m=1
-XMB7 vcn IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=2
-XMB6 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 m=1
+XMB7 vcn IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=8
+XMB6 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 m=4
 XM0 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=22
 XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 m=6
 XM2 d2 INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 m=6

@@ -106,6 +106,33 @@ ee66ec5): every ledger entry of the branch is met again, and the stretch row
 `branch.settle_1v0` went from 131 mV to 0.204 mV (schematic) at ss -20 C 1.0 V, just past its
 0.2 mV.
 
+## Mismatch in the netlists: `m` and the kit's `mult`
+
+The kit's models (the combined library, `continuous/models_fet.spice` and
+`continuous/models_capacitors.spice`, each device a `.subckt ... mult=1`) divide every mismatch
+term by sqrt(area x mult): the FETs' `delvto` by sqrt(l w mult), the MIM's `carea` term by
+sqrt(wc lc mult). An instance written `m=N` alone is N parallel copies of one draw with the sigma
+of a single unit. Every instance line of the OTA and of the band-pass therefore writes
+`m=N mult=N` (`cuquad.pdk.multiplied`; `m=1 mult=1` on single devices); the branch writes each
+unit as its own instance. netgen's sky130A setup deletes `mult` (and `mf`, and for the MIM
+`perim`) from both netlists before comparing, and compares W and L (1 % tolerance), `m`, and for
+parallel devices the summed W (FETs) or area (MIM): the multiplier changes nothing LVS sees.
+
+`tests/test_mismatch_mult.py` checks the multiplier against an independent simulation: it takes
+an instance line as the generators write it (the OTA's XM7K `nfet_01v8_lvt` W=1 L=0.35 m=88, its
+XM0 `pfet_01v8_lvt` W=2 L=1 m=22, the band-pass's XCI2P `cap_mim_m3_1` 3.385 um m=86) and, over
+150 fixed seeds in `tt_mm`, compares its spread (drain current at a fixed bias; capacitance at
+1 MHz) with that of N separate one-unit instances, each its own draw. The ratio of the two sigmas
+must lie in 0.75-1.33 (with 150 seeds the ratio's standard error is about 8 %; a factor of 2 is
+8 standard errors out). Run of 2026-12-17 (`pytest tests/test_mismatch_mult.py`): ratios 1.122,
+1.090 and 1.126 (sigma/mean 2.37 %, 1.47 % and 0.0164 %); the same lines without `mult` spread
+8.5, 4.6 and 8.7 times as much as the N instances. The mutation `tests/mutations/mult_dropped.patch`
+(the generator writes `m=N` alone) makes it fail.
+
+Every Monte Carlo figure of the OTA and the band-pass before commit ccb01dc (2026-12-17) was made
+without the multiplier, with the large devices' mismatch about sqrt(m) times too large; the
+design logs say which figures those are.
+
 ## What a verdict stands on
 
 - Freshness. Every step removes its earlier outputs before it runs, and every file it writes for
@@ -535,7 +562,12 @@ them at 1.4529 MHz, Q 11.59. The report prints the disagreement and edits neithe
   the tone the bin nearest the fitted f0 whose harmonics 2 to 5 all land on bins of their own.
   Sampled at 6 MHz, a 1 MHz tone would put its 3rd harmonic on half the clock rate, its 4th
   (4 MHz, aliased to 2 MHz) on its 2nd and its 5th (5 MHz, aliased to 1 MHz) on itself; 0.975 MHz
-  (bin 39) puts them on bins 78, 117, 84 and 45. THD is the least-squares fit of the fundamental
+  (bin 39) puts them on bins 78, 117, 84 and 45. When the fitted f0 lies within 1e-6 (relative,
+  `cuquad.benches.tones.TIE_REL`) of the midpoint between the two usable bins around it, the
+  lower bin is taken: a resonance at exactly 1 MHz gets 0.975 MHz, never 1.025 MHz by the last bit
+  of the fit (the band is far wider than float rounding, about 1e-16, and far narrower than a
+  25 kHz bin; the tones run's coherent tone sets use the same rule). Tests hold a case on the
+  midpoint, just inside and just outside the band on each side. THD is the least-squares fit of the fundamental
   and harmonics 2 to 5 at their aliased frequencies (the FFT reading of the same record is the
   cross-check).
 - `bandpass.idd`: the current from VDD over the record's last clock period (both OTAs and their
