@@ -53,7 +53,7 @@ and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup
 | `make sim` | the ngspice benches on the schematic and on the extracted netlist (`JOBS=n` runs in parallel); the rows, their views and condition grids come from `spec/cuquad.toml` |
 | `make signoff` | drc, lvs, abut, pex and sim, then the verdicts (`python -m cuquad.spec.verdict`); every step runs even when one fails, and the target fails if any did |
 | `make unmet` | the one unmet list |
-| `make ledger` | adds newly met binding rows to `spec/ledger.toml` (commit it) |
+| `make ledger` | after a full-form `make signoff`: adds newly met binding rows to `spec/ledger.toml` and records in `spec/best.toml` the best full-form figure of each binding row not met (commit both) |
 | `make mc-long` | not built: fails and says so (row `yield.mc_long` is on the unmet list) |
 | `make coefficients` | the report row `bandpass.coefficients`: the biquad's H(z) derived with sympy from its charge equations against the Improved AZI paper's equation 5, every disagreement with both values and their ratio |
 | `make test` | signoff of the branch, signoff of the OTA and of the band-pass biquad in the short form (`CELL=ota FORM=short`, `CELL=bandpass FORM=short`), the coefficient report, unmet, mypy, pytest |
@@ -262,6 +262,16 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   verdict term dropped, one Magic tile let through, the finite-value guard, the count-row index
   checks, staleness ignored, netgen lines ignored, a step that keeps old outputs, ...); applied
   to a copy, the tests its header names must fail there, and pass on an unpatched copy.
+  `mult_dropped` (the generators write `m=N` without the kit's `mult=N`) must make
+  `tests/test_mismatch_mult.py` fail; `best_*` and `unmet_present_form_mislabelled` weaken the
+  best file and the unmet list's labels.
+- Mismatch multiplier (`tests/test_mismatch_mult.py`): a generated multi-unit instance of each
+  device kind against N one-unit instances over 150 seeds (section "Mismatch in the netlists").
+- Best figures (`tests/test_best.py`): which figure is better for each kind of limit, on unequal
+  figures in both orders and just past each side; the update refusing a short-form or stale
+  verdict and replacing an entry only by a better figure; the unmet list printing the best
+  full-form figure and the present verdict's figure each under its own label, with the best
+  better than the short-form figure and the other way round; garbled best files refused.
 - Cross-checks: settle residual against an integration of the switch's DC-swept current along
   the trajectory (`tests/test_crosschecks.py`, band 0.75 to 1.33, the side must agree);
   capacitance against the MIM formula; ratio and pedestal Monte Carlo spreads against the kit's
@@ -272,8 +282,8 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   generator applied to a copy, run through the OTA's benches in the short form on the row that
   must catch them (`ota.cm`); the unpatched copy must pass. On the OTA of attempts 10 and 11
   c3_open fails it at every CI point (+186 to +328 mV) while steer_half_width stays inside the
-  window (at most +18.6 mV, at ff 85 C 1.2 V): a listed miss (`spec/misses.toml`). LVS is to
-  catch steer_half_width once the OTA's layout exists.
+  window (at most +18.6 mV, at ff 85 C 1.2 V; on attempt 12 at most +18.8 mV there): a listed
+  miss (`spec/misses.toml`). LVS is to catch steer_half_width once the OTA's layout exists.
 - Band-pass faults (`tests/test_faults_bandpass.py`, `tests/faults/bandpass_terms.toml`): the
   specification's `ci2_large` (both sides of Ci2 written with 108 units instead of 86 in the
   biquad's netlist, +25.6 %; its layout form comes with the layout) and `c3_open` (stage 1's OTA
@@ -295,8 +305,11 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   error of a long integrate phase (within 3 dB).
 - OTA benches (`tests/test_benches_ota.py`): decks, parsers on written outputs (truncated, NaN,
   a missing or extra condition), the start-up figure (enters, leaves, never enters: 41), the
-  settle, CM, current and ratio figures on unequal inputs in both orders, the short form's
-  conditions and samples, a Monte Carlo seed drawn twice giving the same circuit.
+  settle, CM, current and ratio figures on unequal inputs in both orders (each step judged
+  against its own reference run: the two reference runs taken for each other fail), the
+  reference runs' schedules (only the measured int window ten times longer, the same history),
+  the short form's conditions and samples, a Monte Carlo seed drawn twice giving the same circuit
+  and the same sample in the short and both reference runs.
 - Gates on made-up inputs: one case per term of each sign-off gate, failing only that term; every
   key of every section, row, cell and fault of the specification removed or changed in a copy of
   the table must make the comparison fail; worst-value picks in both orders.
@@ -389,80 +402,92 @@ shapes, 60.53 x 43.635 um, with a 0.6 um halo).
 
 The OTA was changed for the band-pass biquad (attempts 10 and 11 of `docs/design-log-ota.md`):
 with 27.4-29.8 dB of DC gain the biquad's Q came out near 5 (its charge leak: see the band-pass
-section). The design of record adds nMOS cascodes M7K/M8K over the output mirrors (bias vcn from
-MB7 into the long diode MB6), puts the pMOS cascodes at L = 0.5 um with MB5 W=1 L=2, raises the
-tail M0 to 22 units and M13 to 9, and widens the output resets M17/M18 to W=40.
+section). The design adds nMOS cascodes M7K/M8K over the output mirrors (bias vcn from MB7 into
+the long diode MB6), puts the pMOS cascodes at L = 0.5 um with MB5 W=1 L=2, raises the tail M0 to
+22 units and M13 to 9, and widens the output resets M17/M18 to W=40. Attempt 12 (the design of
+record) feeds vcn 8 uA (MB7 8 units into MB6 4 units, 2 uA a unit as before): with 2 uA into one
+unit, vcn's slow recovery from the int clock's edge and the output steps, and MB7's and MB6's
+mismatch, were what made the Monte Carlo samples fail `ota.settle` (see "Why `ota.mc` needed
+attempt 12" below).
 
-Run: `make signoff CELL=ota FORM=full JOBS=3` on 2026-12-17, started 17:53 UTC at commit 40b52ac
-(the band-pass full form running beside it on the same 8 cores), benches finished about 18:33
-UTC: 118 ngspice runs, 2389 s of wall time, 5828 s of ngspice CPU summed over the runs. Default
-`OtaVariant` (IBIAS 10 uA, VCM 0.40 V). The binding rows are measured in the specification's AZI
-integrator bench (C1 0.5 pF, Ci1 1.95 pF, 2.5 pF loads, `nfet_01v8_lvt` switches W=40 L=0.35,
-6 MHz, 78 ns windows, the output stepping 0.4 V in both directions; `benches/ota_stage.sp`), the
-reference run with the int phase ten times longer. The four met rows were in the ledger already
-(from the run of attempt 8, 2026-12-17 14:10 UTC: settle 1.85e-4, cm +10.2 mV, idd 106.7 uA,
-start-up 6); entries are never replaced, and every run must still meet them.
+Run: `make signoff CELL=ota FORM=full JOBS=3` at commit f1e4b45 on 2026-12-18, benches started
+00:05 UTC (the band-pass full form running beside it at 5 jobs on the same 8 cores): 83 ngspice
+runs, 617 s of wall time, 1748 s of ngspice CPU summed over the runs. Default `OtaVariant`
+(IBIAS 10 uA, VCM 0.40 V). The binding rows are measured in the specification's AZI integrator
+bench (C1 0.5 pF, Ci1 1.95 pF, 2.5 pF loads, `nfet_01v8_lvt` switches W=40 L=0.35, 6 MHz, 78 ns
+windows, the output stepping 0.4 V in both directions; `benches/ota_stage.sp`), against one
+reference run per step with that step's int phase ten times longer (see "`ota.settle` as its row
+defines it"). Every binding row is met and in the ledger with this run (`spec/ledger.toml`).
 
 | row | kind | worst figure | at | limit | margin |
 |---|---|---|---|---|---|
-| ota.settle | binding | 5.65e-4 | ss 85 C 1.08 V | <= 1e-3 | 1.8x |
-| ota.cm | binding | -13.1 mV (greatest -3.8 mV at ff 85 C 1.2 V) | tt 85 C 1.08 V | -25 .. +25 mV | 11.9 mV |
-| ota.idd | binding | 121.2 uA | ff 85 C 1.2 V | <= 250 uA | 2.1x |
-| ota.startup | binding | 5 periods (ramp), 1 (outputs at VDD) | tt -20 C 1.08 V | <= 20 | 15 periods |
-| ota.mc | binding | 12 of 40 (ss_mm), 19 of 40 (ff_mm); best so far 20 and 22 (attempt 8) | 27 C 1.08 V | >= 38 of 40 | **missed** |
-| ota.az_current_ratio | stretch | 0.477 | ff 85 C 1.08 V | <= 0.40 | missed (0.398-0.477) |
+| ota.settle | binding | 1.43e-4 | ss -20 C 1.08 V | <= 1e-3 | 7.0x |
+| ota.cm | binding | -13.1 mV (greatest -3.9 mV at ff 85 C 1.2 V) | tt 85 C 1.08 V | -25 .. +25 mV | 11.9 mV |
+| ota.idd | binding | 129.3 uA | ff 85 C 1.2 V | <= 250 uA | 1.9x |
+| ota.startup | binding | 5 periods (ramp), 4 (outputs at VDD) | tt -20 C 1.08 V (ramp), ss -20 C 1.08 V | <= 20 | 15 periods |
+| ota.mc | binding | 40 of 40 (ss_mm), 39 of 40 (ff_mm) | 27 C 1.08 V | >= 38 of 40 | 1 sample at ff_mm |
+| ota.az_current_ratio | stretch | 0.484 | ff 85 C 1.08 V | <= 0.40 | missed (0.410-0.484) |
 | ota.dc_gain | stretch | 40.3 dB (most 44.2 dB) | ff 85 C 1.08 V | >= 55 dB | missed everywhere |
 
 Per condition of the same run:
 
 | condition | settle | cm (mV) | idd (uA) | az/int current ratio | DC gain (dB) | start-up: ramp / outputs at VDD (periods) |
 |---|---|---|---|---|---|---|
-| tt -20 C 1.08 V | 1.42e-04 | -8.3 | 91.9 | 0.415 | 43.1 | 5 / 1 |
-| tt -20 C 1.2 V | 1.15e-04 | -7.5 | 97.5 | 0.407 | 43.7 | 5 / 1 |
-| tt 27 C 1.08 V | 2.15e-04 | -11.3 | 98.7 | 0.405 | 42.5 | 5 / 1 |
-| tt 27 C 1.2 V | 1.62e-04 | -9.9 | 103.0 | 0.398 | 43.4 | 5 / 1 |
-| tt 85 C 1.08 V | 4.33e-04 | -13.1 | 106.1 | 0.412 | 40.9 | 5 / 1 |
-| tt 85 C 1.2 V | 3.35e-04 | -10.8 | 109.5 | 0.405 | 42.2 | 4 / 1 |
-| ss -20 C 1.08 V | 3.97e-04 | -4.8 | 81.4 | 0.431 | 43.3 | 5 / 4 |
-| ss -20 C 1.2 V | 2.33e-04 | -6.4 | 91.1 | 0.419 | 43.3 | 5 / 1 |
-| ss 27 C 1.08 V | 3.80e-04 | -9.1 | 91.3 | 0.417 | 42.6 | 5 / 1 |
-| ss 27 C 1.2 V | 2.72e-04 | -9.2 | 97.5 | 0.408 | 43.1 | 5 / 1 |
-| ss 85 C 1.08 V | 5.65e-04 | -12.8 | 99.1 | 0.408 | 41.2 | 5 / 1 |
-| ss 85 C 1.2 V | 4.32e-04 | -11.6 | 103.3 | 0.400 | 42.1 | 4 / 1 |
-| ff -20 C 1.08 V | 8.50e-05 | -9.5 | 98.9 | 0.404 | 43.3 | 5 / 1 |
-| ff -20 C 1.2 V | 9.50e-05 | -7.7 | 103.0 | 0.398 | 44.2 | 5 / 1 |
-| ff 27 C 1.08 V | 1.60e-04 | -11.3 | 105.3 | 0.404 | 42.3 | 5 / 1 |
-| ff 27 C 1.2 V | 1.20e-04 | -8.9 | 108.7 | 0.398 | 43.6 | 5 / 1 |
-| ff 85 C 1.08 V | 3.70e-04 | -6.8 | 118.0 | 0.477 | 40.3 | 5 / 1 |
-| ff 85 C 1.2 V | 2.85e-04 | -3.8 | 121.2 | 0.468 | 42.3 | 5 / 1 |
+| tt -20 C 1.08 V | 3.50e-05 | -8.3 | 99.1 | 0.429 | 43.1 | 5 / 1 |
+| tt -20 C 1.2 V | 3.25e-05 | -7.6 | 104.8 | 0.421 | 43.7 | 5 / 1 |
+| tt 27 C 1.08 V | 5.75e-05 | -11.3 | 106.3 | 0.418 | 42.5 | 5 / 1 |
+| tt 27 C 1.2 V | 5.00e-05 | -10.0 | 110.7 | 0.411 | 43.4 | 5 / 1 |
+| tt 85 C 1.08 V | 9.75e-05 | -13.1 | 114.1 | 0.422 | 40.9 | 5 / 1 |
+| tt 85 C 1.2 V | 7.50e-05 | -10.8 | 117.7 | 0.415 | 42.2 | 5 / 1 |
+| ss -20 C 1.08 V | 1.43e-04 | -4.2 | 88.4 | 0.445 | 43.3 | 5 / 4 |
+| ss -20 C 1.2 V | 6.25e-05 | -6.5 | 98.5 | 0.432 | 43.3 | 5 / 1 |
+| ss 27 C 1.08 V | 8.25e-05 | -8.9 | 98.9 | 0.429 | 42.6 | 5 / 1 |
+| ss 27 C 1.2 V | 6.00e-05 | -9.3 | 105.2 | 0.419 | 43.1 | 5 / 1 |
+| ss 85 C 1.08 V | 8.75e-05 | -12.7 | 107.1 | 0.418 | 41.2 | 5 / 1 |
+| ss 85 C 1.2 V | 7.00e-05 | -11.7 | 111.5 | 0.410 | 42.1 | 5 / 1 |
+| ff -20 C 1.08 V | 3.50e-05 | -9.6 | 106.1 | 0.419 | 43.3 | 5 / 1 |
+| ff -20 C 1.2 V | 2.25e-05 | -7.8 | 110.3 | 0.413 | 44.2 | 5 / 1 |
+| ff 27 C 1.08 V | 5.75e-05 | -11.3 | 112.8 | 0.417 | 42.3 | 5 / 1 |
+| ff 27 C 1.2 V | 5.00e-05 | -9.0 | 116.4 | 0.411 | 43.6 | 5 / 1 |
+| ff 85 C 1.08 V | 1.25e-04 | -7.1 | 126.0 | 0.484 | 40.3 | 4 / 1 |
+| ff 85 C 1.2 V | 9.50e-05 | -3.9 | 129.3 | 0.477 | 42.3 | 4 / 1 |
+
+Monte Carlo of the same run (40 fixed seeds each, 27 C, 1.08 V, every device with the kit's
+mismatch multiplier): ss_mm settle at most 2.75e-4, CM -24.8 .. +20.5 mV, every sample within
+both rows; ff_mm settle at most 2.3e-4, CM -29.5 .. +18.2 mV, sample #1 (seed 1002) outside the
+CM window at -29.5 mV. The CM's spread (about 10 mV sigma) is the dynamic detector's and the CM
+mirror's; the next margin on this row is the CM's, not the settling's.
 
 Small-signal figures and phase currents per corner (the int phase for the AC figures):
-`cuquad.benches.ota_ac.corner_table` on `build/ota/ota.spice` of the run above, 2026-12-17 18:34
-UTC, commit b25d942. The operating points hold the outputs at VCM; the AC run loads the OTA as
+`cuquad.benches.ota_ac.corner_table` on `build/ota/ota.spice` of the run above (commit f1e4b45),
+2026-12-18 00:10 UTC. Against the design of attempt 11 only the currents moved (6 uA more in
+both phases: vcn's bias); DC gain, UGF, PM and the loop's f_T and PM are the same to the digits
+printed, so attempt 12's settling gain is a large-signal one (vcn's recovery), which the AC run
+does not see. The operating points hold the outputs at VCM; the AC run loads the OTA as
 the int phase does (2.5 pF, Ci1 through the x-y switch back to the input, C1 to AC ground) and
 breaks the loop at the inputs (Middlebrook's double injection); UGF and PM are the OTA's
 open-loop differential gain's, loop f_T and PM the integrate-phase loop gain's.
 
 | corner | T (C) | VDD (V) | IDD az (uA) | IDD int (uA) | DC gain (dB) | UGF (MHz) | PM (deg) | loop f_T (MHz) | loop PM (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -20 | 1.08 | 57.6 | 129.9 | 44.4 | 26.4 | 78.6 | 19.8 | 79.9 |
-| tt | -20 | 1.2 | 60.7 | 138.8 | 44.9 | 28.3 | 78.3 | 21.1 | 80.7 |
-| tt | 27 | 1.08 | 60.9 | 139.9 | 44.4 | 25.8 | 78.7 | 19.3 | 80.2 |
-| tt | 27 | 1.2 | 63.2 | 146.9 | 45.0 | 27.2 | 78.3 | 20.3 | 80.7 |
-| tt | 85 | 1.08 | 66.4 | 151.0 | 43.8 | 24.4 | 78.9 | 18.2 | 80.5 |
-| tt | 85 | 1.2 | 68.2 | 156.8 | 44.7 | 25.6 | 78.4 | 19.1 | 80.7 |
-| ss | -20 | 1.08 | 52.4 | 116.3 | 44.4 | 23.4 | 78.5 | 17.6 | 79.3 |
-| ss | -20 | 1.2 | 57.6 | 130.1 | 44.4 | 26.2 | 78.2 | 19.6 | 80.6 |
-| ss | 27 | 1.08 | 57.3 | 130.0 | 44.3 | 24.2 | 78.4 | 18.1 | 79.6 |
-| ss | 27 | 1.2 | 60.6 | 139.2 | 44.7 | 25.9 | 78.1 | 19.4 | 80.5 |
-| ss | 85 | 1.08 | 61.3 | 141.4 | 44.0 | 23.8 | 78.3 | 17.8 | 79.8 |
-| ss | 85 | 1.2 | 63.5 | 148.1 | 44.6 | 25.1 | 77.9 | 18.7 | 80.3 |
-| ff | -20 | 1.08 | 61.1 | 139.7 | 44.7 | 28.2 | 78.9 | 21.1 | 80.4 |
-| ff | -20 | 1.2 | 63.3 | 146.7 | 45.4 | 29.7 | 78.5 | 22.2 | 80.9 |
-| ff | 27 | 1.08 | 65.1 | 149.5 | 44.3 | 26.5 | 79.2 | 19.8 | 80.9 |
-| ff | 27 | 1.2 | 66.9 | 155.6 | 45.1 | 27.8 | 78.8 | 20.8 | 81.1 |
-| ff | 85 | 1.08 | 81.7 | 164.4 | 43.0 | 23.8 | 80.1 | 17.8 | 81.7 |
-| ff | 85 | 1.2 | 83.4 | 170.0 | 44.2 | 25.2 | 79.5 | 18.8 | 81.6 |
+| tt | -20 | 1.08 | 63.4 | 135.7 | 44.4 | 26.4 | 78.6 | 19.8 | 79.9 |
+| tt | -20 | 1.2 | 66.6 | 144.7 | 44.9 | 28.3 | 78.3 | 21.1 | 80.7 |
+| tt | 27 | 1.08 | 66.8 | 145.8 | 44.4 | 25.8 | 78.7 | 19.3 | 80.2 |
+| tt | 27 | 1.2 | 69.2 | 152.9 | 45.0 | 27.2 | 78.3 | 20.3 | 80.7 |
+| tt | 85 | 1.08 | 72.4 | 157.1 | 43.8 | 24.4 | 78.9 | 18.2 | 80.5 |
+| tt | 85 | 1.2 | 74.3 | 163.0 | 44.7 | 25.6 | 78.4 | 19.1 | 80.7 |
+| ss | -20 | 1.08 | 58.0 | 122.0 | 44.4 | 23.4 | 78.5 | 17.6 | 79.3 |
+| ss | -20 | 1.2 | 63.4 | 135.8 | 44.4 | 26.2 | 78.2 | 19.6 | 80.6 |
+| ss | 27 | 1.08 | 63.0 | 135.8 | 44.3 | 24.2 | 78.4 | 18.1 | 79.6 |
+| ss | 27 | 1.2 | 66.4 | 145.1 | 44.7 | 25.9 | 78.1 | 19.4 | 80.5 |
+| ss | 85 | 1.08 | 67.2 | 147.3 | 44.0 | 23.8 | 78.3 | 17.8 | 79.8 |
+| ss | 85 | 1.2 | 69.6 | 154.1 | 44.6 | 25.1 | 77.9 | 18.7 | 80.3 |
+| ff | -20 | 1.08 | 67.0 | 145.6 | 44.7 | 28.2 | 78.9 | 21.1 | 80.4 |
+| ff | -20 | 1.2 | 69.3 | 152.8 | 45.4 | 29.7 | 78.5 | 22.2 | 80.9 |
+| ff | 27 | 1.08 | 71.1 | 155.5 | 44.3 | 26.5 | 79.2 | 19.8 | 80.9 |
+| ff | 27 | 1.2 | 73.1 | 161.7 | 45.1 | 27.8 | 78.8 | 20.8 | 81.1 |
+| ff | 85 | 1.08 | 87.9 | 170.6 | 43.0 | 23.8 | 80.1 | 17.8 | 81.7 |
+| ff | 85 | 1.2 | 89.7 | 176.3 | 44.2 | 25.2 | 79.5 | 18.8 | 81.6 |
 
 The bench's DC gain (method 1, the `ota.dc_gain` figures, read between the bench's two static
 states at -0.4 V and +0.4 V of differential output) reads 1.1-2.9 dB below the AC run's at the
@@ -470,36 +495,79 @@ operating point with the outputs at VCM;
 `tests/test_crosscheck_ota.py::test_dc_gain` holds them within 3 dB at tt 27 C, ss -20 C and
 ff 85 C.
 
-Extended corners of the same run (printed by the verdict, judged by no row): the worst is fs
-85 C (slow nfet, fast pfet): settle 2.7e-3 at 1.2 V, output CM +51 mV at 1.08 V, and the ramp
-start-up at 1.08 V never stays inside the CM window in 40 periods (figure 41).
+Extended corners of the OTA's full-form run above (printed by the verdict, judged by no row):
+the worst is fs 85 C (slow nfet, fast pfet): settle 2.2e-3 at 1.2 V, output CM +47 mV at
+1.08 V, and the ramp start-up at 1.2 V never stays inside the CM window in 40 periods (figure 41).
 
-How each figure is made: `ota.settle` = |vd(end of int) - vd(reference)| / 0.4 V, the larger of
-the two steps; `ota.cm` the output CM minus VCM at the end of the int phase, the larger in
-magnitude of the two steps; `ota.idd` the VDD current averaged over the clock period of the
-first step (bias current included); the ratio the same current over the az window over the int
-window; `ota.dc_gain` (method 1) the change of the differential output over the change of the
-OTA's differential input between the two static states at the end of the reference run's long
-int phases, in dB; `ota.startup` the clock periods from t = 0 until the output CM enters the
-+/-25 mV window for good, from every node at 0 V with the supply, VCM, clocks and bias
-ramping over 1 us, and with the supply on and both outputs starting at VDD (40 periods run; 41
-means never). `ota.mc`: 40 fixed seeds (`cuquad/benches/seeds.py`) at ss_mm and ff_mm, each
-sample judged on ota.settle and ota.cm.
+How each figure is made: `ota.settle` = |vd(end of int, short run) - vd(end of the same int
+window, the step's reference run)| / 0.4 V, the larger of the two steps; `ota.cm` the output CM
+minus VCM at the end of the int phase, the larger in magnitude of the two steps; `ota.idd` the
+VDD current averaged over the clock period of the first step (bias current included); the ratio
+the same current over the az window over the int window; `ota.dc_gain` (method 1) the change of
+the differential output over the change of the OTA's differential input between the two static
+states at the end of the two reference runs' long int phases, in dB; `ota.startup` the clock
+periods from t = 0 until the output CM enters the +/-25 mV window for good, from every node at
+0 V with the supply, VCM, clocks and bias ramping over 1 us, and with the supply on and both
+outputs starting at VDD (40 periods run; 41 means never). `ota.mc`: 40 fixed seeds
+(`cuquad/benches/seeds.py`) at ss_mm and ff_mm, each sample judged on ota.settle and ota.cm.
 
-Why `ota.mc` is missed: at ss_mm 13 samples leave the CM window (CM -61 to +64 mV) and 23 pass
-1e-3 of settle (worst 1.0e-2); at ff_mm 15 and 8 (CM -80 to +67 mV, settle up to 2.7e-3). The
-dynamic common-mode detector is reset in every az phase, so the CM loop has no memory from one
-period to the next: its proportional gain must absorb, within each int phase, every mismatch
-between the CMFB-set pMOS sources and the input-stage-set nMOS outputs, and the comparator's
-offset. A budget of the kit's mismatch coefficients at weak-inversion gm/Id (attempt 4 of
-the design log) puts the largest share in the CM reference mirror; no run has isolated the
-terms one by one. Three attempts to reach the row (an integrating CM correction in two forms,
-and larger devices in the CM path) are recorded with their figures in the design log; none met
-it. The higher-gain design of attempts 10 and 11 settles worse with mismatch than attempt 8 did
-(23 settle failures at ss_mm against 4): not analysed yet. The row stands on the unmet list with
-its best figure, 20 of 40 (ss_mm) and 22 of 40 (ff_mm), from the OTA of attempt 8, which cannot
-serve the biquad. The band-pass biquad's own Monte Carlo row, judged on f0 and Q, is met (40 of
-40 at both corners, below).
+### `ota.settle` as its row defines it
+
+The specification's row compares the output at the end of the integrate phase with "the output
+the same bench reaches with that phase ten times longer". The bench runs the 8 periods of its
+sequence (steps down in period 3 and up in period 5) once with 78 ns windows (the short run), and
+once per step with the same periods up to that step and that step's int window alone 780 ns long
+(`ref_a`, `ref_b`; `cuquad/benches/ota.py`, `Clock.schedule(..., only=k)`). Until commit c91a322
+the one reference run lengthened every int window: its reference for the step of period 5 had
+another history. That measure is not kept: it is the row's error plus the part of the earlier
+steps' short-window residuals the integrator still holds, and the band-pass rows (f0, Q) judge
+such carried errors in the filter itself.
+
+How the two relate. Write e_k = vd_k(short) - vd_k(ref_k) (the row's error of step k, in V) and
+d_4 = vd_4(short) - vd_4(all long) (the difference the two histories leave at the end of period 4,
+before the step of period 5 begins). Then the old figure of step k is |e_k + h_k| / 0.4 with
+h_k = vd_k(ref_k) - vd_k(all long). For the step of period 3 the two references share their
+whole history (periods 0-2 carry no input), so h_3 = 0 and the two measures are the same number;
+for period 5, h_5 is the history difference carried through the long window, and it comes out
+within 2.5 uV of d_4 in every row below (the runs print vd to 1 uV). Measured on the design of record (scratch runs
+of 2026-12-18 with the project's deck fields at commit f1e4b45, vd at 6 digits; e and d in uV):
+
+| condition | e_3 | e_4 | e_5 | d_4 | new figure (max of e_3, e_5) / 0.4 | old period-5 figure | (e_5 + d_4) / 0.4 |
+|---|---|---|---|---|---|---|---|
+| ss -20 C 1.08 V | +57 | -1.7 | -57 | +9.3 | 1.43e-4 | 1.15e-4 | 1.19e-4 |
+| ss 27 C 1.08 V | +32 | +10.1 | -33 | +16.4 | 8.25e-5 | 3.75e-5 | 4.15e-5 |
+| ss 85 C 1.08 V | +34 | +2.6 | -35 | +9.8 | 8.75e-5 | 5.75e-5 | 6.30e-5 |
+| tt 27 C 1.2 V | +20 | +6.1 | -19 | +9.8 | 5.00e-5 | 2.25e-5 | 2.30e-5 |
+| ff -20 C 1.08 V | +14 | +3.2 | -13 | +5.8 | 3.50e-5 | 1.75e-5 | 1.80e-5 |
+| ff 85 C 1.2 V | +37 | +0.1 | -38 | +5.5 | 9.50e-5 | 7.50e-5 | 8.13e-5 |
+
+The steps alternate in sign, so the carried residual d_4 (the same sign as e_3) partly cancels
+e_5 and the old measure read low at period 5; with steps of one sign it would read high. Of the
+residual e_3 + e_4 left at the end of the short windows of periods 3 and 4, about a quarter is
+still there at the end of period 4 (d_4). On the design of attempt 11 the two measures were
+5.65e-4 both at period 3 and 4.375e-4 (old) against 5.70e-4 (row) at period 5, at ss 85 C 1.08 V.
+A copy named in the issue had read 4.1e-5 there with a one-phase reference; that figure was not
+reproduced here: at period 3 the two benches are the same circuit with the same history and
+agree.
+
+### Why `ota.mc` needed attempt 12
+
+With the mismatch multiplier written and the row's settle measure, the design of attempt 11 met
+`ota.mc` at ff_mm (39 of 40: sample #1 on CM, -29.6 mV) but not at ss_mm: 37 of 40, samples #18,
+#19 and #32 (seeds 1019, 1020, 1033) on ota.settle alone (1.50e-3, 1.56e-3, 1.02e-3; run
+`make signoff CELL=ota FORM=full JOBS=4` at commit c91a322, 2026-12-17 23:17 UTC). Each sample's
+threshold shifts (read in ngspice from the bench decks' own draws) put the cause in the nMOS
+cascode bias: log(settle error) correlates most with MB7 (-0.74 and -0.64 for the two steps) and
+MB6 (-0.34, -0.49), and the failing samples slew slowest (the output 20 ns into the step
+correlates -0.80 and -0.71). vcn is the gate of 2 x 88 cascode units held by one long diode at
+2 uA; the int clock's edge pulled it 53 mV down (41 mV still after 5 ns), and M7/M7B's drains sit
+at only 40-70 mV in the int phase, so each mV off vcn comes off the output mirror's peak current.
+Twelve variants (the design log, attempt 12) were run through the project's benches; the design
+of record feeds vcn four times the current into four times the diode (MB7 8 units, MB6 4 units),
+which cut the edge's dip to 36 mV (12 mV after 5 ns), halved the two devices' mismatch and made
+the nominal settle four times smaller too. The earlier Monte Carlo figures of this README and of
+the design log's attempts 4-9 (12 to 22 of 40) were made without the multiplier and no longer
+stand for anything.
 
 ## The band-pass biquad (schematic)
 
@@ -579,52 +647,57 @@ them at 1.4529 MHz, Q 11.59. The report prints the disagreement and edits neithe
 
 ### Measured figures
 
-Run: `make signoff CELL=bandpass FORM=full JOBS=5` on 2026-12-17, started 17:53 UTC at commit
-40b52ac, benches finished 18:24 UTC (the results record commit e7eb5da, whose product files are
-40b52ac's): 89 tones runs in 1652 s of wall time and 9 THD runs in 205 s, 7057 s of ngspice CPU
-summed over the runs, with the OTA's full form running beside it on the same 8 cores (3 workers).
-Default `BandpassVariant`. The five binding rows went into the ledger from this run.
+Run: `make signoff CELL=bandpass FORM=full JOBS=5` at commit f1e4b45 on 2026-12-18, benches
+started 00:05 UTC (the OTA's full form beside it at 3 jobs on the same 8 cores): 89 tones runs in
+495 s of wall time and 9 THD runs in 79 s, 2613 s of ngspice CPU summed over the runs. Default
+`BandpassVariant`, whose OTAs are attempt 12's and whose every multi-unit device carries the kit's
+mismatch multiplier. The five binding rows were in the ledger from the run of 2026-12-17 (commit
+40b52ac, without the multiplier); their entries now name this run.
 
 | row | kind | worst figure | at | limit | margin |
 |---|---|---|---|---|---|
-| bandpass.f0 | binding | 0.9781 MHz (greatest 0.9827 MHz, ff -20 C) | ss 85 C 1.2 V | 0.96 .. 1.04 MHz | 18.1 kHz (1.9 %) |
-| bandpass.q | binding | 6.977 (greatest 7.136, ff -20 C) | ff 85 C 1.2 V | 6.5 .. 9.5 | 0.48 |
-| bandpass.thd | binding | -54.6 dB at 0.815 Vpp | tt 85 C 1.2 V | <= -40 dB | 14.6 dB |
-| bandpass.idd | binding | 248.1 uA | ff 85 C 1.2 V | <= 500 uA | 2.0x |
+| bandpass.f0 | binding | 0.9797 MHz (greatest 0.9830 MHz, ff -20 C) | ss 85 C 1.2 V | 0.96 .. 1.04 MHz | 19.7 kHz (2.1 %) |
+| bandpass.q | binding | 7.002 (greatest 7.143, ff -20 C) | ff 85 C 1.2 V | 6.5 .. 9.5 | 0.50 |
+| bandpass.thd | binding | -55.1 dB at 0.818 Vpp | tt 85 C 1.2 V | <= -40 dB | 15.1 dB |
+| bandpass.idd | binding | 263.1 uA | ff 85 C 1.2 V | <= 500 uA | 1.9x |
 | bandpass.mc | binding | 40 of 40 (ss_mm), 40 of 40 (ff_mm) | 27 C 1.08 V | >= 38 of 40 | 2 samples each |
-| bandpass.az_current_ratio | stretch | 0.460 | ff 85 C 1.2 V | <= 0.40 | missed at 4 of 9 (0.391-0.414 elsewhere) |
+| bandpass.az_current_ratio | stretch | 0.472 | ff 85 C 1.2 V | <= 0.40 | missed at 9 of 9 (0.406-0.472) |
 | bandpass.coefficients | report | a1 derived 0.949199 against 0.0949 published (ratio 10.002); g and a2 agree | | printed | |
 
 Per condition (1.2 V):
 
 | condition | f0 (MHz) | Q | THD (dB) at Vpp | idd (uA) | az/int ratio |
 |---|---|---|---|---|---|
-| tt -20 C | 0.9815 | 7.093 | -65.2 at 0.829 | 202.0 | 0.403 |
-| tt 27 C | 0.9808 | 7.071 | -60.1 at 0.825 | 213.5 | 0.392 |
-| tt 85 C | 0.9791 | 7.008 | -54.6 at 0.815 | 225.9 | 0.396 |
-| ss -20 C | 0.9795 | 7.032 | -64.7 at 0.828 | 189.5 | 0.414 |
-| ss 27 C | 0.9793 | 7.030 | -60.5 at 0.824 | 202.9 | 0.401 |
-| ss 85 C | 0.9781 | 6.989 | -54.9 at 0.815 | 215.0 | 0.391 |
-| ff -20 C | 0.9827 | 7.136 | -65.1 at 0.831 | 212.4 | 0.395 |
-| ff 27 C | 0.9815 | 7.096 | -60.0 at 0.825 | 223.9 | 0.392 |
-| ff 85 C | 0.9787 | 6.977 | -55.7 at 0.816 | 248.1 | 0.460 |
+| tt -20 C | 0.9820 | 7.102 | -66.2 at 0.831 | 215.1 | 0.421 |
+| tt 27 C | 0.9816 | 7.088 | -61.2 at 0.826 | 227.1 | 0.409 |
+| tt 85 C | 0.9803 | 7.034 | -55.1 at 0.818 | 241.2 | 0.410 |
+| ss -20 C | 0.9805 | 7.051 | -66.2 at 0.830 | 202.3 | 0.432 |
+| ss 27 C | 0.9804 | 7.054 | -61.5 at 0.826 | 216.7 | 0.418 |
+| ss 85 C | 0.9797 | 7.021 | -55.3 at 0.818 | 229.4 | 0.406 |
+| ff -20 C | 0.9830 | 7.143 | -65.1 at 0.831 | 225.5 | 0.413 |
+| ff 27 C | 0.9821 | 7.107 | -60.6 at 0.826 | 238.0 | 0.409 |
+| ff 85 C | 0.9798 | 7.002 | -56.0 at 0.818 | 263.1 | 0.472 |
 
-Monte Carlo (40 fixed seeds each, 27 C, 1.08 V): ss_mm f0 0.9609-0.9800 MHz, Q 6.564-7.227;
-ff_mm f0 0.9656-0.9820 MHz, Q 6.827-7.188; every sample met both rows. The thinnest margins are
-in ss_mm: sample 8 (seed 1009) at f0 0.9609 MHz (0.9 kHz above 0.96 MHz) and sample 18 (seed
-1019) at Q 6.564. The design log (`docs/design-log-bandpass.md`) records how the switches and the
-OTA's output resets came to W=40: with W=10 four ss_mm samples of 34 fell below 0.96 MHz.
+Monte Carlo (40 fixed seeds each, 27 C, 1.08 V, the kit's mismatch multiplier on every device):
+ss_mm f0 0.9758-0.9795 MHz, Q 6.952-7.113; ff_mm f0 0.9786-0.9809 MHz, Q 6.958-7.112; every
+sample met both rows, the least f0 15.8 kHz above 0.96 MHz (ss_mm sample 8, seed 1009) and the
+least Q 0.45 above 6.5 (ss_mm sample 18, seed 1019). Without the multiplier (the run of
+2026-12-17) the same seeds had spread f0 over 0.9609-0.9800 MHz and Q over 6.564-7.227 at ss_mm:
+each capacitor of 12 to 92 units had drawn the mismatch of one unit. The design log
+(`docs/design-log-bandpass.md`) records how the switches and the OTA's output resets came to
+W=40 (its Monte Carlo figures were made without the multiplier).
 
-The THD's harmonics are small next to the limit at every corner: at tt 27 C the 3rd and 5th
-harmonics are 0.25 and 0.6 per mille of the fundamental (the 2nd and 4th about 0.002 per mille,
-the circuit being differential). The per-tone gains' peak is 0.86-0.92 (the ideal network's
-1.17): the finite OTA gain lowers Q from 7.97 to about 7.0 and with it the peak.
+The THD's harmonics are small next to the limit at every corner: at tt 27 C (the cross-check
+run of 2026-12-18 00:36 UTC named below) the 3rd and 5th harmonics are 0.13 and 0.34 mV, 0.32 and
+0.82 per mille of the 413 mV fundamental (the 2nd and 4th below 0.001 mV, the circuit being
+differential). The per-tone gains' peak is 0.86-0.92 (the ideal network's 1.17): the finite OTA
+gain lowers Q from 7.97 to about 7.1 and with it the peak.
 
 ![fitted magnitude](docs/bandpass_response.png)
 
 `docs/bandpass_response.png` (written by the flow as `build/bandpass/sim/schematic/response.png`,
 4.6 kB, from the run above): |H| at tt 27 C 1.2 V, 0.7-1.3 MHz. Solid: the resonance fitted to
-the transistor-level tones run (f0 0.9808 MHz, Q 7.071, misfit 0.03 %); dashed: the resonance
+the transistor-level tones run (f0 0.9816 MHz, Q 7.088, misfit 0.02 %); dashed: the resonance
 fitted to the ideal-element model's tones run, same bench and fit (f0 0.9937 MHz, Q 7.965);
 squares: the transistor-level per-tone gains.
 
@@ -632,20 +705,20 @@ squares: the transistor-level per-tone gains.
 
 Each is tight enough to catch a factor of 2, a swapped sense and min for max; the bands and their
 reasons are in `cuquad/benches/bandpass_xcheck.py`. Figures of `pytest -s -m flow
-tests/test_crosscheck_bandpass.py` on the two full-form builds above (tt 27 C 1.2 V), 2026-12-17
-18:37 UTC, commit b25d942:
+tests/test_crosscheck_bandpass.py` on the two full-form builds above (tt 27 C 1.2 V), 2026-12-18
+00:36 UTC, commit f1e4b45:
 - f0 and Q against the ideal-element model (ideal opamps of gain 1e5, ideal switches and
-  capacitors, the same connection tables and bench: f0 0.99366 MHz, Q 7.965): ratios 0.9871 and
-  0.8878 (bands 0.975-0.995 and 0.85-0.95: the finite gain lowers both); against the sympy H(z)
-  (0.99368 MHz, 7.966): 0.9871 and 0.8877; the ideal model against the sympy H(z): 0.99999 and
+  capacitors, the same connection tables and bench: f0 0.99366 MHz, Q 7.965): ratios 0.9878 and
+  0.8899 (bands 0.975-0.995 and 0.85-0.95: the finite gain lowers both); against the sympy H(z)
+  (0.99368 MHz, 7.966): 0.9878 and 0.8898; the ideal model against the sympy H(z): 0.99999 and
   0.99981; against the finite-gain H(z) at the OTA's bench DC gain at the same corner (43.36 dB,
-  A = 147: 0.98288 MHz, Q 7.085): 0.9979 and 0.9982 (bands 0.99-1.01 and 0.95-1.05). Planted
+  A = 147: 0.98288 MHz, Q 7.085): 0.9987 and 1.0005 (bands 0.99-1.01 and 0.95-1.05). Planted
   ideal models fall outside the bands: Ci2 doubled (f0 ratio 1.406, Q 0.654), C2 halved (1.430,
   1.286), stage 2 on the other clock (1.180, 6.55).
 - The per-tone fit against an FFT of the same samples: within 5.9e-13 relative (band 1e-6).
-- `bandpass.idd` (213.5 uA) against twice the OTA's own `ota.idd` at the same corner (103.0 uA):
-  ratio 1.036 (band 0.90-1.10).
-- THD by the fit and by the FFT of the same record: -60.089 dB both (band 0.5 dB); a 3rd
+- `bandpass.idd` (227.1 uA) against twice the OTA's own `ota.idd` at the same corner (110.7 uA):
+  ratio 1.026 (band 0.90-1.10).
+- THD by the fit and by the FFT of the same record: -61.153 dB both (band 0.5 dB); a 3rd
   harmonic planted in a record is read alike by both.
 
 ### Faults on the schematic (`tests/test_faults_bandpass.py`)
@@ -669,23 +742,27 @@ specification has LVS and the rows catch, wait for the layout (their OTA schemat
 
 ## Not built yet, and unmet
 
-`make unmet` prints the one list (over `build/branch`, `build/ota` and `build/bandpass`). After
-`make test` at this commit it holds:
-- `ota.mc` [schematic]: built and missed. The list prints the short form's figure (CI's 8
-  samples); the full form gave 12 of 40 (ss_mm) and 19 of 40 (ff_mm), the best so far 20 and 22
-  of 40 with the OTA of attempt 8 (see the OTA section);
+`make unmet` prints the one list (over `build/branch`, `build/ota` and `build/bandpass`). Each
+binding row built and not met is printed with its best full-form figure and that run (from
+`spec/best.toml`, which `make ledger` writes from a full-form verdict: the greater figure for a
+min or count row, the less for a max row, the nearer for a window; an entry is replaced only by
+a better figure), or "no full-form figure recorded", beside the present verdict's figure labelled
+with its form (in CI, the short form's). Every built binding row of the three cells is met in
+its built view at this commit, so no such line stands and `spec/best.toml` holds no entry. After
+`make test` the list holds:
 - the extracted views of the OTA's five binding rows and of the biquad's five, and both cells'
   layouts (DRC, LVS, PEX, ABUT): not built (a later issue);
 - `bandpass.area` (the layout) and `bandpass.snr` (stretch); the low-pass, yield, views and
   decimator rows; the cells op0, lowpass4, clockgen5 and decimator; the band-pass faults
   steer_half_width and switch_source_short as the specification plants them (with LVS);
 - one listed miss (`spec/misses.toml`): the OTA's schematic fault steer_half_width (XM7B at
-  half its W) is no longer caught by `ota.cm` on the OTA of attempts 10 and 11 (+17.9 mV at
-  ff 85 C 1.08 V, +18.6 mV at ff 85 C 1.2 V, inside the +/-25 mV window; it gave +31.3 mV on the
-  OTA of attempt 8), kept in as a strict xfail; the three earlier entries pass and were taken out.
+  half its W) is not caught by `ota.cm` on the OTA of attempts 10 to 12 (attempt 12: +0.6 to
+  +18.8 mV over the CI points, inside the +/-25 mV window; it gave +31.3 mV on the OTA of
+  attempt 8), kept in as a strict xfail.
 
 Stretch rows missed (printed, gating nothing): `branch.settle_1v0` (0.204 mV at ss -20 C 1.0 V,
-schematic), `ota.az_current_ratio` (0.398-0.477, over 0.40 at 14 of 18 conditions),
-`ota.dc_gain` (40.3-44.2 dB by the bench's method against 55 dB), `bandpass.az_current_ratio`
-(0.391-0.460, over 0.40 at 4 of 9 conditions: the az-phase current is the OTAs' bias and CMFB,
-which the steering does not switch).
+schematic), `ota.az_current_ratio` (0.410-0.484, over 0.40 at every condition of the full
+cross), `ota.dc_gain` (40.3-44.2 dB by the bench's method against 55 dB),
+`bandpass.az_current_ratio` (0.406-0.472, over 0.40 at every condition: the az-phase current is
+the OTAs' bias and CMFB, which the steering does not switch, and attempt 12 added 6 uA to it in
+each OTA).

@@ -78,3 +78,16 @@ period; THD at 0.8 Vpp differential output from harmonics 2-5 at their aliased f
    five binding rows entered the ledger. The thinnest margins: seed 1009 at ss_mm, f0 0.9609 MHz,
    and seed 1019 at ss_mm, Q 6.564. Stretch: az/int current ratio 0.391-0.460 (over 0.40 at 4 of
    9 conditions).
+7. The kit's mismatch multiplier (issue 12). The Monte Carlo figures of entries 4 to 6 were made
+   with every capacitor and OTA device of m units drawing the mismatch of one unit: the netlist
+   wrote `m=N` without `mult=N` (commit ccb01dc adds it). Those figures are not the design's; in
+   particular the W=10 to W=40 decision of entries 4 and 5 rested on samples whose capacitor
+   ratios were about sqrt(m) times too spread, and it was not re-examined.
+8. The design of record with attempt 12's OTA (vcn at 8 uA) and the multiplier: `make signoff
+   CELL=bandpass FORM=full JOBS=5` at commit f1e4b45, 2026-12-18, benches started 00:05 UTC (495 s
+   tones, 79 s THD): f0 0.9797-0.9830 MHz, Q 7.002-7.143, THD -55.1 to -66.2 dB at 0.818-0.831
+   Vpp, idd 202.3-263.1 uA over the nine conditions at 1.2 V; Monte Carlo 40 of 40 at ss_mm (f0
+   0.9758-0.9795 MHz, Q 6.952-7.113) and at ff_mm (f0 0.9786-0.9809 MHz, Q 6.958-7.112). The five
+   ledger entries were re-recorded from this run. The nominal figures moved by at most 1.6 kHz in
+   f0 and 0.03 in Q from entry 6's: the OTA's small-signal figures did not change with attempt 12
+   (the README's AC table), its currents rose by 6 uA each.

@@ -120,3 +120,74 @@ In the band-pass biquad the OTA's outputs carry about 5 pF while they are reset;
 M17/M18 (W=10) left part of the charge from one period to the next and moved f0 below 0.96 MHz in
 4 of 34 samples (docs/design-log-bandpass.md, attempts 4 and 5). M17/M18 are W=40 from here on;
 the OTA's own rows are re-measured by the project's benches with this design.
+
+## Attempt 12: the kit's mismatch multiplier, `ota.settle` as its row defines it, and the nMOS cascode bias (issue 12)
+
+Two corrections came first; every Monte Carlo figure above this section was made without them.
+- The netlist wrote `m=N` without the kit's `mult=N` (commit ccb01dc adds it): the models divide
+  each mismatch term by sqrt(area x mult), so a device of N units drew the mismatch of one unit.
+  The `ota.mc` figures of attempts 4-9 and of the run of attempt 11 (12 and 19 of 40) were made
+  with the large devices' mismatch about sqrt(m) times too large; they no longer stand as evidence
+  of anything, and the mismatch budget of attempt 4 was made for that wrong model.
+- The bench's reference run lengthened every int window; the row compares against the same
+  bench with the measured phase ten times longer after the same history. From commit c91a322
+  each step has its own reference run (the periods before it as in the short run, then its int
+  window 780 ns long). The README (section on the OTA) relates the two measures.
+
+Run on the design of attempt 11 with both corrections: `make signoff CELL=ota FORM=full JOBS=4`
+at commit c91a322, 2026-12-17, benches started 23:17 UTC (6 min 44 s wall):
+settle worst 5.70e-4 (ss 85 C 1.08 V), cm -13.1 .. -3.8 mV, idd 121.2 uA, start-up 5 periods.
+`ota.mc`: 37 of 40 at ss_mm (samples #18, #19, #32, seeds 1019, 1020, 1033, on ota.settle alone:
+1.50e-3, 1.56e-3, 1.02e-3; sample #11, seed 1012, at 9.98e-4) and 39 of 40 at ff_mm (#1 on
+ota.cm, -29.6 mV).
+
+What drives the failing samples (scratch runs of 2026-12-17 on the same build, decks copied from
+the run's own Monte Carlo decks, driver in /tmp not kept):
+- Per step, the error at the end of the int window against the time constant of the tail: in
+  seed 1019's up step the output is 24 mV short of its final value at 40 ns and 0.59 mV at 78 ns,
+  then settles with a time constant of about 11 ns; the sample spends longer slewing. Over the 40
+  ss_mm samples, log(settle error) of each step correlates with the differential output reached
+  20 ns into the step (-0.80 and -0.71) and with the peak current the falling side's nMOS output
+  path sinks during the slew (-0.63 and -0.59; 68-84 uA over the samples).
+- Each sample's threshold shifts, read in ngspice as each device's `delvto` after the sample's
+  `mc_source` (the bench deck's own draws), less their mean over the 40 samples: log(settle error)
+  correlates most with MB7 (-0.74 down step, -0.64 up step) and MB6 (-0.34, -0.49), the pMOS
+  mirror (2 units of bias_p, 2 uA) and the long nMOS diode (W=1 L=2, one unit) that set the nMOS
+  cascode bias vcn; then with M5B/M6B (+0.43, +0.38). No other device reaches 0.35. The peak sink
+  current itself correlates with M3/M4 (the diode loads, +0.52/+0.58) and with MB7.
+- The waveform of vcn (seed 1019): the int clock's edge (M7C/M8C turning the steering devices on)
+  pulls vcn down 53 mV, and 5 ns later it is still 41 mV low; at the end of the slew (40 ns) it
+  dips 22 mV again. M7K/M8K's sources (k7/k8, the drains of M7/M7B) sit at only 40-70 mV in the
+  int phase, so every mV of vcn comes off the output mirror's Vds: the mirror's peak current, the
+  slew rate and the settle error follow vcn. vcn is the gate of 2 x 88 cascode units driven by one
+  long diode at 2 uA.
+
+Variants (each generated with `python -m cuquad.cells --cell ota --set ...` and run through the
+project's benches, `python -m cuquad.benches ... --form full --rows ota.settle ota.cm ota.idd
+ota.mc`, 2026-12-17 23:20-23:55 UTC; settle and cm are the nominal full cross, tt/ss/ff):
+
+| variant | change | settle worst | cm (mV) | idd (uA) | ota.mc ss_mm / ff_mm | failing samples |
+|---|---|---|---|---|---|---|
+| attempt 11 | (the run above) | 5.70e-4 | -13.1 .. -3.8 | 121.2 | 37 / 39 | ss #18 #19 #32 settle; ff #1 cm |
+| A | tail M0 26 units | 6.88e-4 | -43.7 .. -18.5 | 131.8 | 19 / 13 | CM moved out |
+| B | M7C/M8C W=200 | 5.08e-4 | -15.4 .. -5.8 | 121.8 | 37 / 38 | ss #18 #19 settle 1.36e-3, 1.43e-3 |
+| C | M3/M4, M7/M8, M7B/M8B W=1.4 L=0.5 | 4.55e-4 | -20.9 .. -11.1 | 122.4 | 35 / 30 | CM low; ss #18 #19 settle 1.08e-3, 1.2e-3 |
+| D | M13 10 units | 4.45e-4 | +1.3 .. +14.6 | 123.2 | 37 / 39 | ss #18 #19 settle; #29 cm +32 mV |
+| E | as C at W=2 L=0.7, M13 10 | 5.71e-3 | -7.8 .. +3.2 | 123.1 | 4 / 40 | settle at ss -20 C (mirror pole) |
+| F | as C, M13 10 | 4.20e-4 | -4.8 .. +5.8 | 124.6 | 38 / 40 | ss #18 #19 settle 1.07e-3, 1.14e-3 |
+| G | F with M7C/M8C W=200 | 4.02e-4 | -6.9 .. +3.3 | 125.2 | 38 / 40 | ss #18 #19 settle 1.04e-3, 1.10e-3 |
+| I | as C at W=1.7 L=0.6, M13 10 | 1.23e-3 | -5.9 .. +4.8 | 124.0 | 26 / 40 | settle at ss -20 C |
+| N | MB7 4 units, MB6 2 units (4 uA) | 1.75e-4 | -13.2 .. -3.9 | 124.5 | 40 / 39 | ff #1 cm -29.6 mV; settle top 4.4e-4 |
+| J | MB7 8 units, MB6 4 units (8 uA) | 1.43e-4 | -13.1 .. -3.9 | 129.3 | 40 / 39 | ff #1 cm -29.5 mV; settle top 2.7e-4 |
+| K | J with F's mirrors and M13 10 | 1.95e-4 | -5.0 .. +6.1 | 132.6 | 40 / 40 | none; ss #29 cm +24.9 mV |
+| L | J with M12 4, M13 19 units | 4.75e-4 | +6.6 .. +34.3 | 133.2 | 35 / 33 | CM high |
+
+J is the design of record from here (commit f1e4b45): the cascode bias vcn at four times the
+current into four times the diode's area, the same current density (2 uA a unit), so vcn's level
+is unchanged, its small-signal resistance falls to a quarter (the int edge's dip 36 mV instead of
+53, recovered to 12 mV within 5 ns instead of 41; no dip at the end of the slew) and its mismatch
+sigma halves (MB7 10.9 mV um / sqrt(16 um^2), MB6 5.46 mV um / sqrt(8 um^2)). It costs 6 uA of
+supply. The settle figure improves fourfold at the nominal corners as well: the same vcn tail
+was the slow part of the nominal settling. K also meets the row at both corners but leaves its
+sample #29 0.1 mV inside the CM window; J keeps the CM as it was (the CM's spread is the
+detector's and the CM mirror's, which J does not touch) and fails only ff_mm #1 on CM.
