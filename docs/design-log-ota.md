@@ -6,7 +6,9 @@ not kept) on the AZI integrator bench of the specification (section Conditions),
 project's benches existed; their figures are the scratch bench's. From attempt 9 on, figures come
 from the project's benches (`make signoff CELL=ota`, or the command named).
 
-Conventions: `settle` is |vd(end of int) - vd(same bench, int phase ten times longer)| / 0.4 V,
+Conventions: `settle` is |vd(end of int) - vd(same bench, int phase ten times longer)| / 0.4 V
+(until attempt 12 the reference lengthened every int window; from attempt 12 only the measured
+one, after the same history, as the row defines it),
 `cm` the output common mode minus VCM at the end of the int phase, `idd` the VDD current over a
 clock period; "6 conditions" are tt 27 C 1.2 V, ss -20 C 1.08 V, ff 85 C 1.2 V, ff -20 C 1.08 V,
 ss 85 C 1.2 V and ff 85 C 1.08 V.
