@@ -314,17 +314,25 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   key of every section, row, cell and fault of the specification removed or changed in a copy of
   the table must make the comparison fail; worst-value picks in both orders.
 
-CI's time (`bash .ci/run` on a clean clone with HOME an empty folder, commit 6112d2a, started
-2026-12-17 19:23 UTC, 8 cores, nothing else running): 40 min 13 s of wall time, exit 0, 2245
-tests passed and the 1 listed miss xfailed, `mypy --strict` clean over 86 files, unmet list 33
-items; pytest alone took 27 min 19 s. The flow's benches used 3578 s of ngspice CPU summed over
-their runs (branch schematic 157.6 s, branch extracted 156.4 s, the OTA's short form 1231.8 s,
-the band-pass short form's tones runs 1525.9 s and THD runs 506.3 s, as each bench prints it);
-the tests' own ngspice, Magic, netgen and KLayout runs (the fault and cross-check tests among
-them) are not summed apart. The full forms are not part of CI: the OTA's took 2389 s of wall
-time and 5828 s of ngspice CPU at 3 jobs, the band-pass biquad's full cross plus Monte Carlo
-1857 s of wall time (tones 1652 s, THD 205 s) and 7057 s of ngspice CPU at 5 jobs, the two run
-together on this machine's 8 cores (2026-12-17 17:53-18:33 UTC).
+CI's time (`bash .ci/run` on a clean clone with HOME an empty folder, commit 5d3c72d, both runs
+started 2026-12-18 00:18 UTC on this 8-core machine, each pinned to its own cores, nothing else
+running):
+- `taskset -c 0,1 bash .ci/run` (two cores): exit 0, 35 min 39 s of wall time, 61.6 min of user
+  CPU; pytest 22 min 43 s; 2348 tests passed and the 1 listed miss xfailed, `mypy --strict` clean
+  over 89 files, unmet list 32 items. The Makefile still takes JOBS from the machine's 8 cores,
+  not the 2 the run may use (issue 13).
+- `taskset -c 2-7 bash .ci/run` (six cores): exit 0, 19 min 3 s of wall time; pytest 14 min 14 s;
+  the same counts.
+
+The flow's benches in the two-core run used 1428 s of ngspice CPU summed over their runs (branch
+schematic 64.5 s, branch extracted 61.9 s, the OTA's short form 423.8 s, the band-pass short
+form's tones runs 639.5 s and THD runs 238.5 s, as each bench prints it); the OTA's short form
+took 1231.8 s at commit 6112d2a, when its reference run lengthened all eight int windows (two
+shorter reference runs per condition now). The tests' own ngspice, Magic, netgen and KLayout runs
+are not summed apart. The full forms are not part of CI: at commit f1e4b45 the OTA's took 617 s
+of wall time and 1748 s of ngspice CPU at 3 jobs, the band-pass biquad's full cross plus Monte
+Carlo 574 s of wall time (tones 495 s, THD 79 s) and 2613 s of ngspice CPU at 5 jobs, the two run
+together on this machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 
 ## Layout of the tree
 
