@@ -90,7 +90,7 @@ ff 85 C, where the pair's drains (at the nMOS diode loads' VGS) come closest to 
 Switch on-resistance (`nfet_01v8_lvt` W=40 L=0.35, drain 1 mV above source, gate at VDD) and the
 headroom Vds - Vdsat (as ngspice's BSIM4 reports Vdsat; in weak inversion about 0.1 V of Vds
 already saturates) of the OTA's critical devices in its int phase with outputs and inputs at VCM.
-Scratch operating points of 2026-12-17 on the design of record (driver not kept):
+Scratch operating points of 2026-12-17 on the design of attempt 11 (driver not kept; attempt 12 changed only the nMOS cascode bias current):
 
 | VCM | switch Ron, ss -20 C 1.08 V | tail M0, ss -20 C 1.08 V | CM comparator tail M11 | CM pair M9/M10 | cascodes M5K / MPK | input pair M1, ff 85 C 1.2 V | CM pair M9, ff 85 C 1.2 V |
 |---|---|---|---|---|---|---|---|
