@@ -36,13 +36,14 @@ sqrt(2) * 5.8 % = 8.2 % (0.082 in ln). ln(1.33) = +0.285 and ln(0.75) = -0.288 a
 leaving the band by chance); a factor of 2 in sigma, ln 2 = 0.693, is 8.4 standard errors away,
 so a ratio of 2 or 0.5 is outside the band. The seeds are fixed: the figures below repeat.
 
-Figures of the run of 2026-12-17 (`OMP_NUM_THREADS=1 .venv/bin/python -m pytest -q -s
--p no:cacheprovider tests/test_mismatch_mult.py`, ngspice 45, 150 seeds; sigma / mean):
+Figures of the run of 2026-12-18 01:55 UTC (`OMP_NUM_THREADS=1 .venv/bin/python -m pytest -q -s
+-p no:cacheprovider tests/test_mismatch_mult.py`, ngspice 45, 150 seeds, each figure echoed to
+six significant digits; sigma / mean):
                  generator line   N instances   m alone   ratios gen/N, alone/N   mean
   nfet XM7K m=88    2.369 %          2.112 %      17.95 %    1.122, 8.50            26.66 uA
   pfet XM0 m=22     1.467 %          1.346 %       6.162 %   1.090, 4.58            36.53 uA
-  mim XCI2P m=86    0.01639 %        0.01456 %     0.127 %   1.126, 8.72            2.149 pF
-  (the three runs took 14.3, 7.0 and 4.9 s on two workers; the file 14.7 s wall). A scratch
+  mim XCI2P m=86    0.0164 %         0.01455 %     0.127 %   1.127, 8.73            2.149 pF
+  (the three runs took 14.8, 7.2 and 6.0 s on two workers; the file 18 s wall). A scratch
   run of the same decks on seeds 2001..2400, outside this test, gave ratios gen/N of 0.995,
   1.084 and 0.994 and alone/N of 9.0, 4.97 and 9.16.
 """
@@ -50,7 +51,6 @@ Figures of the run of 2026-12-17 (`OMP_NUM_THREADS=1 .venv/bin/python -m pytest 
 from __future__ import annotations
 
 import math
-import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,6 +59,7 @@ from typing import Final
 import pytest
 
 from cuquad import pdk
+from cuquad.benches import parse
 from cuquad.benches.runner import Job, Outcome, run_jobs
 from cuquad.cells.bandpass import bandpass_netlist
 from cuquad.cells.ota import ota_netlist
@@ -75,6 +76,7 @@ VDD: Final = 1.2
 FREQ: Final = 1e6
 # the three figures of each seed: the generator's line, N one-unit instances, the line with m alone
 KEYS: Final = ("gen", "units", "single")
+TAG: Final = "mm"  # the tag of each seed's record (parse.records)
 
 
 @dataclass(frozen=True)
@@ -163,51 +165,20 @@ def deck(case: Case, line: Line, lib: Path) -> str:
     else:
         out += ["VT top 0 DC 0 AC 1"] + [f"V{t} b{t} 0 0" for t in KEYS]
         analysis, value = f"ac lin 1 {FREQ:g} {FREQ:g}", "imag(i(v{t})) / (2 * pi * frequency)"
-    out += [".control", "set numdgt=12", f"foreach seed {' '.join(str(s) for s in SEEDS)}",
+    out += [".control", f"foreach seed {' '.join(str(s) for s in SEEDS)}",
             "  setseed $seed", "  mc_source", f"  {analysis}"]
-    out += [f"  let {t} = {value.format(t=t)}" for t in KEYS]
-    out += ['  echo "MMSEED $seed"', f"  print {' '.join(KEYS)}", "  destroy all", "end",
-            'echo "MMEND"', "quit", ".endc", ".end", ""]
+    out += [f"  let {t} = real({value.format(t=t)})" for t in KEYS]
+    out += [f'  echo "CUQ {TAG} seed=$seed {" ".join(f"{t}=$&{t}" for t in KEYS)}"', "  destroy all", "end",
+            'echo "CUQ end"', "quit", ".endc", ".end", ""]
     return "\n".join(out)
 
 
-_SEED = re.compile(r"^MMSEED (\d+)$")
-_VALUE = re.compile(r"^(\w+) = ([^,\s]+)(?:,(\S+))?$")
-
-
-def parse(out: str) -> dict[int, dict[str, float]]:
-    """The three figures of every seed, in the order of SEEDS; anything short or garbled raises
-    ValueError (the runner then marks the run failed)."""
-    recs: dict[int, dict[str, float]] = {}
-    cur: dict[str, float] | None = None
-    ended = False
-    for raw in out.splitlines():
-        s = raw.strip()
-        if m := _SEED.match(s):
-            seed = int(m.group(1))
-            if seed in recs or ended:
-                raise ValueError(f"seed {seed} repeated or after the end mark")
-            cur = recs[seed] = {}
-        elif s == "MMEND":
-            ended = True
-        elif (v := _VALUE.match(s)) and v.group(1) in KEYS:
-            if cur is None or v.group(1) in cur:
-                raise ValueError(f"figure outside a seed's record or repeated: {s!r}")
-            x = float(v.group(2))
-            if v.group(3) is not None and float(v.group(3)) != 0.0:
-                raise ValueError(f"complex figure: {s!r}")
-            if not math.isfinite(x):
-                raise ValueError(f"figure not finite: {s!r}")
-            cur[v.group(1)] = x
-    if not ended:
-        raise ValueError("no end mark: the run stopped early")
-    if tuple(recs) != SEEDS:
-        missing = sorted(set(SEEDS) - set(recs))
-        raise ValueError(f"{len(recs)} seeds of {len(SEEDS)}; missing {missing[:10]}")
-    short = [k for k, r in recs.items() if set(r) != set(KEYS)]
-    if short:
-        raise ValueError(f"seeds without all of {KEYS}: {short[:10]}")
-    return recs
+def read(out: str) -> dict[int, dict[str, float]]:
+    """The three figures of every seed, by the project's strict reader (cuquad.benches.parse):
+    a missing, repeated or extra seed, a missing end line, an ngspice error or a figure that is not
+    a finite number raises ParseError (the runner then marks the run failed)."""
+    recs = parse.records(out, TAG, ("seed",), [(str(s),) for s in SEEDS], KEYS)
+    return {s: recs[(str(s),)] for s in SEEDS}
 
 
 @dataclass(frozen=True)
@@ -230,7 +201,7 @@ class Spread:
 def spreads(tmp_path_factory: pytest.TempPathFactory) -> dict[str, Spread]:
     lib = pdk.KitFiles.of().spice_lib
     lines = {c.kind: generator_line(c) for c in CASES}
-    jobs = [Job(c.kind, deck(c, lines[c.kind], lib), parse) for c in CASES]
+    jobs = [Job(c.kind, deck(c, lines[c.kind], lib), read) for c in CASES]
     outs: list[Outcome[dict[int, dict[str, float]]]] = run_jobs(
         jobs, tmp_path_factory.mktemp("mismatch_mult"), WORKERS)
     failed = [f"{o.name}: {o.error}" for o in outs if not o.ok or o.value is None]

@@ -15,7 +15,7 @@ longer shows it.
 
 An entry never changes its limit: the verdict's limit must equal the table's, and loading the
 file refuses an entry whose limit differs from the table's (it was judged against other limits:
-take it out by hand, or restore the limit). The unmet list prints, beside each binding row not
+delete the entry from the file, or restore the limit). The unmet list prints, beside each binding row not
 met, its entry here ("best full-form figure X at Y (run ...)") or "no full-form figure recorded".
 """
 

@@ -124,8 +124,9 @@ XM0 `pfet_01v8_lvt` W=2 L=1 m=22, the band-pass's XCI2P `cap_mim_m3_1` 3.385 um 
 150 fixed seeds in `tt_mm`, compares its spread (drain current at a fixed bias; capacitance at
 1 MHz) with that of N separate one-unit instances, each its own draw. The ratio of the two sigmas
 must lie in 0.75-1.33 (with 150 seeds the ratio's standard error is about 8 %; a factor of 2 is
-8 standard errors out). Run of 2026-12-17 (`pytest tests/test_mismatch_mult.py`): ratios 1.122,
-1.090 and 1.126 (sigma/mean 2.37 %, 1.47 % and 0.0164 %); the same lines without `mult` spread
+8 standard errors out). Run of 2026-12-18 01:55 UTC (`pytest -s tests/test_mismatch_mult.py`;
+the records read by the project's reader, `cuquad.benches.parse`): ratios 1.122, 1.090 and 1.127
+(sigma/mean 2.37 %, 1.47 % and 0.0164 %); the same lines without `mult` spread
 8.5, 4.6 and 8.7 times as much as the N instances. The mutation `tests/mutations/mult_dropped.patch`
 (the generator writes `m=N` alone) makes it fail.
 
