@@ -29,7 +29,7 @@ from typing import Any, Mapping
 
 from cuquad.results import FULL
 from cuquad.spec.table import REPO_ROOT, SpecError, Table, read_toml, toml_value
-from cuquad.spec.verdict import PASS, VerdictError, VerdictFile, read_verdict
+from cuquad.spec.verdict import PASS, VerdictError, check_recordable_row, recordable_verdict
 
 DEFAULT_BEST = REPO_ROOT / "spec" / "best.toml"
 EMPTY_MARK = "# No full-form figure has been recorded yet."
@@ -197,46 +197,27 @@ class Change:
                 f"this verdict's {n} is not better")
 
 
-def full_form_verdict(verdict_path: Path) -> VerdictFile:
-    """The verdict, when it is of the full form and judges the present build (no file it judged
-    and no step's inputs changed since it was written); otherwise BestError."""
-    try:
-        verdict = read_verdict(verdict_path)
-    except VerdictError as e:
-        raise BestError(str(e)) from e
-    if verdict.form != FULL:
-        raise BestError(f"{verdict_path} is a {verdict.form}-form verdict; only a full-form verdict "
-                        f"(the whole cross: make signoff) enters the ledger or the best file")
-    stale = verdict.stale(Path(verdict_path).parent)
-    if stale:
-        raise BestError(f"{verdict_path} judged other inputs than the present build: "
-                        f"{'; '.join(stale)}; run the flow and the verdict again")
-    return verdict
-
-
 def plan_best(best: BestFile, table: Table, verdict_path: Path) -> tuple[tuple[BestEntry, ...], list[Change]]:
     """The entries after an update from the verdict, and what changed for each (row, view) the
     verdict has not met with a figure. Writes nothing. Refuses (BestError) a short-form or stale
     verdict, a row the table lacks or does not build in that view, and a limit that is not the
     table's."""
-    verdict = full_form_verdict(verdict_path)
+    try:
+        verdict = recordable_verdict(verdict_path)
+    except VerdictError as e:
+        raise BestError(str(e)) from e
     entries = list(best.entries)
     index = {(e.row, e.view): i for i, e in enumerate(entries)}
     changes: list[Change] = []
     for r in verdict.rows:
         if r.kind != "binding" or r.status == PASS or r.figure is None:
             continue
-        if not table.has_row(r.row):
-            raise BestError(f"{verdict_path}: {r.row} is not a row of {table.path}")
+        try:
+            check_recordable_row(r, table, verdict_path)
+        except VerdictError as e:
+            raise BestError(str(e)) from e
+        assert r.figure_at is not None and r.run is not None
         row = table.row(r.row)
-        if row.kind != "binding" or not row.built or r.view not in row.built_views:
-            raise BestError(f"{verdict_path}: {r.row} [{r.view}] is not a built binding row and "
-                            f"built view of {table.path}")
-        if r.limit != row.limit():
-            raise BestError(f"{verdict_path}: {r.row} was judged against {r.limit}, the table now "
-                            f"says {row.limit()}; run the verdict again")
-        if not r.figure_at or not r.run:
-            raise BestError(f"{verdict_path}: {r.row} [{r.view}] has a figure with no condition point or run")
         new = BestEntry(r.row, r.view, r.figure, r.figure_at, dict(r.limit), r.run, verdict.form)
         i = index.get((r.row, r.view))
         if i is None:

@@ -26,10 +26,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, Mapping, Sequence
 
-from cuquad.results import FULL
 from cuquad.spec.best import DEFAULT_BEST, BestError, load_best, plan_best, write_best
 from cuquad.spec.table import DEFAULT_TABLE, SpecError, Table, load_table, read_toml, toml_value
-from cuquad.spec.verdict import DEFAULT_LEDGER, PASS, VerdictError, read_verdict
+from cuquad.spec.verdict import DEFAULT_LEDGER, PASS, VerdictError, check_recordable_row, recordable_verdict
 
 EMPTY_MARK = "# No row has been met yet."
 ENTRY_KEYS = ("row", "view", "figure", "at", "limit", "run")
@@ -125,32 +124,19 @@ def update_ledger(ledger_path: Path, table: Table, verdict_path: Path) -> list[M
     limits; a view the table does not build is refused."""
     ledger = load_ledger(ledger_path, table)
     try:
-        verdict = read_verdict(verdict_path)
+        verdict = recordable_verdict(verdict_path)
     except VerdictError as e:
         raise LedgerError(str(e)) from e
-    if verdict.form != FULL:
-        raise LedgerError(f"{verdict_path} is a {verdict.form}-form verdict; only a full-form verdict "
-                          f"(the whole cross: make signoff) enters the ledger")
-    stale = verdict.stale(Path(verdict_path).parent)
-    if stale:
-        raise LedgerError(f"{verdict_path} judged other inputs than the present build: "
-                          f"{'; '.join(stale)}; run the flow and the verdict again")
     have = ledger.pairs()
     new: list[MetEntry] = []
     for r in verdict.rows:
         if r.kind != "binding" or r.status != PASS or (r.row, r.view) in have:
             continue
-        if not table.has_row(r.row):
-            raise LedgerError(f"{verdict_path}: {r.row} is not a row of {table.path}")
-        row = table.row(r.row)
-        if row.kind != "binding" or not row.built or r.view not in row.built_views:
-            raise LedgerError(f"{verdict_path}: {r.row} [{r.view}] is not a built binding row and "
-                              f"built view of {table.path}")
-        if r.limit != row.limit():
-            raise LedgerError(f"{verdict_path}: {r.row} was judged against {r.limit}, the table now "
-                              f"says {row.limit()}; run the verdict again")
-        if r.figure is None or r.run is None:
-            raise LedgerError(f"{verdict_path}: {r.row} [{r.view}] is PASS with no figure or run")
+        try:
+            check_recordable_row(r, table, verdict_path)
+        except VerdictError as e:
+            raise LedgerError(str(e)) from e
+        assert r.figure is not None and r.run is not None
         new.append(MetEntry(r.row, r.view, r.figure, r.limit, r.run, r.figure_at or ""))
         have.add((r.row, r.view))
     if new:

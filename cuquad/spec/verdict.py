@@ -1050,6 +1050,37 @@ def read_verdict(path: Path) -> VerdictFile:
         raise VerdictError(f"{path}: missing or wrong field: {e!r}") from e
 
 
+def recordable_verdict(path: Path) -> VerdictFile:
+    """The verdict a record may be made from (the ledger's met rows, the best file's figures):
+    of the full form and judging the present build (no file it judged and no step's inputs
+    changed since it was written); otherwise VerdictError."""
+    verdict = read_verdict(path)
+    if verdict.form != FULL:
+        raise VerdictError(f"{path} is a {verdict.form}-form verdict; only a full-form verdict "
+                           f"(the whole cross: make signoff) enters the ledger or the best file")
+    stale = verdict.stale(Path(path).parent)
+    if stale:
+        raise VerdictError(f"{path} judged other inputs than the present build: "
+                           f"{'; '.join(stale)}; run the flow and the verdict again")
+    return verdict
+
+
+def check_recordable_row(r: JudgedRow, table: Table, path: Path) -> None:
+    """A verdict row a record may be made from: a built binding row of the table in a built view,
+    judged against the table's present limit, with a figure; otherwise VerdictError."""
+    if not table.has_row(r.row):
+        raise VerdictError(f"{path}: {r.row} is not a row of {table.path}")
+    row = table.row(r.row)
+    if row.kind != "binding" or not row.built or r.view not in row.built_views:
+        raise VerdictError(f"{path}: {r.row} [{r.view}] is not a built binding row and built view of "
+                           f"{table.path}")
+    if r.limit != row.limit():
+        raise VerdictError(f"{path}: {r.row} was judged against {r.limit}, the table now says "
+                           f"{row.limit()}; run the verdict again")
+    if r.figure is None or not r.run or not r.figure_at:
+        raise VerdictError(f"{path}: {r.row} [{r.view}] has no figure, condition point or run")
+
+
 def main(argv: Sequence[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m cuquad.spec.verdict",
                                  description="Judge a cell's built rows and sign-off gates; write verdict.json.")

@@ -78,9 +78,12 @@ make("results_staleness_ignored", "the verdict judges a results file made from o
 make("unmet_staleness_ignored", "the unmet list takes a verdict written before its inputs changed",
      ["tests/test_ledger_unmet.py::test_unmet_and_ledger_refuse_a_stale_verdict"], "cuquad/spec/unmet.py",
      "        if stale.get(row.cell):", "        if False:")
-make("ledger_staleness_ignored", "the ledger adds rows from a verdict written before its inputs changed",
-     ["tests/test_ledger_unmet.py::test_unmet_and_ledger_refuse_a_stale_verdict"], "cuquad/spec/ledger.py",
-     "    if stale:\n        raise LedgerError", "    if False:\n        raise LedgerError")
+make("records_from_stale_verdict", "the ledger and the best file take a verdict written before its inputs "
+     "changed (cuquad.spec.verdict.recordable_verdict, which both use)",
+     ["tests/test_ledger_unmet.py::test_unmet_and_ledger_refuse_a_stale_verdict",
+      "tests/test_best.py::test_update_refuses_a_stale_verdict"], "cuquad/spec/verdict.py",
+     "    if stale:\n        raise VerdictError(f\"{path} judged other inputs",
+     "    if False:\n        raise VerdictError(f\"{path} judged other inputs")
 
 # ---------------------------------------------------------------- steps
 make("step_catches_only_known_errors", "the sign-off command line leaves an unexpected exception uncaught (no failure file)",
@@ -144,9 +147,12 @@ make("short_results_taken_in_full_form", "the full form judges a results file of
      [f"{FORMS_TESTS}::test_short_results_judged_in_the_full_form_are_undecided"], VERDICT,
      "    if form == FULL and results.form is not None and results.form.name != FULL:",
      "    if False:")
-make("ledger_takes_short_form", "the ledger adds rows from a short-form verdict",
-     [f"{FORMS_TESTS}::test_short_form_verdict_is_refused_by_the_ledger"], "cuquad/spec/ledger.py",
-     "    if verdict.form != FULL:\n", "    if False:\n")
+make("records_from_short_form", "the ledger and the best file take a short-form verdict "
+     "(cuquad.spec.verdict.recordable_verdict, which both use)",
+     [f"{FORMS_TESTS}::test_short_form_verdict_is_refused_by_the_ledger",
+      "tests/test_best.py::test_update_refuses_a_short_form_verdict"], "cuquad/spec/verdict.py",
+     "    if verdict.form != FULL:\n        raise VerdictError(f\"{path} is a",
+     "    if False:\n        raise VerdictError(f\"{path} is a")
 make("unmet_short_form_taken_as_met", "the unmet list takes a row met only in the short form as met",
      [f"{FORMS_TESTS}::test_unmet_lists_rows_met_only_in_the_short_form"], "cuquad/spec/unmet.py",
      "            elif v.form == SHORT and (row.id, view) not in ledger:", "            elif False:")
@@ -163,12 +169,6 @@ make("best_replaced_on_any_figure", "the best file replaces an entry by any new 
      [f"{BEST_TESTS}::test_update_replaces_only_on_a_better_figure"], "cuquad/spec/best.py",
      "        elif better(row.limit(), new.figure, entries[i].figure):",
      "        elif True:")
-make("best_takes_short_form", "the best file takes figures from a short-form verdict",
-     [f"{BEST_TESTS}::test_update_refuses_a_short_form_verdict"], "cuquad/spec/best.py",
-     "    if verdict.form != FULL:\n", "    if False:\n")
-make("best_takes_stale_verdict", "the best file takes figures from a stale verdict",
-     [f"{BEST_TESTS}::test_update_refuses_a_stale_verdict"], "cuquad/spec/best.py",
-     "    if stale:\n", "    if False:\n")
 make("unmet_present_form_mislabelled", "the unmet list labels the present verdict's figure as a full-form one",
      [f"{BEST_TESTS}::test_unmet_prints_best_and_short_form_figures_each_under_its_label"], "cuquad/spec/unmet.py",
      "figures_text(best.get((row.id, view)), v.form, r.figure, r.figure_at)",

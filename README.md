@@ -264,8 +264,10 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   checks, staleness ignored, netgen lines ignored, a step that keeps old outputs, ...); applied
   to a copy, the tests its header names must fail there, and pass on an unpatched copy.
   `mult_dropped` (the generators write `m=N` without the kit's `mult=N`) must make
-  `tests/test_mismatch_mult.py` fail; `best_*` and `unmet_present_form_mislabelled` weaken the
-  best file and the unmet list's labels.
+  `tests/test_mismatch_mult.py` fail; `best_replaced_on_any_figure` and `unmet_present_form_mislabelled` weaken the
+  best file and the unmet list's labels; `records_from_short_form` and
+  `records_from_stale_verdict` weaken the one check (`cuquad.spec.verdict.recordable_verdict`)
+  that both the ledger and the best file make of the verdict they are written from.
 - Mismatch multiplier (`tests/test_mismatch_mult.py`): a generated multi-unit instance of each
   device kind against N one-unit instances over 150 seeds (section "Mismatch in the netlists").
 - Best figures (`tests/test_best.py`): which figure is better for each kind of limit, on unequal
