@@ -502,20 +502,19 @@ def integrator_schedule(clock: Clock, run: str) -> Schedule:
 
 def _measures(run: str, sched: Schedule) -> tuple[str, str]:
     """The run's `meas` lines (in the .control loop) and the `name=$&name` text of its echo."""
-    at = {"TOS": sched[0].az.end}
+    vos = f"meas tran vos find vx at={_t(sched[0].az.end)}"  # every run: before the runs differ
     if run == SHORT_RUN:
         pa, pb, pw = sched[STEP_PERIODS[0]], sched[STEP_PERIODS[1]], sched[POWER_PERIOD]
         lines = [f"meas tran vda find vd at={_t(pa.int.end)}", f"meas tran vdb find vd at={_t(pb.int.end)}",
                  f"meas tran cma find vc at={_t(pa.int.end)}", f"meas tran cmb find vc at={_t(pb.int.end)}",
                  f"meas tran vxa find vx at={_t(pa.int.end)}", f"meas tran vxb find vx at={_t(pb.int.end)}",
-                 f"meas tran vos find vx at={_t(at['TOS'])}",
+                 vos,
                  f"meas tran iper avg i(vvdd) from={_t(pw.start)} to={_t(pw.end)}",
                  f"meas tran iaz avg i(vvdd) from={_t(pw.az.start)} to={_t(pw.az.end)}",
                  f"meas tran iint avg i(vvdd) from={_t(pw.int.start)} to={_t(pw.int.end)}"]
     else:
         pk = sched[REF_RUNS[run]]
-        lines = [f"meas tran vdr find vd at={_t(pk.int.end)}", f"meas tran vxr find vx at={_t(pk.int.end)}",
-                 f"meas tran vos find vx at={_t(at['TOS'])}"]
+        lines = [f"meas tran vdr find vd at={_t(pk.int.end)}", f"meas tran vxr find vx at={_t(pk.int.end)}", vos]
     printed = " ".join(f"{k}=$&{k}" for k in values_of(run))
     return "\n  ".join(lines), printed
 
