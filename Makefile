@@ -5,8 +5,10 @@ SHELL := /bin/bash
 PYTHON311 ?= $(shell command -v python3.11 2>/dev/null)
 VENV ?= .venv
 PY := $(VENV)/bin/python
-# all the cores (`nproc` alone would read the OMP_NUM_THREADS=1 exported below and say 1)
-JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
+# the cores this process may run on: `nproc` counts the CPU affinity (so `taskset -c 0,1` and
+# a 2-core machine give 2), not the machine's cores; it would also read the OMP_NUM_THREADS=1
+# exported below, hence `env -u`. `make JOBS=n` overrides.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 CELL ?= branch
 B := build/$(CELL)
 # Cells whose layout is not built yet (the OTA and the band-pass biquad: their netlists only). For them the layout steps
@@ -124,21 +126,28 @@ mc-long:
 typecheck: setup
 	$(VENV)/bin/mypy --strict
 
+# the tests side by side on JOBS workers (pytest-xdist); a module whose tests share runs made
+# once (an xdist_group mark) stays on one worker
 pytest: setup
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(PY) -m pytest -q -p no:cacheprovider -n $(JOBS) --dist loadgroup tests
 
 # The README's test command: the branch's flow, the OTA's and the band-pass biquad's short forms
 # (CI's corners and the first samples of the seed list) with their verdict tables, the
-# band-pass coefficient report, the unmet list, then the tests.
+# band-pass coefficient report, the unmet list, then the tests. Each stage's wall and CPU
+# seconds go to build/stages.tsv, printed as a table at the end (cuquad.stages: a report, no
+# stage fails on time).
+STAGES_LOG := build/stages.tsv
+STAGE = $(PY) -m cuquad.stages run --log $(STAGES_LOG) --name
 test: setup
-	@rc=0; \
-	 $(MAKE) --no-print-directory signoff CELL=branch FORM=full || rc=1; \
-	 $(MAKE) --no-print-directory signoff CELL=ota FORM=short || rc=1; \
-	 $(MAKE) --no-print-directory signoff CELL=bandpass FORM=short || rc=1; \
-	 $(MAKE) --no-print-directory coefficients || rc=1; \
-	 $(MAKE) --no-print-directory unmet || rc=1; \
-	 $(MAKE) --no-print-directory typecheck || rc=1; \
-	 $(MAKE) --no-print-directory pytest || rc=1; \
+	@rm -f $(STAGES_LOG); rc=0; \
+	 $(STAGE) "signoff branch (full)" -- $(MAKE) --no-print-directory signoff CELL=branch FORM=full || rc=1; \
+	 $(STAGE) "signoff ota (short)" -- $(MAKE) --no-print-directory signoff CELL=ota FORM=short || rc=1; \
+	 $(STAGE) "signoff bandpass (short)" -- $(MAKE) --no-print-directory signoff CELL=bandpass FORM=short || rc=1; \
+	 $(STAGE) "coefficients" -- $(MAKE) --no-print-directory coefficients || rc=1; \
+	 $(STAGE) "unmet" -- $(MAKE) --no-print-directory unmet || rc=1; \
+	 $(STAGE) "typecheck" -- $(MAKE) --no-print-directory typecheck || rc=1; \
+	 $(STAGE) "pytest ($(JOBS) workers)" -- $(MAKE) --no-print-directory pytest || rc=1; \
+	 $(PY) -m cuquad.stages table $(STAGES_LOG) || rc=1; \
 	 exit $$rc
 
 clean:

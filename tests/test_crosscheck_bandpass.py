@@ -42,6 +42,8 @@ from cuquad.provenance import Inputs
 from cuquad.results import ResultsError, ResultsFile
 from cuquad.variant import BandpassVariant
 
+# under pytest-xdist the module's tests share one worker, so its module-scoped runs are made once
+pytestmark = pytest.mark.xdist_group("crosscheck_bandpass")
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "bandpass"
 OTA_BUILD = ROOT / "build" / "ota"

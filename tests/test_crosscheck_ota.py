@@ -43,7 +43,7 @@ import numpy as np
 import numpy.typing as npt
 import pytest
 
-from conftest import listed_miss
+from conftest import jobs_per_test, listed_miss
 from cuquad import pdk
 from cuquad.benches import ota_ac as o
 from cuquad.benches import parse
@@ -57,6 +57,8 @@ TRAN_DECK = CASES / "ota_int_tran.sp"
 Array = npt.NDArray[np.float64]
 CrossCheckError = o.CrossCheckError
 
+# under pytest-xdist the module's tests share one worker, so its module-scoped runs are made once
+pytestmark = pytest.mark.xdist_group("crosscheck_ota")
 CONDITIONS: tuple[o.Condition, ...] = (("tt", 27.0, 1.2), ("ss", -20.0, 1.08), ("ff", 85.0, 1.2))
 
 
@@ -246,7 +248,7 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> dict[o.Condition, CornerRu
                  Job[object](ja.name, ja.deck, ja.parse)]
         for name, amp, scale in (("bench", A_BENCH, 1.0), ("long", A_BENCH, 10.0), ("small", A_SMALL, 10.0)):
             jobs.append(Job[object](f"tran_{name}_{tag}", tran_deck(c, t, v, amp, scale), tran_values))
-    done = {x.name: x for x in run_jobs(jobs, out, 3)}
+    done = {x.name: x for x in run_jobs(jobs, out, jobs_per_test())}
     res = {}
     for c, t, v in CONDITIONS:
         tag = f"{c}_{num(t)}C_{num(v)}V".replace("-", "m")

@@ -12,7 +12,10 @@ there as the flow runs them:
 - "spec": the spec bench of the named row on the copy's schematic netlist; the row's verdict
   must fail at the named condition point.
 A check that crashes, cannot run or fails on another term has caught nothing. The same checks
-on an unpatched copy are the control: they must pass, or no fault counts as caught.
+on the unpatched design are the control: they must pass, or no fault counts as caught. The flow
+run before the tests made them on that design (build/branch); the control judges those outputs
+once the unpatched copy is shown to generate the same design and the outputs to be fresh
+(tests/controls.py), instead of running LVS, DRC and the benches a second time.
 """
 
 from __future__ import annotations
@@ -28,7 +31,8 @@ from typing import Any
 
 import pytest
 
-from conftest import ROOT, apply_patch, copy_tree
+from conftest import ROOT, apply_patch, copy_tree, jobs_per_test
+from controls import fresh_results, main_build
 from cuquad import provenance
 from cuquad.results import ResultsFile
 from cuquad.spec import verdict as V
@@ -100,7 +104,7 @@ def spec(copy: Path, row_id: str) -> V.RowVerdict:
     res = b / "results" / "schematic.json"
     r = run(copy, "cuquad.benches", "--netlist", "build/branch/branch.spice", "--variant", "build/branch/cell.json",
             "--view", "schematic", "--out", "build/branch/sim/schematic", "--results", str(res),
-            "--rows", row_id, "--jobs", str(max(1, min(4, os.cpu_count() or 1))))
+            "--rows", row_id, "--jobs", str(jobs_per_test()))
     if r.returncode != 0:
         raise NotCaught(f"the spec bench of {row_id} could not run (exit {r.returncode}):\n{r.stderr[-2000:]}")
     t = load_table(copy / "spec" / "cuquad.toml")
@@ -174,18 +178,25 @@ def test_fault_list_is_the_specification_s_and_the_project_s() -> None:
 # ------------------------------------------------------------------ control and faults
 @pytest.fixture(scope="module")
 def control(tmp_path_factory: pytest.TempPathFactory) -> dict[str, str]:
-    """The checks of every fault on an unpatched copy: each must pass."""
+    """The checks of every fault on the unpatched design: each must pass. The flow run before the
+    tests signed that design off in build/branch (tests/controls.py): the copy is generated
+    unpatched, its design must be the build's, and the build's LVS and DRC reports and results
+    are judged against the current inputs, as the checks of a fault judge the patched copy's."""
     copy = prepared_copy(tmp_path_factory.mktemp("control") / "tree", None)
+    b = main_build("branch", copy)
     out: dict[str, str] = {}
-    r, data, gate = lvs(copy)
-    assert r.returncode == 0 and gate.status == V.PASS, (data.get("problems"), gate.reasons)
-    out["lvs"] = data["final_result"]
-    r, data, gate = drc(copy)
-    assert r.returncode == 0 and gate.status == V.PASS, gate.reasons
+    gate = V.judge_lvs(b / "signoff" / "lvs.json", provenance.expected("lvs", b, "branch"))
+    assert gate.status == V.PASS, gate.reasons
+    out["lvs"] = str(json.loads((b / "signoff" / "lvs.json").read_text())["final_result"])
+    gate = V.judge_drc(b / "signoff" / "drc.json", 0, provenance.expected("drc", b, "branch"))
+    assert gate.status == V.PASS, gate.reasons
     out["drc"] = "0 / 0"
+    rf = fresh_results(b, "branch")
+    t = load_table(copy / "spec" / "cuquad.toml")
     rows = sorted({c["row"] for f in CATALOG for c in f["catch"] if c["check"] == "spec"})
     for row in rows:
-        rv = spec(copy, row)
+        rv = V.judge_row(t.row(row), "schematic", rf, sections=t.corners.mismatch_sections,
+                         extended=t.corners.extended, acceptance=t.corners.process)
         assert rv.status == V.PASS, (row, rv.reasons)
         out[row] = f"{rv.figure}"
     return out

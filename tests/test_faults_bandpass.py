@@ -3,22 +3,24 @@ biquad's generator applied to a copy of the tree; the copy's netlist is generate
 (`python -m cuquad.cells --cell bandpass`) and the biquad's benches run in CI's short form on the
 named row (`python -m cuquad.benches ... --rows ROW --form short`; bandpass.thd runs the tones
 run first, as the bench does for it); the row's verdict must FAIL at the named condition point.
-The same bench on an unpatched copy, run once for every named row together, is the control and
-must PASS those rows, or nothing counts as caught. A bench that could not run (non-zero exit, a
+The same rows on the unpatched design are the control and must PASS, or nothing counts as
+caught: the flow's short form of the biquad, run before the tests, measured them in
+build/bandpass, and the control judges them there once the unpatched copy is shown to generate
+the same netlist and the results to be fresh (tests/controls.py). A bench that could not run (non-zero exit, a
 failure file) caught nothing. A case spec/misses.toml lists carries the listed-miss mark
 (tests/conftest.py's listed_miss); a fault the terms list as a miss (`miss = true`) is one.
 """
 
 from __future__ import annotations
 
-import os
 import tomllib
 from pathlib import Path
 from typing import Any
 
 import pytest
 
-from conftest import ROOT, apply_patch, copy_tree, listed_miss
+from conftest import ROOT, apply_patch, copy_tree, jobs_per_test, listed_miss
+from controls import fresh_results, main_build
 from test_faults import run  # the same python -m in a copy of the tree
 from test_faults_ota import NotCaught, judge_caught
 from cuquad.results import ResultsError, ResultsFile
@@ -27,7 +29,7 @@ from cuquad.spec.table import load_table
 
 TERMS = ROOT / "tests" / "faults" / "bandpass_terms.toml"
 CATALOG: list[dict[str, Any]] = tomllib.loads(TERMS.read_text())["fault"]
-JOBS = str(max(1, os.cpu_count() or 1))  # one ngspice thread a run, every core (the tests run one at a time)
+JOBS = str(jobs_per_test())  # one ngspice thread a run, on this test's share of the cores
 THIS = "tests/test_faults_bandpass.py"
 CAUGHT_TEST = f"{THIS}::test_bandpass_fault_is_caught"
 
@@ -54,6 +56,11 @@ def row_verdicts(copy: Path, rows: list[str]) -> dict[str, V.RowVerdict]:
         rf = ResultsFile.read(res)
     except ResultsError as e:
         raise NotCaught(f"the bench of {rows} left no readable results: {e}") from e
+    return judge_short(rf, copy, rows)
+
+
+def judge_short(rf: ResultsFile, copy: Path, rows: list[str]) -> dict[str, V.RowVerdict]:
+    """The short-form verdicts of band-pass rows from a results file."""
     t = load_table(copy / "spec" / "cuquad.toml")
     by_id = {x.id: x for x in t.rows}
     return {row: V.judge_row(t.row(row), "schematic", rf, sections=t.corners.mismatch_sections,
@@ -94,9 +101,14 @@ def test_a_bench_that_cannot_run_caught_nothing(tmp_path: Path) -> None:
 
 @pytest.fixture(scope="module")
 def control(tmp_path_factory: pytest.TempPathFactory) -> dict[str, V.RowVerdict]:
-    """Every named row on an unpatched copy, in one bench run: each must pass."""
+    """Every named row on the unpatched biquad: each must pass. The flow's short form of the
+    biquad (`make signoff CELL=bandpass FORM=short`, run before the tests) measured every row of
+    that design into build/bandpass; the copy is generated unpatched, its netlist must be the
+    build's, and the build's results, fresh and of the short form, are judged
+    (tests/controls.py)."""
     copy = prepared_copy(tmp_path_factory.mktemp("bandpass_control") / "tree", None)
-    out = row_verdicts(copy, sorted({str(f["row"]) for f in CATALOG}))
+    b = main_build("bandpass", copy)
+    out = judge_short(fresh_results(b, "bandpass", form="short"), copy, sorted({str(f["row"]) for f in CATALOG}))
     for row, rv in out.items():
         print(f"control {row} {rv.status}: {figures(rv)}")
         assert rv.status == V.PASS, (row, rv.reasons)

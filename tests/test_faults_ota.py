@@ -2,20 +2,23 @@
 applied to a copy of the tree; the copy's OTA netlist is generated and the OTA's benches run in
 CI's short form on the named row only (`python -m cuquad.benches ... --rows ROW --form short`);
 the row's verdict must FAIL at the named condition point. The same bench on an unpatched copy
-is the control and must PASS that row, or nothing counts as caught. A bench that could not run
+is the control and must PASS that row, or nothing counts as caught: the flow's short form of the
+OTA, run before the tests, made it in build/ota, and the control judges it there once the
+unpatched copy is shown to generate the same netlist and the results to be fresh
+(tests/controls.py). A bench that could not run
 (non-zero exit, a failure file) caught nothing.
 """
 
 from __future__ import annotations
 
-import os
 import tomllib
 from pathlib import Path
 from typing import Any
 
 import pytest
 
-from conftest import ROOT, apply_patch, copy_tree, listed_miss
+from conftest import ROOT, apply_patch, copy_tree, jobs_per_test, listed_miss
+from controls import fresh_results, main_build
 from test_faults import run  # the same python -m in a copy of the tree
 from cuquad.results import ResultsError, ResultsFile
 from cuquad.spec import verdict as V
@@ -24,7 +27,7 @@ from cuquad.spec.table import load_table
 TERMS = ROOT / "tests" / "faults" / "ota_terms.toml"
 CAUGHT_TEST = "tests/test_faults_ota.py::test_ota_fault_is_caught"
 CATALOG: list[dict[str, Any]] = tomllib.loads(TERMS.read_text())["fault"]
-JOBS = str(max(1, os.cpu_count() or 1))  # one ngspice thread a run, every core (the tests run one at a time)
+JOBS = str(jobs_per_test())  # one ngspice thread a run, on this test's share of the cores
 
 
 class NotCaught(AssertionError):
@@ -52,10 +55,7 @@ def row_verdict(copy: Path, row_id: str) -> V.RowVerdict:
         rf = ResultsFile.read(res)
     except ResultsError as e:
         raise NotCaught(f"the bench of {row_id} left no readable results: {e}") from e
-    t = load_table(copy / "spec" / "cuquad.toml")
-    return V.judge_row(t.row(row_id), "schematic", rf, sections=t.corners.mismatch_sections,
-                       extended=t.corners.extended, acceptance=t.corners.process,
-                       rows={x.id: x for x in t.rows}, form="short", ci=t.corners.ci)
+    return judge_short(rf, copy, row_id)
 
 
 def judge_caught(rv: V.RowVerdict, at: str) -> str:
@@ -91,12 +91,26 @@ def test_judge_caught_needs_the_named_point_failing() -> None:
         judge_caught(undecided, "ff 85C 1.08V")  # an undecided row caught nothing
 
 
+def judge_short(rf: ResultsFile, copy: Path, row_id: str) -> V.RowVerdict:
+    """The short-form verdict of one OTA row from a results file."""
+    t = load_table(copy / "spec" / "cuquad.toml")
+    return V.judge_row(t.row(row_id), "schematic", rf, sections=t.corners.mismatch_sections,
+                       extended=t.corners.extended, acceptance=t.corners.process,
+                       rows={x.id: x for x in t.rows}, form="short", ci=t.corners.ci)
+
+
 @pytest.fixture(scope="module")
 def control(tmp_path_factory: pytest.TempPathFactory) -> dict[str, V.RowVerdict]:
+    """The named rows on the unpatched OTA: each must pass. The flow's short form of the OTA
+    (`make signoff CELL=ota FORM=short`, run before the tests) measured every row of that design
+    into build/ota; the copy is generated unpatched, its netlist must be the build's, and the
+    build's results, fresh and of the short form, are judged (tests/controls.py)."""
     copy = prepared_copy(tmp_path_factory.mktemp("ota_control") / "tree", None)
+    b = main_build("ota", copy)
+    rf = fresh_results(b, "ota", form="short")
     out: dict[str, V.RowVerdict] = {}
     for row in sorted({str(f["row"]) for f in CATALOG}):
-        rv = row_verdict(copy, row)
+        rv = judge_short(rf, copy, row)
         assert rv.status == V.PASS, (row, rv.reasons)
         out[row] = rv
     return out

@@ -65,7 +65,9 @@ from cuquad.cells.bandpass import bandpass_netlist
 from cuquad.cells.ota import ota_netlist
 from cuquad.variant import BandpassVariant, OtaVariant
 
-pytestmark = pytest.mark.flow  # runs ngspice on the kit's library
+# runs ngspice on the kit's library; under pytest-xdist its tests share one worker, so the
+# module's runs are made once
+pytestmark = [pytest.mark.flow, pytest.mark.xdist_group("mismatch_mult")]
 
 SEEDS: Final = tuple(range(1, 151))
 BAND: Final = (0.75, 1.33)

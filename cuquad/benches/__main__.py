@@ -36,7 +36,7 @@ from typing import Sequence
 
 from cuquad.benches import bandpass, bandpass_ideal, branch, ota
 from cuquad.benches.decks import Dut
-from cuquad.benches.runner import DEFAULT_TIMEOUT, run_jobs
+from cuquad.benches.runner import DEFAULT_TIMEOUT, run_jobs, usable_cores
 from cuquad.cells.__main__ import read_variant
 from cuquad.provenance import Inputs, step_inputs
 from cuquad.results import FORMS, FULL, SHORT, Form, Measurement, ResultsFile, Run, remove, write_failure
@@ -53,7 +53,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, required=True, help="folder of the run folders")
     ap.add_argument("--results", type=Path, required=True, help="results file to write (JSON)")
     ap.add_argument("--table", type=Path, default=DEFAULT_TABLE, help="the project's spec table")
-    ap.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs (default 3)")
+    ap.add_argument("--jobs", type=int, default=usable_cores(),
+                    help="parallel ngspice runs (default: the cores this process may run on)")
     ap.add_argument("--rows", nargs="+", default=None, help="rows to measure (default: all of the view)")
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT,
                     help="seconds per run: a guard that turns a hung run into a failure")

@@ -30,6 +30,12 @@ set num_threads=1
 DEFAULT_TIMEOUT: Final = 600.0
 
 
+def usable_cores() -> int:
+    """The cores this process may run on (its CPU affinity, which `taskset` and a container's
+    CPU set narrow), not the machine's count: the default number of parallel ngspice runs."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 class RunnerError(RuntimeError):
     """The runs cannot start: no ngspice, a bad folder or bad settings."""
 
