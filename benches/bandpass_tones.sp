@@ -11,7 +11,7 @@
 *                      window (the clock's az window)
 *         steps, tend  time points of the transient and the time it reached
 * Filled in by cuquad.benches.bandpass (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{BENCH}}

@@ -3,7 +3,7 @@
 * AC ground (VCM) through a 0 V source that measures the current; the other side's sources
 * have AC 0. C = Im(I)/(2 pi f). Switches off (PHI = 0).
 * Filled in by cuquad.benches.decks (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{DUT}}

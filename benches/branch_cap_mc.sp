@@ -1,7 +1,7 @@
 * branch capacitance bench with mismatch: plate-to-plate capacitance of each side by AC,
 * per fixed-seed sample (`setseed` then `mc_source`). Same circuit as branch_cap.sp.
 * Filled in by cuquad.benches.decks (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{DUT}}

@@ -5,7 +5,7 @@
 *   vp, vn    the same at TFALL (start of the fall: the settle residual)
 *   vd1, vd2  V(SWP)-V(SWN) at TFALL and at TPED (pedestal = vd2 - vd1)
 * Filled in by cuquad.benches.decks (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{DUT}}

@@ -4,7 +4,7 @@
 * Printed per seed: vp0, vn0 (initial condition), vp, vn (residual at TFALL),
 * vd1, vd2 (V(SWP)-V(SWN) at TFALL and TPED).
 * Filled in by cuquad.benches.decks (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{DUT}}

@@ -18,7 +18,7 @@
 *   ti = if/ig  (if the differential current into the x side, ig into the gate side)
 * Also printed per condition: the operating point (idd and the DC node voltages).
 * Filled in by cuquad.benches.ota_ac (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{COPY}}

@@ -16,7 +16,7 @@
 *           output's source takes out of the OTA), vx = V(INP) - V(INN), cgg, alpha (at dv = 0
 *           the one set; at m and p the one the VCVS gave: (V(cmd) - VCM) / dv)
 * Filled in by cuquad.benches.ota_ac (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{COPY}}

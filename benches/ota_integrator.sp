@@ -15,7 +15,7 @@
 *   every run: vos  V(INP)-V(INN) at the end of period 0's az window (the same in every run)
 *              steps, tend  time points of the transient and the time it reached
 * Filled in by cuquad.benches.ota (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{STAGE}}

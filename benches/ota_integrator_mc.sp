@@ -4,7 +4,7 @@
 * same circuit, so the same seed draws the same sample in each. Printed per seed: the run's
 * values of benches/ota_integrator.sp.
 * Filled in by cuquad.benches.ota (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{STAGE}}

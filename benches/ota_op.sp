@@ -18,7 +18,7 @@
 *            switches tie them (no DC current flows in those switches): vocm = output CM - VCM
 *            (the level the az phase leaves the outputs at), vod = V(OUTP) - V(OUTN), idd
 * Filled in by cuquad.benches.ota_ac (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{COPY}}

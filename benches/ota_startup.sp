@@ -9,7 +9,7 @@
 * window of each period; vo0, (V(OUTP)+V(OUTN))/2 at t = 0 (the first time point: the start
 * the run was given); steps, tend (time points of the transient, the time it reached).
 * Filled in by cuquad.benches.ota (the fields in double braces).
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 
 {{STAGE}}

@@ -69,6 +69,54 @@ class KitFiles:
         return files
 
 
+# ------------------------------------------------------------------ the library section a deck reads
+def library_section(section: str, kit: str = KIT) -> str:
+    """The lines a deck writes for the kit's combined SPICE library section `section`: what
+    ngspice's `.lib <file> <section>` inserts (the section's `.param` and `.include` lines, in
+    order), with each `.include` made absolute (the kit's library names them relative to its own
+    folder). The files read, the parameters and their order are the kit's; only the `.lib` step
+    is left out: for a `.lib` line ngspice 45 reads every section of the file and every file
+    they include, about 5 s a run here, where the section's own files take a tenth of a second
+    (tests/test_library_section.py runs decks both ways and compares their output)."""
+    return section_lines(KitFiles.of(kit).spice_lib, section)
+
+
+def section_lines(lib: Path, section: str) -> str:
+    """`library_section` of the library file `lib`. A missing section, a line that is not a
+    comment, `.param` or `.include`, an `.include` of a missing file or a section without its
+    `.endl` raises KitError."""
+    if not section or any(c.isspace() for c in section):
+        raise KitError(f"library section {section!r}: not a section name")
+    body: list[str] | None = None
+    for n, raw in enumerate(lib.read_text().splitlines(), 1):
+        line = raw.strip()
+        words = line.split()
+        if body is None:
+            if len(words) == 2 and words[0].lower() == ".lib" and words[1] == section:
+                body = []
+            continue
+        if not line or line.startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".endl":
+            if words[1:] not in ([], [section]):
+                raise KitError(f"{lib}:{n}: {raw.strip()!r} ends another section than {section}")
+            return "\n".join([f"* .lib {lib} {section}: the section's lines, each .include made absolute "
+                              f"(cuquad.pdk.library_section)", *body, f"* .endl {section}"])
+        if key == ".param":
+            body.append(line)
+        elif key == ".include" and len(words) == 2:
+            target = Path(os.path.normpath(lib.parent / words[1].strip('"\'')))
+            if not target.is_file():
+                raise KitError(f"{lib}:{n}: section {section} includes {target}, which is missing")
+            body.append(f".include {target}")
+        else:
+            raise KitError(f"{lib}:{n}: section {section} holds {raw.strip()!r}, not a .param or .include line")
+    if body is None:
+        raise KitError(f"{lib}: no section {section!r}")
+    raise KitError(f"{lib}: section {section} has no .endl")
+
+
 # ------------------------------------------------------------------ device model names
 NFET_LVT: Final = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT: Final = "sky130_fd_pr__pfet_01v8_lvt"

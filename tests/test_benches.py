@@ -15,6 +15,7 @@ from pathlib import Path
 
 import pytest
 
+from cuquad import pdk
 from cuquad.benches import branch, decks, parse
 from cuquad.benches.__main__ import main
 from cuquad.benches.decks import DeckError, Dut
@@ -296,7 +297,7 @@ def test_reset_deck_fields() -> None:
     dut = Dut.of(CASES / "ports_reordered.spice", "branch")
     deck = decks.reset_deck(dut, "ss", [-20.0, 27.0], [1.08, 1.2], 0.45, 0.2)
     assert "XDUT vss phi frn frp swn swp vcm branch" in deck
-    assert ".lib " in deck and "sky130.lib.spice ss\n" in deck
+    assert pdk.library_section("ss") + "\n" in deck
     assert "foreach tc -20 27\n" in deck and "foreach vdd 1.08 1.2\n" in deck
     assert "PULSE(0 1.08 1n 1n 1n 77n 1)" in deck  # 78 ns from the start of the rise to the fall
     assert ".ic v(swp)=0.65 v(swn)=0.25" in deck

@@ -23,7 +23,7 @@ from typing import Any, Callable
 
 import pytest
 
-from cuquad import clock, provenance
+from cuquad import clock, pdk, provenance
 from cuquad.benches import ota, parse
 from cuquad.benches.__main__ import main
 from cuquad.benches.decks import DeckError
@@ -151,7 +151,7 @@ def test_integrator_deck_fields(table: Table, cell: ota.OtaCell) -> None:
     assert "{{" not in deck and "}}" not in deck
     deck = deck.replace("\n+ ", " ")  # continuation lines joined
     assert "XDUT outn outp xn xp intb int az vcm vss vdd ibias ota" in deck
-    assert "sky130.lib.spice ss\n" in deck and f".include {d.netlist}\n" in deck
+    assert pdk.library_section("ss") + "\n" in deck and f".include {d.netlist}\n" in deck
     assert "foreach tc -20 27\n" in deck and "foreach vdd 1.08 1.2\n" in deck
     assert "VSET vset 0 1.08\n" in deck and "alter @vset[dc] = $vdd" in deck
     assert "BVCM vcm 0 V = 0.4 * V(ramp)" in deck and "BIB ibias vss I = 1e-05 * V(ramp)" in deck
@@ -198,7 +198,7 @@ def test_mc_and_startup_decks(table: Table, cell: ota.OtaCell) -> None:
     d = ota.dut(REF_NETLIST)
     p = plan(table)
     mc, _ = ota.integrator_mc_deck(d, "ff_mm", 27.0, 1.08, [1001, 1002], cell, p, ota.REF_B)
-    assert "sky130.lib.spice ff_mm\n" in mc and "foreach seed 1001 1002\n" in mc
+    assert pdk.library_section("ff_mm") + "\n" in mc and "foreach seed 1001 1002\n" in mc
     assert "setseed $seed\n  mc_source\n" in mc and ".option temp=27\n" in mc and "VSET vset 0 1.08" in mc
     assert 'echo "CUQ azi_mc_ref_b seed=$seed vdr=$&vdr ' in mc
     short_mc, _ = ota.integrator_mc_deck(d, "ff_mm", 27.0, 1.08, [1001, 1002], cell, p, ota.SHORT_RUN)
@@ -558,7 +558,7 @@ def test_jobs_cover_the_short_and_full_forms(table: Table, cell: ota.OtaCell) ->
         names = [s.job.name for s in specs]
         assert len(set(names)) == len(names)
         decks = "\n".join(s.job.deck for s in specs)
-        sections = {ln.split()[-1] for ln in decks.splitlines() if ln.startswith(".lib ")}
+        sections = {ln.split()[3].rstrip(":") for ln in decks.splitlines() if ln.startswith("* .lib ")}
         if short:
             assert sections == {"tt", "ss", "ff", "ss_mm", "ff_mm"}
         else:

@@ -145,7 +145,7 @@ def tran_deck(section: str, temp: float, vdd: float, amp: float, int_scale: floa
     meas.append(f"let vcmd = v(xo.{cmd}) - v(vcm)")
     meas.append(f"meas tran cmdaz find vcmd at={w.a1 * 1e9:.4f}n")
     meas.append('echo "XOTA r ' + " ".join(f"{k}=$&{k}" for k in TRAN_KEYS) + '"')
-    values = {"LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section, "NETLIST": str(need(NETLIST)),
+    values = {"LIBRARY": pdk.library_section(section), "NETLIST": str(need(NETLIST)),
               "TEMP": f"{temp:g}", "OPTIONS": "* (default options)", "NAME": o.NAME, "VDD": f"{vdd:g}",
               "VCM": f"{VCM:g}", "IBIAS": "10u", "PWL_AZ": clock_pwl(ws, "az", vdd),
               "PWL_INT": clock_pwl(ws, "int", vdd), "PWL_INTB": clock_pwl(ws, "int", vdd, True),

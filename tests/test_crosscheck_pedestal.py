@@ -296,7 +296,7 @@ def run1(tmp_path: Path, name: str, deck: str, read: Callable[[str], T]) -> tupl
 
 
 def own_fields(v: BranchVariant, section: str, temp: float, vdd: float) -> dict[str, str]:
-    return {"LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section, "MODEL": pdk.NFET_LVT,
+    return {"LIBRARY": pdk.library_section(section), "MODEL": pdk.NFET_LVT,
             "W": f"{v.sw_w:g}", "L": f"{v.sw_l:g}", "C": f"{v.c_nominal:.6g}",
             "VCM": f"{v.vcm:g}", "VDD": f"{vdd:g}", "TEMP": f"{temp:g}",
             "TD": ns(TD), "TEDGE": ns(EDGE), "TFLAT": ns(WINDOW - EDGE),

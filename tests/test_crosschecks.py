@@ -125,7 +125,7 @@ class CrossCheckError(AssertionError):
 
 
 def settle_fields(v: BranchVariant, section: str, temp: float, vdd: float) -> dict[str, str]:
-    return {"LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section, "MODEL": pdk.NFET_LVT,
+    return {"LIBRARY": pdk.library_section(section), "MODEL": pdk.NFET_LVT,
             "W": f"{v.sw_w:g}", "L": f"{v.sw_l:g}", "VCM": f"{v.vcm:g}", "VDD": f"{vdd:g}",
             "TEMP": f"{temp:g}"}
 

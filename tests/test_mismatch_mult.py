@@ -135,7 +135,7 @@ def generator_line(case: Case) -> Line:
     return Line.of(found[0])
 
 
-def deck(case: Case, line: Line, lib: Path) -> str:
+def deck(case: Case, line: Line) -> str:
     """One run: the generator's line, N one-unit instances and the line with m alone, each
     measured through its own 0 V (or bias) source, per seed."""
     n = line.count()
@@ -146,7 +146,7 @@ def deck(case: Case, line: Line, lib: Path) -> str:
     unit = (f"W={w}", f"L={l}", "m=1")
     single = tuple(t for t in line.params if t.partition("=")[0].lower() != "mult")
     out = [f"* mismatch of {line.name} ({case.cell}) as generated, against {n} one-unit instances",
-           f".lib {lib} {SECTION}"]
+           pdk.library_section(SECTION)]
 
     def nets(tag: str) -> tuple[str, ...]:
         if case.kind == "nfet":  # d g s b
@@ -201,9 +201,8 @@ class Spread:
 
 @pytest.fixture(scope="module")
 def spreads(tmp_path_factory: pytest.TempPathFactory) -> dict[str, Spread]:
-    lib = pdk.KitFiles.of().spice_lib
     lines = {c.kind: generator_line(c) for c in CASES}
-    jobs = [Job(c.kind, deck(c, lines[c.kind], lib), read) for c in CASES]
+    jobs = [Job(c.kind, deck(c, lines[c.kind]), read) for c in CASES]
     outs: list[Outcome[dict[int, dict[str, float]]]] = run_jobs(
         jobs, tmp_path_factory.mktemp("mismatch_mult"), WORKERS)
     failed = [f"{o.name}: {o.error}" for o in outs if not o.ok or o.value is None]

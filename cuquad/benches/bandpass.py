@@ -365,7 +365,7 @@ def tones_deck(d: Dut, copy: str, v: BandpassVariant, section: str, temp: float,
     t = Timing(v.clock(), record, out_phase)
     last = t.clock.schedule(t.periods)[t.periods - 1]
     deck = fill(template("bandpass_tones.sp"), {
-        "LIB": str(pdk.KitFiles.of(v.kit).spice_lib), "SECTION": section, "NETLIST": str(d.netlist),
+        "LIBRARY": pdk.library_section(section, v.kit), "NETLIST": str(d.netlist),
         "BENCH": bench_text(d, copy, v, vdd, sig), "TEMP": num(temp),
         "SEEDS": " ".join(str(s) for s in seeds) if seeds else "0",
         "MC": "setseed $seed\n  mc_source" if seeds else "* nominal devices",

@@ -172,7 +172,7 @@ class ResetTiming:
 
 
 def _common(dut: Dut, section: str, vcm: float) -> dict[str, str]:
-    return {"LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section,
+    return {"LIBRARY": pdk.library_section(section),
             "NETLIST": str(dut.netlist), "DUT": dut.line, "VCM": num(vcm)}
 
 

@@ -524,7 +524,7 @@ def _integrator_fields(d: Dut, section: str, cell: OtaCell, switch: str, vdd0: f
     inputs = sched.az_hold_pwl([a * AMPLITUDE / 2 for a in SEQUENCE[:len(sched)]])
     measure, printed = _measures(run, sched)
     return {
-        "LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section, "NETLIST": str(d.netlist),
+        "LIBRARY": pdk.library_section(section), "NETLIST": str(d.netlist),
         "STAGE": stage(d, cell, switch, vdd0, sched, "DC 1", f"PWL({_pwl(inputs)})"),
         "VCM": num(cell.vcm), "TSTEP": _t(TSTEP), "TSTOP": _t(sched.stop), "TMAX": _t(TMAX),
         "MEASURE": measure, "PRINT": printed}
@@ -577,7 +577,7 @@ def startup_deck(d: Dut, section: str, temps: Sequence[float], vdd: float, start
     keys = startup_keys(periods)
     measure = "\n".join(f"  meas tran {k} find vc at={_t(p.int.end)}" for k, p in zip(keys, sched.periods))
     values = {
-        "LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section, "NETLIST": str(d.netlist),
+        "LIBRARY": pdk.library_section(section), "NETLIST": str(d.netlist),
         "STAGE": stage(d, cell, plan.switch, vdd, sched, ramp, "DC 0"), "IC": ic,
         "TEMPS": " ".join(num(t) for t in temps), "VDD": num(vdd), "START": start,
         "TSTEP": _t(TSTEP), "TSTOP": _t(sched.stop), "TMAX": _t(TMAX), "MEASURE": measure,

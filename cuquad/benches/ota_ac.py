@@ -405,7 +405,7 @@ def _points(temps: Sequence[float], vdds: Sequence[float]) -> None:
 def _common(nl: Netlist, section: str, temps: Sequence[float], vdds: Sequence[float],
             vcm: float) -> dict[str, str]:
     _points(temps, vdds)
-    return {"LIB": str(pdk.KitFiles.of().spice_lib), "SECTION": section, "NETLIST": str(nl.path),
+    return {"LIBRARY": pdk.library_section(section), "NETLIST": str(nl.path),
             "VCM": num(vcm), "TEMPS": " ".join(num(t) for t in temps),
             "VDDS": " ".join(num(v) for v in vdds), "VDD0": num(vdds[0])}
 

@@ -14,7 +14,7 @@
 * written (wrdata tran.dat): vd = V(OUTP)-V(OUTN), vc = (V(OUTP)+V(OUTN))/2 - VCM,
 * vx = V(xp)-V(xn), and the current drawn from VDD.
 * Fields in double braces are filled in by the test.
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 .include {{NETLIST}}
 .option temp={{TEMP}}
 {{OPTIONS}}

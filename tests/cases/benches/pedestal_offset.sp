@@ -7,7 +7,7 @@
 * after its end (TB) is printed; its slope against delta is the sensitivity to a threshold
 * difference between the two switches.
 * Fields in double braces are filled in by the test.
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 
 XSP platep gatep src body {{MODEL}} W={{W}} L={{L}} nf=1
 XSN platen phi src body {{MODEL}} W={{W}} L={{L}} nf=1

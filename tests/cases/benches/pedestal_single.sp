@@ -6,7 +6,7 @@
 * Printed: va = V(plate)-VCM at the start of the fall (TA), vb = the same 20 ns after its end
 * (TB), step = vb - va (the single-ended pedestal; negative when the plate is pulled down).
 * Fields in double braces are filled in by the test.
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 
 XSW plate phi src body {{MODEL}} W={{W}} L={{L}} nf=1
 CPL plate ret {{C}}

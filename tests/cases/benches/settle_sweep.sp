@@ -17,7 +17,7 @@
 *                               channel's share that the model gives the drain terminal)
 *   g = -Re(I(VD))              its conductance
 * Fields in double braces are filled in by the test.
-.lib {{LIB}} {{SECTION}}
+{{LIBRARY}}
 
 XSW d g s b {{MODEL}} W={{W}} L={{L}} nf=1
 VD d s DC 0 AC 1
