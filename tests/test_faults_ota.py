@@ -1,12 +1,11 @@
 """The OTA's schematic faults (tests/faults/ota_terms.toml): each a patch of the OTA's generator
 applied to a copy of the tree; the copy's OTA netlist is generated and the OTA's benches run in
 CI's short form on the named row only (`python -m cuquad.benches ... --rows ROW --form short`);
-the row's verdict must FAIL at the named condition point. The same bench on an unpatched copy
-is the control and must PASS that row, or nothing counts as caught: the flow's short form of the
-OTA, run before the tests, made it in build/ota, and the control judges it there once the
-unpatched copy is shown to generate the same netlist and the results to be fresh
-(tests/controls.py). A bench that could not run
-(non-zero exit, a failure file) caught nothing.
+the row's verdict must FAIL at the named condition point. The same row on the unpatched design
+is the control and must PASS, or nothing counts as caught: the flow's short form of the OTA, run
+before the tests, measured it in build/ota, and the control judges it there once the unpatched
+copy is shown to generate the same netlist and the results to be fresh (tests/controls.py). A
+bench that could not run (non-zero exit, a failure file) caught nothing.
 """
 
 from __future__ import annotations

@@ -163,6 +163,15 @@ make("mult_dropped", "instance lines write `m=N` without the kit's mismatch mult
       "tests/test_cell_ota.py::test_every_device_writes_the_kit_mismatch_multiplier"], "cuquad/pdk.py",
      '    return f"m={m} mult={m}"\n', '    return f"m={m}"\n')
 
+# ---------------------------------------------------------------- the library section a deck writes
+LIBRARY_TESTS = "tests/test_library_section.py"
+make("library_section_drops_params", "the library section a deck writes leaves out the section's `.param` lines "
+     "(MC_MM_SWITCH among them: a mismatch section would draw no mismatch)",
+     [f"{LIBRARY_TESTS}::test_every_section_is_the_kit_s_lines_in_order",
+      f"{LIBRARY_TESTS}::test_the_same_figures_as_the_lib_line"], "cuquad/pdk.py",
+     "        if key == \".param\":\n            body.append(line)\n",
+     "        if key == \".param\":\n            pass\n")
+
 # ---------------------------------------------------------------- best full-form figures
 BEST_TESTS = "tests/test_best.py"
 make("best_replaced_on_any_figure", "the best file replaces an entry by any new figure, not only a better one",

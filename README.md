@@ -38,8 +38,11 @@ make test     # the branch's flow, the OTA's and the band-pass biquad's short fo
 ```
 
 `make` needs `python3.11`, `ngspice`, `magic`, `netgen`, `klayout` on `PATH` and `PDK_ROOT`; it
-makes a virtual environment `.venv` in the clone and installs numpy, scipy, sympy, gdstk, pytest
-and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup` and `make test`.
+makes a virtual environment `.venv` in the clone and installs numpy, scipy, sympy, gdstk, pytest,
+pytest-xdist and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup` and
+`make test`. Steps that run in parallel (the benches' ngspice runs, pytest's workers) take as many
+workers as the cores the process may run on (`nproc`, its CPU affinity: 2 under
+`taskset -c 0,1` or on a 2-core machine); `make JOBS=n` sets another number.
 
 ## Steps
 
@@ -50,13 +53,13 @@ and mypy there from PyPI. CI (`.ci/run`) checks the tools, then runs `make setup
 | `make lvs` | Magic extraction, netgen with the kit's `sky130A_setup.tcl` on the cell inside a wrapper whose ports are `cell.json`'s (schematic tied by position, layout by name): unique match, no property errors, pins, netgen's pin matching of the wrapper (port order), a whole report; each a field of `build/branch/signoff/lvs.json` |
 | `make abut` | two copies abutted at the LEF outline, side by side and stacked, in every orientation pair the LEF's SYMMETRY allows: both DRCs at zero and no net of one copy merged with another (see below) |
 | `make pex` | Magic extraction with parasitic capacitance, `build/branch/pex/branch.pex.spice` |
-| `make sim` | the ngspice benches on the schematic and on the extracted netlist (`JOBS=n` runs in parallel); the rows, their views and condition grids come from `spec/cuquad.toml` |
+| `make sim` | the ngspice benches on the schematic and on the extracted netlist (`JOBS` runs in parallel, by default one per core the process may use); the rows, their views and condition grids come from `spec/cuquad.toml` |
 | `make signoff` | drc, lvs, abut, pex and sim, then the verdicts (`python -m cuquad.spec.verdict`); every step runs even when one fails, and the target fails if any did |
 | `make unmet` | the one unmet list |
 | `make ledger` | after a full-form `make signoff`: adds newly met binding rows to `spec/ledger.toml` and records in `spec/best.toml` the best full-form figure of each binding row not met (commit both) |
 | `make mc-long` | not built: fails and says so (row `yield.mc_long` is on the unmet list) |
 | `make coefficients` | the report row `bandpass.coefficients`: the biquad's H(z) derived with sympy from its charge equations against the Improved AZI paper's equation 5, every disagreement with both values and their ratio |
-| `make test` | signoff of the branch, signoff of the OTA and of the band-pass biquad in the short form (`CELL=ota FORM=short`, `CELL=bandpass FORM=short`), the coefficient report, unmet, mypy, pytest |
+| `make test` | signoff of the branch, signoff of the OTA and of the band-pass biquad in the short form (`CELL=ota FORM=short`, `CELL=bandpass FORM=short`), the coefficient report, unmet, mypy, pytest on `JOBS` workers (pytest-xdist); then a table of each stage's wall and CPU seconds (`build/stages.tsv`, `python -m cuquad.stages`) |
 
 A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DIR --set sw_w=12 --set vcm=0.4`.
 
@@ -133,6 +136,24 @@ the records read by the project's reader, `cuquad.benches.parse`): ratios 1.122,
 Every Monte Carlo figure of the OTA and the band-pass before commit ccb01dc (2026-12-17) was made
 without the multiplier, with the large devices' mismatch about sqrt(m) times too large; the
 design logs say which figures those are.
+
+## How a deck reads the kit's library
+
+A deck does not write `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss`: for a
+`.lib` line ngspice 45 reads every section of that file and every file they include, about 5 s
+of CPU a run on this machine, where the named section's own files take about 0.1 s. The decks
+write instead the lines that section holds (`cuquad.pdk.library_section`): its `.param` lines and
+its `.include` lines in the kit's order, each `.include` made absolute, between a comment naming
+the file and section and one closing it. A section the library lacks, or a section holding any
+other line, is refused. `tests/test_library_section.py` checks every section of the library
+against the file read apart, and runs one deck both ways (ss; tt_mm with three seeds drawn by
+`mc_source`): the printed figures are the same text. The flow's schematic results of the branch
+(full form), the OTA and the band-pass biquad (short forms) made with the two forms of deck were
+compared figure by figure: all equal (2026-12-18, commits c232adc and 62e0ccf, on this machine).
+The branch's extracted figures differ in their last digits between any two extractions, with
+either form of deck: Magic writes the same parasitic capacitors in another order each time
+(`make pex` run twice, 2026-12-18, the capacitor lines compared sorted and unsorted), and the
+simulation's last digits follow the order.
 
 ## What a verdict stands on
 
@@ -243,7 +264,22 @@ keeps every spacing rule of the kit's decks, implants (0.38 um) and capm (0.84 u
 ## Tests
 
 `make test` runs the flow, the unmet list, `mypy --strict` over `cuquad` and `tests`, and pytest.
-The tests marked `flow` need the tools and the build tree; none is skipped.
+The tests marked `flow` need the tools and the build tree; none is skipped. pytest runs the tests
+side by side on `JOBS` workers (pytest-xdist, `--dist loadgroup`): the tests marked `flow` are
+handed out first, a module whose tests share runs made once (the OTA's and the biquad's
+cross-checks, the mismatch-multiplier runs) stays on one worker, and a test's own parallel
+ngspice runs take its share of the cores (`jobs_per_test` in `tests/conftest.py`). At its end
+pytest prints the tests and files that took the most CPU (children included).
+
+The controls. A fault, break or planted case counts only against a control that passes: the same
+checks on the unpatched design. The flow run before the tests has made those checks on that
+design in `build/<cell>` (LVS, DRC and results of the branch in the full form, the OTA's and the
+biquad's results in CI's short form), so a control reads them there (`tests/controls.py`)
+instead of running them a second time on an unpatched copy: it generates the unpatched copy,
+requires its design files to be byte for byte the build's, requires each output's recorded
+inputs to be the current ones (as the verdict does) and, for the OTA and the biquad, the short
+form; then the outputs are judged with the same functions the fault's check uses. A missing,
+stale or other build fails the control.
 
 - Faults (`tests/test_faults.py`): every fault the specification plants on the branch
   (device_missized, net_short, net_open, spacing_cut, lvs_size_past_tolerance,
@@ -253,12 +289,18 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   and failed on the term `tests/faults/terms.toml` names: the property error naming device SP
   and its W, the port-order term, `unique`, the KLayout category and Magic rule; device_missized
   also runs the `branch.pedestal` bench, which must fail at ss -20 C 1.2 V (at VCM 0.40 V a
-  half-width switch still settles, so `branch.settle` no longer catches it). The same checks on an
-  unpatched copy are the control and must pass.
+  half-width switch still settles, so `branch.settle` no longer catches it). The same checks on
+  the unpatched design (the flow's build, see the controls above) must pass.
 - Breaks (`tests/test_flow_breaks.py`): the extraction script, the DRC report parser and the
-  reset deck broken on copies that hold the earlier passing build, and the flow run: no row or
-  gate of the broken step may read PASS, and `make unmet` must list them; a design change with
-  no step run afterwards leaves every gate and row stale.
+  reset deck broken on copies that hold the earlier passing build; in the copy each step of
+  `make signoff` whose inputs the patch changes runs again (the steps whose code, decks or
+  scripts it edits, and sim-extracted after pex: the DRC parser reruns drc and abut, the
+  extraction script pex and sim-extracted, the reset deck both sims), then the verdict: no row
+  or gate of the broken step may read PASS, and `make unmet` must list them. The steps left
+  alone keep the copied outputs, which the verdict judges against the copy's inputs (a step
+  wrongly left alone reads stale). The control is the verdict on the unpatched copy: every gate
+  and binding row PASS. A design change with no step run afterwards leaves every gate and row
+  stale.
 - Mutations (`tests/test_mutations.py`): each patch of `tests/mutations/` weakens one gate (a
   verdict term dropped, one Magic tile let through, the finite-value guard, the count-row index
   checks, staleness ignored, netgen lines ignored, a step that keeps old outputs, ...); applied
@@ -283,7 +325,8 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   `steer_half_width` (the steering device XM7B written at half its W in the OTA's netlist) and
   `c3_open` (CMFB capacitor C3 left out of the OTA's netlist), each a patch of the OTA's
   generator applied to a copy, run through the OTA's benches in the short form on the row that
-  must catch them (`ota.cm`); the unpatched copy must pass. On the OTA of attempts 10 and 11
+  must catch them (`ota.cm`); the unpatched design (the flow's short form in `build/ota`) must
+  pass. On the OTA of attempts 10 and 11
   c3_open fails it at every CI point (+186 to +328 mV) while steer_half_width stays inside the
   window (at most +18.6 mV, at ff 85 C 1.2 V; on attempt 12 at most +18.8 mV there): a listed
   miss (`spec/misses.toml`). LVS is to catch steer_half_width once the OTA's layout exists.
@@ -291,8 +334,8 @@ The tests marked `flow` need the tools and the build tree; none is skipped.
   specification's `ci2_large` (both sides of Ci2 written with 108 units instead of 86 in the
   biquad's netlist, +25.6 %; its layout form comes with the layout) and `c3_open` (stage 1's OTA
   XO1 on a copy of the OTA without XC3; XO2 intact), each a patch of the biquad's generator run
-  through the benches in the short form on the row the specification names; the unpatched copy
-  must pass both rows (one bench run). `ci2_large` fails `bandpass.f0` at every CI point (0.871
+  through the benches in the short form on the row the specification names; the unpatched design
+  (the flow's short form in `build/bandpass`) must pass both rows. `ci2_large` fails `bandpass.f0` at every CI point (0.871
   to 0.875 MHz against 0.978 to 0.983 MHz unpatched; run of 2026-12-17, commit 3a94775).
   `c3_open` fails `bandpass.thd` at every CI point (-33.2 to -34.6 dB against -54.9 to -65.1 dB
   unpatched; its outputs stay below 0.8 Vpp, and a THD already past the limit below the level
@@ -736,7 +779,8 @@ tests/test_crosscheck_bandpass.py` on the two full-form builds above (tt 27 C 1.
 
 Both of the specification's band-pass faults that live in the schematic are built as patches of
 the biquad's generator, applied to a copy of the tree and run through the short form of the row
-the specification names; the unpatched copy must pass the same rows:
+the specification names; the unpatched design (the flow's short form in `build/bandpass`) must
+pass the same rows:
 - `ci2_large`: Ci2 108 units a side instead of 86 (+25.6 %) in the netlist. `bandpass.f0` fails
   at every CI point: 0.8712-0.8748 MHz against 0.9781-0.9827 MHz unpatched. Its layout form
   comes with the layout.
