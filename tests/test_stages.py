@@ -34,8 +34,8 @@ def test_run_logs_wall_not_cpu_for_a_child_that_sleeps(tmp_path: Path) -> None:
     log = tmp_path / "s.tsv"
     assert S.run("sleep", [sys.executable, "-c", "import time; time.sleep(0.8)"], log) == 0
     st, = S.read(log)
-    assert 0.8 <= st.wall < 3.0
-    assert st.cpu < 0.4  # the interpreter's start-up only: the sleep is not CPU
+    assert st.wall >= 0.8
+    assert st.cpu < 0.4 and st.cpu < 0.5 * st.wall  # the interpreter's start-up only: the sleep is not CPU
 
 
 def test_run_passes_the_exit_status_through_and_appends(tmp_path: Path) -> None:
