@@ -309,7 +309,9 @@ stale or other build fails the control.
   `tests/test_mismatch_mult.py` fail; `best_replaced_on_any_figure` and `unmet_present_form_mislabelled` weaken the
   best file and the unmet list's labels; `records_from_short_form` and
   `records_from_stale_verdict` weaken the one check (`cuquad.spec.verdict.recordable_verdict`)
-  that both the ledger and the best file make of the verdict they are written from.
+  that both the ledger and the best file make of the verdict they are written from;
+  `library_section_drops_params` leaves the `.param` lines out of the library section a deck
+  writes (`tests/test_library_section.py` must fail).
 - Mismatch multiplier (`tests/test_mismatch_mult.py`): a generated multi-unit instance of each
   device kind against N one-unit instances over 150 seeds (section "Mismatch in the netlists").
 - Best figures (`tests/test_best.py`): which figure is better for each kind of limit, on unequal
@@ -360,31 +362,57 @@ stale or other build fails the control.
   key of every section, row, cell and fault of the specification removed or changed in a copy of
   the table must make the comparison fail; worst-value picks in both orders.
 
-CI's time (`bash .ci/run` on a clean clone with HOME an empty folder, commit 5d3c72d, both runs
-started 2026-12-18 00:18 UTC on this 8-core machine, each pinned to its own cores, nothing else
-running):
-- `taskset -c 0,1 bash .ci/run` (two cores): exit 0, 35 min 39 s of wall time, 61.6 min of user
-  CPU; pytest 22 min 43 s; 2348 tests passed and the 1 listed miss xfailed, `mypy --strict` clean
-  over 89 files, unmet list 32 items. The Makefile still takes JOBS from the machine's 8 cores,
-  not the 2 the run may use (issue 13).
-- `taskset -c 2-7 bash .ci/run` (six cores): exit 0, 19 min 3 s of wall time; pytest 14 min 14 s;
-  the same counts.
+### CI's time
 
-The flow's benches in the two-core run used 1428 s of ngspice CPU summed over their runs (branch
-schematic 64.5 s, branch extracted 61.9 s, the OTA's short form 423.8 s, the band-pass short
-form's tones runs 639.5 s and THD runs 238.5 s, as each bench prints it); the OTA's short form
-took 1231.8 s at commit 6112d2a, when its reference run lengthened all eight int windows (two
-shorter reference runs per condition now). The tests' own ngspice, Magic, netgen and KLayout runs
-are not summed apart. The full forms are not part of CI: at commit f1e4b45 the OTA's took 617 s
-of wall time and 1748 s of ngspice CPU at 3 jobs, the band-pass biquad's full cross plus Monte
-Carlo 574 s of wall time (tones 495 s, THD 79 s) and 2613 s of ngspice CPU at 5 jobs, the two run
-together on this machine's 8 cores (2026-12-18 00:05-00:16 UTC).
+`bash .ci/run` on a clean clone with HOME an empty folder, on this 8-core machine with nothing
+else running; each figure is from the stage table the run prints at its end (`build/stages.tsv`:
+wall seconds, and CPU seconds of each stage with every process it waited for) and the run's
+closing line:
+
+| stage | 2 cores: wall s | CPU s | 8 cores: wall s | CPU s |
+|---|---|---|---|---|
+| signoff branch (full form) | 29.1 | 42.4 | 30.9 | 57.0 |
+| signoff ota (short form) | 129.7 | 254.0 | 36.3 | 274.2 |
+| signoff bandpass (short form) | 335.1 | 621.2 | 93.7 | 577.1 |
+| coefficients, unmet, typecheck | 10.0 | 10.1 | 9.3 | 9.6 |
+| pytest (2, 8 workers) | 422.6 | 829.9 | 342.8 | 1025.9 |
+| the stages | 926.4 | 1757.5 | 513.0 | 1943.8 |
+| the whole run, with `make setup` | 15 min 54 s | | 9 min 1 s | |
+
+- Two cores: `taskset -c 0,1 bash .ci/run`, commit 62e0ccf, started 2026-12-18 04:00 UTC: exit 0,
+  2403 tests passed and the 1 listed miss xfailed.
+- Eight cores: `bash .ci/run`, commit 29276a0 (62e0ccf with the mutation
+  `library_section_drops_params`, this README's text and a test of the stage table), started
+  2026-12-18 04:18 UTC: exit 0, 2404 passed, 1 listed miss xfailed. Its pytest stage waits on one
+  test, the band-pass fault `c3_open` (its ten ngspice runs one at a time on a worker's share of
+  the cores, 255-330 s).
+
+Before issue 13 (commit 4ab2018, 2026-12-18): 40 min 53 s on two cores, pytest 27 min 14 s. A
+profile of that commit's tests on 8 cores (one pytest process, 2370 s of CPU, each test's CPU
+with its children) put 1079 s in the controls and the breaks: the controls signed off again an
+unpatched copy that the flow had just signed off (the biquad's short form alone 373 s), and each
+break ran the whole `make signoff` again (559 s for the four). Those now read the flow's build
+(section Tests). Every ngspice run spent about 5 s reading the kit's library through `.lib`; the
+decks now write the section's own lines (section "How a deck reads the kit's library"). The
+flow's ngspice CPU, summed over the runs as each bench prints it, on 8 cores with nothing else
+running, at 4ab2018 and at 29276a0: branch schematic 69.2 and 16.2 s, branch extracted 73.7 and
+19.3 s, the OTA's short form 419.3 and 273.0 s, the biquad's tones and THD runs 700.1 and
+574.6 s (the schematic results of c232adc and 62e0ccf compared figure by figure: all equal). With both and pytest-xdist the tests took
+812 s of CPU in the two-core run. The lists of faults, mutations, breaks and cross-checks are
+those of 4ab2018 and longer (`pytest --collect-only`: every test id of 4ab2018 is still
+collected; added are the mutation `library_section_drops_params` and the tests of the stage
+table, of the workers, of the library section and of the steps a break reruns).
+
+The full forms are not part of CI: at commit f1e4b45 (before the library change) the OTA's took
+617 s of wall time and 1748 s of ngspice CPU at 3 jobs, the band-pass biquad's full cross plus
+Monte Carlo 574 s of wall time and 2613 s of ngspice CPU at 5 jobs, the two run together on this
+machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 
 ## Layout of the tree
 
 | folder | concern |
 |---|---|
-| `cuquad/pdk.py` | the kit: files, layer numbers, design rules as named constants |
+| `cuquad/pdk.py` | the kit: files, the library section a deck writes, layer numbers, design rules as named constants |
 | `cuquad/variant.py` | `BranchVariant`, `OtaVariant` and `BandpassVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
 | `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit |
 | `cuquad/cells/` | `branch(variant)` returns netlist, GDS and LEF together; `ota(variant)` and `bandpass(variant)` their netlists (layouts: not built), from tables of devices and connections; `bandpass_hz.py` the biquad's H(z) with sympy from its charge equations |
@@ -396,7 +424,8 @@ together on this machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
 | `views/` | hand-over views committed with the sources: `branch/branch.lef` (a test keeps it equal to the generated one) |
 | `cuquad/provenance.py` | the inputs of each step and their hashes |
-| `tests/` | tests; `cases/` (inputs the project wrote), `fixtures/` (taken from tool runs), `faults/` (fault patches and `terms.toml`, the term of each check that must catch each fault), `breaks/` (patches that break one step: no PASS may remain), `mutations/` (patches that weaken one gate: the tests each names must fail) |
+| `cuquad/stages.py` | the wall and CPU time of each stage of `make test`, and their table |
+| `tests/` | tests; `cases/` (inputs the project wrote), `fixtures/` (taken from tool runs), `faults/` (fault patches and `terms.toml`, the term of each check that must catch each fault), `breaks/` (patches that break one step: no PASS may remain), `mutations/` (patches that weaken one gate: the tests each names must fail); `controls.py` reads the flow's build as the control of a fault |
 
 ## Measured figures of the branch
 
