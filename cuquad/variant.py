@@ -140,20 +140,133 @@ OTA_IBIAS_MAX: Final[float] = 20e-6
 # in W/L x m.
 OTA_STEER_RATIO: Final[int] = 10
 
-# Device groups of the OTA whose transistors are pMOS (pfet_01v8_lvt); the others are nMOS.
-OTA_PFET_GROUPS: Final = frozenset({"bias_p", "vcp", "in", "out_p", "steer_p", "sw_p", "casc",
-                                    "cmp", "ref", "refk"})
+NFET_KIND: Final = "n"  # nfet_01v8_lvt
+PFET_KIND: Final = "p"  # pfet_01v8_lvt
+FET_MODEL: Final[dict[str, str]] = {NFET_KIND: pdk.NFET_LVT, PFET_KIND: pdk.PFET_LVT}
+
+
+@dataclass(frozen=True)
+class FetGroup:
+    """One device group of the OTA: transistors of one kind (`n`: nfet_01v8_lvt, `p`:
+    pfet_01v8_lvt) built of one unit, W x L in um, and each device's count of units in
+    parallel, by instance name in netlist order (`m`). The netlist writes each device as
+    `W=<w> L=<l> m=<count> mult=<count>` (cuquad.cells.ota); the drawing of the group reads the
+    same entry."""
+
+    kind: str
+    w: float
+    l: float
+    m: tuple[tuple[str, int], ...]
+
+    def devices(self) -> tuple[str, ...]:
+        return tuple(name for name, _ in self.m)
+
+    def count(self, device: str) -> int:
+        for name, n in self.m:
+            if name == device:
+                return n
+        raise VariantError(f"{device}: not a device of this group ({', '.join(self.devices())})")
+
+    @property
+    def model(self) -> str:
+        return FET_MODEL[self.kind]
+
+    def strength(self, device: str) -> float:
+        """W/L x count of one device of the group."""
+        return self.w / self.l * self.count(device)
+
+    def with_counts(self, **counts: int) -> "FetGroup":
+        """The group with some devices' counts changed (`XM1=8`)."""
+        unknown = sorted(set(counts) - set(self.devices()))
+        if unknown:
+            raise VariantError(f"{', '.join(unknown)}: not a device of this group ({', '.join(self.devices())})")
+        return FetGroup(self.kind, self.w, self.l, tuple((n, counts.get(n, c)) for n, c in self.m))
+
+    def to_json(self) -> dict[str, object]:
+        return {"kind": self.kind, "w": self.w, "l": self.l, "m": {n: c for n, c in self.m}}
+
+    @staticmethod
+    def from_json(data: object, where: str) -> "FetGroup":
+        """A group from its JSON table; anything but the written form raises VariantError."""
+        if not isinstance(data, dict) or set(data) != {"kind", "w", "l", "m"}:
+            raise VariantError(f"{where}: not a device group's table (kind, w, l, m)")
+        m = data["m"]
+        if not isinstance(m, dict) or not all(isinstance(k, str) for k in m):
+            raise VariantError(f"{where}.m: not a table of device counts")
+        return FetGroup(data["kind"], data["w"], data["l"], tuple((k, v) for k, v in m.items()))
+
+
+def _fets(kind: str, w: float, l: float, **m: int) -> FetGroup:
+    return FetGroup(kind, w, l, tuple(m.items()))
+
+
+def _check_group(name: str, g: object) -> None:
+    """A group entry of the OTA: its kind and devices the circuit's (OTA_GROUPS), W and L on
+    the grid, L at least the OTA's minimum, W at least the model's minimum, counts whole and
+    1 or more."""
+    if not isinstance(g, FetGroup):
+        raise VariantError(f"{name}: {g!r} is not a device group (FetGroup)")
+    kind, devices = OTA_GROUPS[name]
+    if g.kind != kind:
+        raise VariantError(f"{name}.kind: {g.kind!r} is not the group's kind, {kind!r} ({FET_MODEL[kind]})")
+    if g.devices() != devices:
+        raise VariantError(f"{name}.m: devices {list(g.devices())} are not the group's, {list(devices)}")
+    for part in ("w", "l"):
+        value = getattr(g, part)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise VariantError(f"{name}.{part}: {value!r} must be a finite number")
+        _grid(f"{name}.{part}", float(value))
+    if g.l < pdk.OTA_L_MIN:
+        raise VariantError(f"{name}.l: {g.l} um is below the OTA's minimum L, {pdk.OTA_L_MIN} um "
+                           f"(specification, devices.ota_l_min)")
+    w_min = pdk.PFET_W_MIN if g.kind == PFET_KIND else pdk.NFET_W_MIN
+    if g.w < w_min:
+        raise VariantError(f"{name}.w: {g.w} um is below the minimum W of {g.model}, {w_min} um")
+    for device, n in g.m:
+        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+            raise VariantError(f"{name}.{device}: {n!r} must be a whole number of 1 or more")
+
+
+# The OTA's device groups: each group's kind and its devices in netlist order (the circuit's
+# topology: a variant changes sizes and counts, not these).
+OTA_GROUPS: Final[dict[str, tuple[str, tuple[str, ...]]]] = {
+    "bias_p": (PFET_KIND, ("XMB1", "XMB2", "XMB7", "XM0", "XM11")),
+    "bias_n": (NFET_KIND, ("XMB3", "XMB4")),
+    "vcp": (PFET_KIND, ("XMB5",)),
+    "vcn": (NFET_KIND, ("XMB6",)),
+    "in_pair": (PFET_KIND, ("XM1", "XM2")),
+    "diode_n": (NFET_KIND, ("XM3", "XM4")),
+    "out_n": (NFET_KIND, ("XM7", "XM8")),
+    "steer_n": (NFET_KIND, ("XM7B", "XM8B")),
+    "sw_n": (NFET_KIND, ("XM7C", "XM8C")),
+    "casc_n": (NFET_KIND, ("XM7K", "XM8K")),
+    "out_p": (PFET_KIND, ("XM5", "XM6")),
+    "steer_p": (PFET_KIND, ("XM5B", "XM6B")),
+    "sw_p": (PFET_KIND, ("XM5C", "XM6C")),
+    "casc_p": (PFET_KIND, ("XM5K", "XM6K")),
+    "reset": (NFET_KIND, ("XM17", "XM18")),
+    "cm_reset": (NFET_KIND, ("XM19", "XM20")),
+    "cmp": (PFET_KIND, ("XM9", "XM10")),
+    "cm_mirror": (NFET_KIND, ("XM12", "XM15", "XM13")),
+    "ref": (PFET_KIND, ("XMP",)),
+    "refk": (PFET_KIND, ("XMPK",)),
+}
+# The two halves of the fully differential signal path: each pair has equal counts.
+OTA_MATCHED: Final[tuple[tuple[str, str], ...]] = (
+    ("XM1", "XM2"), ("XM3", "XM4"), ("XM7", "XM8"), ("XM7B", "XM8B"), ("XM7C", "XM8C"),
+    ("XM7K", "XM8K"), ("XM5", "XM6"), ("XM5B", "XM6B"), ("XM5C", "XM6C"), ("XM5K", "XM6K"),
+    ("XM17", "XM18"), ("XM19", "XM20"))
+# The CM detector's capacitor counts (square MIM units of side cap_side)
+OTA_CAP_COUNTS: Final = ("nc3", "nc5", "nc6")
 
 
 @dataclass(frozen=True)
 class OtaVariant:
     """The fully differential OTA of the AZI integrators (see the README and the reference case
-    tests/cases/cells/ota_ref.spice): its bench conditions and the sizes of every device group.
-
-    Each group is a unit (`<group>_w`, `<group>_l`, in um) and a count of units in parallel: `<group>_m`
-    where the group's devices all have the same count, otherwise one count per device
-    (`mb1_m`, ...). Transistors are nfet_01v8_lvt / pfet_01v8_lvt; the CM detector's capacitors
-    are square cap_mim_m3_1 units of side `cap_side`. Voltages in V, current in A.
+    tests/cases/cells/ota_ref.spice): its bench conditions and one sized entry per device group
+    (FetGroup: kind, the unit's W and L in um, each device's count of units; OTA_GROUPS names
+    the groups' devices). The CM detector's capacitors are square cap_mim_m3_1 units of side
+    `cap_side`, nc3 (C3 = C4), nc5 (C5) and nc6 (C6) of them. Voltages in V, current in A.
     """
 
     name: str = "ota"
@@ -161,94 +274,48 @@ class OtaVariant:
     vdd: float = 1.2  # nominal supply, the clocks' high level
     vcm: float = VCM  # output reset level and CM detector reference
     ibias: float = 10e-6  # current the bench draws out of IBIAS (specified 5..20 uA)
-    # bias pMOS mirror unit: MB1 (diode on IBIAS), MB2 (to MB3), M0 (input tail), M11 (comparator tail)
-    bias_p_w: float = 2.0
-    bias_p_l: float = 1.0
-    mb1_m: int = 10
-    mb2_m: int = 2
-    m0_m: int = 22
-    m11_m: int = 8
-    mb7_m: int = 8  # MB7: the nMOS cascode bias current into MB6 (8 uA at IBIAS 10 uA; attempt 12)
+    # bias pMOS mirror: MB1 (diode on IBIAS), MB2 (to MB3), MB7 (the nMOS cascode bias current
+    # into MB6: 8 uA at IBIAS 10 uA, attempt 12), M0 (input tail), M11 (comparator tail)
+    bias_p: FetGroup = _fets(PFET_KIND, 2.0, 1.0, XMB1=10, XMB2=2, XMB7=8, XM0=22, XM11=8)
     # cascode bias nMOS: MB3 (diode), MB4 (sinks MB5's current)
-    bias_n_w: float = 1.0
-    bias_n_l: float = 0.35
-    mb3_m: int = 2
-    mb4_m: int = 2
+    bias_n: FetGroup = _fets(NFET_KIND, 1.0, 0.35, XMB3=2, XMB4=2)
     # cascode bias pMOS diode MB5 (node vcp)
-    vcp_w: float = 1.0
-    vcp_l: float = 2.0
-    vcp_m: int = 1
-    # cascode bias nMOS diode MB6 (node vcn)
-    vcn_w: float = 1.0
-    vcn_l: float = 2.0
-    vcn_m: int = 4  # 2 uA a unit, as attempt 10's single unit had (attempt 12: four times the current
-    # and area, so vcn recovers from the output steps 4x faster and its mismatch halves)
+    vcp: FetGroup = _fets(PFET_KIND, 1.0, 2.0, XMB5=1)
+    # cascode bias nMOS diode MB6 (node vcn): 2 uA a unit, as attempt 10's single unit had
+    # (attempt 12: four times the current and area, so vcn recovers from the output steps 4x
+    # faster and its mismatch halves)
+    vcn: FetGroup = _fets(NFET_KIND, 1.0, 2.0, XMB6=4)
     # input pair M1/M2
-    in_w: float = 4.0
-    in_l: float = 0.35
-    in_m: int = 6
+    in_pair: FetGroup = _fets(PFET_KIND, 4.0, 0.35, XM1=6, XM2=6)
     # nMOS diode loads M3/M4
-    diode_n_w: float = 1.0
-    diode_n_l: float = 0.35
-    diode_n_m: int = 14
+    diode_n: FetGroup = _fets(NFET_KIND, 1.0, 0.35, XM3=14, XM4=14)
     # nMOS output mirrors M7/M8
-    out_n_w: float = 1.0
-    out_n_l: float = 0.35
-    out_n_m: int = 8
+    out_n: FetGroup = _fets(NFET_KIND, 1.0, 0.35, XM7=8, XM8=8)
     # nMOS steering M7B/M8B (10 x M7/M8)
-    steer_n_w: float = 1.0
-    steer_n_l: float = 0.35
-    steer_n_m: int = 80
+    steer_n: FetGroup = _fets(NFET_KIND, 1.0, 0.35, XM7B=80, XM8B=80)
     # their source switches M7C/M8C (gate INT)
-    sw_n_w: float = 100.0
-    sw_n_l: float = 0.35
-    sw_n_m: int = 1
+    sw_n: FetGroup = _fets(NFET_KIND, 100.0, 0.35, XM7C=1, XM8C=1)
     # nMOS cascodes M7K/M8K (gate vcn) over M7/M7B and M8/M8B
-    casc_n_w: float = 1.0
-    casc_n_l: float = 0.35
-    casc_n_m: int = 88
+    casc_n: FetGroup = _fets(NFET_KIND, 1.0, 0.35, XM7K=88, XM8K=88)
     # pMOS output sources M5/M6
-    out_p_w: float = 2.0
-    out_p_l: float = 0.5
-    out_p_m: int = 2
+    out_p: FetGroup = _fets(PFET_KIND, 2.0, 0.5, XM5=2, XM6=2)
     # pMOS steering M5B/M6B (10 x M5/M6)
-    steer_p_w: float = 2.0
-    steer_p_l: float = 0.5
-    steer_p_m: int = 20
+    steer_p: FetGroup = _fets(PFET_KIND, 2.0, 0.5, XM5B=20, XM6B=20)
     # their source switches M5C/M6C (gate INTB)
-    sw_p_w: float = 240.0
-    sw_p_l: float = 0.35
-    sw_p_m: int = 1
+    sw_p: FetGroup = _fets(PFET_KIND, 240.0, 0.35, XM5C=1, XM6C=1)
     # pMOS cascodes M5K/M6K (gate vcp)
-    casc_w: float = 8.0
-    casc_l: float = 0.5
-    casc_m: int = 16
+    casc_p: FetGroup = _fets(PFET_KIND, 8.0, 0.5, XM5K=16, XM6K=16)
     # output reset switches M17/M18 (gate AZ, source VCM)
-    reset_w: float = 40.0
-    reset_l: float = 0.35
-    reset_m: int = 1
+    reset: FetGroup = _fets(NFET_KIND, 40.0, 0.35, XM17=1, XM18=1)
     # CM detector reset switches M19/M20 (gate AZ, source VCM)
-    cm_reset_w: float = 4.0
-    cm_reset_l: float = 0.35
-    cm_reset_m: int = 1
+    cm_reset: FetGroup = _fets(NFET_KIND, 4.0, 0.35, XM19=1, XM20=1)
     # CM comparator pair M9 (gate cmd) / M10 (gate cmr)
-    cmp_w: float = 8.0
-    cmp_l: float = 0.35
-    m9_m: int = 2
-    m10_m: int = 6
+    cmp: FetGroup = _fets(PFET_KIND, 8.0, 0.35, XM9=2, XM10=6)
     # CM mirror nMOS: M12 (diode on M9), M15 (diode on M10), M13 (into MP)
-    cm_mirror_w: float = 1.0
-    cm_mirror_l: float = 2.0
-    m12_m: int = 2
-    m15_m: int = 6
-    m13_m: int = 9
+    cm_mirror: FetGroup = _fets(NFET_KIND, 1.0, 2.0, XM12=2, XM15=6, XM13=9)
     # pMOS reference MP (diode through MPK, node pc) and its cascode MPK
-    ref_w: float = 2.0
-    ref_l: float = 0.5
-    ref_m: int = 4
-    refk_w: float = 8.0
-    refk_l: float = 0.35
-    refk_m: int = 2
+    ref: FetGroup = _fets(PFET_KIND, 2.0, 0.5, XMP=4)
+    refk: FetGroup = _fets(PFET_KIND, 8.0, 0.35, XMPK=2)
     # CM detector capacitors: square MIM units; C3 = C4 = nc3 units, C5 = nc5, C6 = nc6 = 2 nc3 + nc5
     cap_side: float = 6.9
     nc3: int = 3
@@ -257,32 +324,39 @@ class OtaVariant:
 
     # ------------------------------------------------------------------ field classes
     @classmethod
-    def width_fields(cls) -> tuple[str, ...]:
-        return tuple(f.name for f in fields(cls) if f.name.endswith("_w"))
+    def group_fields(cls) -> tuple[str, ...]:
+        """The device groups' fields, in the order OTA_GROUPS lists them."""
+        return tuple(OTA_GROUPS)
 
-    @classmethod
-    def length_fields(cls) -> tuple[str, ...]:
-        return tuple(f.name for f in fields(cls) if f.name.endswith("_l"))
-
-    @classmethod
-    def count_fields(cls) -> tuple[str, ...]:
-        return tuple(f.name for f in fields(cls) if f.name.endswith("_m") or f.name.startswith("nc"))
+    def group_of(self, device: str) -> FetGroup:
+        for g in self.group_fields():
+            group: FetGroup = getattr(self, g)
+            if device in group.devices():
+                return group
+        raise VariantError(f"{device}: not a transistor of the OTA")
 
     def __post_init__(self) -> None:
         if not isinstance(self.name, str) or not self.name.isidentifier():
             raise VariantError(f"name: {self.name!r} must be a plain identifier (a SPICE and GDS cell name)")
         if self.kit != pdk.KIT:
             raise VariantError(f"kit: {self.kit!r} is not supported; the only kit is {pdk.KIT!r}")
-        counts = self.count_fields()
-        for f in fields(self):
-            value = getattr(self, f.name)
-            if f.name in ("name", "kit"):
-                continue
-            if f.name in counts:
-                if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                    raise VariantError(f"{f.name}: {value!r} must be a whole number of 1 or more")
-            elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise VariantError(f"{f.name}: {value!r} must be a finite number")
+        if set(self.group_fields()) != {f.name for f in fields(self) if f.type in ("FetGroup", FetGroup)}:
+            raise VariantError("the OTA's device groups and the variant's group fields differ")
+        for name in ("vdd", "vcm", "ibias", "cap_side"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise VariantError(f"{name}: {value!r} must be a finite number")
+        for name in OTA_CAP_COUNTS:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise VariantError(f"{name}: {value!r} must be a whole number of 1 or more")
+        for g in self.group_fields():
+            _check_group(g, getattr(self, g))
+        for a, b in OTA_MATCHED:
+            ga, gb = self.group_of(a), self.group_of(b)
+            if ga is not gb or ga.count(a) != gb.count(b):
+                raise VariantError(f"{a}, {b}: the two halves' devices must be of one group with equal counts "
+                                   f"({ga.count(a)} and {gb.count(b)})")
         _positive("vdd", self.vdd)
         if not OTA_VCM_MIN <= self.vcm <= OTA_VCM_MAX:
             raise VariantError(f"vcm: {self.vcm} V is outside the OTA's common-mode range "
@@ -292,39 +366,41 @@ class OtaVariant:
         if not OTA_IBIAS_MIN <= self.ibias <= OTA_IBIAS_MAX:
             raise VariantError(f"ibias: {self.ibias:g} A is outside the cell's specified bias range "
                                f"{OTA_IBIAS_MIN:g}..{OTA_IBIAS_MAX:g} A")
-        for name in self.width_fields() + self.length_fields() + ("cap_side",):
-            _grid(name, float(getattr(self, name)))
-        for name in self.length_fields():
-            value = float(getattr(self, name))
-            if value < pdk.OTA_L_MIN:
-                raise VariantError(f"{name}: {value} um is below the OTA's minimum L, {pdk.OTA_L_MIN} um "
-                                   f"(specification, devices.ota_l_min)")
-        for name in self.width_fields():
-            value = float(getattr(self, name))
-            group = name[:-2]
-            model, w_min = ((pdk.PFET_LVT, pdk.PFET_W_MIN) if group in OTA_PFET_GROUPS
-                            else (pdk.NFET_LVT, pdk.NFET_W_MIN))
-            if value < w_min:
-                raise VariantError(f"{name}: {value} um is below the minimum W of {model}, {w_min} um")
+        _grid("cap_side", float(self.cap_side))
         if self.cap_side < pdk.MIM_SIDE_MIN:
             raise VariantError(f"cap_side: {self.cap_side} um is below the capm width rule (capm.1), "
                                f"{pdk.MIM_SIDE_MIN} um")
         if self.nc6 != 2 * self.nc3 + self.nc5:
             raise VariantError(f"nc6: {self.nc6} units must be 2 x nc3 + nc5 = {2 * self.nc3 + self.nc5} "
                                f"(C6 on cmr equals C3 + C4 + C5 on cmd)")
-        for steer, out, devices in (("steer_n", "out_n", "M7B/M8B vs M7/M8"),
-                                    ("steer_p", "out_p", "M5B/M6B vs M5/M6")):
-            a, b = self.strength(steer), self.strength(out)
-            if not math.isclose(a, OTA_STEER_RATIO * b, rel_tol=1e-9):
+        for steer, out, devices in (("XM7B", "XM7", "M7B/M8B vs M7/M8"), ("XM5B", "XM5", "M5B/M6B vs M5/M6")):
+            sa, sb = self.group_of(steer).strength(steer), self.group_of(out).strength(out)
+            if not math.isclose(sa, OTA_STEER_RATIO * sb, rel_tol=1e-9):
                 raise VariantError(
-                    f"{steer}_w/{steer}_l x {steer}_m: {a:.6g} is {a / b:.6g} x {out}_w/{out}_l x {out}_m "
-                    f"({b:.6g}); the steering devices ({devices}) must be exactly {OTA_STEER_RATIO} x")
+                    f"{steer} W/L x m: {sa:.6g} is {sa / sb:.6g} x {out}'s ({sb:.6g}); the steering devices "
+                    f"({devices}) must be exactly {OTA_STEER_RATIO} x")
+
+    # ------------------------------------------------------------------ JSON (cell.json)
+    def to_json(self) -> dict[str, object]:
+        """The variant's fields as cell.json records them: a group as its table."""
+        return {f.name: (v.to_json() if isinstance(v := getattr(self, f.name), FetGroup) else v)
+                for f in fields(self)}
+
+    @staticmethod
+    def from_json(data: object, where: str) -> "OtaVariant":
+        """The variant from its cell.json table: every field, nothing else; a garbled entry
+        raises VariantError."""
+        names = {f.name for f in fields(OtaVariant)}
+        if not isinstance(data, dict) or set(data) != names:
+            got = sorted(data) if isinstance(data, dict) else data
+            raise VariantError(f"{where}: variant fields {got} are not {sorted(names)}")
+        kw = {k: (FetGroup.from_json(v, f"{where}.{k}") if k in OTA_GROUPS else v) for k, v in data.items()}
+        try:
+            return OtaVariant(**kw)  # type: ignore[arg-type]
+        except TypeError as e:
+            raise VariantError(f"{where}: {e}") from e
 
     # ------------------------------------------------------------------ derived figures
-    def strength(self, group: str) -> float:
-        """W/L x m of a device group with one count (`<group>_w`, `<group>_l`, `<group>_m`)."""
-        return float(getattr(self, f"{group}_w")) / float(getattr(self, f"{group}_l")) * int(getattr(self, f"{group}_m"))
-
     @property
     def c_unit(self) -> float:
         """One CM detector unit (F) by the kit's nominal MIM model."""

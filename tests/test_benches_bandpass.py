@@ -25,6 +25,7 @@ from cuquad import provenance
 from cuquad.benches import bandpass as B
 from cuquad.benches import parse, tones
 from cuquad.benches.seeds import mc_seeds
+from cuquad.cells.__main__ import variant_fields
 from cuquad.cells.bandpass import bandpass_netlist
 from cuquad.results import FULL, SHORT, Form, Measurement, ResultsFile, Run
 from cuquad.spec import verdict as V
@@ -329,7 +330,7 @@ def test_dut_of_another_ota_name(tmp_path: Path) -> None:
 
 # ------------------------------------------------------------------ the cell file
 def test_read_cell(tmp_path: Path) -> None:
-    good: dict[str, Any] = {"cell": "bandpass", "ports": list(PORTS), "variant": dataclasses.asdict(V0)}
+    good: dict[str, Any] = {"cell": "bandpass", "ports": list(PORTS), "variant": variant_fields(V0)}
     p = tmp_path / "cell.json"
     p.write_text(json.dumps(good))
     assert B.read_cell(p) == V0

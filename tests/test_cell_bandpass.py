@@ -22,7 +22,7 @@ from typing import Any
 import pytest
 
 from cuquad.cells.__main__ import main as cells_main
-from cuquad.cells.__main__ import read_bandpass_variant, read_ota_variant, read_variant
+from cuquad.cells.__main__ import read_bandpass_variant, read_ota_variant, read_variant, variant_fields
 from cuquad.cells.bandpass import bandpass, bandpass_netlist
 from cuquad.cells.view import SchematicView
 from cuquad.variant import BandpassVariant, OtaVariant, VariantError
@@ -336,7 +336,7 @@ def test_cli_writes_netlist_and_cell_json_and_reads_it_back(tmp_path: Path) -> N
     assert sorted(p.name for p in out.iterdir()) == ["bandpass.spice", "cell.json"]
     assert (out / "bandpass.spice").read_text() == default_text()
     data = json.loads((out / "cell.json").read_text())
-    assert data == {"cell": "bandpass", "ports": list(PORTS), "variant": dataclasses.asdict(BandpassVariant())}
+    assert data == {"cell": "bandpass", "ports": list(PORTS), "variant": variant_fields(BandpassVariant())}
     assert read_bandpass_variant(out / "cell.json") == BandpassVariant()
     for other in (read_variant, read_ota_variant):  # the other cells' readers refuse it
         with pytest.raises(VariantError, match="variant fields"):
@@ -345,20 +345,21 @@ def test_cli_writes_netlist_and_cell_json_and_reads_it_back(tmp_path: Path) -> N
 
 def test_cell_json_round_trip_of_a_changed_variant(tmp_path: Path) -> None:
     out = tmp_path / "o"
-    sets = ["name=bp2", "vdd=1.3", "ota.vdd=1.3", "ota.in_m=8", "ota.name=ota_b", "cc=0.325e-12", "sw_w=5"]
+    sets = ["name=bp2", "vdd=1.3", "ota.vdd=1.3", "ota.in_pair.m=8", "ota.name=ota_b", "cc=0.325e-12", "sw_w=5"]
     args = ["--cell", "bandpass", "--out", str(out)]
     for s in sets:
         args += ["--set", s]
     assert cells_main(args) == 0
     v = read_bandpass_variant(out / "cell.json")
     assert v == BandpassVariant(name="bp2", vdd=1.3, cc=0.325e-12, sw_w=5.0,
-                                ota=OtaVariant(name="ota_b", vdd=1.3, in_m=8))
+                                ota=OtaVariant(name="ota_b", vdd=1.3,
+                                               in_pair=OtaVariant().in_pair.with_counts(XM1=8, XM2=8)))
     assert v.units("cc") == 13
     assert structure((out / "bp2.spice").read_text(), v) == []
 
 
 def good_cell() -> dict[str, Any]:
-    return {"cell": "bandpass", "ports": list(PORTS), "variant": dataclasses.asdict(BandpassVariant())}
+    return {"cell": "bandpass", "ports": list(PORTS), "variant": variant_fields(BandpassVariant())}
 
 
 def variant_edit(change: Any) -> dict[str, Any]:
@@ -379,7 +380,8 @@ GARBLED: list[tuple[str, Any, str]] = [
     ("ota_a_list", variant_edit(lambda v: v.update(ota=[])), "not an OTA variant's table"),
     ("ota_field_missing", variant_edit(lambda v: v["ota"].pop("nc6")), "not an OTA variant's table"),
     ("ota_field_extra", variant_edit(lambda v: v["ota"].update(sw_l=0.5)), "not an OTA variant's table"),
-    ("ota_bad_value", variant_edit(lambda v: v["ota"].update(in_l=0.3)), "in_l: 0.3 um is below"),
+    ("ota_bad_value", variant_edit(lambda v: v["ota"]["in_pair"].update(l=0.3)), "in_pair.l: 0.3 um is below"),
+    ("ota_group_garbled", variant_edit(lambda v: v["ota"]["in_pair"].pop("m")), "not a device group's table"),
     ("ota_other_supply", variant_edit(lambda v: v["ota"].update(vdd=1.3)), "must be the biquad's"),
     ("count_of_zero", variant_edit(lambda v: v.update(c1=1e-15)), "c1: "),
     ("nan", variant_edit(lambda v: v.update(c2=math.nan)), "c2: nan must be a finite number"),

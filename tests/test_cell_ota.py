@@ -13,10 +13,10 @@ from pathlib import Path
 import pytest
 
 from cuquad import pdk, provenance
-from cuquad.cells.__main__ import main as cells_main, read_ota_variant, read_variant
+from cuquad.cells.__main__ import main as cells_main, read_ota_variant, read_variant, variant_fields
 from cuquad.cells.ota import CAP, DEVICES, NOT_BUILT_REASON, PFET, PORTS, devices, ota, ota_netlist
 from cuquad.cells.view import SchematicView
-from cuquad.variant import OTA_PFET_GROUPS, OtaVariant, VariantError
+from cuquad.variant import OTA_GROUPS, FetGroup, OtaVariant, VariantError
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "cells" / "ota_ref.spice"
@@ -110,7 +110,8 @@ def test_equivalent_to_the_reference_case() -> None:
 def test_the_comparison_sees_a_change() -> None:
     """One size, one net and one device changed: the comparison finds exactly those."""
     _, _, ref = parse(REFERENCE.read_text())
-    _, _, gen = parse(ota_netlist(OtaVariant(in_m=7)))
+    in7 = OtaVariant().in_pair.with_counts(XM1=7, XM2=7)
+    _, _, gen = parse(ota_netlist(OtaVariant(in_pair=in7)))
     assert sorted(d for d in ref if gen[d] != ref[d]) == ["XM1", "XM2"]
     text = ota_netlist(OtaVariant())
     _, _, swapped = parse(text.replace("XM13 pc d9 VSS", "XM13 pc d10 VSS"))
@@ -138,8 +139,11 @@ def test_parser_refuses_garbled(bad: str) -> None:
 
 
 def test_sizes_follow_the_variant() -> None:
-    v = OtaVariant(name="ota_b", in_w=5.0, cm_mirror_l=1.5, m13_m=9, cap_side=5.0, nc3=2, nc5=2, nc6=6,
-                   out_n_m=4, steer_n_m=40)
+    d = OtaVariant()
+    v = OtaVariant(name="ota_b", in_pair=FetGroup("p", 5.0, d.in_pair.l, d.in_pair.m),
+                   cm_mirror=FetGroup("n", d.cm_mirror.w, 1.5, d.cm_mirror.with_counts(XM13=9).m),
+                   cap_side=5.0, nc3=2, nc5=2, nc6=6, out_n=d.out_n.with_counts(XM7=4, XM8=4),
+                   steer_n=d.steer_n.with_counts(XM7B=40, XM8B=40))
     name, _, devs = parse(ota_netlist(v))
     assert name == "ota_b"
     assert devs["XM1"][2:] == devs["XM2"][2:] == (5.0, 0.35, 6)
@@ -150,20 +154,22 @@ def test_sizes_follow_the_variant() -> None:
     assert devs["XM7"][4] == 4 and devs["XM7B"][4] == 40
 
 
-def test_device_table_uses_every_size_field_and_the_kit_models() -> None:
+def test_device_table_uses_every_group_and_the_kit_models() -> None:
     v = OtaVariant()
-    used = {getattr(r, a) for r in DEVICES for a in ("w", "l", "m")}
-    sizes = set(v.width_fields()) | set(v.length_fields()) | set(v.count_fields()) | {"cap_side"}
-    assert used == sizes
+    used = {r.size for r in DEVICES}
+    assert used == set(v.group_fields()) | {"nc3", "nc5", "nc6"}
+    # each group's devices are the table's rows of that group, in netlist order
+    for g in v.group_fields():
+        assert tuple(r.name for r in DEVICES if r.size == g) == OTA_GROUPS[g][1], g
     models = {d.name: d.model for d in devices(v)}
     assert {m for m in models.values()} == {pdk.NFET_LVT, pdk.PFET_LVT, pdk.CAP_MIM}
     assert [n for n, m in models.items() if m == pdk.CAP_MIM] == ["XC3", "XC4", "XC5", "XC6"]
     assert all(len(d.nets) == (2 if d.model == pdk.CAP_MIM else 4) for d in devices(v))
     assert all(d.l >= pdk.OTA_L_MIN for d in devices(v) if d.model != pdk.CAP_MIM)
-    # the variant's W minimum per group is that of the model the table gives the group
+    # the table's kind of each transistor is its group's
     for r in DEVICES:
         if r.kind != CAP:
-            assert (r.w[:-2] in OTA_PFET_GROUPS) == (r.kind == PFET), r.name
+            assert (OTA_GROUPS[r.size][0] == "p") == (r.kind == PFET), r.name
 
 
 def test_views_layout_not_built(tmp_path: Path) -> None:
@@ -183,7 +189,7 @@ def test_cli_writes_netlist_and_cell_json(tmp_path: Path) -> None:
     assert sorted(p.name for p in out.iterdir()) == ["cell.json", "ota.spice"]
     assert (out / "ota.spice").read_text() == ota_netlist(OtaVariant())
     data = json.loads((out / "cell.json").read_text())
-    assert data == {"cell": "ota", "ports": list(PORTS), "variant": dataclasses.asdict(OtaVariant())}
+    assert data == {"cell": "ota", "ports": list(PORTS), "variant": variant_fields(OtaVariant())}
     assert read_ota_variant(out / "cell.json") == OtaVariant()
     with pytest.raises(VariantError, match="variant fields"):
         read_variant(out / "cell.json")
@@ -196,13 +202,14 @@ def test_read_ota_variant_refuses_garbled(tmp_path: Path) -> None:
     p.write_text("{")
     with pytest.raises(VariantError, match="not JSON"):
         read_ota_variant(p)
-    fields = dataclasses.asdict(OtaVariant())
+    fields = variant_fields(OtaVariant())
     good = {"cell": "ota", "ports": list(PORTS)}
     p.write_text(json.dumps(dict(good, variant={k: v for k, v in fields.items() if k != "nc6"})))
     with pytest.raises(VariantError, match="variant fields"):
         read_ota_variant(p)
-    p.write_text(json.dumps(dict(good, variant=dict(fields, in_l=0.3))))
-    with pytest.raises(VariantError, match="in_l: 0.3 um is below"):
+    pair = {**OtaVariant().in_pair.to_json(), "l": 0.3}
+    p.write_text(json.dumps(dict(good, variant=dict(fields, in_pair=pair))))
+    with pytest.raises(VariantError, match="in_pair.l: 0.3 um is below"):
         read_ota_variant(p)
 
 
@@ -233,7 +240,7 @@ def test_provenance_ota_design_inputs_hashed(tmp_path: Path) -> None:
     roles = {r for r in before.files if r.startswith("design:")}
     assert roles == {"design:netlist", "design:variant", "design:table"}
     assert before.missing() == []
-    (tmp_path / "ota.spice").write_text(ota_netlist(OtaVariant(in_m=7)))
+    (tmp_path / "ota.spice").write_text(ota_netlist(OtaVariant(in_pair=OtaVariant().in_pair.with_counts(XM1=7, XM2=7))))
     diffs = provenance.differences(before, provenance.expected("sim-schematic", tmp_path, "ota"))
     assert len(diffs) == 1 and diffs[0].startswith("design:netlist: made from")
 

@@ -18,7 +18,7 @@ from typing import Any
 import pytest
 
 from cuquad import clock, pdk
-from cuquad.cells.__main__ import bandpass_variant_from
+from cuquad.cells.__main__ import bandpass_variant_from, variant_fields
 from cuquad.cells.__main__ import main as cells_main
 from cuquad.variant import VCM, BandpassVariant, OtaVariant, VariantError
 
@@ -279,7 +279,7 @@ BAD_SETS = [
     (["colour=red"], "colour: not a parameter of the band-pass variant"),
     (["ota=x"], "ota: not a parameter of the band-pass variant"),
     (["ota.colour=red"], "colour: not a parameter of the OTA variant"),
-    (["ota.in_l=0.345"], "in_l: 0.345 um is below the OTA's minimum L"),
+    (["ota.in_pair.l=0.345"], "in_pair.l: 0.345 um is below the OTA's minimum L"),
     (["name=ota"], "ota.name: 'ota' is the biquad's own name"),
 ]
 
@@ -314,6 +314,7 @@ def test_cli_as_a_process_exits_2_and_leaves_the_folder_empty(tmp_path: Path, se
 
 
 def test_cli_sets_fields_of_the_biquad_and_its_ota(tmp_path: Path) -> None:
-    v = bandpass_variant_from(["vdd=1.3", "ota.vdd=1.3", "sw_w=5", "ota.in_m=8", "name=bp2"])
-    assert v == BandpassVariant(name="bp2", vdd=1.3, sw_w=5.0, ota=OtaVariant(vdd=1.3, in_m=8))
-    assert dataclasses.asdict(v)["ota"]["in_m"] == 8
+    v = bandpass_variant_from(["vdd=1.3", "ota.vdd=1.3", "sw_w=5", "ota.in_pair.m=8", "name=bp2"])
+    in8 = OtaVariant().in_pair.with_counts(XM1=8, XM2=8)
+    assert v == BandpassVariant(name="bp2", vdd=1.3, sw_w=5.0, ota=OtaVariant(vdd=1.3, in_pair=in8))
+    assert variant_fields(v)["ota"]["in_pair"]["m"] == {"XM1": 8, "XM2": 8}  # type: ignore[index]

@@ -13,12 +13,15 @@ import pytest
 
 from cuquad import pdk
 from cuquad.cells.__main__ import main as cells_main
+from cuquad.cells.__main__ import read_ota_variant
 from cuquad.spec.table import DEFAULT_TABLE, default_limits_path, load_table, read_toml
-from cuquad.variant import VCM, BranchVariant, OtaVariant, VariantError
+from cuquad.variant import OTA_GROUPS, OTA_MATCHED, VCM, BranchVariant, FetGroup, OtaVariant, VariantError
 
 # device groups whose W/L x m is tied to another's (steering = 10 x output): a change of one
 # side alone breaks that rule, so a case that must be accepted changes both alike
 PAIRED = {"out_n": "steer_n", "steer_n": "out_n", "out_p": "steer_p", "steer_p": "out_p"}
+GROUPS = tuple(OTA_GROUPS)
+DEVICES = [(g, d) for g, (_, ds) in OTA_GROUPS.items() for d in ds]
 
 
 def refused(words: str, **kw: Any) -> str:
@@ -29,17 +32,26 @@ def refused(words: str, **kw: Any) -> str:
     return msg
 
 
-def group_of(field: str) -> str:
-    return field.rsplit("_", 1)[0]
+def group(name: str, v: OtaVariant | None = None) -> FetGroup:
+    g: FetGroup = getattr(v or OtaVariant(), name)
+    return g
 
 
-def alike(field: str, value: object) -> dict[str, object]:
-    """`field` set to `value`, and the same field of its paired group where it has one (a
-    refused case changes `field` alone: its own rule is checked before the steering rule)."""
-    kw: dict[str, object] = {field: value}
-    g = group_of(field)
-    if g in PAIRED and field.endswith(("_w", "_l")):
-        kw[f"{PAIRED[g]}{field[len(g):]}"] = value
+def sized(name: str, w: float | None = None, l: float | None = None, **counts: int) -> FetGroup:
+    """The default group `name` with W, L or some devices' counts changed."""
+    g = group(name)
+    return FetGroup(g.kind, g.w if w is None else w, g.l if l is None else l, g.with_counts(**counts).m)
+
+
+def alike(name: str, part: str, value: float) -> dict[str, object]:
+    """Group `name`'s `part` (w or l) set to `value`, and the same part of its paired group
+    where it has one (a refused case changes one group alone: its own rule is checked before
+    the steering rule)."""
+    def one(n: str) -> FetGroup:
+        return sized(n, w=value) if part == "w" else sized(n, l=value)
+    kw: dict[str, object] = {name: one(name)}
+    if name in PAIRED:
+        kw[PAIRED[name]] = one(PAIRED[name])
     return kw
 
 
@@ -92,72 +104,118 @@ def test_ibias_range(ibias: float, ok: bool) -> None:
         refused("outside the cell's specified bias range 5e-06..2e-05 A", ibias=ibias)
 
 
-@pytest.mark.parametrize("field", ["vdd", "vcm", "ibias", "in_w", "in_l", "cap_side"])
+@pytest.mark.parametrize("field", ["vdd", "vcm", "ibias", "in_pair.w", "in_pair.l", "cap_side"])
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, "1"])
 def test_not_a_finite_number(field: str, bad: object) -> None:
-    refused(f"{field}: ", **{field: bad})
+    name, _, part = field.partition(".")
+    if part:
+        g = group(name)
+        refused(f"{field}: ", **{name: FetGroup(g.kind, bad if part == "w" else g.w, bad if part == "l" else g.l, g.m)})  # type: ignore[arg-type]
+    else:
+        refused(f"{field}: ", **{field: bad})
 
 
 # ---------------------------------------------------------------- device sizes
 
 
-def test_field_classes_cover_every_size() -> None:
-    """Every field is a condition, a width, a length, a count or the capacitor unit's side."""
+def test_fields_are_conditions_groups_and_the_capacitors() -> None:
+    """Every field is a condition, a device group (one per group of OTA_GROUPS) or the CM
+    detector's capacitor side and counts."""
     v = OtaVariant()
-    classes = set(v.width_fields()) | set(v.length_fields()) | set(v.count_fields())
-    rest = {f.name for f in dataclasses.fields(v)} - classes
-    assert rest == {"name", "kit", "vdd", "vcm", "ibias", "cap_side"}
-    assert len(v.width_fields()) == len(v.length_fields()) == 20
+    names = {f.name for f in dataclasses.fields(v)}
+    assert set(v.group_fields()) == set(GROUPS) and len(GROUPS) == 20
+    assert all(isinstance(getattr(v, g), FetGroup) for g in GROUPS)
+    assert names - set(GROUPS) == {"name", "kit", "vdd", "vcm", "ibias", "cap_side", "nc3", "nc5", "nc6"}
+    # every transistor of the OTA's table is in exactly one group
+    devices = [d for g in GROUPS for d in group(g).devices()]
+    assert len(devices) == len(set(devices)) == 40
 
 
-@pytest.mark.parametrize("field", OtaVariant.length_fields())
-def test_length_minimum(field: str) -> None:
-    msg = refused(f"{field}: 0.345 um is below the OTA's minimum L, 0.35 um", **{field: 0.345})
+@pytest.mark.parametrize("name", GROUPS)
+def test_length_minimum(name: str) -> None:
+    msg = refused(f"{name}.l: 0.345 um is below the OTA's minimum L, 0.35 um", **{name: sized(name, l=0.345)})
     assert "devices.ota_l_min" in msg
-    assert getattr(OtaVariant(**alike(field, 0.35)), field) == 0.35  # type: ignore[arg-type]
+    assert group(name, OtaVariant(**alike(name, "l", 0.35))).l == 0.35  # type: ignore[arg-type]
 
 
-@pytest.mark.parametrize("field", OtaVariant.width_fields())
-def test_width_minimum(field: str) -> None:
-    model = pdk.PFET_LVT if group_of(field) in {"bias_p", "vcp", "in", "out_p", "steer_p", "sw_p", "casc",
-                                                 "cmp", "ref", "refk"} else pdk.NFET_LVT
-    refused(f"{field}: 0.415 um is below the minimum W of {model}, 0.42 um", **{field: 0.415})
-    assert getattr(OtaVariant(**alike(field, 0.42)), field) == 0.42  # type: ignore[arg-type]
+@pytest.mark.parametrize("name", GROUPS)
+def test_width_minimum(name: str) -> None:
+    model = pdk.PFET_LVT if OTA_GROUPS[name][0] == "p" else pdk.NFET_LVT
+    refused(f"{name}.w: 0.415 um is below the minimum W of {model}, 0.42 um", **{name: sized(name, w=0.415)})
+    assert group(name, OtaVariant(**alike(name, "w", 0.42))).w == 0.42  # type: ignore[arg-type]
 
 
-@pytest.mark.parametrize("field", OtaVariant.width_fields() + OtaVariant.length_fields() + ("cap_side",))
-def test_sizes_on_the_grid(field: str) -> None:
-    base = float(getattr(OtaVariant(), field))
-    refused(f"{field}: {base + 0.002!r} um is off the 0.005 um manufacturing grid", **{field: base + 0.002})
-    refused(f"{field}: ", **{field: base + 0.0025})
-    assert getattr(OtaVariant(**alike(field, base + 0.005)), field) == base + 0.005  # type: ignore[arg-type]
+@pytest.mark.parametrize("name, part", [(g, p) for g in GROUPS for p in ("w", "l")])
+def test_sizes_on_the_grid(name: str, part: str) -> None:
+    base = float(getattr(group(name), part))
+    def off(x: float) -> FetGroup:
+        return sized(name, w=x) if part == "w" else sized(name, l=x)
+    refused(f"{name}.{part}: {base + 0.002!r} um is off the 0.005 um manufacturing grid", **{name: off(base + 0.002)})
+    refused(f"{name}.{part}: ", **{name: off(base + 0.0025)})
+    assert getattr(group(name, OtaVariant(**alike(name, part, base + 0.005))), part) == base + 0.005  # type: ignore[arg-type]
 
 
-def counts_kw(field: str, value: int) -> dict[str, object]:
-    """`field` set to `value` with the counts tied to it kept consistent."""
-    kw: dict[str, object] = {field: value}
-    g = group_of(field)
-    if field in ("out_n_m", "out_p_m"):
-        kw[f"{PAIRED[g]}_m"] = 10 * value
-    elif field in ("steer_n_m", "steer_p_m"):  # one steering unit ten times as wide as the output's
-        out = PAIRED[g]
-        kw[f"{out}_m"] = 1
-        kw[f"{g}_w"] = 10 * float(getattr(OtaVariant(), f"{out}_w")) * value
-    elif field in ("nc3", "nc5"):
-        v = OtaVariant()
-        nc3 = value if field == "nc3" else v.nc3
-        nc5 = value if field == "nc5" else v.nc5
-        kw["nc6"] = 2 * nc3 + nc5
+def test_cap_side_on_the_grid() -> None:
+    refused("cap_side: 6.902 um is off the 0.005 um manufacturing grid", cap_side=6.902)
+    assert OtaVariant(cap_side=6.905).cap_side == 6.905
+
+
+def partners(device: str) -> list[str]:
+    return [b for a, b in OTA_MATCHED if a == device] + [a for a, b in OTA_MATCHED if b == device]
+
+
+def counts_kw(name: str, device: str, value: int) -> dict[str, object]:
+    """`device`'s count set to `value`, with its matched half and the counts tied to it by the
+    steering rule kept consistent."""
+    same = {device: value, **{p: value for p in partners(device)}}
+    kw: dict[str, object] = {name: sized(name, **same)}
+    if name in ("out_n", "out_p"):
+        kw[PAIRED[name]] = sized(PAIRED[name], **{d: 10 * value for d in group(PAIRED[name]).devices()})
+    elif name in ("steer_n", "steer_p"):  # one steering unit ten times as wide as the output's
+        out = PAIRED[name]
+        kw[out] = sized(out, **{d: 1 for d in group(out).devices()})
+        kw[name] = sized(name, w=10 * group(out).w * value, **same)
     return kw
 
 
-@pytest.mark.parametrize("field", [f for f in OtaVariant.count_fields() if f != "nc6"])
-def test_counts_whole_and_at_least_one(field: str) -> None:
-    refused(f"{field}: 0 must be a whole number of 1 or more", **{field: 0})
-    refused(f"{field}: -1 must be a whole number of 1 or more", **{field: -1})
-    refused(f"{field}: 2.0 must be a whole number of 1 or more", **{field: 2.0})
-    refused(f"{field}: True must be a whole number of 1 or more", **{field: True})
-    assert getattr(OtaVariant(**counts_kw(field, 1)), field) == 1  # type: ignore[arg-type]
+@pytest.mark.parametrize("name, device", DEVICES)
+def test_counts_whole_and_at_least_one(name: str, device: str) -> None:
+    for bad in (0, -1, 2.0, True):
+        refused(f"{name}.{device}: {bad!r} must be a whole number of 1 or more",
+                **{name: FetGroup(group(name).kind, group(name).w, group(name).l,
+                                  tuple((d, bad if d == device else n) for d, n in group(name).m))})  # type: ignore[misc]
+    assert group(name, OtaVariant(**counts_kw(name, device, 1))).count(device) == 1  # type: ignore[arg-type]
+
+
+@pytest.mark.parametrize("name", GROUPS)
+def test_a_group_s_kind_and_devices_are_the_circuit_s(name: str) -> None:
+    g = group(name)
+    other = "n" if g.kind == "p" else "p"
+    refused(f"{name}.kind: '{other}' is not the group's kind, '{g.kind}'", **{name: FetGroup(other, g.w, g.l, g.m)})
+    refused(f"{name}.m: devices", **{name: FetGroup(g.kind, g.w, g.l, g.m[:-1] + (("XNOKIT", 1),))})
+    refused(f"{name}.m: devices", **{name: FetGroup(g.kind, g.w, g.l, g.m + (("XNOKIT", 1),))})
+    if len(g.m) > 1:
+        refused(f"{name}.m: devices", **{name: FetGroup(g.kind, g.w, g.l, tuple(reversed(g.m)))})
+    refused(f"{name}: ", **{name: (g.w, g.l)})
+
+
+@pytest.mark.parametrize("a, b", OTA_MATCHED)
+def test_the_two_halves_have_equal_counts(a: str, b: str) -> None:
+    v = OtaVariant()
+    name = next(g for g in GROUPS if a in group(g).devices())
+    n = group(name).count(a)
+    for device in (a, b):  # either half changed alone
+        msg = refused(f"{a}, {b}: the two halves' devices must be of one group with equal counts",
+                      **{name: sized(name, **{device: n + 1})})
+        assert f"({n + 1 if device == a else n} and {n if device == a else n + 1})" in msg
+    assert group(name, v).count(b) == n
+
+
+def test_nc_counts_whole_and_at_least_one() -> None:
+    for field, other in (("nc3", {"nc6": 2 * 1 + 1}), ("nc5", {"nc6": 2 * 3 + 1})):
+        for bad in (0, -1, 2.0, True):
+            refused(f"{field}: {bad!r} must be a whole number of 1 or more", **{field: bad})
+        assert getattr(OtaVariant(**{field: 1}, **other), field) == 1  # type: ignore[arg-type]
 
 
 def test_nc6_count() -> None:
@@ -178,41 +236,46 @@ def test_cap_side_minimum() -> None:
 # ---------------------------------------------------------------- steering = 10 x output
 
 
+def out_(name: str, w: float | None = None, l: float | None = None, m: int | None = None) -> dict[str, FetGroup]:
+    g = group(name)
+    counts = {} if m is None else {d: m for d in g.devices()}
+    return {name: sized(name, w=w, l=l, **counts)}
+
+
 @pytest.mark.parametrize("kw, ok", [
     ({}, True),
     # nMOS, by W (on the grid): 9.99 x and 10.01 x refused
-    ({"steer_n_w": 9.99, "steer_n_m": 8}, False),
-    ({"steer_n_w": 10.0, "steer_n_m": 8}, True),
-    ({"steer_n_w": 10.01, "steer_n_m": 8}, False),
+    (out_("steer_n", w=9.99, m=8), False),
+    (out_("steer_n", w=10.0, m=8), True),
+    (out_("steer_n", w=10.01, m=8), False),
     # nMOS, by m: 999 / 1000 / 1001 units over 100
-    ({"out_n_m": 100, "steer_n_m": 999}, False),
-    ({"out_n_m": 100, "steer_n_m": 1000}, True),
-    ({"out_n_m": 100, "steer_n_m": 1001}, False),
+    ({**out_("out_n", m=100), **out_("steer_n", m=999)}, False),
+    ({**out_("out_n", m=100), **out_("steer_n", m=1000)}, True),
+    ({**out_("out_n", m=100), **out_("steer_n", m=1001)}, False),
     # the output device changed alone
-    ({"out_n_m": 9}, False),
-    ({"out_n_m": 7}, False),
+    (out_("out_n", m=9), False),
+    (out_("out_n", m=7), False),
     # nMOS, by L
-    ({"steer_n_l": 0.35, "out_n_l": 3.5, "out_n_m": 80}, True),
-    ({"steer_n_l": 0.355}, False),
+    ({**out_("steer_n", l=0.35), **out_("out_n", l=3.5, m=80)}, True),
+    (out_("steer_n", l=0.355), False),
     # pMOS, by W: 9.975 x and 10.025 x; by m: 19 and 21 of 2
-    ({"steer_p_w": 1.995}, False),
-    ({"steer_p_w": 2.005}, False),
-    ({"steer_p_m": 19}, False),
-    ({"steer_p_m": 21}, False),
-    ({"out_p_m": 1, "steer_p_m": 10}, True),
-    ({"out_p_w": 20.0, "steer_p_m": 200}, True),
-    ({"out_p_w": 19.98, "steer_p_m": 200}, False),
+    (out_("steer_p", w=1.995), False),
+    (out_("steer_p", w=2.005), False),
+    (out_("steer_p", m=19), False),
+    (out_("steer_p", m=21), False),
+    ({**out_("out_p", m=1), **out_("steer_p", m=10)}, True),
+    ({**out_("out_p", w=20.0), **out_("steer_p", m=200)}, True),
+    ({**out_("out_p", w=19.98), **out_("steer_p", m=200)}, False),
 ])
 def test_steering_is_ten_times_the_output(kw: dict[str, Any], ok: bool) -> None:
     if ok:
         v = OtaVariant(**kw)
-        assert v.strength("steer_n") == pytest.approx(10 * v.strength("out_n"), rel=1e-12)
-        assert v.strength("steer_p") == pytest.approx(10 * v.strength("out_p"), rel=1e-12)
+        assert v.group_of("XM7B").strength("XM7B") == pytest.approx(10 * v.group_of("XM7").strength("XM7"), rel=1e-12)
+        assert v.group_of("XM5B").strength("XM5B") == pytest.approx(10 * v.group_of("XM5").strength("XM5"), rel=1e-12)
     else:
         msg = refused("must be exactly 10 x", **kw)
-        side = "n" if any(k.endswith(("n_w", "n_l", "n_m")) for k in kw) else "p"
-        assert f"steer_{side}_w/steer_{side}_l x steer_{side}_m" in msg
-        assert f"out_{side}_w/out_{side}_l x out_{side}_m" in msg
+        side = "7" if any(k.endswith("_n") for k in kw) else "5"
+        assert f"XM{side}B W/L x m" in msg and f"XM{side}'s" in msg
 
 
 def test_derived_capacitances() -> None:
@@ -241,12 +304,19 @@ def test_ota_l_min_is_the_specifications() -> None:
 
 @pytest.mark.parametrize("sets, words", [
     (["kit=nokit"], "kit: 'nokit' is not supported"),
-    (["in_l=0.345"], "in_l: 0.345 um is below the OTA's minimum L"),
+    (["in_pair.l=0.345"], "in_pair.l: 0.345 um is below the OTA's minimum L"),
     (["ibias=4.99e-6"], "ibias: "),
     (["vcm=0.501"], "vcm: 0.501 V"),
-    (["steer_n_m=79"], "must be exactly 10 x"),
+    (["steer_n.m=79"], "must be exactly 10 x"),
+    (["in_pair.XM1=8"], "XM1, XM2: the two halves' devices must be of one group with equal counts"),
+    (["in_pair.XM9=8"], "in_pair.XM9: not a part of the group in_pair"),
+    (["in_pair.q=1"], "in_pair.q: not a part of the group in_pair"),
+    (["in_pair=4"], "in_pair: not a part of the group in_pair"),
     (["nc6=6"], "nc6: 6 units"),
-    (["in_m=2.5"], "in_m: '2.5' is not a int"),
+    (["in_pair.m=2.5"], "in_pair.m: '2.5' is not a number of the right kind"),
+    (["in_pair.w=wide"], "in_pair.w: 'wide' is not a number of the right kind"),
+    (["in_m=8"], "in_m: not a parameter of the OTA variant"),
+    (["vdd.w=1"], "vdd.w: not a parameter of the OTA variant"),
     (["colour=red"], "colour: not a parameter of the OTA variant"),
     (["sw_l=0.5"], "sw_l: not a parameter of the OTA variant"),
 ])
@@ -263,11 +333,15 @@ def test_cli_refuses_bad_variant_and_writes_nothing(tmp_path: Path, capsys: pyte
 
 def test_cli_sets_ota_fields(tmp_path: Path) -> None:
     out = tmp_path / "o"
-    assert cells_main(["--cell", "ota", "--out", str(out), "--set", "ibias=5e-6", "--set", "in_m=8",
-                       "--set", "vcm=0.3", "--set", "name=ota_b"]) == 0
+    assert cells_main(["--cell", "ota", "--out", str(out), "--set", "ibias=5e-6", "--set", "in_pair.m=8",
+                       "--set", "vcm=0.3", "--set", "name=ota_b", "--set", "cmp.XM10=7", "--set", "cmp.w=7.5"]) == 0
     data = json.loads((out / "cell.json").read_text())
     assert data["cell"] == "ota_b"
-    assert data["variant"] == dataclasses.asdict(OtaVariant(name="ota_b", ibias=5e-6, in_m=8, vcm=0.3))
+    want = OtaVariant(name="ota_b", ibias=5e-6, vcm=0.3, in_pair=sized("in_pair", XM1=8, XM2=8),
+                      cmp=sized("cmp", w=7.5, XM10=7))
+    assert data["variant"] == want.to_json()
+    assert data["variant"]["in_pair"] == {"kind": "p", "w": 4.0, "l": 0.35, "m": {"XM1": 8, "XM2": 8}}
+    assert read_ota_variant(out / "cell.json") == want
     assert sorted(p.name for p in out.iterdir()) == ["cell.json", "ota_b.spice"]
     assert " W=4 L=0.35 m=8 mult=8\n" in (out / "ota_b.spice").read_text()
 
@@ -277,3 +351,23 @@ def test_cli_missing_pdk_root_writes_nothing(tmp_path: Path, monkeypatch: pytest
     out = tmp_path / "o"
     assert cells_main(["--cell", "ota", "--out", str(out)]) == 2
     assert not out.exists()
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda v: v.pop("in_pair"), "variant fields"),
+    (lambda v: v.update(colour="red"), "variant fields"),
+    (lambda v: v["in_pair"].pop("m"), "not a device group's table"),
+    (lambda v: v["in_pair"].update(m=[["XM1", 6], ["XM2", 6]]), "not a table of device counts"),
+    (lambda v: v["in_pair"]["m"].update(XM2=7), "XM1, XM2: the two halves"),
+    (lambda v: v["in_pair"].update(kind="n"), "in_pair.kind"),
+    (lambda v: v.update(in_pair=[4.0, 0.35]), "not a device group's table"),
+])
+def test_a_garbled_cell_file_is_refused(tmp_path: Path, edit: Any, words: str) -> None:
+    out = tmp_path / "o"
+    assert cells_main(["--cell", "ota", "--out", str(out)]) == 0
+    data = json.loads((out / "cell.json").read_text())
+    assert read_ota_variant(out / "cell.json") == OtaVariant()
+    edit(data["variant"])
+    (out / "cell.json").write_text(json.dumps(data))
+    with pytest.raises(VariantError, match=words):
+        read_ota_variant(out / "cell.json")

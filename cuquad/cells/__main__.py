@@ -3,7 +3,8 @@ cell variant's views.
 
 The branch (the default): writes DIR/<name>.spice, .gds and .lef. The OTA and the band-pass
 biquad: write DIR/<name>.spice only (the biquad's holds the OTA's subcircuit too); their layout
-and LEF are not built yet. The biquad's OTA fields are set as `ota.<field>=value`. Both write DIR/cell.json: the cell's name, its
+and LEF are not built yet. The biquad's OTA fields are set as `ota.<field>=value`; an OTA
+device group's parts as `<group>.w=`, `<group>.l=`, `<group>.<device>=` or `<group>.m=`. Both write DIR/cell.json: the cell's name, its
 declared port order (the order a parent connects it by position; LVS checks the schematic
 against it) and every field of the variant (the benches read the variant from it). DIR defaults
 to build/<cell>. A bad variant exits with status 2 and the rule it breaks, before any file is
@@ -22,7 +23,7 @@ from cuquad.cells.bandpass import bandpass
 from cuquad.cells.branch import branch
 from cuquad.cells.ota import ota
 from cuquad.pdk import KitError
-from cuquad.variant import BandpassVariant, BranchVariant, OtaVariant, VariantError
+from cuquad.variant import BandpassVariant, BranchVariant, FetGroup, OtaVariant, VariantError
 
 CELLS = ("branch", "ota", "bandpass")
 V = TypeVar("V", BranchVariant, OtaVariant)
@@ -30,18 +31,42 @@ _WHAT = {BranchVariant: "the branch variant", OtaVariant: "the OTA variant"}
 
 
 def variant_of(cls: type[V], sets: list[str]) -> V:
-    """A variant of `cls` with the defaults changed by `name=value` strings."""
+    """A variant of `cls` with the defaults changed by `name=value` strings. An OTA device
+    group's entry is set part by part: `<group>.w=`, `<group>.l=`, `<group>.<device>=` (one
+    device's count, e.g. `in_pair.XM1=8`) or `<group>.m=` (every device's count)."""
     fields = {f.name: f for f in dataclasses.fields(cls)}
     kw: dict[str, object] = {}
+    groups: dict[str, FetGroup] = {}
     for s in sets:
         name, _, value = s.partition("=")
-        if name not in fields:
+        head, dot, part = name.partition(".")
+        if head not in fields:
             raise VariantError(f"{name}: not a parameter of {_WHAT[cls]}")
-        default = getattr(cls(), name)
+        default = getattr(cls(), head)
+        if isinstance(default, FetGroup):
+            g: FetGroup = groups.get(head, default)
+            if part not in ("w", "l", "m", *g.devices()):
+                raise VariantError(f"{name}: not a part of the group {head} (w, l, m or one of "
+                                   f"{', '.join(g.devices())})")
+            try:
+                number: float = float(value) if part in ("w", "l") else int(value)
+            except ValueError as e:
+                raise VariantError(f"{name}: {value!r} is not a number of the right kind") from e
+            if part == "w":
+                g = FetGroup(g.kind, number, g.l, g.m)
+            elif part == "l":
+                g = FetGroup(g.kind, g.w, number, g.m)
+            else:
+                g = g.with_counts(**{d: int(number) for d in (g.devices() if part == "m" else (part,))})
+            groups[head] = g
+            continue
+        if dot:
+            raise VariantError(f"{name}: not a parameter of {_WHAT[cls]}")
         try:
-            kw[name] = type(default)(value)
+            kw[head] = type(default)(value)
         except ValueError as e:
             raise VariantError(f"{name}: {value!r} is not a {type(default).__name__}") from e
+    kw.update(groups)
     return cls(**kw)  # type: ignore[arg-type]
 
 
@@ -73,7 +98,13 @@ def bandpass_variant_from(sets: list[str]) -> BandpassVariant:
 
 
 def variant_fields(v: BranchVariant | OtaVariant | BandpassVariant) -> dict[str, object]:
-    return dataclasses.asdict(v)
+    """The variant's fields as cell.json records them (an OTA's device groups as tables)."""
+    if isinstance(v, OtaVariant):
+        return v.to_json()
+    out = dataclasses.asdict(v)
+    if isinstance(v, BandpassVariant):
+        out["ota"] = v.ota.to_json()
+    return out
 
 
 def read_variant_of(cls: type[V], path: Path) -> V:
@@ -89,6 +120,8 @@ def read_variant_of(cls: type[V], path: Path) -> V:
         raise VariantError(f"{path}: no `variant` table")
     fields = {f.name for f in dataclasses.fields(cls)}
     given = data["variant"]
+    if cls is OtaVariant:
+        return OtaVariant.from_json(given, str(path))  # type: ignore[return-value]
     if set(given) != fields:
         raise VariantError(f"{path}: variant fields {sorted(given)} are not {sorted(fields)}")
     try:
@@ -127,7 +160,7 @@ def read_bandpass_variant(path: Path) -> BandpassVariant:
     if not isinstance(sub, dict) or set(sub) != ota_fields:
         raise VariantError(f"{path}: the variant's `ota` is not an OTA variant's table")
     try:
-        return BandpassVariant(ota=OtaVariant(**sub), **given)
+        return BandpassVariant(ota=OtaVariant.from_json(sub, f"{path}: ota"), **given)
     except TypeError as e:
         raise VariantError(f"{path}: {e}") from e
 

@@ -21,7 +21,7 @@ from typing import Final
 
 from cuquad import pdk
 from cuquad.cells.view import SchematicView
-from cuquad.variant import OtaVariant
+from cuquad.variant import NFET_KIND, OTA_GROUPS, FetGroup, OtaVariant
 
 # Port order of the subcircuit: the bias current is drawn out of IBIAS; AZ and INT are the
 # two phase clocks (az: auto-zero, outputs reset to VCM; int: integrate, steering on); INTB
@@ -39,81 +39,65 @@ MODEL: Final[dict[str, str]] = {NFET: pdk.NFET_LVT, PFET: pdk.PFET_LVT, CAP: pdk
 
 @dataclass(frozen=True)
 class Row:
-    """One device of the table: a transistor's nets are (drain, gate, source, body), a
-    capacitor's (plus: met4 top plate, minus: met3 bottom plate); w, l and m name the variant
-    fields that size it (a capacitor's w and l are both the unit side)."""
+    """One device of the table: a transistor's nets are (drain, gate, source, body) and `size`
+    names its device group (a FetGroup field of the variant: kind, unit W and L, and this
+    device's count); a capacitor's nets are (plus: met4 top plate, minus: met3 bottom plate)
+    and `size` names its count field (square units of side `cap_side`)."""
 
     name: str
     kind: str
     nets: tuple[str, ...]
-    w: str
-    l: str
-    m: str
+    size: str
 
 
-def _fets(kind: str, w: str, l: str, *devices: tuple[str, str, str, str, str, str]) -> tuple[Row, ...]:
-    return tuple(Row(name, kind, (d, g, s, b), w, l, m) for name, d, g, s, b, m in devices)
+def _fets(group: str, *devices: tuple[str, str, str, str, str]) -> tuple[Row, ...]:
+    kind = NFET if OTA_GROUPS[group][0] == NFET_KIND else PFET
+    return tuple(Row(name, kind, (d, g, s, b), group) for name, d, g, s, b in devices)
 
 
 # The devices in netlist order.
 DEVICES: Final[tuple[Row, ...]] = (
     # bias: MB1 is the diode on IBIAS; MB2 mirrors it into the nMOS diode MB3; MB4 sinks that
     # current from the long pMOS diode MB5, whose gate is the cascode bias vcp
-    *_fets(PFET, "bias_p_w", "bias_p_l", ("XMB1", "IBIAS", "IBIAS", "VDD", "VDD", "mb1_m"),
-           ("XMB2", "nb", "IBIAS", "VDD", "VDD", "mb2_m")),
-    *_fets(NFET, "bias_n_w", "bias_n_l", ("XMB3", "nb", "nb", "VSS", "VSS", "mb3_m"),
-           ("XMB4", "vcp", "nb", "VSS", "VSS", "mb4_m")),
-    *_fets(PFET, "vcp_w", "vcp_l", ("XMB5", "vcp", "vcp", "VDD", "VDD", "vcp_m")),
+    *_fets("bias_p", ("XMB1", "IBIAS", "IBIAS", "VDD", "VDD"), ("XMB2", "nb", "IBIAS", "VDD", "VDD")),
+    *_fets("bias_n", ("XMB3", "nb", "nb", "VSS", "VSS"), ("XMB4", "vcp", "nb", "VSS", "VSS")),
+    *_fets("vcp", ("XMB5", "vcp", "vcp", "VDD", "VDD")),
     # nMOS cascode bias: MB7 (a bias_p unit group) feeds the long nMOS diode MB6 (node vcn)
-    *_fets(PFET, "bias_p_w", "bias_p_l", ("XMB7", "vcn", "IBIAS", "VDD", "VDD", "mb7_m")),
-    *_fets(NFET, "vcn_w", "vcn_l", ("XMB6", "vcn", "vcn", "VSS", "VSS", "vcn_m")),
+    *_fets("bias_p", ("XMB7", "vcn", "IBIAS", "VDD", "VDD")),
+    *_fets("vcn", ("XMB6", "vcn", "vcn", "VSS", "VSS")),
     # input stage: tail M0, pMOS pair M1/M2 (body VDD), nMOS diode loads M3/M4
-    *_fets(PFET, "bias_p_w", "bias_p_l", ("XM0", "tail", "IBIAS", "VDD", "VDD", "m0_m")),
-    *_fets(PFET, "in_w", "in_l", ("XM1", "d1", "INP", "tail", "VDD", "in_m"),
-           ("XM2", "d2", "INN", "tail", "VDD", "in_m")),
-    *_fets(NFET, "diode_n_w", "diode_n_l", ("XM3", "d1", "d1", "VSS", "VSS", "diode_n_m"),
-           ("XM4", "d2", "d2", "VSS", "VSS", "diode_n_m")),
+    *_fets("bias_p", ("XM0", "tail", "IBIAS", "VDD", "VDD")),
+    *_fets("in_pair", ("XM1", "d1", "INP", "tail", "VDD"), ("XM2", "d2", "INN", "tail", "VDD")),
+    *_fets("diode_n", ("XM3", "d1", "d1", "VSS", "VSS"), ("XM4", "d2", "d2", "VSS", "VSS")),
     # nMOS output mirrors M7/M8, steering M7B/M8B switched at their sources by M7C/M8C (INT),
     # both under the nMOS cascodes M7K/M8K (gate vcn)
-    *_fets(NFET, "out_n_w", "out_n_l", ("XM7", "k7", "d1", "VSS", "VSS", "out_n_m"),
-           ("XM8", "k8", "d2", "VSS", "VSS", "out_n_m")),
-    *_fets(NFET, "steer_n_w", "steer_n_l", ("XM7B", "k7", "d1", "s7", "VSS", "steer_n_m"),
-           ("XM8B", "k8", "d2", "s8", "VSS", "steer_n_m")),
-    *_fets(NFET, "sw_n_w", "sw_n_l", ("XM7C", "s7", "INT", "VSS", "VSS", "sw_n_m"),
-           ("XM8C", "s8", "INT", "VSS", "VSS", "sw_n_m")),
-    *_fets(NFET, "casc_n_w", "casc_n_l", ("XM7K", "OUTP", "vcn", "k7", "VSS", "casc_n_m"),
-           ("XM8K", "OUTN", "vcn", "k8", "VSS", "casc_n_m")),
+    *_fets("out_n", ("XM7", "k7", "d1", "VSS", "VSS"), ("XM8", "k8", "d2", "VSS", "VSS")),
+    *_fets("steer_n", ("XM7B", "k7", "d1", "s7", "VSS"), ("XM8B", "k8", "d2", "s8", "VSS")),
+    *_fets("sw_n", ("XM7C", "s7", "INT", "VSS", "VSS"), ("XM8C", "s8", "INT", "VSS", "VSS")),
+    *_fets("casc_n", ("XM7K", "OUTP", "vcn", "k7", "VSS"), ("XM8K", "OUTN", "vcn", "k8", "VSS")),
     # pMOS output sources M5/M6 (gate pc), steering M5B/M6B switched by M5C/M6C (INTB),
     # through the cascodes M5K/M6K (gate vcp)
-    *_fets(PFET, "out_p_w", "out_p_l", ("XM5", "k5", "pc", "VDD", "VDD", "out_p_m"),
-           ("XM6", "k6", "pc", "VDD", "VDD", "out_p_m")),
-    *_fets(PFET, "steer_p_w", "steer_p_l", ("XM5B", "k5", "pc", "s5", "VDD", "steer_p_m"),
-           ("XM6B", "k6", "pc", "s6", "VDD", "steer_p_m")),
-    *_fets(PFET, "sw_p_w", "sw_p_l", ("XM5C", "s5", "INTB", "VDD", "VDD", "sw_p_m"),
-           ("XM6C", "s6", "INTB", "VDD", "VDD", "sw_p_m")),
-    *_fets(PFET, "casc_w", "casc_l", ("XM5K", "OUTP", "vcp", "k5", "VDD", "casc_m"),
-           ("XM6K", "OUTN", "vcp", "k6", "VDD", "casc_m")),
+    *_fets("out_p", ("XM5", "k5", "pc", "VDD", "VDD"), ("XM6", "k6", "pc", "VDD", "VDD")),
+    *_fets("steer_p", ("XM5B", "k5", "pc", "s5", "VDD"), ("XM6B", "k6", "pc", "s6", "VDD")),
+    *_fets("sw_p", ("XM5C", "s5", "INTB", "VDD", "VDD"), ("XM6C", "s6", "INTB", "VDD", "VDD")),
+    *_fets("casc_p", ("XM5K", "OUTP", "vcp", "k5", "VDD"), ("XM6K", "OUTN", "vcp", "k6", "VDD")),
     # output reset to VCM in the az phase
-    *_fets(NFET, "reset_w", "reset_l", ("XM17", "OUTP", "AZ", "VCM", "VSS", "reset_m"),
-           ("XM18", "OUTN", "AZ", "VCM", "VSS", "reset_m")),
+    *_fets("reset", ("XM17", "OUTP", "AZ", "VCM", "VSS"), ("XM18", "OUTN", "AZ", "VCM", "VSS")),
     # dynamic CM detector: C3/C4 from the outputs to cmd, C5 cmd to VCM, C6 cmr to VCM
-    Row("XC3", CAP, ("OUTP", "cmd"), "cap_side", "cap_side", "nc3"),
-    Row("XC4", CAP, ("OUTN", "cmd"), "cap_side", "cap_side", "nc3"),
-    Row("XC5", CAP, ("cmd", "VCM"), "cap_side", "cap_side", "nc5"),
-    Row("XC6", CAP, ("cmr", "VCM"), "cap_side", "cap_side", "nc6"),
+    Row("XC3", CAP, ("OUTP", "cmd"), "nc3"),
+    Row("XC4", CAP, ("OUTN", "cmd"), "nc3"),
+    Row("XC5", CAP, ("cmd", "VCM"), "nc5"),
+    Row("XC6", CAP, ("cmr", "VCM"), "nc6"),
     # its reset to VCM in the az phase
-    *_fets(NFET, "cm_reset_w", "cm_reset_l", ("XM19", "cmd", "AZ", "VCM", "VSS", "cm_reset_m"),
-           ("XM20", "cmr", "AZ", "VCM", "VSS", "cm_reset_m")),
+    *_fets("cm_reset", ("XM19", "cmd", "AZ", "VCM", "VSS"), ("XM20", "cmr", "AZ", "VCM", "VSS")),
     # CM comparator: tail M11, M9 (gate cmd) / M10 (gate cmr), diodes M12/M15, M13 mirrors M12
-    *_fets(PFET, "bias_p_w", "bias_p_l", ("XM11", "tc", "IBIAS", "VDD", "VDD", "m11_m")),
-    *_fets(PFET, "cmp_w", "cmp_l", ("XM9", "d9", "cmd", "tc", "VDD", "m9_m"),
-           ("XM10", "d10", "cmr", "tc", "VDD", "m10_m")),
-    *_fets(NFET, "cm_mirror_w", "cm_mirror_l", ("XM12", "d9", "d9", "VSS", "VSS", "m12_m"),
-           ("XM15", "d10", "d10", "VSS", "VSS", "m15_m"),
-           ("XM13", "pc", "d9", "VSS", "VSS", "m13_m")),
+    *_fets("bias_p", ("XM11", "tc", "IBIAS", "VDD", "VDD")),
+    *_fets("cmp", ("XM9", "d9", "cmd", "tc", "VDD"), ("XM10", "d10", "cmr", "tc", "VDD")),
+    *_fets("cm_mirror", ("XM12", "d9", "d9", "VSS", "VSS"), ("XM15", "d10", "d10", "VSS", "VSS"),
+           ("XM13", "pc", "d9", "VSS", "VSS")),
     # pMOS reference MP (gate pc) with its cascode MPK (gate vcp): the diode that sets pc
-    *_fets(PFET, "ref_w", "ref_l", ("XMP", "kp", "pc", "VDD", "VDD", "ref_m")),
-    *_fets(PFET, "refk_w", "refk_l", ("XMPK", "pc", "vcp", "kp", "VDD", "refk_m")),
+    *_fets("ref", ("XMP", "kp", "pc", "VDD", "VDD")),
+    *_fets("refk", ("XMPK", "pc", "vcp", "kp", "VDD")),
 )
 
 
@@ -130,9 +114,16 @@ class Device:
 
 
 def devices(v: OtaVariant) -> tuple[Device, ...]:
-    """The devices of `v` in netlist order."""
-    return tuple(Device(r.name, MODEL[r.kind], r.nets, float(getattr(v, r.w)), float(getattr(v, r.l)),
-                        int(getattr(v, r.m))) for r in DEVICES)
+    """The devices of `v` in netlist order: a transistor's sizes from its group entry, a
+    capacitor's from cap_side and its count field."""
+    out = []
+    for r in DEVICES:
+        if r.kind == CAP:
+            out.append(Device(r.name, MODEL[CAP], r.nets, float(v.cap_side), float(v.cap_side), int(getattr(v, r.size))))
+        else:
+            g: FetGroup = getattr(v, r.size)
+            out.append(Device(r.name, g.model, r.nets, float(g.w), float(g.l), g.count(r.name)))
+    return tuple(out)
 
 
 def _num(x: float) -> str:

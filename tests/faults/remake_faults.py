@@ -97,7 +97,7 @@ Fault c3_open (the OTA's schematic form): CMFB capacitor C3 (OUTP to cmd) left o
 netlist, so the CM detector sees OUTN alone (a plate left floating instead would be a node
 with no DC path, which the benches refuse as ngspice's singular-matrix warning). The OTA's rows
 are run on the copy's schematic; tests/faults/ota_terms.toml names the row that must catch it.""", O,
- '    Row("XC3", CAP, ("OUTP", "cmd"), "cap_side", "cap_side", "nc3"),\n',
+ '    Row("XC3", CAP, ("OUTP", "cmd"), "nc3"),\n',
  '')
 BP='cuquad/cells/bandpass.py'
 make('bandpass_ci2_large', """

@@ -62,6 +62,11 @@ workers as the cores the process may run on (`nproc`, its CPU affinity: 2 under
 | `make test` | signoff of the branch, signoff of the OTA and of the band-pass biquad in the short form (`CELL=ota FORM=short`, `CELL=bandpass FORM=short`), the coefficient report, unmet, mypy, pytest on `JOBS` workers (pytest-xdist); then a table of each stage's wall and CPU seconds (`build/stages.tsv`, `python -m cuquad.stages`) |
 
 A variant is set on the command line: `.venv/bin/python -m cuquad.cells --out DIR --set sw_w=12 --set vcm=0.4`.
+The OTA's variant holds one sized entry per device group (`FetGroup`: kind, the unit's W and L,
+each device's count by instance name; `OTA_GROUPS` in `cuquad/variant.py` names the 20 groups and
+their devices), which the netlist reads and the drawing of the group is to read; a group is set
+part by part: `--cell ota --set in_pair.w=5 --set cmp.XM10=7 --set steer_n.m=40` (`.m` sets every
+device of the group). The two halves' devices (XM1/XM2, ...) must keep equal counts.
 
 The OTA: `make signoff CELL=ota` runs its generator (`python -m cuquad.cells --cell ota`), its
 schematic benches over the full cross of every `ota.*` row (tt, ss, ff x -20, 27, 85 C x 1.08,
@@ -413,7 +418,7 @@ machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 | folder | concern |
 |---|---|
 | `cuquad/pdk.py` | the kit: files, the library section a deck writes, layer numbers, design rules as named constants |
-| `cuquad/variant.py` | `BranchVariant`, `OtaVariant` and `BandpassVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
+| `cuquad/variant.py` | `BranchVariant`, `OtaVariant` (one `FetGroup` per device group) and `BandpassVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
 | `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit |
 | `cuquad/cells/` | `branch(variant)` returns netlist, GDS and LEF together; `ota(variant)` and `bandpass(variant)` their netlists (layouts: not built), from tables of devices and connections; `bandpass_hz.py` the biquad's H(z) with sympy from its charge equations |
 | `cuquad/clock.py` | the two phases `az` and `int`: 78 ns windows, 1 ns edges, gaps, the schedule of periods |
