@@ -275,6 +275,17 @@ LVTN_ENC_GATE: Final = 0.18  # lvtn.4b
 LVTN_W: Final = 0.38  # lvtn.1a
 LVTN_S: Final = 0.38  # lvtn.2
 LVTN_DIFF_S: Final = 0.235  # lvtn.3b, lvtn to diffusion outside it (Magic drc(full))
+# n-well (the pfet's body) and what the multi-finger FETs (cuquad.devices.fet) need besides
+NWELL_W: Final = 0.84  # nwell.1
+NWELL_S: Final = 1.27  # nwell.2a
+NWELL_ENC_PDIFF: Final = 0.18  # difftap.8 (Magic drc(full): diff/tap.8), n-well enclosure of p+ diffusion
+NWELL_ENC_NTAP: Final = 0.18  # difftap.10 (Magic drc(full): diff/tap.10), n-well enclosure of the n+ tap
+NDIFF_NWELL_S: Final = 0.34  # difftap.9 (Magic drc(full): diff/tap.9), n+ diffusion to n-well
+PTAP_NWELL_S: Final = 0.13  # difftap.11 (Magic drc(full): diff/tap.11), p+ tap to n-well
+LICON_POLY_DIFF_S: Final = 0.19  # licon.14 (Magic drc(full)), poly licon to diffusion
+LICON_POLY_PDIFF_S: Final = 0.235  # licon.9 + psdm.5a (Magic drc(full)), poly licon to p+ diffusion
+POLY_TAP_S: Final = 0.055  # poly.5 (Magic drc(full)), poly on field to a tap
+PFET_LVT_L_MIN: Final = 0.35  # poly.1b (Magic drc(full)), low-Vt pMOS gate length
 
 
 # ------------------------------------------------------------------ spacing across a cell's outline
@@ -305,6 +316,7 @@ SPACING_ACROSS: Final[dict[Layer, dict[str, float]]] = {
     NSDM: {"nsdm.1": SDM_S},
     PSDM: {"psdm.1": SDM_S},
     LVTN: {"lvtn.2": LVTN_S, "lvtn.3b": LVTN_DIFF_S},
+    NWELL: {"nwell.2a": NWELL_S, "difftap.9": NDIFF_NWELL_S, "difftap.11": PTAP_NWELL_S},
 }
 MARKER_LAYERS: Final[frozenset[Layer]] = frozenset({
     LI_PIN, LI_LABEL, MET1_PIN, MET1_LABEL, MET2_PIN, MET2_LABEL, MET3_PIN, MET3_LABEL,
