@@ -224,7 +224,8 @@ def _library(fets: list[Fet]) -> gdstk.Library:
 @pytest.mark.flow
 def test_flow_ota_groups_drc_lvs(tmp_path: Path) -> None:
     """Every group as its own top cell of one GDS (pins and labels on D, G, S, B), LVS of each
-    cell against the entry drawn with it; DRC of one top cell holding every group once, side by
+    cell against the entry drawn with it (a unit split into fingers also against its line
+    without `nf`, the form the OTA's netlist writes); DRC of one top cell holding every group once, side by
     side GAP apart (one KLayout and one Magic run; Magic's drc listall and KLayout's deep mode
     report markers inside the placed cells), each marker counted against its group."""
     groups = ota_groups()
@@ -253,6 +254,13 @@ def test_flow_ota_groups_drc_lvs(tmp_path: Path) -> None:
         ref.write_text(f.subckt())
         jobs.append((f.cell.name, ["lvs", "--gds", str(gds), "--cell", f.cell.name, "--netlist", str(ref),
                                    "--interface", str(iface), "--out", str(tmp_path / "lvs" / f.cell.name)]))
+        if f.spec.fingers_per_unit > 1:  # also the line as the OTA's netlist writes it, without nf
+            plain = tmp_path / f"{f.cell.name}_no_nf.spice"
+            plain.write_text(f.subckt().replace(f" nf={f.spec.fingers_per_unit}", "", 1))
+            assert "nf=" not in plain.read_text()
+            jobs.append((f.cell.name + "_no_nf", ["lvs", "--gds", str(gds), "--cell", f.cell.name, "--netlist",
+                                                  str(plain), "--interface", str(iface),
+                                                  "--out", str(tmp_path / "lvs" / (f.cell.name + "_no_nf"))]))
     with ThreadPoolExecutor(max_workers=jobs_per_test()) as pool:
         rcs = dict(zip([j[0] for j in jobs], pool.map(lambda j: _signoff(*j[1]), jobs)))
 
@@ -279,9 +287,12 @@ def test_flow_ota_groups_drc_lvs(tmp_path: Path) -> None:
                     f"dummies={s.dummies} gates={s.gate_sides} sd={s.sd_metal} "
                     f"DRC klayout={per_kl[g.cell]} magic={per_mg[g.cell]} "
                     f"LVS={lvs.get('final_result', lvs.get('error'))!r} property_errors={lvs.get('property_errors')}")
-        if not (rcs[g.cell] == 0 and lvs["ok"] is True and lvs.get("final_result") == PASS_TEXT
-                and lvs.get("property_errors") is False and lvs.get("unique") is True):
-            failures.append(f"LVS {g.cell}: rc {rcs[g.cell]}, {lvs.get('problems', lvs.get('error'))}")
+        for run in [g.cell] + ([g.cell + "_no_nf"] if s.fingers_per_unit > 1 else []):
+            p = tmp_path / "lvs" / run / "lvs.json"
+            r = json.loads(p.read_text()) if p.is_file() else {"ok": False, "error": "no lvs.json"}
+            if not (rcs[run] == 0 and r["ok"] is True and r.get("final_result") == PASS_TEXT
+                    and r.get("property_errors") is False and r.get("unique") is True):
+                failures.append(f"LVS {run}: rc {rcs[run]}, {r.get('problems', r.get('error'))}")
     print("\n".join(rows))
     assert rcs["drc"] == 0 and drc["ok"] is True, (drc.get("klayout_categories"), drc.get("magic_rules"))
     assert drc["klayout_errors"] == 0 and drc["magic_errors"] == 0

@@ -37,14 +37,15 @@ BSIM4 `nf`). Magic extracts every gate over the diffusion as its own device of w
 finger_w. The kit's netgen setup (sky130A_setup.tcl, section MOS transistors) makes S and D
 permutable, merges parallel devices with `l critical` and `w add`, compares W and L within 1 %
 and deletes `mult` and `nf` (with as, ad, ps, pd, sa, sb, sd, nrd, nrs) before comparing: the
-layout's parallel fingers sum to W x m, which is what the entry says, with or without `nf`.
+layout's parallel fingers sum to W x m, which is what the entry says, with or without `nf`
+(tests/test_fet.py runs LVS of each split group against both forms of its line).
 Dummies are devices too: their lines sit beside the device's in the same entry.
 """
 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from typing import Final, Literal
 
 import gdstk
@@ -416,7 +417,3 @@ def add_pins(f: Fet) -> None:
         b = f.terminals["B"].rect
         rect(f.cell, pdk.SUB_PIN, b)
         label(f.cell, pdk.SUB_LABEL, "B", (b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
-
-
-def with_finger_w(s: FetSpec, finger_w: float | None) -> FetSpec:
-    return replace(s, finger_w=finger_w)

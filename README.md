@@ -358,6 +358,18 @@ stale or other build fails the control.
   reference runs' schedules (only the measured int window ten times longer, the same history),
   the short form's conditions and samples, a Monte Carlo seed drawn twice giving the same circuit
   and the same sample in the short and both reference runs.
+- Multi-finger FET (`tests/test_fet.py`): refusals of off-grid sizes, L below 0.35 um, W below
+  the device minimum, W not a whole multiple of the finger width, bad kinds and counts, all raised
+  by `FetSpec` before anything is drawn; geometry read back from the drawn cell (gates counted as
+  poly over diffusion, their summed width W x m in grid steps, terminals, implants, the pfet's
+  n-well enclosure by difftap.8 and difftap.10); marked `flow`: each distinct (kind, W, L, m) of
+  the OTA's table (25 groups, the W=40/100/240 switches in 10 um fingers, options cycled over
+  dummies, gate sides and S/D metal) as a top cell of one GDS, LVS of each against the entry the
+  same call wrote, DRC of one top cell holding all of them (one KLayout and one Magic run, markers
+  counted per group); the strip licons one grid step closer to the gates than licon.11, which
+  Magic's drc(full) must report on licon.11 alone (the kit's KLayout deck has no licon.11 rule),
+  and the same device at the rule passing both; a GDS with the cell renamed, the gate pad
+  removed and a W=2 layout against a W=2.5 entry, each of which must fail.
 - Gates on made-up inputs: one case per term of each sign-off gate, failing only that term; every
   key of every section, row, cell and fault of the specification removed or changed in a copy of
   the table must make the comparison fail; worst-value picks in both orders.
@@ -414,12 +426,12 @@ machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 |---|---|
 | `cuquad/pdk.py` | the kit: files, the library section a deck writes, layer numbers, design rules as named constants |
 | `cuquad/variant.py` | `BranchVariant`, `OtaVariant` and `BandpassVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
-| `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit |
+| `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit; `fet.py` a multi-finger `nfet_01v8_lvt` / `pfet_01v8_lvt` (shared source and drain strips, dummies, body tap, the pfet's n-well) drawn together with its netlist entry from one `FetSpec` |
 | `cuquad/cells/` | `branch(variant)` returns netlist, GDS and LEF together; `ota(variant)` and `bandpass(variant)` their netlists (layouts: not built), from tables of devices and connections; `bandpass_hz.py` the biquad's H(z) with sympy from its charge equations |
 | `cuquad/clock.py` | the two phases `az` and `int`: 78 ns windows, 1 ns edges, gaps, the schedule of periods |
 | `benches/`, `cuquad/benches/` | ngspice decks with control scripts; the runner and parsers; `ota.py` the OTA's integrator, start-up and Monte Carlo benches, `ota_ac.py` its operating-point and AC benches for the cross-checks; `bandpass.py` the biquad's tones, THD and Monte Carlo benches, `tones.py` the per-tone, resonance and THD fits, `bandpass_ideal.py` the ideal-element model (verification only) and the response figure, `bandpass_xcheck.py` the cross-checks' readers and bands |
 | `cuquad/plot.py` | a small PNG writer (numpy, zlib) for the response figure |
-| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure |
+| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure; `draw_pieces.py` renders `fet_nfet.png` and `fet_pfet.png` (test layouts of `cuquad.devices.fet`) with KLayout's Python module |
 | `signoff/`, `cuquad/signoff/` | Magic Tcl and the DRC, LVS and extraction steps |
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
 | `views/` | hand-over views committed with the sources: `branch/branch.lef` (a test keeps it equal to the generated one) |
