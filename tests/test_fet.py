@@ -21,12 +21,12 @@ import pytest
 
 from conftest import ROOT, jobs_per_test
 from cuquad import pdk
-from cuquad.cells.ota import DEVICES, NFET, PFET
-from cuquad.devices.fet import Fet, FetSpec, add_pins, entry, fet
+from cuquad.cells.ota import DEVICES, NFET, PFET, ota_netlist
+from cuquad.devices.fet import Fet, FetSpec, add_pins, entry, fet, spec_of
 from cuquad.devices.geom import pin
 from cuquad.signoff.drc import parse_lyrdb, parse_magic_drc
 from cuquad.signoff.lvs import PASS_TEXT
-from cuquad.variant import OtaVariant
+from cuquad.variant import FetGroup, OtaVariant
 
 
 def units(x: float) -> int:
@@ -175,13 +175,14 @@ class Group:
 
 
 def ota_groups() -> list[Group]:
-    """Each distinct (kind, W, L, m) of the OTA's transistors, read from its table and the
-    default variant. A unit wider than 10 um is split into 10 um fingers (the W=40, 100 and
-    240 switches); the options cycle over the groups so that each is drawn for both kinds:
-    dummies 0, 1, 2; gate bars one side or both; S/D on met1 or met2."""
+    """Each distinct (kind, W, L, m) of the OTA's transistors, read from the default variant's
+    device groups (cuquad.variant.FetGroup, the entries its netlist reads). A unit wider than
+    10 um is split into 10 um fingers (the W=40, 100 and 240 switches); the options cycle over
+    the groups so that each is drawn for both kinds: dummies 0, 1, 2; gate bars one side or
+    both; S/D on met1 or met2."""
     v = OtaVariant()
-    keys = sorted({(r.kind, float(getattr(v, r.w)), float(getattr(v, r.l)), int(getattr(v, r.m)))
-                   for r in DEVICES if r.kind in (NFET, PFET)})
+    keys = sorted({(g.kind, float(g.w), float(g.l), g.count(d))
+                   for g in (getattr(v, n) for n in v.group_fields()) for d in g.devices()})
     out = []
     for i, (kind, w, l, m) in enumerate(keys):
         fw = None if w <= 10 else 10.0
@@ -191,12 +192,28 @@ def ota_groups() -> list[Group]:
     return out
 
 
+def test_the_entry_of_each_ota_device_is_its_netlist_line() -> None:
+    """Every transistor of the OTA: the FET piece's entry made from the variant's group entry
+    (spec_of, no dummies, no finger split) is the OTA netlist's line, character for character."""
+    v = OtaVariant()
+    lines = {ln.split()[0]: ln for ln in ota_netlist(v).splitlines() if ln.startswith("XM")}
+    rows = {r.name: r for r in DEVICES if r.kind in (NFET, PFET)}
+    assert set(lines) == set(rows) and len(rows) == 40
+    for name, r in rows.items():
+        spec = spec_of(v.group_of(name), name)
+        assert entry(spec, name, r.nets) == lines[name], name  # type: ignore[arg-type]
+    # and a changed group changes both
+    w = OtaVariant(in_pair=FetGroup("p", 5.0, 0.35, v.in_pair.m))
+    assert entry(spec_of(w.in_pair, "XM1"), "XM1", rows["XM1"].nets) in ota_netlist(w)  # type: ignore[arg-type]
+    assert entry(spec_of(w.in_pair, "XM1"), "XM1", rows["XM1"].nets) not in ota_netlist(v)  # type: ignore[arg-type]
+
+
 def test_ota_groups_cover_the_table() -> None:
     groups = ota_groups()
     specs = {(g.spec.kind, g.spec.w, g.spec.l, g.spec.m) for g in groups}
     v = OtaVariant()
-    assert ("n", 1.0, 0.35, v.casc_n_m) in specs  # the m=88 cascode
-    assert ("n", v.sw_n_w, 0.35, 1) in specs and ("p", v.sw_p_w, 0.35, 1) in specs
+    assert ("n", 1.0, 0.35, v.casc_n.count("XM7K")) in specs  # the m=88 cascode
+    assert ("n", v.sw_n.w, 0.35, 1) in specs and ("p", v.sw_p.w, 0.35, 1) in specs
     assert {g.spec.kind for g in groups} == {"n", "p"}
     split = [g for g in groups if g.spec.fingers_per_unit > 1]
     assert {g.spec.w for g in split} >= {100.0, 240.0}

@@ -52,6 +52,7 @@ import gdstk
 
 from cuquad import pdk
 from cuquad.devices.geom import Rect, count_fit, label, pin, rect
+from cuquad.variant import FetGroup
 
 Kind = Literal["n", "p"]
 MODELS: Final[dict[str, str]] = {"n": pdk.NFET_LVT, "p": pdk.PFET_LVT}
@@ -417,3 +418,15 @@ def add_pins(f: Fet) -> None:
         b = f.terminals["B"].rect
         rect(f.cell, pdk.SUB_PIN, b)
         label(f.cell, pdk.SUB_LABEL, "B", (b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
+
+
+# ------------------------------------------------------------------ a device of the OTA's variant
+def spec_of(group: FetGroup, device: str, finger_w: float | None = None, dummies: int = 0,
+            gate_sides: str = "one", sd_metal: str = "met1") -> FetSpec:
+    """The FetSpec of one device of an OTA device group (cuquad.variant.FetGroup): the
+    entry's kind, unit W and L and the device's count, which the OTA's netlist writes too
+    (cuquad.cells.ota), with the drawing's own choices (fingers, dummies, gate bars, S/D metal)
+    given here. Without dummies and finger split, `entry` writes the netlist's own line
+    (tests/test_fet.py compares them device by device)."""
+    return FetSpec(group.kind, float(group.w), float(group.l), group.count(device), finger_w=finger_w,
+                   dummies=dummies, gate_sides=gate_sides, sd_metal=sd_metal)
