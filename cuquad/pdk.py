@@ -323,3 +323,20 @@ def snap_up(x: float) -> float:
 
 def on_grid(x: float) -> bool:
     return abs(x / GRID - round(x / GRID)) < 1e-6
+
+
+# ------------------------------------------------------------------ rules of the via stack and the tap ring
+# (branch `pieces`: cuquad.devices.via, cuquad.devices.tapring). Kept in this one block so that
+# a merge with another branch adding rules stays easy. Values read from the kit's KLayout deck
+# `sky130A_mr.drc` where it has the rule, else from the drc(full) style of Magic's tech file.
+LI_AREA: Final = 0.0561  # li.6
+NWELL_W: Final = 0.84  # nwell.1
+NWELL_S: Final = 1.27  # nwell.2a
+NWELL_ENC_PDIFF: Final = 0.18  # diff/tap.8 (Magic drc(full))
+NWELL_ENC_NTAP: Final = 0.18  # diff/tap.10 (Magic drc(full))
+NDIFF_NWELL_S: Final = 0.34  # diff/tap.9, n-diffusion to n-well (Magic drc(full))
+PTAP_NWELL_S: Final = 0.13  # diff/tap.11, p-tap to n-well (Magic drc(full))
+TAP_AREA: Final = 0.07011  # nsd.10b / psd.10b, n-tap and p-tap area (Magic drc(full))
+SPACING_ACROSS[NWELL] = {"nwell.2a": NWELL_S, "diff/tap.9": NDIFF_NWELL_S, "diff/tap.11": PTAP_NWELL_S}
+SPACING_ACROSS[TAP] = {**SPACING_ACROSS[TAP], "diff/tap.11": PTAP_NWELL_S}
+SPACING_ACROSS[DIFF] = {**SPACING_ACROSS[DIFF], "diff/tap.9": NDIFF_NWELL_S}
