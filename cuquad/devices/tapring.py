@@ -53,7 +53,7 @@ def _grow(r: NmRect, d: int) -> NmRect:
     return (r[0] - d, r[1] - d, r[2] + d, r[3] + d)
 
 
-def _starts(a: int, b: int, size: int, space: int) -> list[int]:
+def starts(a: int, b: int, size: int, space: int) -> list[int]:
     """Cut starts of a centred row of as many cuts as fit in [a, b]; the start rounded down
     to the grid (so neither end comes closer than a and b)."""
     n = fit(b - a, 0, size, space)
@@ -134,11 +134,11 @@ class TapRing:
         size, space, ins = nm(size_um), nm(space_um), nm(CUT_INSET)
         b = self.bands()[side]
         if side in ("n", "s"):
-            xs = _starts(b[0] + ins, b[2] - ins, size, space)
-            ys = _starts(b[1] + ins, b[3] - ins, size, space)
+            xs = starts(b[0] + ins, b[2] - ins, size, space)
+            ys = starts(b[1] + ins, b[3] - ins, size, space)
         else:
-            xs = _starts(b[0] + ins, b[2] - ins, size, space)
-            ys = _starts(b[1] + space - ins, b[3] - space + ins, size, space)
+            xs = starts(b[0] + ins, b[2] - ins, size, space)
+            ys = starts(b[1] + space - ins, b[3] - space + ins, size, space)
         return [(x, y, x + size, y + size) for y in ys for x in xs]
 
 
