@@ -271,6 +271,19 @@ cross-checks, the mismatch-multiplier runs) stays on one worker, and a test's ow
 ngspice runs take its share of the cores (`jobs_per_test` in `tests/conftest.py`). At its end
 pytest prints the tests and files that took the most CPU (children included).
 
+The drawn pieces (`tests/test_via.py`, `tests/test_tapring.py`, `tests/test_pattern.py`): the
+via stack's and the tap ring's refusals raise before anything is drawn; cut counts are checked
+against a formula in the test with the rule values written there, with enclosures, spacings, the
+ring's edges, closed corners, implant and well. Marked `flow`, each writes its test cells into one
+GDS under pytest's tmp_path and runs `python -m cuquad.signoff drc` once per cell: the ten via
+stack pairs, a p+ ring around an n+ diode and an n+ ring with its well around a p+ diode (and two
+more rings) at zero in both tools; each one-level stack with its cuts 5 nm closer than the rule
+fails on that level's KLayout spacing category alone (ct.2, via.2, via2.2, via3.2; Magic reads a
+cut array as one contact area and does not flag it); the p+ ring 5 nm inside difftap.3 fails on
+difftap.3 in KLayout and diff/tap.3 in Magic; a li to met3 stack without its met2 and an n+ ring
+without its well fail (the latter on Magic's diff/tap.10; the KLayout deck has no n-well enclosure
+rule of taps).
+
 The controls. A fault, break or planted case counts only against a control that passes: the same
 checks on the unpatched design. The flow run before the tests has made those checks on that
 design in `build/<cell>` (LVS, DRC and results of the branch in the full form, the OTA's and the
@@ -414,12 +427,12 @@ machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 |---|---|
 | `cuquad/pdk.py` | the kit: files, the library section a deck writes, layer numbers, design rules as named constants |
 | `cuquad/variant.py` | `BranchVariant`, `OtaVariant` and `BandpassVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
-| `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit |
+| `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit; `via.py` a via stack between any two of li, met1..met4; `tapring.py` a p+ or n+ tap ring (the n+ one in an n-well it draws) around a region; `pattern.py` matched placement from a pattern such as `ABBA` or `AB BA` (slots, counts, centroids; no drawing) |
 | `cuquad/cells/` | `branch(variant)` returns netlist, GDS and LEF together; `ota(variant)` and `bandpass(variant)` their netlists (layouts: not built), from tables of devices and connections; `bandpass_hz.py` the biquad's H(z) with sympy from its charge equations |
 | `cuquad/clock.py` | the two phases `az` and `int`: 78 ns windows, 1 ns edges, gaps, the schedule of periods |
 | `benches/`, `cuquad/benches/` | ngspice decks with control scripts; the runner and parsers; `ota.py` the OTA's integrator, start-up and Monte Carlo benches, `ota_ac.py` its operating-point and AC benches for the cross-checks; `bandpass.py` the biquad's tones, THD and Monte Carlo benches, `tones.py` the per-tone, resonance and THD fits, `bandpass_ideal.py` the ideal-element model (verification only) and the response figure, `bandpass_xcheck.py` the cross-checks' readers and bands |
 | `cuquad/plot.py` | a small PNG writer (numpy, zlib) for the response figure |
-| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure |
+| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure; `piece_via.png` and `piece_tapring.png` a li to met4 via stack and an n+ tap ring with its well, drawn by `draw_pieces_via_ring.py` (run it with `.venv/bin/python`; it renders with the KLayout module of `$PYTHON_EXE`) |
 | `signoff/`, `cuquad/signoff/` | Magic Tcl and the DRC, LVS and extraction steps |
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
 | `views/` | hand-over views committed with the sources: `branch/branch.lef` (a test keeps it equal to the generated one) |
