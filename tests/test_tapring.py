@@ -196,3 +196,15 @@ def test_flow_n_ring_without_its_well_fails(ring_gds: Path, tmp_path: Path) -> N
     assert data["ok"] is False
     assert data["magic_rules"].get("N-well overlap of N-tap < 0.18um (diff/tap.10)", 0) > 0
     print(f"n+ ring without its well: KLayout {data['klayout_categories']}, Magic {data['magic_rules']}")
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_every_layer_drawn_has_its_spacing_across_cells(kind: str) -> None:
+    """pdk.SPACING_ACROSS holds every layer the ring draws (cuquad.cells.view.abut_halo refuses a
+    layer without an entry)."""
+    from cuquad.cells.view import abut_halo
+    cell = gdstk.Cell("r")
+    tapring.tap_ring(cell, REGION, kind)
+    layers = {(p.layer, p.datatype) for p in cell.polygons}
+    assert layers <= set(pdk.SPACING_ACROSS)
+    assert abut_halo(layers).width > 0

@@ -152,3 +152,15 @@ def test_flow_stack_without_its_middle_metal_fails(via_gds: Path, tmp_path: Path
     assert data["ok"] is False
     assert set(data["klayout_categories"]) == {"m2.4_a", "via2.4_a"}  # via1 and via2 not in met2
     assert data["magic_errors"] > 0
+
+
+def test_every_layer_drawn_has_its_spacing_across_cells() -> None:
+    """pdk.SPACING_ACROSS holds every layer a via stack draws (cuquad.cells.view.abut_halo
+    refuses a layer without an entry)."""
+    from cuquad import pdk
+    from cuquad.cells.view import abut_halo
+    cell = gdstk.Cell("v")
+    via.via_stack(cell, "li", "met4", RECT)
+    layers = {(p.layer, p.datatype) for p in cell.polygons}
+    assert layers <= set(pdk.SPACING_ACROSS)
+    assert abut_halo(layers).width > 0
