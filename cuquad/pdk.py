@@ -297,8 +297,8 @@ PFET_LVT_L_MIN: Final = 0.35  # poly.1b (Magic drc(full)), low-Vt pMOS gate leng
 # (cuquad.cells.view.abut_halo). Layers that only mark shapes drawn on another layer (pins,
 # labels, the substrate pin) or the outline itself have no spacing rule of their own.
 SPACING_ACROSS: Final[dict[Layer, dict[str, float]]] = {
-    DIFF: {"difftap.3": DIFF_S, "poly.4": POLY_DIFF_S, "lvtn.3b": LVTN_DIFF_S},
-    TAP: {"difftap.3": DIFF_TAP_S, "lvtn.3b": LVTN_DIFF_S},
+    DIFF: {"difftap.3": DIFF_S, "poly.4": POLY_DIFF_S, "lvtn.3b": LVTN_DIFF_S, "difftap.9": NDIFF_NWELL_S},
+    TAP: {"difftap.3": DIFF_TAP_S, "lvtn.3b": LVTN_DIFF_S, "difftap.11": PTAP_NWELL_S},
     POLY: {"poly.2": POLY_S, "poly.4": POLY_DIFF_S},
     LICON: {"licon.2": LICON_S, "licon.4": LICON_NPC_S},
     NPC: {"npc.2": NPC_S, "licon.4": LICON_NPC_S},
@@ -335,3 +335,11 @@ def snap_up(x: float) -> float:
 
 def on_grid(x: float) -> bool:
     return abs(x / GRID - round(x / GRID)) < 1e-6
+
+
+# ------------------------------------------------------------------ rules of the via stack and the tap ring
+# (cuquad.devices.via, cuquad.devices.tapring; the n-well rules they use are with the others
+# above). Values read from the kit's KLayout deck `sky130A_mr.drc` where it has the rule, else
+# from the drc(full) style of Magic's tech file.
+LI_AREA: Final = 0.0561  # li.6
+TAP_AREA: Final = 0.07011  # nsd.10b / psd.10b, n-tap and p-tap area (Magic drc(full))
