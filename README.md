@@ -266,6 +266,50 @@ capm.2b (met3 bottom plates 1.2 um apart) and capm.2b_a (a bottom plate to other
 Two copies abutted in any orientation are then at least 1.2 um apart on every layer, which
 keeps every spacing rule of the kit's decks, implants (0.38 um) and capm (0.84 um) included.
 
+## Drawn pieces (issue 14)
+
+The OTA's layout is to be composed of drawn pieces, each a typed function of its sizes that
+returns its shapes and named terminals, with the rules read from `cuquad/pdk.py`:
+
+- `cuquad.devices.fet`: a multi-finger `nfet_01v8_lvt` or `pfet_01v8_lvt` from one `FetSpec`
+  (kind, unit W and L, count m, finger width, dummies at each end, gate bars on one or both
+  sides, source and drain on met1 or met2). Fingers share their source and drain strips
+  (S D S D ...); each dummy's gate and outer strip are tied to the body; the body tap runs
+  along the row, p+ in the substrate for the nfet, n+ in the n-well the pfet is drawn in. The
+  same call gives the netlist entry (`W L [nf] m=N mult=N`, one line per dummy), so LVS compares
+  the drawing with its own numbers; `spec_of` takes a device of the OTA variant's group entry,
+  and for every one of the OTA's 40 transistors the entry so made is the OTA netlist's own line
+  (`tests/test_fet.py`).
+- `cuquad.devices.via`: a via stack between any two of li, met1..met4 filling a rectangle.
+- `cuquad.devices.tapring`: a p+ tap ring around a region, or an n+ ring in the n-well it draws.
+- `cuquad.devices.pattern`: matched placement patterns (`ABBA`, `ABAB`, `AB BA`), their slots,
+  counts and centroids, and the one-line text a cell's report prints; the drawing of a pattern
+  with FETs is `cuquad.devices.matched` where built (see the unmet list of the closing note).
+
+Every device group of the OTA's table (25 distinct kind, W, L and count, both types, the W=40,
+100 and 240 switches split into 10 um fingers, the m=88 cascode in one row) is drawn as a test
+layout by `tests/test_fet.py`: both DRCs at zero (KLayout and Magic over one top cell holding
+every group) and LVS "Circuits match uniquely" with no property errors against its entry, each
+group its own run (run of 2026-12-18 04:51 UTC, commit 8f70ac5, `pytest -n 3 tests/test_fet.py`;
+44 s of CPU for the 25 groups). One case draws the strip contacts one 5 nm step inside licon.11
+and must fail Magic on that rule (the kit's KLayout deck has no licon.11 rule) while the case at
+the rule passes. The via stacks (all 10 pairs) and both ring kinds pass both DRCs at zero; cuts
+5 nm closer than ct.2, via.2, via2.2, via3.2 fail KLayout on that rule (Magic reads a row of
+cuts as one contact area and does not flag it), a ring 5 nm inside difftap.3 fails both, and an
+n+ ring without its well fails Magic's diff/tap.10 (run of 2026-12-18 04:50 UTC, commit
+af46882).
+
+| nfet W=1 L=0.35 m=6, one dummy at each end, gate bars both sides, S/D on met1 | pfet W=2 L=0.5 m=4, one dummy at each end, gate bar one side, S/D on met2, in its n-well |
+|---|---|
+| ![nfet](docs/fet_nfet.png) | ![pfet](docs/fet_pfet.png) |
+
+| via stack, li to met4 | n+ tap ring with its n-well |
+|---|---|
+| ![via](docs/piece_via.png) | ![ring](docs/piece_tapring.png) |
+
+The pictures are drawn from the GDS by KLayout's Python module (`docs/draw_pieces.py`,
+`docs/draw_pieces_via_ring.py`, run with `.venv/bin/python`).
+
 ## Tests
 
 `make test` runs the flow, the unmet list, `mypy --strict` over `cuquad` and `tests`, and pytest.
