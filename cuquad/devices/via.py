@@ -198,3 +198,24 @@ def draw(cell: gdstk.Cell, via: Via) -> ViaShapes:
 def via_stack(cell: gdstk.Cell, bottom: str, top: str, r: Rect) -> ViaShapes:
     """`draw(cell, Via(bottom, top, r))`: checks, then draws."""
     return draw(cell, Via(bottom, top, r))
+
+
+def lift(cell: gdstk.Cell, r: Rect, from_layer: str, to_layer: str,
+         through: tuple[str, ...] = ()) -> tuple[ViaShapes, ...]:
+    """Lift a terminal drawn on metal `from_layer` to metal `to_layer` over the rectangle `r`
+    (which overlaps, or is, the terminal's shape): one via stack from `from_layer` to the first
+    layer of `through`, one from there to the next, ..., the last one to `to_layer`, all over
+    `r`; with `through` empty, one stack from `from_layer` to `to_layer`. The layers must go up
+    strictly (from_layer, *through, to_layer in the order li, met1, ..., met4); every stack is
+    checked (a `Via` made for each) before anything is drawn. Returns what each stack drew,
+    lowest first."""
+    chain = (from_layer, *through, to_layer)
+    for name in chain:
+        if name not in METALS:
+            raise ValueError(f"lift: layer {name!r} is not one of {', '.join(METALS)}")
+    idx = [METALS.index(name) for name in chain]
+    if any(b <= a for a, b in zip(idx, idx[1:])):
+        raise ValueError(f"lift: layers {' -> '.join(chain)} do not go up strictly "
+                         f"(order {', '.join(METALS)})")
+    vias = tuple(Via(a, b, r) for a, b in zip(chain, chain[1:]))
+    return tuple(draw(cell, v) for v in vias)
