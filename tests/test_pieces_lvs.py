@@ -12,7 +12,11 @@ Cells, all in one GDS under pytest's tmp_path (flat: the FET's shapes are copied
   well: one n-well, the body B);
 - `n_no_stack`: `n_good` with S's met2->met4 stack left out (its met4 pin shape kept);
 - `n_ring_apart`, `p_ring_apart`: the good cells without the met1 strap between the ring and
-  the FET's B bar;
+  the FET's B bar; the ring's tap still reaches B through the substrate (p+ ring, nfet) or
+  through the one n-well that holds the FET's well (n+ ring, pfet), so these are not a
+  separate net and LVS matches (the tests say so; see test_flow_ring_apart_*);
+- `p_well_apart`: `p_ring_apart` with the ring's well cut to a band around its tap, apart from
+  the FET's own well: the ring, and B's pin on it, a separate net;
 - `n_no_met2`: `n_good` with the met2 of D's met1->met3 stack taken out (DRC only).
 
 Marked `flow`: both DRCs (`python -m cuquad.signoff drc`) of the two good cells and of
@@ -61,9 +65,11 @@ class Piece:
 
 
 def compose(lib: gdstk.Library, name: str, kind: str, *, strap: bool = True,
-            skip_stack: str | None = None) -> Piece:
+            skip_stack: str | None = None, well_band: bool = False) -> Piece:
     """Draw the test cell `name` (see the module's text). `strap` False leaves the ring's met1
-    apart from the FET's B bar; `skip_stack` "S" leaves out S's met2->met4 stack."""
+    apart from the FET's B bar; `skip_stack` "S" leaves out S's met2->met4 stack; `well_band`
+    (kind "p") replaces the n+ ring's well by a band around the ring's tap (0.18 past both of its
+    edges, diff/tap.10), which leaves the FET's own well 0.09 um inside it, a well apart."""
     spec = SPECS[kind]
     f = fet(spec, cell_name=f"{name}_fet")
     cell = lib.new_cell(name)
@@ -94,6 +100,17 @@ def compose(lib: gdstk.Library, name: str, kind: str, *, strap: bool = True,
     region: Rect = (_s(bb[0][0]), _s(bb[0][1]), _s(bb[1][0]), _s(bb[1][1]))
     ring = tapring.TapRing(region, kind="p" if kind == "n" else "n")
     shapes = tapring.draw(cell, ring)
+    if well_band:
+        assert kind == "p" and shapes.well is not None
+        for p in [p for p in cell.polygons if (p.layer, p.datatype) == pdk.NWELL
+                  and tuple(_s(v) for xy in p.bounding_box() for v in xy) == shapes.well]:
+            cell.remove(p)
+        w, t = pdk.NWELL_ENC_NTAP, shapes.tap_inner
+        o = shapes.well
+        i = (_s(t[0] + w), _s(t[1] + w), _s(t[2] - w), _s(t[3] - w))
+        for r in ((o[0], o[1], o[2], i[1]), (o[0], i[3], o[2], o[3]), (o[0], i[1], i[0], i[3]),
+                  (i[2], i[1], o[2], i[3])):
+            rect(cell, pdk.NWELL, r)
     # the ring's implant hole (the region grown by nsd.5a/psd.5a) filled: the body tap's
     # implant across the hole from its bottom to the tap's implant edge, the channel's above
     e = pdk.SDM_ENC_DIFF
@@ -222,6 +239,7 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> dict[str, tuple[int, dict[
         "n_no_stack": compose(lib, "n_no_stack", "n", skip_stack="S"),
         "n_ring_apart": compose(lib, "n_ring_apart", "n", strap=False),
         "p_ring_apart": compose(lib, "p_ring_apart", "p", strap=False),
+        "p_well_apart": compose(lib, "p_well_apart", "p", strap=False, well_band=True),
     }
     garbled = compose(lib, "n_no_met2", "n")
     assert remove_met2_of(garbled.cell, garbled.lifts["D"][0]) == 1
@@ -284,3 +302,25 @@ def test_flow_level_missing_fails_drc(runs: dict[str, tuple[int, dict[str, Any]]
     assert drc["klayout_complete"] is True and drc["magic_complete"] is True
     assert set(drc["klayout_categories"]) >= {"m2.4_a", "via2.4_a"}, drc["klayout_categories"]
     assert drc["magic_errors"] > 0
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("cell", ["n_ring_apart", "p_ring_apart"])
+def test_flow_ring_apart_in_one_body_still_matches(runs: dict[str, tuple[int, dict[str, Any]]], cell: str) -> None:
+    """The ring's met1 not strapped to the FET's B bar: the p+ ring and the nfet's p+ tap both
+    sit in the substrate, which Magic extracts as one node; the n+ ring's well holds the pfet's
+    well, one n-well. The ring is not a separate net in either, and LVS matches, as for the
+    strapped cells. (A break between the ring and B that LVS sees needs the bodies apart:
+    test_flow_ring_in_its_own_well_fails_lvs.)"""
+    assert _lvs_passes(*runs[f"lvs:{cell}"]), runs[f"lvs:{cell}"][1].get("problems")
+
+
+@pytest.mark.flow
+def test_flow_ring_in_its_own_well_fails_lvs(runs: dict[str, tuple[int, dict[str, Any]]]) -> None:
+    """The n+ ring in a well of its own (a band around its tap) and not strapped to the pfet's B
+    bar: B's pin on the ring is a net apart from the pfet's body; LVS must fail while p_good
+    passes."""
+    assert _lvs_passes(*runs["lvs:p_good"])
+    rc, lvs = runs["lvs:p_well_apart"]
+    assert rc == 1 and lvs["ok"] is False, lvs
+    assert lvs["pins_ok"] is False or lvs["unique"] is False, lvs.get("problems")
