@@ -44,6 +44,9 @@ from cuquad.devices.fet import FetSpec, fet
 from cuquad.devices.geom import Rect, label, pin, rect
 from cuquad.signoff.lvs import PASS_TEXT
 
+# the flow tests share one set of runs (the module's fixture): one worker under pytest-xdist
+pytestmark = pytest.mark.xdist_group("pieces_lvs")
+
 SPECS = {"n": FetSpec("n", 1.0, 0.35, m=4), "p": FetSpec("p", 1.0, 0.35, m=4)}
 STACK = 0.6  # um, side of each stack's rectangle: holds every level's cuts and m3.6/m4.4a
 SHIFT = 0.3  # um, D's met3->met4 stack shifted right along D's met3 by this much
@@ -181,9 +184,9 @@ def test_lift_draws_each_stack() -> None:
     via.via_stack(one, "met1", "met4", (0.0, 0.0, 0.6, 0.6))
     # the same cuts as one stack met1 -> met4 (met2 drawn once more)
     cut_layers = {pdk.VIA1, pdk.VIA2, pdk.VIA3}
-    key = sorted((p.layer, p.datatype, tuple(map(tuple, p.points.tolist())))
+    key = sorted((p.layer, p.datatype, tuple(_s(v) for xy in p.bounding_box() for v in xy))
                  for p in cell.polygons if (p.layer, p.datatype) in cut_layers)
-    key1 = sorted((p.layer, p.datatype, tuple(map(tuple, p.points.tolist())))
+    key1 = sorted((p.layer, p.datatype, tuple(_s(v) for xy in p.bounding_box() for v in xy))
                   for p in one.polygons if (p.layer, p.datatype) in cut_layers)
     assert key == key1 and len(key) > 0
 
