@@ -303,7 +303,7 @@ def test_flow_level_missing_fails_drc(runs: dict[str, tuple[int, dict[str, Any]]
     rc, drc = runs["drc:n_no_met2"]
     assert rc == 1 and drc["ok"] is False
     assert drc["klayout_complete"] is True and drc["magic_complete"] is True
-    assert set(drc["klayout_categories"]) >= {"m2.4_a", "via2.4_a"}, drc["klayout_categories"]
+    assert set(drc["klayout_categories"]) == {"m2.4_a", "via2.4_a"}, drc["klayout_categories"]
     assert drc["magic_errors"] > 0
 
 

@@ -12,6 +12,9 @@ Lengths are computed in integer nanometres, so no rounding decides a count. A re
 5 nm grid, one in which a level holds no cut, one below a metal's minimum area, and an unknown
 or identical pair of layers are refused with ValueError when the `Via` is made, before
 anything is drawn.
+
+`lift` draws a chain of stacks over one rectangle (li to met1 to met3, say), each stack checked
+before the first is drawn; tests/test_pieces_lvs.py lifts a FET's terminals to met4 with it.
 """
 
 from __future__ import annotations

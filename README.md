@@ -289,6 +289,21 @@ difftap.3 in KLayout and diff/tap.3 in Magic; a li to met3 stack without its met
 without its well fail (the latter on Magic's diff/tap.10; the KLayout deck has no n-well enclosure
 rule of taps).
 
+The pieces together under LVS (`tests/test_pieces_lvs.py`): an `nfet_01v8_lvt` W=1 L=0.35 m=4
+inside a p+ tap ring, and the same `pfet_01v8_lvt` inside an n+ ring whose well holds the FET's,
+each ring's south met1 strapped to the FET's B bar and carrying B's pin (and, for the nfet, the
+substrate's label B); D lifted met1 to met3 then met3 to met4 (the second stack shifted along
+met3), G met1 to met4 in one stack, S met1 to met2 then met2 to met4 (`via.lift`), each ending
+in a met4 pin. Each cell is compared by LVS with the FET's `entry()` in `.subckt <cell> D G S B`
+(unique match, no property errors, pins), and passes both DRCs at zero. On copies: S's met2 to
+met4 stack left out (its met4 pin joined to nothing) fails LVS on the pins and the unique match;
+the n+ ring in a well of its own (a band around its tap) and not strapped fails LVS the same
+way; D's met1 to met3 stack without its met2 fails DRC (KLayout m2.4_a, via2.4_a; Magic
+met2.5 - met2.4 and via2.4a - via2.4). The rings merely left unstrapped are not a separate net and LVS matches:
+the p+ ring and the nfet's p+ tap both lie in the substrate, one node to Magic (the nfet's body
+is that node in the extracted netlist), and the n+ ring's well holds the pfet's well. The tests
+say so rather than expect a failure. One GDS, three DRC and six LVS runs, about 25 s of CPU.
+
 The controls. A fault, break or planted case counts only against a control that passes: the same
 checks on the unpatched design. The flow run before the tests has made those checks on that
 design in `build/<cell>` (LVS, DRC and results of the branch in the full form, the OTA's and the
@@ -444,7 +459,7 @@ machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 |---|---|
 | `cuquad/pdk.py` | the kit: files, the library section a deck writes, layer numbers, design rules as named constants |
 | `cuquad/variant.py` | `BranchVariant`, `OtaVariant` (one `FetGroup` per device group) and `BandpassVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
-| `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit; `fet.py` a multi-finger `nfet_01v8_lvt` / `pfet_01v8_lvt` (shared source and drain strips, dummies, body tap, the pfet's n-well) drawn together with its netlist entry from one `FetSpec` (`spec_of` reads it from the OTA variant's group entry); `via.py` a via stack between any two of li, met1..met4; `tapring.py` a p+ or n+ tap ring (the n+ one in an n-well it draws) around a region; `pattern.py` matched placement from a pattern such as `ABBA` or `AB BA` (slots, counts, centroids; no drawing) |
+| `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit; `fet.py` a multi-finger `nfet_01v8_lvt` / `pfet_01v8_lvt` (shared source and drain strips, dummies, body tap, the pfet's n-well) drawn together with its netlist entry from one `FetSpec` (`spec_of` reads it from the OTA variant's group entry); `via.py` a via stack between any two of li, met1..met4 (`lift`: a terminal lifted through one or more stacks); `tapring.py` a p+ or n+ tap ring (the n+ one in an n-well it draws) around a region; `pattern.py` matched placement from a pattern such as `ABBA` or `AB BA` (slots, counts, centroids; no drawing) |
 | `cuquad/cells/` | `branch(variant)` returns netlist, GDS and LEF together; `ota(variant)` and `bandpass(variant)` their netlists (layouts: not built), from tables of devices and connections; `bandpass_hz.py` the biquad's H(z) with sympy from its charge equations |
 | `cuquad/clock.py` | the two phases `az` and `int`: 78 ns windows, 1 ns edges, gaps, the schedule of periods |
 | `benches/`, `cuquad/benches/` | ngspice decks with control scripts; the runner and parsers; `ota.py` the OTA's integrator, start-up and Monte Carlo benches, `ota_ac.py` its operating-point and AC benches for the cross-checks; `bandpass.py` the biquad's tones, THD and Monte Carlo benches, `tones.py` the per-tone, resonance and THD fits, `bandpass_ideal.py` the ideal-element model (verification only) and the response figure, `bandpass_xcheck.py` the cross-checks' readers and bands |
