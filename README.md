@@ -297,7 +297,12 @@ the rule passes. The via stacks (all 10 pairs) and both ring kinds pass both DRC
 5 nm closer than ct.2, via.2, via2.2, via3.2 fail KLayout on that rule (Magic reads a row of
 cuts as one contact area and does not flag it), a ring 5 nm inside difftap.3 fails both, and an
 n+ ring without its well fails Magic's diff/tap.10 (run of 2026-12-18 04:50 UTC, commit
-af46882).
+af46882). Composed (`tests/test_pieces_lvs.py`): an nfet and a pfet (W=1 L=0.35 m=4) in a tap
+ring strapped to B, D, G and S lifted to met4 pins through stacks (`via.lift`), pass both DRCs
+at zero and LVS against the FET's entry; S's met2-to-met4 stack left out fails LVS, met2 taken
+out of a met1-to-met3 stack fails both DRCs. A ring left unstrapped still matches: the p+ ring
+and the nfet's tap share the substrate and the n+ ring's well covers the pfet's, so the layout
+is connected; a ring in a well of its own, unstrapped, fails LVS (commit b344fdf).
 
 | nfet W=1 L=0.35 m=6, one dummy at each end, gate bars both sides, S/D on met1 | pfet W=2 L=0.5 m=4, one dummy at each end, gate bar one side, S/D on met2, in its n-well |
 |---|---|
