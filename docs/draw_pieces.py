@@ -1,8 +1,10 @@
 """Pictures of the drawn pieces: one nfet and one pfet test layout of cuquad.devices.fet (the
-same drawing the flow tests sign off, with pins and labels on D, G, S, B), rendered from a GDS
-file with the KLayout Python module in batch mode, colours from the kit's layer properties file.
+same drawing the flow tests sign off, with pins and labels on D, G, S, B), and the OTA's input
+pair XM1/XM2 (group in_pair) in the matched placement "ABBA" of cuquad.devices.matched (the
+drawing tests/test_matched.py signs off), rendered from a GDS file with the KLayout Python
+module in batch mode, colours from the kit's layer properties file.
 
-    .venv/bin/python docs/draw_pieces.py            # writes docs/fet_nfet.png, docs/fet_pfet.png
+    .venv/bin/python docs/draw_pieces.py    # writes docs/fet_nfet.png, docs/fet_pfet.png, docs/matched_in_pair.png
 
 The GDS is written to a temporary folder (never into the tree); the rendering runs in
 `$PYTHON_EXE` (default /opt/eda/bin/python, which has `klayout.db` and `klayout.lay`), called
@@ -23,6 +25,10 @@ PICTURES = {
     "fet_nfet": ("n", 1.0, 0.35, 6, None, 1, "both", "met1"),
     "fet_pfet": ("p", 2.0, 0.5, 4, None, 1, "one", "met2"),
 }
+# matched placements: cell -> (OTA group, its devices, pattern)
+MATCHED = {
+    "matched_in_pair": ("in_pair", ("XM1", "XM2"), "ABBA"),
+}
 SIZE = (1200, 700)  # pixels
 
 
@@ -31,7 +37,10 @@ def draw(gds: Path) -> None:
     sys.path.insert(0, str(HERE.parent))
     import gdstk
 
+    from cuquad.cells.ota import DEVICES
     from cuquad.devices.fet import FetSpec, add_pins, fet
+    from cuquad.devices.matched import from_group, matched
+    from cuquad.variant import OtaVariant
 
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     for name, (kind, w, l, m, fw, nd, sides, metal) in PICTURES.items():
@@ -39,6 +48,14 @@ def draw(gds: Path) -> None:
                 cell_name=name)
         add_pins(f)
         lib.add(f.cell)
+    nets = {r.name: r.nets for r in DEVICES}
+    v = OtaVariant()
+    for name, (group, names, pattern) in MATCHED.items():
+        devices = [from_group(getattr(v, group), n, (nets[n][0], nets[n][1], nets[n][2], nets[n][3]))
+                   for n in names]
+        m = matched(devices, pattern, cell_name=name)
+        print(m.report)
+        lib.add(m.cell)
     lib.write_gds(str(gds))
 
 
@@ -71,7 +88,7 @@ def main(argv: list[str]) -> int:
     with tempfile.TemporaryDirectory() as tmp:
         gds = Path(tmp) / "pieces.gds"
         draw(gds)
-        for cell in PICTURES:
+        for cell in [*PICTURES, *MATCHED]:
             png = HERE / f"{cell}.png"
             subprocess.run([python, str(Path(__file__).resolve()), "--render", str(gds), cell, str(png)],
                            check=True)
