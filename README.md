@@ -388,6 +388,21 @@ stale or other build fails the control.
   Magic's drc(full) must report on licon.11 alone (the kit's KLayout deck has no licon.11 rule),
   and the same device at the rule passing both; a GDS with the cell renamed, the gate pad
   removed and a W=2 layout against a W=2.5 entry, each of which must fail.
+- Matched placement (`tests/test_matched.py`): refusals (a letter that names no device, a device
+  without a unit, slot counts not in the devices' count ratio or a count the slots cannot hold in
+  whole units, one device or four, names twice, different kind, L, unit W or body net, two source
+  nets other than the body); the report line and the entry (device lines as `fet.entry` writes
+  them, one line per dummy slot); the slot order read back from the drawn cell (each diffusion a
+  slot, its gates counted, its device from the D and G tracks its via1s land on) equal to the
+  pattern's, for every case below and for "BAAB"; marked `flow`: the OTA's in_pair in "ABBA" and
+  in "AB BA" (two rows), diode_n "ABBA", out_n "ABBAABBA" and cm_mirror (XM12/XM15/XM13, 2:6:9
+  units in a 17-slot mirror-symmetric row) each a top cell of one GDS, with in_pair "ABBA" drawn
+  again with its slot pitch one grid step below the pitch its rules set (m1.2: a dummy's tie
+  column to the next slot's S bar); one DRC run over a top holding all six, markers counted per
+  cell: the five at zero in both tools, the one below the pitch on m1.2 alone (KLayout) and
+  met1.2 alone (Magic); LVS of each group against its entry ("Circuits match uniquely", no
+  property errors, every net a pin); in_pair with the via1s of one gate stub taken out and
+  cm_mirror against an entry with XM12 and XM13 swapped, both of which must fail LVS.
 - Gates on made-up inputs: one case per term of each sign-off gate, failing only that term; every
   key of every section, row, cell and fault of the specification removed or changed in a copy of
   the table must make the comparison fail; worst-value picks in both orders.
@@ -444,12 +459,12 @@ machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 |---|---|
 | `cuquad/pdk.py` | the kit: files, the library section a deck writes, layer numbers, design rules as named constants |
 | `cuquad/variant.py` | `BranchVariant`, `OtaVariant` (one `FetGroup` per device group) and `BandpassVariant`, frozen dataclasses checked when made; `VCM`, the project's one common-mode voltage |
-| `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit; `fet.py` a multi-finger `nfet_01v8_lvt` / `pfet_01v8_lvt` (shared source and drain strips, dummies, body tap, the pfet's n-well) drawn together with its netlist entry from one `FetSpec` (`spec_of` reads it from the OTA variant's group entry); `via.py` a via stack between any two of li, met1..met4; `tapring.py` a p+ or n+ tap ring (the n+ one in an n-well it draws) around a region; `pattern.py` matched placement from a pattern such as `ABBA` or `AB BA` (slots, counts, centroids; no drawing) |
+| `cuquad/devices/` | the project's own drawings: `nfet_01v8_lvt` with its tap, a `cap_mim_m3_1` unit; `fet.py` a multi-finger `nfet_01v8_lvt` / `pfet_01v8_lvt` (shared source and drain strips, dummies, body tap, the pfet's n-well) drawn together with its netlist entry from one `FetSpec` (`spec_of` reads it from the OTA variant's group entry); `via.py` a via stack between any two of li, met1..met4; `tapring.py` a p+ or n+ tap ring (the n+ one in an n-well it draws) around a region; `pattern.py` matched placement from a pattern such as `ABBA` or `AB BA` (slots, counts, centroids; no drawing); `matched.py` that placement drawn for two or three FETs of one kind, L and unit (slots of equal whole units drawn by `fet.py`, dummy slots at the row ends tied to the body, D and G joined by net on met2 tracks, sources on a met2 rail or tied to the body, one body rail) with its netlist entry and report line |
 | `cuquad/cells/` | `branch(variant)` returns netlist, GDS and LEF together; `ota(variant)` and `bandpass(variant)` their netlists (layouts: not built), from tables of devices and connections; `bandpass_hz.py` the biquad's H(z) with sympy from its charge equations |
 | `cuquad/clock.py` | the two phases `az` and `int`: 78 ns windows, 1 ns edges, gaps, the schedule of periods |
 | `benches/`, `cuquad/benches/` | ngspice decks with control scripts; the runner and parsers; `ota.py` the OTA's integrator, start-up and Monte Carlo benches, `ota_ac.py` its operating-point and AC benches for the cross-checks; `bandpass.py` the biquad's tones, THD and Monte Carlo benches, `tones.py` the per-tone, resonance and THD fits, `bandpass_ideal.py` the ideal-element model (verification only) and the response figure, `bandpass_xcheck.py` the cross-checks' readers and bands |
 | `cuquad/plot.py` | a small PNG writer (numpy, zlib) for the response figure |
-| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure; `draw_pieces.py` renders `fet_nfet.png` and `fet_pfet.png` (test layouts of `cuquad.devices.fet`) and `draw_pieces_via_ring.py` renders `piece_via.png` and `piece_tapring.png` (a li to met4 via stack, an n+ tap ring with its well), each with KLayout's Python module (`$PYTHON_EXE`) |
+| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure; `draw_pieces.py` renders `fet_nfet.png` and `fet_pfet.png` (test layouts of `cuquad.devices.fet`) and `matched_in_pair.png` (the OTA's input pair in "ABBA", `cuquad.devices.matched`) and `draw_pieces_via_ring.py` renders `piece_via.png` and `piece_tapring.png` (a li to met4 via stack, an n+ tap ring with its well), each with KLayout's Python module (`$PYTHON_EXE`) |
 | `signoff/`, `cuquad/signoff/` | Magic Tcl and the DRC, LVS and extraction steps |
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
 | `views/` | hand-over views committed with the sources: `branch/branch.lef` (a test keeps it equal to the generated one) |
