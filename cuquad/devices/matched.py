@@ -21,7 +21,11 @@ overlap or come closer than the rule (the rules of SLOT_RULES, values of cuquad.
 that sets the offset is kept (`Matched.pitch_rule`). Layers that are one net or one implant
 along the row are drawn across the gaps instead (BRIDGED): the tap, its implant, the channel
 implant, lvtn, and the n-well of a pMOS set (one well over all rows). `pitch_less` (tests
-only) draws the slots that much closer than the computed pitch.
+only) draws the slots that much closer than the computed pitch. For the OTA's input pair
+(pfet W=4 L=0.35, three units a slot) the pitch between two device slots alone would be
+2.605 um (li.3: a gate pad's li to the next slot's gate bar li); the dummy slot's tie column
+sets 2.72 um (m1.2, to the next slot's first source strip), and the one pitch is the larger
+(printed by a scratch run of `_pitch` over the slot drawings, 2026-12-18).
 
 Joining (one row):
 - D and G: one met2 track per net above the row (TRACK_H tall, m2.2 apart); from every slot's

@@ -398,8 +398,8 @@ stale or other build fails the control.
   in "AB BA" (two rows), diode_n "ABBA", out_n "ABBAABBA" and cm_mirror (XM12/XM15/XM13, 2:6:9
   units in a 17-slot mirror-symmetric row) each a top cell of one GDS, with in_pair "ABBA" drawn
   again with its slot pitch one grid step below the pitch its rules set (m1.2: a dummy slot's tie
-  column to the next slot's first source strip); one DRC run over a top holding all six, markers counted per
-  cell: the five at zero in both tools, the one below the pitch on m1.2 alone (KLayout) and
+  column to the next slot's first source strip); one DRC run over a top holding all six,
+  markers counted per cell: the five at zero in both tools, the one below the pitch on m1.2 alone (KLayout) and
   met1.2 alone (Magic); LVS of each group against its entry ("Circuits match uniquely", no
   property errors, every net a pin); in_pair with the via1s of one gate stub taken out and
   cm_mirror against an entry with XM12 and XM13 swapped, both of which must fail LVS.
