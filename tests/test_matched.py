@@ -283,7 +283,8 @@ def test_flow_matched_groups(tmp_path: Path) -> None:
         if per_kl[name] or per_mg[name]:
             failures.append(f"DRC {name}: {per_kl[name]} {per_mg[name]}")
         if not (rcs[name] == 0 and lv["ok"] is True and lv.get("final_result") == PASS_TEXT
-                and lv.get("property_errors") is False and lv.get("unique") is True):
+                and lv.get("property_errors") is False and lv.get("unique") is True
+                and lv.get("pins_ok") is True):
             failures.append(f"LVS {name}: rc {rcs[name]}, {lv.get('problems')}")
     rows.append(f"{BELOW:16s} DRC klayout={per_kl[BELOW]} magic={per_mg[BELOW]}")
     for run in ("garbled_unjoined", "garbled_swapped"):
