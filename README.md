@@ -318,6 +318,10 @@ is connected; a ring in a well of its own, unstrapped, fails LVS (commit b344fdf
 |---|---|
 | ![via](docs/piece_via.png) | ![ring](docs/piece_tapring.png) |
 
+The input pair XM1/XM2 in `ABBA` with a dummy slot at each end (`cuquad.devices.matched`):
+
+![input pair](docs/matched_in_pair.png)
+
 The pictures are drawn from the GDS by KLayout's Python module (`docs/draw_pieces.py`,
 `docs/draw_pieces_via_ring.py`, run with `.venv/bin/python`).
 
