@@ -504,9 +504,9 @@ closing line:
   composed and matched layouts' DRC and LVS runs): `taskset -c 0,1 bash .ci/run`, commit fbb71d9,
   started 2026-12-18 05:06 UTC: exit 0 after 17 min 43 s; stages: branch 31.9 s, OTA 127.4 s,
   band-pass 335.6 s, typecheck 8.0 s, pytest (2 workers) 535.6 s of wall time and 1056.1 s of
-  CPU; 2646 tests passed and the 1 listed miss xfailed. The pieces' tests took about 200 s of
-  that CPU (pytest's CPU by file: test_via 71.5 s, test_fet 40.4 s, test_tapring 27.8 s, and
-  the composed and matched layouts).
+  CPU; 2646 tests passed and the 1 listed miss xfailed. The pieces' tests took about 170 s of
+  that CPU (pytest's CPU by file: test_via 71.5 s, test_fet 40.4 s, test_tapring 27.8 s,
+  test_pieces_lvs 18.9 s; test_matched and test_pattern below the 15 files it lists).
 - Eight cores: `bash .ci/run`, commit 29276a0 (62e0ccf with the mutation
   `library_section_drops_params`, this README's text and a test of the stage table), started
   2026-12-18 04:18 UTC: exit 0, 2404 passed, 1 listed miss xfailed. Its pytest stage waits on one
