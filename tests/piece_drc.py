@@ -12,7 +12,7 @@ import gdstk
 
 from cuquad import pdk
 from cuquad.devices import tapring, via
-from cuquad.devices.geom import Rect, rect
+from cuquad.devices.geom import Rect, centred_cuts_nm, nm, rect
 from cuquad.signoff import __main__ as cli
 
 
@@ -40,10 +40,10 @@ def diode(cell: gdstk.Cell, region: Rect, kind: str) -> None:
     e = pdk.SDM_ENC_DIFF
     rect(cell, pdk.NSDM if kind == "n" else pdk.PSDM,
          (pdk.snap(region[0] - e), pdk.snap(region[1] - e), pdk.snap(region[2] + e), pdk.snap(region[3] + e)))
-    inset = via.nm(pdk.LI_ENC_LICON2)
-    x0, y0, x1, y1 = (via.nm(v) for v in region)
-    size, space = via.nm(pdk.LICON_W), via.nm(pdk.LICON_S)
-    for y in tapring.starts(y0 + inset, y1 - inset, size, space):
-        for x in tapring.starts(x0 + inset, x1 - inset, size, space):
+    inset = nm(pdk.LI_ENC_LICON2)
+    x0, y0, x1, y1 = (nm(v) for v in region)
+    size, space = nm(pdk.LICON_W), nm(pdk.LICON_S)
+    for y in centred_cuts_nm(y0 + inset, y1 - inset, size, space):
+        for x in centred_cuts_nm(x0 + inset, x1 - inset, size, space):
             rect(cell, pdk.LICON, (x / 1000, y / 1000, (x + size) / 1000, (y + size) / 1000))
     via.via_stack(cell, "li", "met1", region)

@@ -51,7 +51,7 @@ from typing import Final, Literal
 import gdstk
 
 from cuquad import pdk
-from cuquad.devices.geom import Rect, count_fit, label, pin, rect
+from cuquad.devices.geom import Rect, centred_cuts_nm, label, nm, pin, rect
 from cuquad.variant import FetGroup
 
 Kind = Literal["n", "p"]
@@ -207,13 +207,10 @@ def _strip_nets(s: FetSpec, net: dict[str, str]) -> list[str]:
 def _cuts(lo: float, hi: float, size: float, space: float) -> list[float]:
     """Start coordinates of as many cuts of `size` with `space` between them as fit in
     [lo, hi], the row centred with its offset rounded down to the grid (never past hi)."""
-    n = count_fit(hi - lo, size, space)
-    if n < 1:
+    starts = centred_cuts_nm(nm(lo), nm(hi), nm(size), nm(space))
+    if not starts:
         raise ValueError(f"no {size} um cut fits in {hi - lo:.3f} um")
-    span = n * size + (n - 1) * space
-    off = math.floor(round((hi - lo - span) / pdk.GRID, 6) / 2) * pdk.GRID
-    start = pdk.snap(lo + off)
-    return [pdk.snap(start + i * (size + space)) for i in range(n)]
+    return [x / 1000 for x in starts]
 
 
 def fet(spec: FetSpec, name: str = "XM1", cell_name: str | None = None,

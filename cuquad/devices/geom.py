@@ -44,6 +44,29 @@ def count_fit(length: float, size: float, space: float) -> int:
     return max(0, int(math.floor((length + space + 1e-9) / (size + space))))
 
 
+def nm(x: float) -> int:
+    """A length in um as whole nanometres; it must lie on the 5 nm grid."""
+    if not pdk.on_grid(x):
+        raise ValueError(f"{x} um is off the {pdk.GRID} um grid")
+    return int(round(x * 1000))
+
+
+GRID_NM = 5  # pdk.GRID in nm
+
+
+def centred_cuts_nm(lo: int, hi: int, size: int, space: int) -> list[int]:
+    """Start coordinates (nm) of as many cuts of `size` with `space` between them as fit in
+    [lo, hi], the row centred with its offset rounded down to the grid, so that neither end
+    comes closer than lo and hi; none when not one fits. The drawn pieces' one row of cuts
+    (cuquad.devices.fet, via, tapring)."""
+    if hi - lo < size:
+        return []
+    n = (hi - lo + space) // (size + space)
+    span = n * size + (n - 1) * space
+    first = lo + (hi - lo - span) // 2 // GRID_NM * GRID_NM
+    return [first + i * (size + space) for i in range(n)]
+
+
 class Placer:
     """Draws local-coordinate rectangles into a cell at an origin, optionally mirrored in x
     (x -> -x before the shift), so one drawing serves both halves of a symmetric cell."""

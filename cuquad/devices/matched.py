@@ -66,7 +66,7 @@ import gdstk
 from cuquad import pdk
 from cuquad.devices import via as vialib
 from cuquad.devices.fet import Fet, FetSpec, Terminal, entry, fet, spec_of
-from cuquad.devices.geom import Rect, label, rect
+from cuquad.devices.geom import Rect, label, nm, rect
 from cuquad.devices.pattern import DUMMY, Placement, parse
 from cuquad.variant import FetGroup
 
@@ -215,12 +215,12 @@ def _pitch(left: dict[pdk.Layer, list[Rect]], right: dict[pdk.Layer, list[Rect]]
     of SLOT_RULES, and the rule that sets it (integer nanometres inside)."""
     best, rule = 0, "none"
     for la, lb, name, s in SLOT_RULES:
-        sn = vialib.nm(s)
+        sn = nm(s)
         for l1, l2 in ((la, lb), (lb, la)) if la != lb else ((la, lb),):
             for a in left.get(l1, []):
-                ax0, ay0, ax1, ay1 = (vialib.nm(v) for v in a)
+                ax0, ay0, ax1, ay1 = (nm(v) for v in a)
                 for b in right.get(l2, []):
-                    bx0, by0, bx1, by1 = (vialib.nm(v) for v in b)
+                    bx0, by0, bx1, by1 = (nm(v) for v in b)
                     if max(ay0, by0) - min(ay1, by1) >= sn:  # apart by the rule across the row
                         continue
                     need = ax1 - bx0 + sn

@@ -32,8 +32,7 @@ from dataclasses import dataclass
 import gdstk
 
 from cuquad import pdk
-from cuquad.devices.geom import Rect, rect
-from cuquad.devices.via import fit, nm
+from cuquad.devices.geom import Rect, centred_cuts_nm, nm, rect
 
 RING_W_MIN: float = pdk.snap(pdk.LICON_W + 2 * pdk.LICON_TAP_ENC)  # 0.41: licon.1 + 2 x licon.7
 REGION_MIN: float = max(pdk.DIFF_W, pdk.SDM_S - 2 * pdk.SDM_ENC_DIFF)  # difftap.1; nsd.2/psd.1 across the hole
@@ -51,17 +50,6 @@ def _um(r: NmRect) -> Rect:
 
 def _grow(r: NmRect, d: int) -> NmRect:
     return (r[0] - d, r[1] - d, r[2] + d, r[3] + d)
-
-
-def starts(a: int, b: int, size: int, space: int) -> list[int]:
-    """Cut starts of a centred row of as many cuts as fit in [a, b]; the start rounded down
-    to the grid (so neither end comes closer than a and b)."""
-    n = fit(b - a, 0, size, space)
-    if n < 1:
-        return []
-    span = n * size + (n - 1) * space
-    first = a + ((b - a - span) // 2) // 5 * 5
-    return [first + i * (size + space) for i in range(n)]
 
 
 @dataclass(frozen=True)
@@ -134,11 +122,11 @@ class TapRing:
         size, space, ins = nm(size_um), nm(space_um), nm(CUT_INSET)
         b = self.bands()[side]
         if side in ("n", "s"):
-            xs = starts(b[0] + ins, b[2] - ins, size, space)
-            ys = starts(b[1] + ins, b[3] - ins, size, space)
+            xs = centred_cuts_nm(b[0] + ins, b[2] - ins, size, space)
+            ys = centred_cuts_nm(b[1] + ins, b[3] - ins, size, space)
         else:
-            xs = starts(b[0] + ins, b[2] - ins, size, space)
-            ys = starts(b[1] + space - ins, b[3] - space + ins, size, space)
+            xs = centred_cuts_nm(b[0] + ins, b[2] - ins, size, space)
+            ys = centred_cuts_nm(b[1] + space - ins, b[3] - space + ins, size, space)
         return [(x, y, x + size, y + size) for y in ys for x in xs]
 
 

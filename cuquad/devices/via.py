@@ -24,7 +24,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from cuquad import pdk
-from cuquad.devices.geom import Rect, rect
+from cuquad.devices.geom import Rect, centred_cuts_nm, nm, rect
 
 METALS: tuple[str, ...] = ("li", "met1", "met2", "met3", "met4")
 METAL_LAYER: dict[str, pdk.Layer] = {"li": pdk.LI, "met1": pdk.MET1, "met2": pdk.MET2,
@@ -34,13 +34,6 @@ METAL_AREA: dict[str, float] = {"li": pdk.LI_AREA, "met1": pdk.MET1_AREA, "met2"
                                 "met3": pdk.MET3_AREA, "met4": pdk.MET4_AREA}
 METAL_W: dict[str, float] = {"li": pdk.LI_W, "met1": pdk.MET1_W, "met2": pdk.MET2_W,
                              "met3": pdk.MET3_W, "met4": pdk.MET4_W}
-
-
-def nm(x: float) -> int:
-    """A length in um as integer nanometres; it must lie on the 5 nm grid."""
-    if not pdk.on_grid(x):
-        raise ValueError(f"{x} um is off the {pdk.GRID} um grid")
-    return int(round(x * 1000))
 
 
 @dataclass(frozen=True)
@@ -83,10 +76,7 @@ LEVELS: tuple[CutLevel, ...] = (
 
 def fit(length_nm: int, enc_nm: int, size_nm: int, space_nm: int) -> int:
     """How many cuts of `size_nm` spaced `space_nm` fit in `length_nm` less `enc_nm` each end."""
-    room = length_nm - 2 * enc_nm
-    if room < size_nm:
-        return 0
-    return (room + space_nm) // (size_nm + space_nm)
+    return len(centred_cuts_nm(enc_nm, length_nm - enc_nm, size_nm, space_nm))
 
 
 @dataclass(frozen=True)
@@ -122,16 +112,9 @@ def plan_level(level: CutLevel, r: Rect, space_less_nm: int = 0) -> CutArray:
         raise ValueError(
             f"{level.name}: no {level.size} um cut fits in {r} with the enclosures "
             f"{one / 1000} / {two / 1000} um ({level.rules})")
-    grid = nm(pdk.GRID)
-
-    def starts(a: int, length: int, enc: int, n: int) -> list[int]:
-        span = n * size + (n - 1) * space
-        slack = length - 2 * enc - span
-        first = a + enc + (slack // 2) // grid * grid
-        return [first + i * (size + space) for i in range(n)]
-
     cuts = tuple((xa / 1000, ya / 1000, (xa + size) / 1000, (ya + size) / 1000)
-                 for ya in starts(y0, h, ey, ny) for xa in starts(x0, w, ex, nx))
+                 for ya in centred_cuts_nm(y0 + ey, y1 - ey, size, space)
+                 for xa in centred_cuts_nm(x0 + ex, x1 - ex, size, space))
     return CutArray(level=level, nx=nx, ny=ny, enc_x=ex, enc_y=ey, cuts=cuts)
 
 
