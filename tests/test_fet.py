@@ -9,8 +9,6 @@ Every length is compared in whole grid steps (5 nm), never as floats on a tie.
 from __future__ import annotations
 
 import json
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,30 +17,13 @@ from typing import Any
 import gdstk
 import pytest
 
-from conftest import ROOT, jobs_per_test
+from conftest import jobs_per_test
 from cuquad import pdk
 from cuquad.cells.ota import DEVICES, NFET, PFET, ota_netlist
 from cuquad.devices.fet import Fet, FetSpec, add_pins, entry, fet, spec_of
 from cuquad.devices.geom import pin
-from cuquad.signoff.drc import parse_lyrdb, parse_magic_drc
-from cuquad.signoff.lvs import PASS_TEXT
 from cuquad.variant import FetGroup, OtaVariant
-
-
-def units(x: float) -> int:
-    """A length in whole grid steps (every drawn coordinate is on the grid)."""
-    n = round(x / pdk.GRID)
-    assert abs(n * pdk.GRID - x) < 1e-6, f"{x} is off the grid"
-    return n
-
-
-def _layer_polys(cell: gdstk.Cell, layer: pdk.Layer) -> list[gdstk.Polygon]:
-    return [p for p in cell.polygons if (p.layer, p.datatype) == layer]
-
-
-def _bbox_units(p: gdstk.Polygon) -> tuple[int, int, int, int]:
-    (x0, y0), (x1, y1) = p.bounding_box()
-    return units(x0), units(y0), units(x1), units(y1)
+from piece_drc import box_units, lvs_passes, markers_by_cell, polys, read_json, signoff, stack, units
 
 
 # ================================================================== refusals
@@ -100,8 +81,8 @@ def test_geometry(spec: FetSpec) -> None:
     f = fet(spec)
     cell = f.cell
     # gates: poly over diffusion, counted from the drawn shapes
-    gate_polys = gdstk.boolean(_layer_polys(cell, pdk.POLY), _layer_polys(cell, pdk.DIFF), "and")
-    boxes = sorted(_bbox_units(p) for p in gate_polys)
+    gate_polys = gdstk.boolean(polys(cell, pdk.POLY), polys(cell, pdk.DIFF), "and")
+    boxes = sorted(box_units(p) for p in gate_polys)
     nd = spec.dummies
     assert len(boxes) == spec.fingers + 2 * nd
     assert len(f.gates) == spec.fingers and len(f.dummy_gates) == 2 * nd
@@ -113,22 +94,22 @@ def test_geometry(spec: FetSpec) -> None:
     # terminals: each is a drawn rectangle on its layer
     assert set(f.terminals) == {"D", "G", "S", "B"}
     for name, t in f.terminals.items():
-        drawn = {_bbox_units(p) for p in _layer_polys(cell, t.layer)}
+        drawn = {box_units(p) for p in polys(cell, t.layer)}
         assert tuple(units(v) for v in t.rect) in drawn, name
     sd = pdk.MET2 if spec.sd_metal == "met2" else pdk.MET1
     assert f.terminals["D"].layer == sd and f.terminals["S"].layer == sd
     # implants and the n-well
-    tap = _layer_polys(cell, pdk.TAP)
+    tap = polys(cell, pdk.TAP)
     assert len(tap) == 1
     chan_sdm, tap_sdm = (pdk.NSDM, pdk.PSDM) if spec.kind == "n" else (pdk.PSDM, pdk.NSDM)
-    diff = _bbox_units(_layer_polys(cell, pdk.DIFF)[0])
-    tapb = _bbox_units(tap[0])
-    assert any(_encloses(_bbox_units(p), diff, units(pdk.SDM_ENC_DIFF)) for p in _layer_polys(cell, chan_sdm))
-    assert any(_encloses(_bbox_units(p), tapb, units(pdk.SDM_ENC_DIFF)) for p in _layer_polys(cell, tap_sdm))
-    wells = _layer_polys(cell, pdk.NWELL)
+    diff = box_units(polys(cell, pdk.DIFF)[0])
+    tapb = box_units(tap[0])
+    assert any(_encloses(box_units(p), diff, units(pdk.SDM_ENC_DIFF)) for p in polys(cell, chan_sdm))
+    assert any(_encloses(box_units(p), tapb, units(pdk.SDM_ENC_DIFF)) for p in polys(cell, tap_sdm))
+    wells = polys(cell, pdk.NWELL)
     if spec.kind == "p":
         assert len(wells) == 1
-        nw = _bbox_units(wells[0])
+        nw = box_units(wells[0])
         assert _encloses(nw, diff, units(pdk.NWELL_ENC_PDIFF))  # difftap.8
         assert _encloses(nw, tapb, units(pdk.NWELL_ENC_NTAP))  # difftap.10
         assert min(nw[2] - nw[0], nw[3] - nw[1]) >= units(pdk.NWELL_W)  # nwell.1
@@ -222,12 +203,6 @@ def test_ota_groups_cover_the_table() -> None:
             assert {getattr(g.spec, opt) for g in groups if g.spec.kind == kind} == values, (opt, kind)
 
 
-def _signoff(*args: str) -> int:
-    """One sign-off step as its own process (one tool thread each)."""
-    return subprocess.run([sys.executable, "-m", "cuquad.signoff", *args], cwd=ROOT,
-                          capture_output=True, text=True).returncode
-
-
 GAP = 3.0  # um between the group cells in the DRC top cell (n-well spacing nwell.2a is 1.27)
 
 
@@ -252,14 +227,7 @@ def test_flow_ota_groups_drc_lvs(tmp_path: Path) -> None:
         add_pins(f)
         fets.append(f)
     lib = _library(fets)
-    top = lib.new_cell("fet_groups")
-    placed: dict[str, tuple[float, float, float, float]] = {}
-    y = 0.0
-    for f in fets:
-        dy = pdk.snap(y - f.bbox[1])
-        top.add(gdstk.Reference(f.cell, (0.0, dy)))
-        placed[f.cell.name] = (f.bbox[0], f.bbox[1] + dy, f.bbox[2], f.bbox[3] + dy)
-        y = pdk.snap(f.bbox[3] + dy + GAP)
+    placed = stack(lib, [f.cell for f in fets], "fet_groups", GAP)
     gds = tmp_path / "fet_groups.gds"
     lib.write_gds(str(gds))
     iface = tmp_path / "fet.json"
@@ -279,41 +247,27 @@ def test_flow_ota_groups_drc_lvs(tmp_path: Path) -> None:
                                                   str(plain), "--interface", str(iface),
                                                   "--out", str(tmp_path / "lvs" / (f.cell.name + "_no_nf"))]))
     with ThreadPoolExecutor(max_workers=jobs_per_test()) as pool:
-        rcs = dict(zip([j[0] for j in jobs], pool.map(lambda j: _signoff(*j[1]), jobs)))
+        rcs = dict(zip([j[0] for j in jobs], pool.map(lambda j: signoff(*j[1]), jobs)))
 
-    drc = json.loads((tmp_path / "drc" / "drc.json").read_text())
-    kl = parse_lyrdb((tmp_path / "drc" / "klayout" / "klayout.lyrdb").read_text(), "fet_groups")
-    mg = parse_magic_drc((tmp_path / "drc" / "magic" / "magic_drc.txt").read_text(), "fet_groups", keep=None)
-    per_kl = {c: 0 for c in placed}
-    per_mg = {c: 0 for c in placed}
-    for item in kl.items:
-        key = item.cell if item.cell in per_kl else "fet_groups"
-        per_kl[key] = per_kl.get(key, 0) + item.multiplicity
-    for boxes in mg.boxes.values():
-        for b in boxes:
-            hit = [c for c, r in placed.items() if r[0] <= b[0] and b[2] <= r[2] and r[1] <= b[1] and b[3] <= r[3]]
-            key = hit[0] if len(hit) == 1 else "fet_groups"
-            per_mg[key] = per_mg.get(key, 0) + 1
+    drc = read_json(tmp_path / "drc" / "drc.json")
+    per_kl, per_mg = markers_by_cell(tmp_path / "drc", "fet_groups", placed)
     rows = []
     failures = []
     for g, f in zip(groups, fets):
-        lvs_path = tmp_path / "lvs" / g.cell / "lvs.json"
-        lvs = json.loads(lvs_path.read_text()) if lvs_path.is_file() else {"ok": False, "error": "no lvs.json"}
+        lvs = read_json(tmp_path / "lvs" / g.cell / "lvs.json")
         s = g.spec
         rows.append(f"{g.cell:28s} {s.kind} W={s.w:g} L={s.l:g} m={s.m} fingers={s.fingers} "
                     f"dummies={s.dummies} gates={s.gate_sides} sd={s.sd_metal} "
                     f"DRC klayout={per_kl[g.cell]} magic={per_mg[g.cell]} "
                     f"LVS={lvs.get('final_result', lvs.get('error'))!r} property_errors={lvs.get('property_errors')}")
         for run in [g.cell] + ([g.cell + "_no_nf"] if s.fingers_per_unit > 1 else []):
-            p = tmp_path / "lvs" / run / "lvs.json"
-            r = json.loads(p.read_text()) if p.is_file() else {"ok": False, "error": "no lvs.json"}
-            if not (rcs[run] == 0 and r["ok"] is True and r.get("final_result") == PASS_TEXT
-                    and r.get("property_errors") is False and r.get("unique") is True):
+            r = read_json(tmp_path / "lvs" / run / "lvs.json")
+            if not lvs_passes(rcs[run], r):
                 failures.append(f"LVS {run}: rc {rcs[run]}, {r.get('problems', r.get('error'))}")
     print("\n".join(rows))
     assert rcs["drc"] == 0 and drc["ok"] is True, (drc.get("klayout_categories"), drc.get("magic_rules"))
     assert drc["klayout_errors"] == 0 and drc["magic_errors"] == 0
-    assert sum(per_kl.values()) == 0 and sum(per_mg.values()) == 0
+    assert all(not v for v in per_kl.values()) and all(not v for v in per_mg.values()), (per_kl, per_mg)
     assert failures == []
 
 
@@ -335,7 +289,7 @@ def test_flow_finger_pitch_licon11(tmp_path: Path) -> None:
     _library([at, below]).write_gds(str(gds))
     cells = ["key_at", "key_below"]
     with ThreadPoolExecutor(max_workers=max(1, min(2, jobs_per_test()))) as pool:
-        rcs = list(pool.map(lambda c: _signoff("drc", "--gds", str(gds), "--cell", c, "--out", str(tmp_path / c)),
+        rcs = list(pool.map(lambda c: signoff("drc", "--gds", str(gds), "--cell", c, "--out", str(tmp_path / c)),
                             cells))
     d_at = json.loads((tmp_path / "key_at" / "drc.json").read_text())
     d_below = json.loads((tmp_path / "key_below" / "drc.json").read_text())
@@ -365,7 +319,7 @@ def test_flow_garbled_inputs_fail(tmp_path: Path) -> None:
     # (b) without the gate pad and its pin
     g = fet(spec, cell_name="gp_nogate")
     pad = tuple(units(v) for v in g.terminals["G"].rect)
-    for p in [p for p in g.cell.polygons if (p.layer, p.datatype) == pdk.MET1 and _bbox_units(p) == pad]:
+    for p in [p for p in g.cell.polygons if (p.layer, p.datatype) == pdk.MET1 and box_units(p) == pad]:
         g.cell.remove(p)
     del g.terminals["G"]
     for net in ("D", "S", "B"):
@@ -386,7 +340,7 @@ def test_flow_garbled_inputs_fail(tmp_path: Path) -> None:
             ["lvs", "--gds", str(nog), "--cell", "gp_nogate", "--netlist", str(ref_nog), "--out", str(tmp_path / "b")],
             ["lvs", "--gds", str(good), "--cell", "gp", "--netlist", str(ref_w25), "--out", str(tmp_path / "c")]]
     with ThreadPoolExecutor(max_workers=jobs_per_test()) as pool:
-        rcs = list(pool.map(lambda a: _signoff(*a), jobs))
+        rcs = list(pool.map(lambda a: signoff(*a), jobs))
     a_drc = json.loads((tmp_path / "a_drc" / "drc.json").read_text())
     a_lvs = json.loads((tmp_path / "a_lvs" / "lvs.json").read_text())
     b = json.loads((tmp_path / "b" / "lvs.json").read_text())

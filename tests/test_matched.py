@@ -12,22 +12,20 @@ Every length is compared in whole grid steps (5 nm).
 from __future__ import annotations
 
 import json
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from conftest import ROOT, jobs_per_test
+from conftest import jobs_per_test
 from cuquad import pdk
 from cuquad.cells.ota import DEVICES
 from cuquad.devices.fet import FetSpec
 from cuquad.devices.matched import Matched, MatchedDevice, from_group, matched
-from cuquad.signoff.drc import parse_lyrdb, parse_magic_drc
 from cuquad.signoff.lvs import PASS_TEXT
 from cuquad.variant import OtaVariant
+from piece_drc import box_units, lvs_passes, markers_by_cell, polys, read_json, signoff, stack, units
 
 NETS = {r.name: r.nets for r in DEVICES}
 
@@ -48,12 +46,6 @@ CASES: dict[str, tuple[list[MatchedDevice], str]] = {
     "out_n_abbaabba": ([dev("out_n", "XM7"), dev("out_n", "XM8")], "ABBAABBA"),
     "cm_mirror": ([dev("cm_mirror", "XM12"), dev("cm_mirror", "XM15"), dev("cm_mirror", "XM13")], CM_PATTERN),
 }
-
-
-def units(x: float) -> int:
-    n = round(x / pdk.GRID)
-    assert abs(n * pdk.GRID - x) < 1e-6, f"{x} is off the grid"
-    return n
 
 
 # ================================================================== refusals
@@ -116,24 +108,15 @@ def test_report_and_entry() -> None:
 
 
 # ================================================================== geometry
-def _polys(cell: gdstk.Cell, layer: pdk.Layer) -> list[gdstk.Polygon]:
-    return [p for p in cell.polygons if (p.layer, p.datatype) == layer]
-
-
-def _box(p: gdstk.Polygon) -> tuple[int, int, int, int]:
-    (x0, y0), (x1, y1) = p.bounding_box()
-    return units(x0), units(y0), units(x1), units(y1)
-
-
 def read_back(m: Matched, devices: list[MatchedDevice]) -> list[list[str]]:
     """The letters of the drawn slots, row by row, from the cell's shapes: each diffusion is a
     slot (its gates, poly over diffusion, counted); the slot's device is the one whose drain
     and gate nets are the tracks (terminal shapes of the result) its via1s land on above the
     diffusion, up to the next slot's diffusion; a slot with no such via1 is a dummy (D)."""
     cell = m.cell
-    diffs = sorted(_box(p) for p in _polys(cell, pdk.DIFF))
-    gates = [_box(p) for p in gdstk.boolean(_polys(cell, pdk.POLY), _polys(cell, pdk.DIFF), "and")]
-    vias = [_box(p) for p in _polys(cell, pdk.VIA1)]
+    diffs = sorted(box_units(p) for p in polys(cell, pdk.DIFF))
+    gates = [box_units(p) for p in gdstk.boolean(polys(cell, pdk.POLY), polys(cell, pdk.DIFF), "and")]
+    vias = [box_units(p) for p in polys(cell, pdk.VIA1)]
     tracks = {net: [tuple(units(v) for v in t.rect) for t in ts if t.layer == pdk.MET2]
               for net, ts in m.terminals.items()}
     rows: dict[int, list[tuple[int, int, int, int]]] = {}
@@ -188,11 +171,6 @@ def test_swapped_pattern_reads_back_swapped() -> None:
 
 
 # ================================================================== flow
-def _signoff(*args: str) -> int:
-    return subprocess.run([sys.executable, "-m", "cuquad.signoff", *args], cwd=ROOT,
-                          capture_output=True, text=True).returncode
-
-
 GAP = 3.0  # um between the cells in the DRC top cell (nwell.2a is 1.27)
 BELOW = "in_pair_below"  # in_pair ABBA with the slot pitch one grid step below its rule
 MAGIC_RULE = {"m1.2": "(met1.2)", "li.3": "(li.3)", "difftap.3": "(diff/tap.3)", "poly.2": "(poly.2)",
@@ -214,7 +192,7 @@ def test_flow_matched_groups(tmp_path: Path) -> None:
     cut = matched(*CASES["in_pair_abba"], cell_name="in_pair_cut")
     a0 = next(s for s in cut.slots if s.letter == "A")
     g_track = [tuple(t.rect) for t in cut.terminals["INP"]][0]
-    gone = [p for p in _polys(cut.cell, pdk.VIA1)
+    gone = [p for p in polys(cut.cell, pdk.VIA1)
             if a0.diff[2] <= p.bounding_box()[0][0] <= a0.diff[2] + 1.0
             and g_track[1] <= p.bounding_box()[0][1] <= g_track[3]]
     assert gone
@@ -223,17 +201,7 @@ def test_flow_matched_groups(tmp_path: Path) -> None:
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     for m in [*built.values(), below, cut]:
         lib.add(m.cell)
-    top = lib.new_cell("matched_all")
-    placed: dict[str, tuple[float, float, float, float]] = {}
-    y = 0.0
-    for m in [*built.values(), below]:
-        bb = m.cell.bounding_box()
-        assert bb is not None
-        (x0, y0), (x1, y1) = bb
-        dy = pdk.snap(y - y0)
-        top.add(gdstk.Reference(m.cell, (0.0, dy)))
-        placed[m.cell.name] = (x0, y0 + dy, x1, y1 + dy)
-        y = pdk.snap(y1 + dy + GAP)
+    placed = stack(lib, [m.cell for m in [*built.values(), below]], "matched_all", GAP)
     gds = tmp_path / "matched.gds"
     lib.write_gds(str(gds))
     jobs: list[tuple[str, list[str]]] = [("drc", ["drc", "--gds", str(gds), "--cell", "matched_all",
@@ -256,35 +224,20 @@ def test_flow_matched_groups(tmp_path: Path) -> None:
     assert swapped != lines[:3]
     lvs_job("garbled_swapped", "cm_mirror", cm.subckt().replace("\n".join(lines[:3]), "\n".join(swapped)), cm.ports)
     with ThreadPoolExecutor(max_workers=jobs_per_test()) as pool:
-        rcs = dict(zip([j[0] for j in jobs], pool.map(lambda j: _signoff(*j[1]), jobs)))
+        rcs = dict(zip([j[0] for j in jobs], pool.map(lambda j: signoff(*j[1]), jobs)))
 
     # DRC, each marker against its cell
-    drc = json.loads((tmp_path / "drc" / "drc.json").read_text())
-    kl = parse_lyrdb((tmp_path / "drc" / "klayout" / "klayout.lyrdb").read_text(), "matched_all")
-    mg = parse_magic_drc((tmp_path / "drc" / "magic" / "magic_drc.txt").read_text(), "matched_all", keep=None)
-    per_kl: dict[str, dict[str, int]] = {c: {} for c in placed}
-    per_mg: dict[str, dict[str, int]] = {c: {} for c in placed}
-    for item in kl.items:
-        key = item.cell if item.cell in per_kl else "matched_all"
-        per_kl.setdefault(key, {})
-        per_kl[key][item.category] = per_kl[key].get(item.category, 0) + item.multiplicity
-    for rule, boxes in mg.boxes.items():
-        for b in boxes:
-            hit = [c for c, r in placed.items() if r[0] <= b[0] and b[2] <= r[2] and r[1] <= b[1] and b[3] <= r[3]]
-            key = hit[0] if len(hit) == 1 else "matched_all"
-            per_mg.setdefault(key, {})
-            per_mg[key][rule] = per_mg[key].get(rule, 0) + 1
+    drc = read_json(tmp_path / "drc" / "drc.json")
+    per_kl, per_mg = markers_by_cell(tmp_path / "drc", "matched_all", placed)
     rows = [f"{name:16s} {m.report}" for name, m in [*built.items(), (BELOW, below)]]
     failures = []
     for name in built:
-        lv = json.loads((tmp_path / "lvs" / name / "lvs.json").read_text())
+        lv = read_json(tmp_path / "lvs" / name / "lvs.json")
         rows.append(f"{name:16s} DRC klayout={per_kl[name]} magic={per_mg[name]} "
                     f"LVS={lv.get('final_result')!r} property_errors={lv.get('property_errors')} pins={lv.get('pins_ok')}")
         if per_kl[name] or per_mg[name]:
             failures.append(f"DRC {name}: {per_kl[name]} {per_mg[name]}")
-        if not (rcs[name] == 0 and lv["ok"] is True and lv.get("final_result") == PASS_TEXT
-                and lv.get("property_errors") is False and lv.get("unique") is True
-                and lv.get("pins_ok") is True):
+        if not lvs_passes(rcs[name], lv):
             failures.append(f"LVS {name}: rc {rcs[name]}, {lv.get('problems')}")
     rows.append(f"{BELOW:16s} DRC klayout={per_kl[BELOW]} magic={per_mg[BELOW]}")
     for run in ("garbled_unjoined", "garbled_swapped"):

@@ -27,8 +27,6 @@ runs at a time. Also, without the tools: the lift helper's refusals and what it 
 from __future__ import annotations
 
 import json
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -37,12 +35,12 @@ from typing import Any
 import gdstk
 import pytest
 
-from conftest import ROOT, jobs_per_test
+from conftest import jobs_per_test
 from cuquad import pdk
 from cuquad.devices import tapring, via
 from cuquad.devices.fet import FetSpec, fet
 from cuquad.devices.geom import Rect, label, pin, rect
-from cuquad.signoff.lvs import PASS_TEXT
+from piece_drc import lvs_passes, read_json, signoff
 
 # the flow tests share one set of runs (the module's fixture): one worker under pytest-xdist
 pytestmark = pytest.mark.xdist_group("pieces_lvs")
@@ -220,17 +218,6 @@ def test_composed_cell_geometry(kind: str) -> None:
 
 
 # ================================================================== flow: DRC and LVS
-def _signoff(*args: str) -> int:
-    """One sign-off step as its own process."""
-    return subprocess.run([sys.executable, "-m", "cuquad.signoff", *args], cwd=ROOT,
-                          capture_output=True, text=True).returncode
-
-
-def _read(path: Path) -> dict[str, Any]:
-    data: dict[str, Any] = json.loads(path.read_text()) if path.is_file() else {"ok": False, "error": "missing"}
-    return data
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory: pytest.TempPathFactory) -> dict[str, tuple[int, dict[str, Any]]]:
     """Every cell drawn into one GDS, every DRC and LVS run once; (exit status, json) by run."""
@@ -259,11 +246,11 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> dict[str, tuple[int, dict[
         jobs[f"lvs:{c}"] = ["lvs", "--gds", str(gds), "--cell", c, "--netlist", str(ref),
                             "--interface", str(iface), "--out", str(tmp / "lvs" / c)]
     with ThreadPoolExecutor(max_workers=max(1, min(3, jobs_per_test()))) as pool:
-        rcs = dict(zip(jobs, pool.map(lambda a: _signoff(*a), jobs.values())))
+        rcs = dict(zip(jobs, pool.map(lambda a: signoff(*a), jobs.values())))
     out: dict[str, tuple[int, dict[str, Any]]] = {}
     for key, rc in rcs.items():
         step, c = key.split(":")
-        out[key] = (rc, _read(tmp / step / c / f"{step}.json"))
+        out[key] = (rc, read_json(tmp / step / c / f"{step}.json"))
     for key, (rc, data) in out.items():
         keep = ("ok", "final_result", "unique", "property_errors", "pins_ok", "pin_problems", "problems",
                 "klayout_errors", "magic_errors", "klayout_categories", "magic_rules", "error")
@@ -271,16 +258,11 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> dict[str, tuple[int, dict[
     return out
 
 
-def _lvs_passes(rc: int, data: dict[str, Any]) -> bool:
-    return (rc == 0 and data.get("ok") is True and data.get("final_result") == PASS_TEXT
-            and data.get("unique") is True and data.get("property_errors") is False and data.get("pins_ok") is True)
-
-
 @pytest.mark.flow
 @pytest.mark.parametrize("cell", ["n_good", "p_good"])
 def test_flow_good_cells_pass_lvs_and_both_drcs(runs: dict[str, tuple[int, dict[str, Any]]], cell: str) -> None:
     rc, lvs = runs[f"lvs:{cell}"]
-    assert _lvs_passes(rc, lvs), lvs.get("problems", lvs.get("error"))
+    assert lvs_passes(rc, lvs), lvs.get("problems", lvs.get("error"))
     rc, drc = runs[f"drc:{cell}"]
     assert rc == 0 and drc["ok"] is True, (drc.get("klayout_categories"), drc.get("magic_rules"), drc.get("error"))
     assert drc["klayout_errors"] == 0 and drc["magic_errors"] == 0
@@ -291,7 +273,7 @@ def test_flow_good_cells_pass_lvs_and_both_drcs(runs: dict[str, tuple[int, dict[
 def test_flow_stack_left_out_fails_lvs(runs: dict[str, tuple[int, dict[str, Any]]]) -> None:
     """S's met2->met4 stack left out: the met4 pin S is joined to nothing, the FET's S net has no
     pin; LVS must fail (exit 1) on the pins or the unique match, while n_good passes."""
-    assert _lvs_passes(*runs["lvs:n_good"])
+    assert lvs_passes(*runs["lvs:n_good"])
     rc, lvs = runs["lvs:n_no_stack"]
     assert rc == 1 and lvs["ok"] is False
     assert lvs["pins_ok"] is False or lvs["unique"] is False, lvs.get("problems")
@@ -315,7 +297,7 @@ def test_flow_ring_apart_in_one_body_still_matches(runs: dict[str, tuple[int, di
     well, one n-well. The ring is not a separate net in either, and LVS matches, as for the
     strapped cells. (A break between the ring and B that LVS sees needs the bodies apart:
     test_flow_ring_in_its_own_well_fails_lvs.)"""
-    assert _lvs_passes(*runs[f"lvs:{cell}"]), runs[f"lvs:{cell}"][1].get("problems")
+    assert lvs_passes(*runs[f"lvs:{cell}"]), runs[f"lvs:{cell}"][1].get("problems")
 
 
 @pytest.mark.flow
@@ -323,7 +305,7 @@ def test_flow_ring_in_its_own_well_fails_lvs(runs: dict[str, tuple[int, dict[str
     """The n+ ring in a well of its own (a band around its tap) and not strapped to the pfet's B
     bar: B's pin on the ring is a net apart from the pfet's body; LVS must fail while p_good
     passes."""
-    assert _lvs_passes(*runs["lvs:p_good"])
+    assert lvs_passes(*runs["lvs:p_good"])
     rc, lvs = runs["lvs:p_well_apart"]
     assert rc == 1 and lvs["ok"] is False, lvs
     assert lvs["pins_ok"] is False or lvs["unique"] is False, lvs.get("problems")
