@@ -322,8 +322,8 @@ The input pair XM1/XM2 in `ABBA` with a dummy slot at each end (`cuquad.devices.
 
 ![input pair](docs/matched_in_pair.png)
 
-The pictures are drawn from the GDS by KLayout's Python module (`docs/draw_pieces.py`,
-`docs/draw_pieces_via_ring.py`, run with `.venv/bin/python`).
+The pictures are drawn from the GDS by KLayout's Python module (`.venv/bin/python
+docs/draw_pieces.py`).
 
 ## Tests
 
@@ -545,7 +545,7 @@ machine's 8 cores (2026-12-18 00:05-00:16 UTC).
 | `cuquad/clock.py` | the two phases `az` and `int`: 78 ns windows, 1 ns edges, gaps, the schedule of periods |
 | `benches/`, `cuquad/benches/` | ngspice decks with control scripts; the runner and parsers; `ota.py` the OTA's integrator, start-up and Monte Carlo benches, `ota_ac.py` its operating-point and AC benches for the cross-checks; `bandpass.py` the biquad's tones, THD and Monte Carlo benches, `tones.py` the per-tone, resonance and THD fits, `bandpass_ideal.py` the ideal-element model (verification only) and the response figure, `bandpass_xcheck.py` the cross-checks' readers and bands |
 | `cuquad/plot.py` | a small PNG writer (numpy, zlib) for the response figure |
-| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure; `draw_pieces.py` renders `fet_nfet.png` and `fet_pfet.png` (test layouts of `cuquad.devices.fet`) and `matched_in_pair.png` (the OTA's input pair in "ABBA", `cuquad.devices.matched`) and `draw_pieces_via_ring.py` renders `piece_via.png` and `piece_tapring.png` (a li to met4 via stack, an n+ tap ring with its well), each with KLayout's Python module (`$PYTHON_EXE`) |
+| `docs/` | design logs per cell: each attempt, what changed, what it measured, the run; `bandpass-hz.md` the derivation of the biquad's H(z); `bandpass_response.png` the response figure; `draw_pieces.py` renders `fet_nfet.png` and `fet_pfet.png` (test layouts of `cuquad.devices.fet`), `matched_in_pair.png` (the OTA's input pair in "ABBA", `cuquad.devices.matched`), `piece_via.png` and `piece_tapring.png` (a li to met4 via stack, an n+ tap ring with its well) with KLayout's Python module (`$PYTHON_EXE`) |
 | `signoff/`, `cuquad/signoff/` | Magic Tcl and the DRC, LVS and extraction steps |
 | `spec/`, `cuquad/spec/` | the spec table, ledger, listed misses; verdicts and the unmet list |
 | `views/` | hand-over views committed with the sources: `branch/branch.lef` (a test keeps it equal to the generated one) |
