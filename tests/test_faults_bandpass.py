@@ -23,9 +23,9 @@ from conftest import ROOT, apply_patch, copy_tree, jobs_per_test, listed_miss
 from controls import fresh_results, main_build
 from test_faults import run  # the same python -m in a copy of the tree
 from test_faults_ota import NotCaught, judge_caught
+from test_faults_ota import judge_short as judge_one
 from cuquad.results import ResultsError, ResultsFile
 from cuquad.spec import verdict as V
-from cuquad.spec.table import load_table
 
 TERMS = ROOT / "tests" / "faults" / "bandpass_terms.toml"
 CATALOG: list[dict[str, Any]] = tomllib.loads(TERMS.read_text())["fault"]
@@ -60,12 +60,9 @@ def row_verdicts(copy: Path, rows: list[str]) -> dict[str, V.RowVerdict]:
 
 
 def judge_short(rf: ResultsFile, copy: Path, rows: list[str]) -> dict[str, V.RowVerdict]:
-    """The short-form verdicts of band-pass rows from a results file."""
-    t = load_table(copy / "spec" / "cuquad.toml")
-    by_id = {x.id: x for x in t.rows}
-    return {row: V.judge_row(t.row(row), "schematic", rf, sections=t.corners.mismatch_sections,
-                             extended=t.corners.extended, acceptance=t.corners.process, rows=by_id,
-                             form="short", ci=t.corners.ci) for row in rows}
+    """The short-form verdicts of band-pass rows from a results file (the OTA's faults judge
+    theirs the same way)."""
+    return {row: judge_one(rf, copy, row) for row in rows}
 
 
 def figures(rv: V.RowVerdict) -> str:

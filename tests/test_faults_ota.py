@@ -91,7 +91,7 @@ def test_judge_caught_needs_the_named_point_failing() -> None:
 
 
 def judge_short(rf: ResultsFile, copy: Path, row_id: str) -> V.RowVerdict:
-    """The short-form verdict of one OTA row from a results file."""
+    """The short-form verdict of one row (of the OTA, or of the biquad: tests/test_faults_bandpass.py) from a results file."""
     t = load_table(copy / "spec" / "cuquad.toml")
     return V.judge_row(t.row(row_id), "schematic", rf, sections=t.corners.mismatch_sections,
                        extended=t.corners.extended, acceptance=t.corners.process,

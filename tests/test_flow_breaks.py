@@ -65,10 +65,6 @@ def rows(data: dict[str, Any], view: str) -> dict[str, str]:
     return {r["row"]: r["status"] for r in data["rows"] if r["view"] == view}
 
 
-# the steps of `make signoff`, in its order
-SIGNOFF_STEPS = ("drc", "lvs", "abut", "pex", "sim-schematic", "sim-extracted")
-
-
 def steps_changed(patch: Path | None) -> list[str]:
     """The steps of `make signoff` whose inputs the patch changes: those whose step code
     (provenance.STEP_CODE) holds a file the patch edits, and sim-extracted after pex (it reads
@@ -84,7 +80,7 @@ def steps_changed(patch: Path | None) -> list[str]:
             f"{patch.name} edits {f}, which is no step's code: run the whole flow for it"
     if "pex" in steps:
         steps.add("sim-extracted")
-    return [s for s in SIGNOFF_STEPS if s in steps]
+    return [s for s in provenance.STEPS if s in steps]  # the flow's steps in their order (pex before sim-extracted)
 
 
 def signoff_again(copy: Path, patch: Path | None) -> subprocess.CompletedProcess[str]:

@@ -9,13 +9,12 @@ tests marked `flow` run ngspice on one deck written both ways, nominal and with 
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from cuquad import pdk
-from cuquad.benches.runner import SPICEINIT, ngspice_path
+from cuquad.benches.runner import Job, run_jobs
 
 LIB = pdk.KitFiles.of().spice_lib
 
@@ -111,17 +110,18 @@ def deck(library: str, seeds: list[int]) -> str:
             "end\nquit\n.endc\n.end\n")
 
 
-def figures(tmp_path: Path, name: str, text: str) -> list[str]:
-    folder = tmp_path / name
-    folder.mkdir()
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    r = subprocess.run([ngspice_path(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                       timeout=300, env={"OMP_NUM_THREADS": "1", "PATH": "/usr/bin:/bin"})
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    out = [ln for ln in r.stdout.splitlines() if ln.startswith("CUQ ")]
-    assert out and not any("$&" in ln for ln in out), r.stdout[-2000:]
+def cuq_lines(output: str) -> list[str]:
+    out = [ln for ln in output.splitlines() if ln.startswith("CUQ ")]
+    if not out or any("$&" in ln for ln in out):
+        raise ValueError("no CUQ lines, or an unfilled one")
     return out
+
+
+def figures(tmp_path: Path, name: str, text: str) -> list[str]:
+    """The deck's CUQ lines, run as the benches run a deck (cuquad.benches.runner)."""
+    done, = run_jobs([Job(name, text, cuq_lines)], tmp_path, 1, log=lambda line: None)
+    assert done.ok and done.value is not None, done.error
+    return done.value
 
 
 @pytest.mark.flow
